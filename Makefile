@@ -1,0 +1,72 @@
+# ilpadcorner: characterise the sg13g2_io pads with ngspice and write their Liberty files.
+
+CORNERS ?= corners/ci.toml
+BUILD ?= build
+PYTHON_BASE ?= $(firstword $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11) $(shell command -v python3.11) python3)
+VENV := .venv
+PY := $(VENV)/bin/python
+NETLIST := $(BUILD)/netlist/sg13g2_io_ilpadcorner.spi
+PACKAGE := $(wildcard ilpadcorner/*.py ilpadcorner/decks/*.sp)
+
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+SET := $(basename $(notdir $(CORNERS)))
+SETMK := $(BUILD)/$(SET).mk
+
+.PHONY: all test check-kit check-tools check-pending sample signoff-config signoff study-step clean FORCE
+.DELETE_ON_ERROR:
+
+all: libraries
+
+# corner set as make variables
+$(SETMK): $(CORNERS) ilpadcorner/corners.py ilpadcorner/makevars.py
+	@mkdir -p $(@D)
+	$(PYTHON_BASE) -m ilpadcorner.makevars $(CORNERS) $(BUILD) > $@
+
+include $(SETMK)
+
+$(VENV)/stamp: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(NETLIST): $(VENV)/stamp ilpadcorner/netlist.py
+	$(PY) -m ilpadcorner netlist $@
+
+# one ngspice session per supply corner; the cache makes a rerun cheap
+$(BUILD)/sessions/%.json: $(NETLIST) FORCE
+	$(PY) -m ilpadcorner --build $(BUILD) session $(CORNERS) $*
+
+libraries: $(LIBRARIES)
+
+test: $(VENV)/stamp $(NETLIST)
+	$(PY) -m pytest -q tests
+
+check-kit: $(LIBRARIES)
+	$(PY) -m ilpadcorner --build $(BUILD) check-kit $(CORNERS) --report $(BUILD)/check-kit.txt
+
+check-tools: $(LIBRARIES)
+	$(PY) -m ilpadcorner.check_tools $(CORNERS) $(BUILD)
+
+check-pending: $(VENV)/stamp
+	$(PY) -m ilpadcorner check-pending signoff/pending
+
+# committed samples that signoff's [[rebuilt]] compares with a fresh build
+sample: $(LIBRARIES)
+	for lib in $(LIBRARIES); do corner=$$(basename $$(dirname $$lib)); \
+	  mkdir -p liberty/$$corner && cp $$lib liberty/$$corner/; done
+
+signoff-config: $(VENV)/stamp
+	$(PY) -m ilpadcorner signoff-config $(CORNERS) signoff/ilpadcorner.toml
+
+signoff: $(LIBRARIES)
+	signoff run signoff/ilpadcorner.toml
+
+study-step: $(NETLIST)
+	$(PY) -m ilpadcorner.study $(CORNERS) typ_1p2V_3p3V --build $(BUILD)
+
+clean:
+	rm -rf $(BUILD)
+
+FORCE:

@@ -1,0 +1,102 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import corners
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ilpadcorner")
+    parser.add_argument("--build", default="build")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("netlist", help="write the generated pad netlist")
+    command.add_argument("out")
+
+    command = commands.add_parser("corners", help="print supply or operating corners of a set")
+    command.add_argument("corner_set")
+    command.add_argument("--operating", action="store_true")
+
+    command = commands.add_parser("session", help="run or fetch one supply corner's session")
+    command.add_argument("corner_set")
+    command.add_argument("supply")
+
+    command = commands.add_parser("deck", help="write one supply corner's deck without running it")
+    command.add_argument("corner_set")
+    command.add_argument("supply")
+    command.add_argument("out")
+
+    command = commands.add_parser("liberty", help="write one pad's Liberty cell at one corner")
+    command.add_argument("corner_set")
+    command.add_argument("corner")
+    command.add_argument("pad")
+    command.add_argument("out")
+
+    command = commands.add_parser("merge", help="merge Liberty cells into one library")
+    command.add_argument("corner_set")
+    command.add_argument("corner")
+    command.add_argument("out")
+    command.add_argument("cells", nargs="+")
+
+    command = commands.add_parser("signoff-config", help="write signoff's configuration")
+    command.add_argument("corner_set")
+    command.add_argument("out")
+
+    command = commands.add_parser("check-kit", help="median error against the kit's tables")
+    command.add_argument("corner_set")
+    command.add_argument("--report", default=None)
+
+    command = commands.add_parser("check-pending", help="no accuracy check on the pending list")
+    command.add_argument("pending")
+
+    args = parser.parse_args(argv)
+    build = Path(args.build)
+
+    if args.command == "netlist":
+        from . import netlist
+        from .kit import Kit
+
+        out = Path(args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(netlist.generate(Kit()))
+    elif args.command == "corners":
+        corner_set = corners.load(args.corner_set)
+        if args.operating:
+            names = [s.operating(t) for s, t in corner_set.operating_corners()]
+        else:
+            names = [s.name for s in corner_set.supplies]
+        print(" ".join(names))
+    elif args.command == "session":
+        from . import session
+
+        session.run(corners.load(args.corner_set), args.supply, build)
+    elif args.command == "deck":
+        from . import session
+
+        plan = session.build_session(corners.load(args.corner_set), args.supply, build)[0]
+        Path(args.out).write_text(plan.text())
+    elif args.command == "liberty":
+        from . import liberty
+
+        liberty.write_cell(corners.load(args.corner_set), args.corner, args.pad, build, args.out)
+    elif args.command == "merge":
+        from . import liberty
+
+        liberty.merge(corners.load(args.corner_set), args.corner, args.cells, args.out)
+    elif args.command == "signoff-config":
+        from . import signoff_config
+
+        Path(args.out).write_text(signoff_config.generate(corners.load(args.corner_set), args.corner_set))
+    elif args.command == "check-kit":
+        from . import check_kit
+
+        return check_kit.main(corners.load(args.corner_set), build, args.report)
+    elif args.command == "check-pending":
+        from . import pending
+
+        return pending.main(args.pending)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,120 @@
+"""Corner sets: which pads, supply corners and temperatures a build covers."""
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .pads import PADS
+
+# kit sections selected by each process
+SECTIONS = {
+    "tt": {"mos": "mos_tt", "dio": "dio_tt", "res": "res_typ", "cap": "cap_typ"},
+    "ss": {"mos": "mos_ss", "dio": "dio_ss", "res": "res_wcs", "cap": "cap_wcs"},
+    "ff": {"mos": "mos_ff", "dio": "dio_ff", "res": "res_bcs", "cap": "cap_bcs"},
+}
+KIT_PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
+SIGNOFF_CORNER = {"tt": {}, "ss": {"res": "wcs", "cap": "wcs"}, "ff": {"res": "bcs", "cap": "bcs"}}
+
+
+class CornerError(Exception):
+    pass
+
+
+def volts(value):
+    text = f"{value:.2f}".rstrip("0")
+    if text.endswith("."):
+        text += "0"
+    return text.replace(".", "p")
+
+
+def celsius(value):
+    text = f"{value:g}"
+    return ("m" + text[1:]) if text.startswith("-") else text
+
+
+@dataclass
+class SupplyCorner:
+    process: str
+    vdd: float
+    iovdd: float
+    temperatures: list
+    held_out: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        return f"{KIT_PROCESS[self.process]}_{volts(self.vdd)}V_{volts(self.iovdd)}V"
+
+    def operating(self, temp):
+        return f"{self.name}_{celsius(temp)}C"
+
+    @property
+    def sections(self):
+        return SECTIONS[self.process]
+
+    def signed_off(self):
+        return [self.operating(temp) for temp in self.temperatures + self.held_out]
+
+
+@dataclass
+class CornerSet:
+    path: Path
+    name: str
+    pads: list
+    supplies: list
+    kit_header: str
+
+    def supply(self, name):
+        for supply in self.supplies:
+            if supply.name == name:
+                return supply
+        raise CornerError(f"{self.path}: no supply corner {name}")
+
+    def operating_corners(self):
+        return [(supply, temp) for supply in self.supplies for temp in supply.temperatures]
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CornerError(f"corner set {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"corner set {path} does not parse: {error}") from None
+
+    pads = data.get("pads")
+    if not pads:
+        raise CornerError(f"corner set {path} names no pads")
+    for pad in pads:
+        if pad not in PADS:
+            raise CornerError(f"corner set {path}: pad {pad} has no arc description")
+
+    supplies = []
+    for entry in data.get("supply", []):
+        process = entry.get("process")
+        if process not in SECTIONS:
+            raise CornerError(f"corner set {path}: process {process!r} is not one of tt, ss, ff")
+        try:
+            supply = SupplyCorner(
+                process=process,
+                vdd=float(entry["vdd"]),
+                iovdd=float(entry["iovdd"]),
+                temperatures=[float(t) for t in entry["temperatures"]],
+                held_out=[float(t) for t in entry.get("held_out", [])],
+            )
+        except KeyError as error:
+            raise CornerError(f"corner set {path}: supply corner lacks {error}") from None
+        for temp in supply.temperatures + supply.held_out:
+            if not -40 <= temp <= 125:
+                raise CornerError(f"corner set {path}: temperature {temp} C is outside -40 to 125 C")
+        supplies.append(supply)
+    if not supplies:
+        raise CornerError(f"corner set {path} has no supply corner")
+    names = [supply.name for supply in supplies]
+    if len(set(names)) != len(names):
+        raise CornerError(f"corner set {path}: supply corners repeat: {names}")
+
+    header = data.get("kit_header")
+    if not header:
+        raise CornerError(f"corner set {path} names no kit_header")
+    return CornerSet(path, path.stem, list(pads), supplies, header)

@@ -1,0 +1,35 @@
+"""Make variables and rules for one corner set, printed for the Makefile to include."""
+
+import sys
+
+from . import corners
+
+
+def main(argv):
+    corner_set = corners.load(argv[0])
+    build = argv[1]
+    libraries = []
+    rules = []
+    for supply, temp in corner_set.operating_corners():
+        corner = supply.operating(temp)
+        folder = f"{build}/liberty/{corner}"
+        cells = [f"{folder}/cells/{pad}.lib" for pad in corner_set.pads]
+        library = f"{folder}/ilpadcorner_{corner}.lib"
+        libraries.append(library)
+        for pad, cell in zip(corner_set.pads, cells):
+            rules += [
+                f"{cell}: {build}/sessions/{supply.name}.json $(PACKAGE)",
+                f"\t$(PY) -m ilpadcorner --build $(BUILD) liberty $(CORNERS) {corner} {pad} $@",
+            ]
+        rules += [
+            f"{library}: {' '.join(cells)} $(PACKAGE)",
+            f"\t$(PY) -m ilpadcorner merge $(CORNERS) {corner} $@ {' '.join(cells)}",
+        ]
+    print(f"SUPPLIES := {' '.join(supply.name for supply in corner_set.supplies)}")
+    print(f"LIBRARIES := {' '.join(libraries)}")
+    print("\n".join(rules))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

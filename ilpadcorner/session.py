@@ -1,0 +1,105 @@
+"""Running one supply corner's session, through the cache."""
+
+import json
+import shutil
+from dataclasses import asdict
+from pathlib import Path
+
+from . import decks, measure, netlist, spice
+from .cache import Cache
+from .kit import Kit, read_header
+from .measure import MeasurementError
+from .pads import ARC_PINS, PADS
+
+
+def instances(corner_set, header, kit):
+    result = []
+    for pad_name in corner_set.pads:
+        pad = PADS[pad_name]
+        ports = kit.ports(pad_name)
+        for arc in pad.arcs:
+            if arc not in decks.ARC_CLASSES:
+                continue
+            pin, related, timing_type = ARC_PINS[arc]
+            slews, loads, _ = header.grid(pad_name, pin, related, timing_type)
+            result.append(
+                decks.Instance(f"p{len(result)}", pad, arc, list(slews), list(loads), ports)
+            )
+    return result
+
+
+def build_session(corner_set, supply_name, build="build", kit=None):
+    kit = kit or Kit()
+    kit.confirm_pads(corner_set.pads)
+    header = read_header(kit.liberty(corner_set.kit_header), corner_set.pads)
+    supply = corner_set.supply(supply_name)
+    netlist_path = Path(build) / "netlist" / "sg13g2_io_ilpadcorner.spi"
+    if not netlist_path.is_file():
+        raise FileNotFoundError(f"{netlist_path} is missing; make builds it first")
+    plan = decks.Session(
+        supply,
+        instances(corner_set, header, kit),
+        header,
+        kit.version(),
+        netlist_path.read_text(),
+        spice.version(),
+    )
+    return plan, header, kit, netlist_path
+
+
+def run(corner_set, supply_name, build="build", kit=None):
+    plan, header, kit, netlist_path = build_session(corner_set, supply_name, build, kit)
+    text = plan.text()
+    key = plan.sha256()
+    cache = Cache(Path(build) / "cache")
+    results = cache.get(key)
+    folder = Path(build) / "runs" / supply_name
+    if results is None:
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        shutil.copy(kit.spiceinit, folder / ".spiceinit")
+        shutil.copy(netlist_path, folder / plan.netlist_name)
+        deck = folder / "session.sp"
+        deck.write_text(text)
+        log = spice.run(deck, folder)
+        results = measure.parse(log, plan.points)
+        cache.put(key, results)
+    else:
+        for point in plan.points:
+            missing = [name for name in point.names if name not in results.get(point.id, {})]
+            if missing:
+                raise MeasurementError(
+                    f"cache entry {cache.path(key)} lacks {missing[0]} at point {point.id}"
+                )
+
+    record = {
+        "corner_set": corner_set.name,
+        "supply": supply_name,
+        "process": plan.supply.process,
+        "vdd": plan.supply.vdd,
+        "iovdd": plan.supply.iovdd,
+        "temperatures": plan.supply.temperatures,
+        "deck_sha256": key,
+        "kit_version": plan.kit_version,
+        "ngspice_version": plan.ngspice_version,
+        "instances": [
+            {
+                "id": arc.inst.id,
+                "pad": arc.inst.pad.name,
+                "arc": arc.inst.arc,
+                "slews": arc.inst.slews,
+                "loads": arc.inst.loads,
+            }
+            for arc in plan.arcs
+        ],
+        "points": [asdict(point) for point in plan.points],
+        "results": results,
+    }
+    out = Path(build) / "sessions" / f"{supply_name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    text = json.dumps(record, indent=1, sort_keys=True)
+    # left untouched when unchanged, so make rebuilds no Liberty after a cache hit
+    if not out.is_file() or out.read_text() != text:
+        out.write_text(text)
+    return out

@@ -1,0 +1,99 @@
+"""Convergence study of the transient step limit."""
+
+import argparse
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import corners, decks, measure, spice
+from .kit import Kit, read_header
+from .session import instances
+
+FACTORS = (None, 12.5, 25, 50, 100, 200, 400)
+# (pad, load index, slew index): lightest and heaviest loads, fastest and slowest input
+POINTS = (
+    ("sg13g2_IOPadOut30mA", 0, 0),
+    ("sg13g2_IOPadOut30mA", 0, 6),
+    ("sg13g2_IOPadOut30mA", 5, 0),
+    ("sg13g2_IOPadOut16mA", 0, 0),
+    ("sg13g2_IOPadOut4mA", 0, 0),
+    ("sg13g2_IOPadOut4mA", 5, 0),
+)
+BOUND_PCT = 0.2
+
+
+def run_one(corner_set, supply, pad, point, factor, build):
+    kit = Kit()
+    header = read_header(kit.liberty(corner_set.kit_header), corner_set.pads)
+    netlist_path = Path(build) / "netlist" / "sg13g2_io_ilpadcorner.spi"
+    chosen = [inst for inst in instances(corner_set, header, kit) if inst.pad.name == pad]
+    chosen = [decks.Instance("p0", inst.pad, inst.arc, inst.slews, inst.loads, inst.ports) for inst in chosen]
+    plan = decks.Session(
+        corner_set.supply(supply),
+        chosen,
+        header,
+        kit.version(),
+        netlist_path.read_text(),
+        spice.version(),
+        steps_per_transition=factor,
+        only=[point],
+    )
+    text = plan.text()
+    folder = Path(build) / "study" / f"{pad}_{point[0]}_{point[1]}_{factor or 'own'}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    shutil.copy(netlist_path, folder / plan.netlist_name)
+    (folder / "session.sp").write_text(text)
+    start = time.perf_counter()
+    log = spice.run(folder / "session.sp", folder)
+    seconds = time.perf_counter() - start
+    results = measure.parse(log, plan.points)
+    values = next(values for pid, values in results.items() if "leak" not in pid)
+    return {name[3:]: value for name, value in values.items()}, seconds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ilpadcorner.study")
+    parser.add_argument("corner_set")
+    parser.add_argument("supply")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    corner_set = corners.load(args.corner_set)
+
+    jobs = [(pad, (load, slew), factor) for pad, load, slew in POINTS for factor in FACTORS]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        futures = {
+            job: pool.submit(run_one, corner_set, args.supply, job[0], job[1], job[2], args.build)
+            for job in jobs
+        }
+        outcome = {job: future.result() for job, future in futures.items()}
+
+    print(f"step study at {args.supply}, bound {BOUND_PCT} % between successive halvings")
+    print()
+    print("pad  load  slew  steps  delay_rise  delay_fall  slew_rise  slew_fall  seconds  moved_pct")
+    for pad, load, slew in POINTS:
+        previous = None
+        for factor in FACTORS:
+            values, seconds = outcome[(pad, (load, slew), factor)]
+            quantities = [values[f"{q}_{e}"] * 1e12 for q in ("delay", "slew") for e in ("rise", "fall")]
+            ordered = quantities
+            moved = ""
+            if previous is not None and factor is not None:
+                moved = f"{max(abs(a - b) / b * 100 for a, b in zip(ordered, previous)):.3f}"
+            print(
+                f"{pad}  {load}  {slew}  {factor or 'own'}  "
+                + "  ".join(f"{q:.1f}" for q in ordered)
+                + f"  {seconds:.2f}  {moved}"
+            )
+            if factor is not None:
+                previous = ordered
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

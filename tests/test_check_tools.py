@@ -1,0 +1,53 @@
+import pytest
+
+from ilpadcorner.check_tools import ToolCheckError, check, design, judge
+
+PADS = ["sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA"]
+CLEAN = """
+7. Executing CHECK pass (checking for obvious problems).
+Found and reported 0 problems.
+
+8. Printing statistics.
+
+=== pad_ring ===
+        5    28800 cells
+        1    14400   sg13g2_IOPadOut16mA
+        1    14400   sg13g2_IOPadOut4mA
+        1      9.1   sg13g2_and2_1
+"""
+
+
+def test_clean_log_passes():
+    assert judge(CLEAN, PADS) == []
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Warning: Wire pad_ring.\\core_0 is used but has no driver.",
+        "ABC: Warning: The network is combinational.",
+        "ERROR: Found 3 problems in 'check -assert'.",
+    ],
+)
+def test_any_warning_or_error_fails(line):
+    assert judge(CLEAN.replace("Found and reported", f"{line}\nFound and reported"), PADS) == [line]
+
+
+def test_log_without_statistics_fails():
+    assert "no statistics" in judge(CLEAN.split("8. Printing")[0], PADS)[0]
+
+
+def test_pad_left_out_of_the_mapped_design_fails():
+    failures = judge(CLEAN, PADS + ["sg13g2_IOPadOut30mA"])
+    assert failures == ["the mapped design does not hold one sg13g2_IOPadOut30mA"]
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(ToolCheckError, match="is missing"):
+        check(tmp_path / "absent.lib", PADS, tmp_path / "run")
+
+
+def test_design_drives_each_pad_from_its_own_gate():
+    text = design(PADS)
+    assert "wire core_0 = a & b;" in text and "wire core_1 = a | b;" in text
+    assert "sg13g2_IOPadOut16mA pad1 (.c2p(core_1), .pad(pad_1));" in text
