@@ -1,0 +1,97 @@
+signoff's decks against ours
+============================
+
+signoff simulates every table again from what its configuration says, so its
+decks must describe the circuit that our sessions simulated. We read the arc
+deck that signoff wrote for sg13g2_IOPadOut16mA at typ_1p2V_3p3V_25C
+(``build/signoff/ilpadcorner/models/sg13g2_IOPadOut16mA/typ_1p2V_3p3V_25C/arcs1-0.sp``,
+signoff 1.6c, written by ``make signoff`` in the working tree on 2026-12-20)
+together with its ``leakage.sp`` and ``logic.sp``, and compared them with our
+session deck for ``typ_1p2V_3p3V``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - signoff's deck
+     - our deck
+     - Equal
+   * - MOS sections
+     - ``cornerMOSlv.lib mos_tt``, ``cornerMOShv.lib mos_tt``
+     - the same
+     - yes
+   * - diode, resistor and capacitor sections
+     - ``dio_tt``, ``res_typ``, ``cap_typ``
+     - the same
+     - yes
+   * - other sections
+     - ``cornerHBT.lib hbt_typ`` and ``sg13g2_bondpad.lib``
+     - none
+     - the pads use no HBT and no bond pad model, so nothing changes
+   * - pad netlist
+     - ``build/netlist/sg13g2_io_ilpadcorner.spi``, included as it is
+     - the same file, copied into the run folder
+     - yes
+   * - supplies
+     - ``vdd`` 1.2 V, ``iovdd`` 3.3 V (from ``vddio``), ``vss`` and ``iovss`` 0 V
+     - the same
+     - yes
+   * - temperature
+     - ``.temp 25``
+     - ``option temp=25``
+     - yes
+   * - load
+     - ``cload_pad pad 0``, altered to the table index, outside the pad
+     - ``C*_load`` on the pad net, altered to the table index, outside the pad
+     - yes
+   * - input edge
+     - straight PWL ramp
+     - straight pulse ramp of the same 10-90 % time
+     - yes
+   * - options
+     - ``.option seed=1 reltol=1e-4`` and then, in the arc decks,
+       ``.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+       abstol=3.9e-10``
+     - ``.options reltol=1e-4``
+     - no
+
+The model sections, the netlist and the supplies are equal, which was the
+purpose of the comparison. The options are not: signoff puts our
+``[spice] options`` line first and then its own line, whose ``reltol=1e-3``
+replaces ours in the arc decks. The leakage deck also sets its own
+``abstol=1e-9``, and reports leakage both at the configured ``gmin`` and at
+``gmin=1e-15``. This stands on the pending list as the row
+``project:tool:spice-options``.
+
+The effect on the arc figures was read from ``report.json`` of the CI run of
+2026-12-20 (``.ci/run`` on a clean clone, two cores), by comparing ``table_ps``
+with ``ngspice_ps`` on every arcs item.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pad
+     - worst delay error, grid point
+     - worst slew error, grid point
+     - worst delay error, between points
+     - worst slew error, between points
+   * - sg13g2_IOPadOut4mA
+     - -0.21 %
+     - -0.39 %
+     - -0.27 %
+     - -0.45 %
+   * - sg13g2_IOPadOut16mA
+     - -0.11 %
+     - -0.11 %
+     - -0.17 %
+     - +0.07 %
+   * - sg13g2_IOPadOut30mA
+     - -0.18 %
+     - -0.02 %
+     - -1.09 %
+     - -1.77 %
+
+The grid-point errors, where no interpolation is involved, are the gap between
+the two sides' integration settings and stay within 0.4 %. The largest errors
+are between points of Out30mA at 4 pF, where bilinear interpolation over the
+kit's load interval from 2 to 6 pF adds to that gap.

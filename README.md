@@ -1,0 +1,57 @@
+# ilpadcorner
+
+ilpadcorner re-characterises the IHP SG13G2 I/O pads (`sg13g2_io`) with ngspice at operating corners that the shipped Liberty does not cover. It simulates the kit's pad netlists with the kit's models and writes a Liberty file per pad and corner, merged into one library per corner. Every number in those files comes from our own ngspice runs. The shipped Liberty is read only for its header conventions (thresholds, slew derate, units and index grids) and as a reference to compare against.
+
+## Quick start
+
+On a fresh machine, from the project's root:
+
+    make          # characterise the default corner set and write its Liberty
+    make test     # run the tests
+
+Both commands create the Python environment in `.venv` on first use, from the pinned `requirements.txt` (numpy, scipy, matplotlib, liberty-parser, pytest). The default corner set is `corners/ci.toml`: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA at typ_1p2V_3p3V_25C. Another set is chosen with `make CORNERS=corners/NAME.toml`. The library is written to `build/liberty/typ_1p2V_3p3V_25C/ilpadcorner_typ_1p2V_3p3V_25C.lib`.
+
+## Tools
+
+The project needs these tools on PATH, and `.ci/run` fails if one is missing:
+
+| tool | used for |
+|---|---|
+| ngspice (45) | every characterisation run, with `PDK=ihp-sg13g2` so that the kit's `.spiceinit` finds its models |
+| OpenSTA (`sta`) | reading the libraries, and the interpolation test |
+| Yosys | mapping a small design with each written library (`make check-tools`) |
+| Icarus Verilog (`iverilog`) | playing back the Verilog model, once it is written |
+| signoff | the project's sign-off |
+
+The kit is read where it lies, under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
+
+## Sign-off
+
+The project is signed off by `signoff run signoff/ilpadcorner.toml`, run whole after `make`. Only a last line of `SIGNOFF PASS` is signed off. `signoff/ilpadcorner.toml` is generated from the corner set by `make signoff-config`, so its corners describe exactly the circuits we simulated. What is not met or not built yet stands in `signoff/pending`, one row each, and no release is cut while it holds a row.
+
+Our own checks cover what signoff does not judge:
+
+| command | what it checks |
+|---|---|
+| `make check-kit` | median error of our delay and slew tables against the kit's at each corner the kit ships, at most 25 %, with a histogram per arc class in `build/check-kit/` |
+| `make check-tools` | Yosys maps a small design with each written library, with no error or warning |
+| `make check-pending` | no accuracy check stands on the pending list |
+| `make study-step` | the convergence study of the transient step limit (doc/convergence.rst) |
+
+## Continuous integration
+
+`.ci/run` installs the Python packages, runs `make test`, prints `signoff/pending`, builds the default corner set, runs our own checks and ends with `signoff run signoff/ilpadcorner.toml`, failing when any of them fails. It picks its Python interpreter itself, because with an empty HOME `python3` can be another version.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `ilpadcorner/` | the Python package: kit reading, corners, decks, sessions, measurement, tables, Liberty writer, checks |
+| `ilpadcorner/decks/` | SPICE deck templates |
+| `corners/` | corner sets |
+| `signoff/` | `ilpadcorner.toml` (generated) and `pending` |
+| `liberty/` | committed Liberty samples, compared with a fresh build by signoff's `[[rebuilt]]` |
+| `doc/` | method, studies, measured reports and the design review table |
+| `tests/` | pytest, with our own inputs in `tests/cases/` |
+
+Waveforms, caches and full libraries stay in `build/`, which is never committed. The method is described in doc/method.rst.
