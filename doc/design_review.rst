@@ -1,11 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the
-specification and the plan, and who worked concrete cases through it. Each
-finding below gives the failing case, its severity, the fix, and the test or run
-that covers it. A finding that no test or run covers yet names the part that
-will cover it.
+The findings below are those of the design review of the plan (Design review
+of the architecture, its findings table). Each gives the failing case, its
+severity, the fix, and the test or run that covers it in this project. A finding
+that no test or run covers yet names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -41,12 +40,13 @@ will cover it.
        is timed in doc/ci_time.rst; the ``ci`` set and its faults come with the
        corner work.
    * - 3
-     - The held-out 85 C library interpolated quadratically reads leakage 1.9
-       times high, and at 55 C it can come out negative.
+     - The 85 C library, interpolated quadratically from -40, 25 and 125 C,
+       reads leakage 1.9 times high, and at 55 C it can come out negative.
      - high
      - Leakage is interpolated in its logarithm, everything else
        quadratically, and a unit test returns an exponential within 1 %.
-     - Not yet covered. Comes with the held-out temperature of the corner work.
+     - Not yet covered. Comes with the interpolated temperature of the corner
+       work.
    * - 4
      - The generated corner entries carried no I/O supply, and signoff takes
        only ``bcs`` or ``wcs`` for ``res`` and ``cap``, so the typical corner
@@ -111,6 +111,6 @@ will cover it.
        the slowest corner.
      - Not yet covered. Comes with the three-state pads.
 
-The reviewers also checked triad ordering over the fast, typical and slow kit
-tables of five pads and found every entry ordered, so no finding was raised
+The same review also reports that triad ordering over the fast, typical and
+slow kit tables of five pads held for every entry, so it raised no finding
 there.

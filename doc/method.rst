@@ -116,6 +116,7 @@ input pin gets ``max_transition`` at its last slew index and each output pin
 kit's LEF.
 
 Interpolation is bilinear inside the grid and linear from the last interval
-outside it. ``tests/test_tables.py`` checks this by hand off the grid in both
-axes, in the last interval and beyond the grid, and compares it with OpenSTA's
-``report_dcalc`` at the same four points on a table whose corners all differ.
+outside it. ``tests/test_tables.py`` checks it against values worked out in the
+test, off the grid in both axes, in the last interval and beyond the grid, and
+compares it with OpenSTA's ``report_dcalc`` at four such points on a table whose
+corners all differ.
