@@ -7,7 +7,6 @@ from pathlib import Path
 from string import Template
 
 from . import spice
-from .pads import ARC_PINS
 
 TEMPLATES = Path(__file__).parent / "decks"
 
@@ -37,14 +36,6 @@ class Instance:
     slews: list
     loads: list
     ports: list
-
-    @property
-    def pin(self):
-        return ARC_PINS[self.arc][0]
-
-    @property
-    def related_pin(self):
-        return ARC_PINS[self.arc][1]
 
 
 @dataclass
