@@ -6,7 +6,7 @@ PYTHON_BASE ?= $(firstword $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 NETLIST := $(BUILD)/netlist/sg13g2_io_ilpadcorner.spi
-PACKAGE := $(wildcard ilpadcorner/*.py ilpadcorner/decks/*.sp)
+PACKAGE := $(wildcard ilpadcorner/*.py ilpadcorner/decks/*.sp grids/*.toml)
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -14,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 SET := $(basename $(notdir $(CORNERS)))
 SETMK := $(BUILD)/$(SET).mk
 
-.PHONY: all test check-kit check-tools check-pending sample signoff-config signoff study-step clean FORCE
+.PHONY: all test check-kit check-tools check-disable check-bidirectional check-three-state check-pending report-load grid-study pull-study substrate-study sample signoff-config signoff study-step clean FORCE
 .DELETE_ON_ERROR:
 
 all: libraries
@@ -46,6 +46,16 @@ test: $(VENV)/stamp $(NETLIST)
 check-kit: $(LIBRARIES)
 	$(PY) -m ilpadcorner --build $(BUILD) check-kit $(CORNERS) --report $(BUILD)/check-kit.txt
 
+check-disable: $(LIBRARIES)
+	$(PY) -m ilpadcorner.check_disable $(CORNERS) --build $(BUILD) --arcs disable
+
+# the bidirectional pad's arcs that signoff does not simulate
+check-bidirectional: $(LIBRARIES)
+	$(PY) -m ilpadcorner.check_disable $(CORNERS) --build $(BUILD) --arcs enable,input --pads sg13g2_IOPadInOut30mA
+
+check-three-state: $(LIBRARIES)
+	$(PY) -m ilpadcorner.check_three_state $(CORNERS) --build $(BUILD)
+
 check-tools: $(LIBRARIES)
 	$(PY) -m ilpadcorner.check_tools $(CORNERS) $(BUILD)
 
@@ -65,6 +75,20 @@ signoff: $(LIBRARIES)
 
 study-step: $(NETLIST)
 	$(PY) -m ilpadcorner.study $(CORNERS) typ_1p2V_3p3V --build $(BUILD)
+
+# the load OpenSTA sees on a bidirectional pad at a board load of 1 pF
+report-load: $(LIBRARIES)
+	LIBERTY=$(firstword $(LIBRARIES)) sta -no_splash -exit sta/pad_load.tcl
+
+# adds grid points where interpolation misses; make again afterwards
+grid-study: $(LIBRARIES)
+	$(PY) -m ilpadcorner.grid $(CORNERS) --build $(BUILD)
+
+pull-study: $(VENV)/stamp
+	$(PY) -m ilpadcorner.pull
+
+substrate-study: $(VENV)/stamp
+	$(PY) -m ilpadcorner.substrate $(CORNERS) typ_1p2V_3p3V
 
 clean:
 	rm -rf $(BUILD)

@@ -1,90 +1,436 @@
 Step limit study
 ================
 
-The largest internal step of a transient is the expected output transition
-divided by a factor, and this study chose the factor. The expected transition is
-``0.1 ns + iovdd * C / I`` (doc/method.rst). We halved the step, starting from a
-factor of 12.5, until no delay or slew moved by more than 0.2 % from one halving
-to the next. The run was ``make study-step`` (``python -m ilpadcorner.study
-corners/ci.toml typ_1p2V_3p3V --jobs 2``) under ``taskset -c 0,1`` on
-2026-12-20, at typ_1p2V_3p3V_25C. Each row is one single-pad session of one
-point, so its seconds include loading the models (about 0.5 s).
+The largest internal step of a transient is an expected transition divided by a
+factor, and this study chose the factor. The expected pad transition is
+``0.35 ns + iovdd * C / I``, the expected ``p2c`` transition
+``0.03 ns + 1.4 ns/pF * C + 0.025 * slew``, and the disable transients use the
+pull time constant over twice the factor (doc/method.rst). We halved the step
+until no delay or slew moved by more than 0.2 % from one halving to the next.
 
-The points are the ones where the step matters most: the fastest pad at its
-lightest load with the fastest and the slowest input, and the lightest and
-heaviest loads of the other pads. "own" is ngspice's own step control, whose
-limit is a fiftieth of the transient.
+The run was ``make study-step`` (``python -m ilpadcorner.study corners/ci.toml
+typ_1p2V_3p3V --jobs 7``) on 2026-12-20, at typ_1p2V_3p3V_25C, with the
+generated netlist of that day. Each case is a session of one pad at one index
+pair, run with factors of 12.5, 25, 50, 100 and 200 and with ngspice's own step
+control ("own", whose limit is a fiftieth of the transient). The points are
+those where the step matters most: the lightest and heaviest loads with the
+fastest and the slowest input. The table leaves out 12.5 and 200; the move of the
+25 row is the one from 12.5.
 
 .. list-table::
    :header-rows: 1
 
-   * - Pad, load, slew
-     - Factor
-     - Delay rise (ps)
-     - Delay fall (ps)
-     - Slew rise (ps)
-     - Slew fall (ps)
+   * - Halving
      - Largest move (%)
-     - Seconds
-   * - Out30mA, 2 pF, 0.02 ns
-     - own / 12.5 / 25 / 50 / 100
-     - 1666.4 / 1664.4 / 1664.3 / 1664.3 / 1664.7
-     - 1460.8 / 1468.8 / 1469.2 / 1469.4 / 1469.6
-     - 628.9 / 618.6 / 617.9 / 617.7 / 617.7
-     - 967.5 / 964.7 / 964.4 / 964.4 / 964.4
-     - 25: 0.123, 50: 0.024
-     - 1.08 / 0.98 / 1.65 / 3.68 / 5.58
-   * - Out30mA, 2 pF, 2.5 ns
-     - own / 12.5 / 25 / 50 / 100
-     - 2841.1 / 2864.0 / 2864.1 / 2864.1 / 2864.1
-     - 1616.5 / 1619.4 / 1619.4 / 1619.3 / 1619.3
-     - 626.4 / 618.8 / 617.9 / 617.7 / 617.7
-     - 972.4 / 968.9 / 968.7 / 968.6 / 968.6
-     - 25: 0.137, 50: 0.034
-     - 1.11 / 1.83 / 2.90 / 4.17 / 7.87
-   * - Out30mA, 30 pF, 0.02 ns
-     - own / 12.5 / 25 / 50 / 100
-     - 3548.5 / 3545.8 / 3543.2 / 3541.8 / 3539.5
-     - 3041.8 / 3040.9 / 3038.4 / 3041.0 / 3042.4
-     - 3848.2 / 3815.3 / 3808.7 / 3807.2 / 3806.4
-     - 3600.1 / 3577.6 / 3570.8 / 3569.0 / 3568.6
-     - 25: 0.190, 50: 0.086
-     - 1.09 / 1.09 / 1.26 / 1.63 / 2.47
-   * - Out16mA, 1 pF, 0.02 ns
-     - own / 12.5 / 25 / 50 / 100
-     - 1326.6 / 1324.2 / 1324.3 / 1324.4 / 1324.7
-     - 1116.4 / 1122.7 / 1123.2 / 1123.3 / 1123.5
-     - 475.9 / 470.0 / 469.6 / 469.4 / 469.4
-     - 585.8 / 581.0 / 581.0 / 580.9 / 580.9
-     - 25: 0.080, 50: 0.035
-     - 0.90 / 1.14 / 1.36 / 2.58 / 3.88
-   * - Out4mA, 1 pF, 0.02 ns
-     - own / 12.5 / 25 / 50 / 100
-     - 1317.9 / 1317.9 / 1316.0 / 1315.2 / 1315.2
-     - 1137.9 / 1139.6 / 1141.6 / 1142.5 / 1142.7
-     - 1049.4 / 1034.7 / 1033.8 / 1033.1 / 1032.9
-     - 948.1 / 944.6 / 942.6 / 942.1 / 941.8
-     - 25: 0.206, 50: 0.080
-     - 0.55 / 0.73 / 0.83 / 0.82 / 1.35
-   * - Out4mA, 10 pF, 0.02 ns
-     - own / 12.5 / 25 / 50 / 100
-     - 5226.9 / 5205.5 / 5203.3 / 5202.1 / 5201.9
-     - 4982.9 / 4968.9 / 4965.9 / 4966.9 / 4965.8
-     - 9095.8 / 9079.6 / 9062.8 / 9061.8 / 9061.0
-     - 8457.0 / 8379.9 / 8373.9 / 8368.5 / 8368.2
-     - 25: 0.185, 50: 0.065
-     - 0.64 / 0.67 / 0.81 / 0.88 / 1.14
+     - Where
+   * - 12.5 to 25
+     - 1.342
+     - TriOut16mA enable, lightest load, fastest input
+   * - 25 to 50
+     - 0.291
+     - InOut30mA enable, lightest load, fastest input
+   * - 50 to 100
+     - 0.113
+     - InOut30mA disable, lightest load, fastest input
+   * - 100 to 200
+     - 0.083
+     - TriOut16mA disable, lightest load, fastest input
 
-"Largest move" is the largest change of the four figures from the previous
-halving. The run also went on to factors of 200 and 400, where the figures
-moved by at most 0.054 %, which is the noise of the step control itself.
+So 50 is the coarsest factor whose next halving moves no figure by more than
+0.2 %, and ``decks.STEPS_PER_TRANSITION`` is 50. ngspice's own step control missed
+by up to 5.4 % (the IOPadIn fall slew at the lightest load and fastest input,
+against the 100 row), so a limit is needed.
 
-Going from 25 to 50 moved no figure by more than 0.086 %, while going from 12.5
-to 25 moved the Out4mA fall slew at 1 pF by 0.206 %. So 25 is the coarsest
-factor that meets the 0.2 % rule, and ``decks.STEPS_PER_TRANSITION`` is 25.
-ngspice's own step control missed by up to 1.8 % (the Out30mA rise slew at
-2 pF), so a limit is needed. Halving the step from 25 to 50 costs up to twice the
-time at light loads.
+.. list-table::
+   :header-rows: 1
 
-In the default session the three output pads share one transient per pass, and
-a pass took 3.6 s on average in the CI run of the same day (doc/ci_time.rst).
+   * - Pad, arc, load, slew index
+     - Factor
+     - Delay rise / fall (ps)
+     - Slew rise / fall (ps)
+     - Move from the previous factor (%)
+   * - Out30mA output, 0, 0
+     - own
+     - 1666.2 / 1460.0
+     - 623.3 / 964.4
+     - 
+   * - Out30mA output, 0, 0
+     - 25
+     - 1664.1 / 1469.0
+     - 618.1 / 964.5
+     - 0.371
+   * - Out30mA output, 0, 0
+     - 50
+     - 1664.3 / 1469.4
+     - 617.8 / 964.4
+     - 0.060
+   * - Out30mA output, 0, 0
+     - 100
+     - 1664.4 / 1469.5
+     - 617.7 / 964.4
+     - 0.011
+   * - Out30mA output, 0, last
+     - own
+     - 2840.6 / 1617.5
+     - 623.6 / 970.6
+     - 
+   * - Out30mA output, 0, last
+     - 25
+     - 2864.1 / 1619.5
+     - 618.4 / 968.7
+     - 0.303
+   * - Out30mA output, 0, last
+     - 50
+     - 2864.1 / 1619.3
+     - 617.8 / 968.7
+     - 0.105
+   * - Out30mA output, 0, last
+     - 100
+     - 2864.1 / 1619.3
+     - 617.7 / 968.6
+     - 0.010
+   * - Out30mA output, last, 0
+     - own
+     - 3546.3 / 3038.9
+     - 3811.3 / 3577.7
+     - 
+   * - Out30mA output, last, 0
+     - 25
+     - 3542.1 / 3040.4
+     - 3810.7 / 3570.7
+     - 0.212
+   * - Out30mA output, last, 0
+     - 50
+     - 3541.2 / 3039.6
+     - 3807.4 / 3568.6
+     - 0.087
+   * - Out30mA output, last, 0
+     - 100
+     - 3539.5 / 3042.0
+     - 3806.4 / 3568.5
+     - 0.080
+   * - Out16mA output, 0, 0
+     - own
+     - 1326.1 / 1118.9
+     - 471.7 / 584.1
+     - 
+   * - Out16mA output, 0, 0
+     - 25
+     - 1324.4 / 1122.8
+     - 470.5 / 581.3
+     - 0.363
+   * - Out16mA output, 0, 0
+     - 50
+     - 1324.1 / 1123.2
+     - 469.6 / 581.0
+     - 0.185
+   * - Out16mA output, 0, 0
+     - 100
+     - 1324.4 / 1123.3
+     - 469.4 / 580.9
+     - 0.035
+   * - Out4mA output, 0, 0
+     - own
+     - 1317.6 / 1139.9
+     - 1047.0 / 954.2
+     - 
+   * - Out4mA output, 0, 0
+     - 25
+     - 1316.8 / 1141.1
+     - 1033.9 / 942.1
+     - 0.424
+   * - Out4mA output, 0, 0
+     - 50
+     - 1315.5 / 1142.3
+     - 1033.0 / 942.1
+     - 0.103
+   * - Out4mA output, 0, 0
+     - 100
+     - 1315.2 / 1142.7
+     - 1032.9 / 941.9
+     - 0.032
+   * - Out4mA output, last, 0
+     - own
+     - 5219.3 / 4986.3
+     - 9092.8 / 8441.9
+     - 
+   * - Out4mA output, last, 0
+     - 25
+     - 5202.5 / 4967.4
+     - 9061.7 / 8370.9
+     - 0.282
+   * - Out4mA output, last, 0
+     - 50
+     - 5202.1 / 4966.9
+     - 9062.0 / 8369.5
+     - 0.017
+   * - Out4mA output, last, 0
+     - 100
+     - 5202.2 / 4966.8
+     - 9061.1 / 8368.3
+     - 0.014
+   * - In input, 0, 0
+     - own
+     - 73.9 / 430.4
+     - 57.6 / 129.7
+     - 
+   * - In input, 0, 0
+     - 25
+     - 73.8 / 431.2
+     - 56.6 / 123.2
+     - 0.397
+   * - In input, 0, 0
+     - 50
+     - 73.8 / 431.2
+     - 56.5 / 123.1
+     - 0.111
+   * - In input, 0, 0
+     - 100
+     - 73.8 / 431.2
+     - 56.5 / 123.1
+     - 0.009
+   * - In input, 0, last
+     - own
+     - -792.2 / 2220.3
+     - 126.9 / 138.8
+     - 
+   * - In input, 0, last
+     - 25
+     - -788.8 / 2227.8
+     - 121.2 / 132.7
+     - 0.922
+   * - In input, 0, last
+     - 50
+     - -788.8 / 2227.8
+     - 121.2 / 132.4
+     - 0.201
+   * - In input, 0, last
+     - 100
+     - -788.8 / 2227.8
+     - 121.1 / 132.4
+     - 0.057
+   * - In input, last, last
+     - own
+     - -624.4 / 2378.6
+     - 403.5 / 327.5
+     - 
+   * - In input, last, last
+     - 25
+     - -622.4 / 2385.9
+     - 389.3 / 321.1
+     - 0.996
+   * - In input, last, last
+     - 50
+     - -622.6 / 2385.9
+     - 388.6 / 320.2
+     - 0.251
+   * - In input, last, last
+     - 100
+     - -622.6 / 2385.9
+     - 388.5 / 320.0
+     - 0.063
+   * - TriOut16mA output, 0, 0
+     - own
+     - 1383.8 / 1195.8
+     - 474.4 / 546.7
+     - 
+   * - TriOut16mA output, 0, 0
+     - 25
+     - 1382.0 / 1200.5
+     - 471.6 / 546.6
+     - 0.449
+   * - TriOut16mA output, 0, 0
+     - 50
+     - 1382.0 / 1200.7
+     - 470.9 / 546.1
+     - 0.158
+   * - TriOut16mA output, 0, 0
+     - 100
+     - 1382.1 / 1200.8
+     - 470.8 / 546.0
+     - 0.023
+   * - TriOut16mA enable, 0, 0
+     - own
+     - 1377.3 / 1046.5
+     - 482.3 / 358.2
+     - 
+   * - TriOut16mA enable, 0, 0
+     - 25
+     - 1374.9 / 1048.8
+     - 476.5 / 352.2
+     - 1.342
+   * - TriOut16mA enable, 0, 0
+     - 50
+     - 1375.0 / 1048.9
+     - 475.8 / 351.6
+     - 0.175
+   * - TriOut16mA enable, 0, 0
+     - 100
+     - 1375.0 / 1048.9
+     - 475.7 / 351.4
+     - 0.067
+   * - TriOut16mA disable, 0, 0
+     - own
+     - 2405.7 / 3010.8
+     - - / -
+     - 
+   * - TriOut16mA disable, 0, 0
+     - 25
+     - 2404.6 / 3011.4
+     - - / -
+     - 0.044
+   * - TriOut16mA disable, 0, 0
+     - 50
+     - 2404.2 / 3009.9
+     - - / -
+     - 0.049
+   * - TriOut16mA disable, 0, 0
+     - 100
+     - 2403.7 / 3012.4
+     - - / -
+     - 0.081
+   * - TriOut16mA output, last, last
+     - own
+     - 2610.1 / 2492.9
+     - 2397.0 / 2214.1
+     - 
+   * - TriOut16mA output, last, last
+     - 25
+     - 2608.0 / 2492.1
+     - 2380.9 / 2200.6
+     - 0.265
+   * - TriOut16mA output, last, last
+     - 50
+     - 2608.6 / 2494.4
+     - 2379.1 / 2199.2
+     - 0.090
+   * - TriOut16mA output, last, last
+     - 100
+     - 2608.3 / 2495.2
+     - 2378.6 / 2199.3
+     - 0.033
+   * - TriOut16mA enable, last, last
+     - own
+     - 2609.9 / 2186.5
+     - 2385.6 / 2175.1
+     - 
+   * - TriOut16mA enable, last, last
+     - 25
+     - 2606.1 / 2183.1
+     - 2380.6 / 2149.9
+     - 0.246
+   * - TriOut16mA enable, last, last
+     - 50
+     - 2605.9 / 2185.1
+     - 2379.3 / 2149.5
+     - 0.089
+   * - TriOut16mA enable, last, last
+     - 100
+     - 2604.7 / 2186.0
+     - 2378.6 / 2149.1
+     - 0.044
+   * - TriOut16mA disable, last, last
+     - own
+     - 12338.0 / 13261.6
+     - - / -
+     - 
+   * - TriOut16mA disable, last, last
+     - 25
+     - 12337.8 / 13265.7
+     - - / -
+     - 0.118
+   * - TriOut16mA disable, last, last
+     - 50
+     - 12335.2 / 13261.3
+     - - / -
+     - 0.033
+   * - TriOut16mA disable, last, last
+     - 100
+     - 12335.7 / 13260.9
+     - - / -
+     - 0.004
+   * - InOut30mA output, 0, 0
+     - own
+     - 1579.5 / 1453.7
+     - 463.0 / 873.8
+     - 
+   * - InOut30mA output, 0, 0
+     - 25
+     - 1577.4 / 1461.5
+     - 460.1 / 872.5
+     - 0.321
+   * - InOut30mA output, 0, 0
+     - 50
+     - 1577.4 / 1461.6
+     - 459.7 / 872.3
+     - 0.090
+   * - InOut30mA output, 0, 0
+     - 100
+     - 1577.5 / 1461.8
+     - 459.5 / 872.2
+     - 0.037
+   * - InOut30mA enable, 0, 0
+     - own
+     - 1558.4 / 1112.4
+     - 492.9 / 334.7
+     - 
+   * - InOut30mA enable, 0, 0
+     - 25
+     - 1556.5 / 1114.8
+     - 487.9 / 331.1
+     - 0.909
+   * - InOut30mA enable, 0, 0
+     - 50
+     - 1556.7 / 1115.0
+     - 487.2 / 330.1
+     - 0.291
+   * - InOut30mA enable, 0, 0
+     - 100
+     - 1556.7 / 1115.0
+     - 487.1 / 330.0
+     - 0.048
+   * - InOut30mA disable, 0, 0
+     - own
+     - 2008.3 / 3228.5
+     - - / -
+     - 
+   * - InOut30mA disable, 0, 0
+     - 25
+     - 2008.3 / 3226.4
+     - - / -
+     - 0.037
+   * - InOut30mA disable, 0, 0
+     - 50
+     - 2006.8 / 3229.1
+     - - / -
+     - 0.085
+   * - InOut30mA disable, 0, 0
+     - 100
+     - 2004.5 / 3231.2
+     - - / -
+     - 0.113
+   * - InOut30mA input, 0, 0
+     - own
+     - 74.0 / 430.8
+     - 57.3 / 128.6
+     - 
+   * - InOut30mA input, 0, 0
+     - 25
+     - 73.8 / 431.2
+     - 56.6 / 123.2
+     - 0.362
+   * - InOut30mA input, 0, 0
+     - 50
+     - 73.8 / 431.2
+     - 56.5 / 123.2
+     - 0.114
+   * - InOut30mA input, 0, 0
+     - 100
+     - 73.8 / 431.2
+     - 56.5 / 123.1
+     - 0.026
+
+
+A session of the default set, with all six pads and all three transient groups,
+ran 42 passes in 16 minutes on one core of this machine (``make`` of
+2026-12-20), about 23 s a pass. The CI run on two cores is in doc/ci_time.rst.

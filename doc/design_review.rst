@@ -67,14 +67,18 @@ that no test or run covers yet names the part that will cover it.
      - ``tests/test_decks.py`` (``test_options_come_from_one_place``). signoff's
        arc decks set their own options after ours, which stands on the pending
        list as a ``tool:`` row with the measured gap in doc/signoff_deck.rst.
-       The interpolation share comes with the grid study.
+       The grid study's interpolation share is 0.9 of the bound, which leaves
+       the measured gap of 0.4 % (doc/method.rst).
    * - 6
      - Refinement decided per temperature gives tables with different indexes,
        so temperature interpolation entry by entry breaks.
      - medium
      - A grid study per pad and arc class at a set's extreme corners writes a
        committed grid file that every session uses at every temperature.
-     - Not yet covered. Comes with the grid study.
+     - ``make grid-study`` writes ``grids/PAD.toml``, which every session uses at
+       every temperature (doc/method.rst, ``tests/test_grid.py``). It has run at
+       the typical corner only; its runs at a set's extreme corners come with the
+       corner work.
    * - 7
      - The planted slot fault edits the slot function that both writers use,
        so a view check that finds slots through it cannot catch it.
@@ -90,8 +94,9 @@ that no test or run covers yet names the part that will cover it.
        the README states the OpenSTA effect, and a timed path at 1 pF measures
        it.
      - Partly covered. Our decks and signoff's both place the load outside the
-       pad (doc/signoff_deck.rst). The README figure comes with the
-       three-state pads, and the timed path with the SDF writer.
+       pad (doc/signoff_deck.rst), and the README gives the figure from
+       ``sta/pad_load.tcl`` on our library. The timed path comes with the SDF
+       writer.
    * - 9
      - The kit header's ``default_max_capacitance`` (0.3 pF) and
        ``default_max_transition`` (1.2 ns) lie below the pad grids, so every pad
@@ -109,8 +114,67 @@ that no test or run covers yet names the part that will cover it.
      - The 10 % is counted from the pad's level just before the edge, and the
        pull is sized per pad so that the sag stays under 2 % of the swing at
        the slowest corner.
-     - Not yet covered. Comes with the three-state pads.
+     - ``tests/test_pull.py`` (the 4 mA pad at ss, 125 C with a 1 kOhm pull sags
+       38 %, with its sized 50 kOhm pull 0.83 %; every committed pull is the one
+       the study chooses) and ``tests/test_characterise.py`` (a sag just past
+       2 % fails), doc/disable.rst.
 
 The same review also reports that triad ordering over the fast, typical and
 slow kit tables of five pads held for every entry, so it raised no finding
 there.
+
+Review of the three-state and input pads
+----------------------------------------
+
+The three-state and input pads changed the architecture: one instance per pad
+with three transient groups, a behavioural pull and drive on the pad, merged
+MOS fingers in the generated netlist, and a new step rule. A reviewer who had no
+part in it was given the specification, the plan and a description of the
+change, worked cases through it in ngspice and reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - At ss, 1.08 V and 3.0 V, 125 C, Out16mA at 1 pF and 0.02 ns rises in
+       2.286 ns with a 0.707 ns slew and settles at 2.750 ns, past its window's
+       end at 3.775 ns less two slews; every output and enable edge of that pass
+       failed the window check, because the path allowance and the expected
+       transition fitted typical only.
+     - high
+     - Path allowances and expected transitions are scaled per process, by 2 at
+       ss, and the disable path allowance is 3 ns, since c2p_en to the driver
+       turning off takes about 2.4 ns on InOut30mA at typical.
+     - ``tests/test_decks.py``
+       (``test_slow_corner_windows_cover_its_slower_paths``), and a run of all
+       six pads at ss, 125 C at the four extreme index pairs
+       (doc/three_state.rst), where the smallest margin was 1.48 ns.
+   * - 12
+     - The disable tables are 2 to 9 times the kit's, because a pull weak enough
+       to sag the driven level by less than 2 % puts the pull's RC time into the
+       delay (TriOut16mA, 10 kOhm, 10 pF: about 12.5 ns against 1.36 ns), and a
+       median pooled over all tables of a corner does not show it.
+     - high
+     - No change to the definition, which is the one the plan and the issue
+       prescribe. ``make check-kit`` prints the median of each arc class and
+       table beside the pooled median that gates, and doc/kit_comparison.rst
+       states the disable and input-rise classes with their cause.
+     - ``make check-kit`` output in CI, doc/kit_comparison.rst. The pooled
+       median is the gate signoff's own reference check would apply.
+   * - 13
+     - The p2c load of one pass's core transient stayed on InOut30mA through the
+       next pass's pad-side transients, adding 0.023 pF times 1.2 V of charge to
+       its vdd energy and making neighbouring entries differ by 74 %.
+     - medium
+     - The pad and disable groups set the p2c load back to 1 fF.
+     - ``tests/test_decks.py`` (``test_p2c_load_is_reset_for_the_pad_side_arcs``).
+
+The reviewer found no fault in the enable hold, the input drive, the merged
+fingers (merged and unmerged Out16mA at ss, 125 C agreed to seven digits) or the
+leakage operating points.

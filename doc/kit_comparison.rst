@@ -5,11 +5,13 @@ Comparison with the kit's tables
 corner of the set that the kit ships. Each of our tables is looked up at each
 point of the kit's grid, and the error is ours less the kit's, over the kit's
 value. The specification's bound for plain netlists, a median of 25 %, gates CI
-for each corner. signoff's own reference check finds no kit cell for the pad
-library and reports N/A, so this check stands in for it.
+for each corner, taken over all delays and slews of the corner as signoff's own
+reference check defines it. That check finds no kit cell for the pad library and
+reports N/A, so this one stands in for it. The median of each arc class and
+table is printed beside it, and a class above 25 % is named, but does not gate.
 
-The CI run of 2026-12-20 (``.ci/run`` on a clean clone) gave, at
-typ_1p2V_3p3V_25C:
+The run of 2026-12-20 (``make check-kit`` on the library of the six pads) gave,
+at typ_1p2V_3p3V_25C, a median of 7.47 % over 1848 entries:
 
 .. list-table::
    :header-rows: 1
@@ -17,36 +19,73 @@ typ_1p2V_3p3V_25C:
    * - Arc class
      - Table
      - Entries
-     - Median of magnitude
-     - Signed median
-     - Worst
+     - Median of magnitude (%)
+     - Signed median (%)
+     - Worst (%)
    * - output
-     - cell_rise
-     - 126
-     - 6.08 %
-     - -6.08 %
-     - -11.40 %
+     - cell_rise / cell_fall
+     - 210 / 210
+     - 7.13 / 9.07
+     - -7.13 / -9.07
+     - -11.39 / -14.54
    * - output
-     - cell_fall
-     - 126
-     - 8.72 %
-     - -8.72 %
-     - -14.54 %
-   * - output
-     - rise_transition
-     - 126
-     - 3.31 %
-     - -3.31 %
-     - -8.10 %
-   * - output
-     - fall_transition
-     - 126
-     - 2.66 %
-     - -2.66 %
-     - -6.27 %
+     - rise / fall_transition
+     - 210 / 210
+     - 4.46 / 3.29
+     - -4.46 / -3.29
+     - -8.56 / -7.41
+   * - enable
+     - cell_rise / cell_fall
+     - 84 / 84
+     - 9.12 / 11.56
+     - -9.12 / -11.56
+     - -11.04 / -14.53
+   * - enable
+     - rise / fall_transition
+     - 84 / 84
+     - 3.81 / 6.85
+     - -3.81 / -6.85
+     - -7.05 / -12.39
+   * - input
+     - cell_rise / cell_fall
+     - 84 / 84
+     - 67.71 / 1.33
+     - -67.71 / -1.33
+     - -1051.15 / -4.41
+   * - input
+     - rise / fall_transition
+     - 84 / 84
+     - 4.60 / 6.44
+     - -4.60 / -6.44
+     - -10.34 / -8.79
+   * - disable
+     - cell_rise / cell_fall
+     - 84 / 84
+     - 225.64 / 202.65
+     - +225.64 / +202.65
+     - +952.73 / +850.77
+   * - disable
+     - rise / fall_transition
+     - 84 / 84
+     - 1862.58 / 1422.19
+     - +1862.58 / +1422.19
+     - +8290.02 / +7000.97
 
-The median over all 504 entries was 5.19 %. Our delays lie consistently below
-the kit's, by most at light loads. The worst delay entry, Out4mA rise at 0.02 ns
-and 1 pF, reads 1.315 ns against the kit's 1.485 ns. We did not find out how the
-kit's tables were made, so the cause of the offset is not known. The histograms
-are written to ``build/check-kit/CORNER_ARC.png``.
+Output and enable delays lie consistently below the kit's, by most at light
+loads: the Out4mA rise at 0.02 ns and 1 pF reads 1.315 ns against the kit's
+1.485 ns. We did not find out how the kit's tables were made, so the cause of
+that offset is not known.
+
+Two classes differ by what they measure, not by how well.
+
+* The kit's input rise delay stays near 0.08 ns at every slew, as if it were
+  measured from the pad's crossing of the receiver's own threshold. Ours runs
+  from the pad's 50 % crossing, as the header's thresholds say, and turns
+  negative at slow slews (doc/input.rst). The input fall delay, where both
+  follow the same thresholds, agrees within 1.3 %.
+* The kit's disable tables hardly change with load. Ours follow the plan's
+  definition, a pull to the other rail that sags the driven level by less than
+  2 %, so they hold the pull's RC time (doc/disable.rst), and the disable
+  transition is the slope of that RC movement.
+
+The histograms are written to ``build/check-kit/CORNER_ARC.png``.

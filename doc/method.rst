@@ -12,61 +12,107 @@ Netlist
 -------
 
 The decks include ``build/netlist/sg13g2_io_ilpadcorner.spi``, which make
-generates from the kit's ``sg13g2_io.spi``. With ngspice 45 the kit's
-``dantenna`` diode stops a transient with "Timestep too small" as soon as a gate
-node settles near its rail. The generated netlist therefore calls
-``dantenna_notransit``, a copy of the kit's subcircuit whose ``darea`` and
-``dperim`` models carry ``tt=0``. The copy is taken from the kit's
-``diodes.lib`` at build time. The transit time only acts while the diode
-conducts forward, which a load within the rails never causes. The
-``sub!`` node of the protection resistor ``rppd`` is tied to ``iovss`` in the
-subcircuits that have an ``iovss`` port.
+generates from the kit's ``sg13g2_io.spi`` in three steps.
+
+1. With ngspice 45 the kit's ``dantenna`` diode stops a transient with "Timestep
+   too small" as soon as a gate node settles near its rail. The generated netlist
+   calls ``dantenna_notransit``, a copy of the kit's subcircuit whose ``darea``
+   and ``dperim`` models carry ``tt=0``, taken from the kit's ``diodes.lib`` at
+   build time. The transit time only acts while the diode conducts forward, which
+   a load within the rails never causes.
+2. The ``sub!`` node of the protection resistor ``rppd`` is tied to ``iovss``.
+   In the kit's text it is a node of its own in every resistor, which ngspice
+   leaves floating, and then the operating point does not converge
+   (doc/input.rst).
+3. Parallel MOS fingers of one size that share gate and bulk and connect the same
+   two nodes, in either order, become one instance with ``m`` set to their count.
+   The kit's wrappers pass ``m`` to PSP and are source and drain symmetric at one
+   finger. The 30 mA clamps, for example, go from 45 instances to two. Every
+   instance of a session is evaluated at every time step, so this halved the
+   session time.
 
 The same file is given to signoff with its ``netlist`` key, so both sides
-simulate one circuit. ``tests/test_netlist.py`` compares the two netlists by a
-second simulation on the rising edge of Out16mA at typical and 1 pF, where the
-kit's netlist still converges. In the run of 2026-12-20 the delays were
-1331.026 ps (kit) and 1331.012 ps (generated), and the 10-90 % slews
-471.553 ps and 471.538 ps.
+simulate one circuit. ``tests/test_netlist.py`` compares it with the kit's own
+netlist by a second simulation on the rising edge of Out16mA at typical and 1 pF,
+where the kit's netlist still converges. In the run of 2026-12-20 the delays were
+1331.026 ps (kit) and 1331.012 ps (generated, with and without merged fingers),
+and the 10-90 % slews 471.553 ps and 471.538 ps.
 
-Sessions and decks
-------------------
+Sessions
+--------
 
-The deck is built from the templates in ``ilpadcorner/decks/``. Each pad and arc
-class gets its own instance with its own supply sources, so the current of each
-supply can be integrated per pad. The ``.control`` script is generated in
-Python and written out point by point: for every temperature it sets
-``option temp``, runs an operating point for each static input state, and then
-for every load and slew index it alters the load capacitors and the input
-sources, runs one transient and makes its measurements. Each point is framed by
-``echo ilpc-point ID`` and ``echo ilpc-end ID`` lines, and every plot is
-destroyed once measured.
+The deck is built from the templates in ``ilpadcorner/decks/``. Each pad gets
+one instance with its own supply sources, so the current of each supply can be
+integrated per pad, and all of its arcs are measured on that instance. One
+instance per pad matters because ngspice evaluates every device at every step:
+with an instance per arc class, a transient that exercised two of nine instances
+ran eight times slower than the two alone.
 
-All pad-side edges of a pass share one transient. The input source is a pulse
-that rises at 0.1 ns and falls once the rise has settled, so each transient
-measures both edges. A window per edge is the input ramp plus 3 ns plus four
-expected output transitions, where the expected transition is
-``0.1 ns + iovdd * C / I``, with ``I`` the drive current in the pad's name. The
-largest internal step is this expected transition divided by 25. The
-convergence study in doc/convergence.rst chose that figure. The transient stops
-at the next half nanosecond past the last window, because ngspice can fail to
-place its very last point.
+The ``.control`` script is generated in Python. For every temperature it sets
+``option temp``, runs one operating point per static state, and then for every
+load and slew index runs up to three transients, one per group:
 
-A transient that stops before its last window ends is run again with half the
-step, twice at most. The script prints the time the transient reached, and the
-measurement parser fails the session, naming the point, if that time lies before
-the window end. ngspice exits with 1 after any failed analysis, also one that a
-retry replaced, so completeness is judged from the log, point by point.
+.. list-table::
+   :header-rows: 1
 
-The ngspice options come from ``ilpadcorner.spice.OPTIONS`` (``reltol=1e-4``) and
-are written both into our decks and into signoff's ``[spice] options``.
+   * - Group
+     - Arcs
+     - Largest step
+   * - pad
+     - output rise and fall; on three-state pads then Z to 1 and Z to 0
+     - expected pad transition / 50
+   * - disable
+     - 1 to Z, then 0 to Z (doc/disable.rst)
+     - pull time constant / 100
+   * - core
+     - input rise and fall through an ideal drive; the pad capacitance of
+       three-state pads at the first index
+     - expected ``p2c`` transition / 50
 
-Measurement
------------
+The expected pad transition is ``0.35 ns + iovdd * C / I``, with ``I`` the drive
+current in the pad's name, and the expected ``p2c`` transition
+``0.03 ns + 1.4 ns/pF * C + 0.025 * slew``. The convergence study in
+doc/convergence.rst chose the divisors. A pad that takes no part in a group is
+held at rest: its driver on and low, or its pad held low.
+
+Each edge has a window of the input ramp, 1.5 ns (1 ns for ``p2c``) and four
+expected transitions. The transient stops at the next half nanosecond past the
+last window, because ngspice can fail to place its very last point. A transient
+that stops before its last window ends is run again with half the step, twice at
+most. The script prints the time reached, and the parser fails the session,
+naming the point, if it lies before the window end. Standard error is written
+into the same log line by line, and an operating point that only ngspice's
+pseudo-transient fallback reached also fails the session.
+
+The ngspice options come from ``ilpadcorner.spice.OPTIONS`` (``reltol=1e-4
+klu``) and are written both into our decks and into signoff's
+``[spice] options``.
+
+Stimulus and measurement
+------------------------
 
 Thresholds, slew derate and units are read from the kit's
 ``sg13g2_io_typ_1p2V_3p3V_25C.lib`` with liberty-parser. Each threshold is a
-share of the pin's own supply: the pad swings to ``iovdd``, ``c2p`` to ``vdd``.
+share of the pin's own supply: the pad swings to ``iovdd``, ``c2p``, ``c2p_en``
+and ``p2c`` to ``vdd``. Every input edge is a straight PWL ramp whose 10-90 %
+time is the table slew times the derate, so the full ramp lasts slew / 0.8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc class
+     - Stimulus
+   * - output
+     - ``c2p`` rises, then falls; ``c2p_en`` high
+   * - enable
+     - ``c2p_en`` rises with ``c2p`` high while a 1 mS pull holds the pad low,
+       released as the edge starts (Z to 1); after a disable, the same from a pad
+       held high with ``c2p`` low (Z to 0)
+   * - disable
+     - doc/disable.rst
+   * - input
+     - the pad follows a ramp through a 1 S drive, with no pad load and, on the
+       bidirectional pad, ``c2p_en`` and ``c2p`` low
 
 .. list-table::
    :header-rows: 1
@@ -77,26 +123,28 @@ share of the pin's own supply: the pad swings to ``iovdd``, ``c2p`` to ``vdd``.
      - from the input's 50 % crossing to the output's 50 % crossing
    * - transition
      - 10 % to 90 % of the swing, divided by ``slew_derate_from_library``
-   * - input ramp
-     - a straight ramp whose 10-90 % time is the table slew times the derate,
-       so the full ramp lasts slew / 0.8
    * - internal energy
      - the charge each supply gives over the edge's window times its voltage,
-       less the leakage of the state after the edge over the window, and less
-       ``C * iovdd^2`` for ``iovdd`` on a rising pad; written per supply with
-       ``related_pg_pin``
-   * - input capacitance
-     - the charge the ``c2p`` source gives over the edge divided by ``vdd``,
-       averaged over every point of the corner, per edge
+       less the leakage of the state the edge ends in, and less ``C * V^2`` of
+       the load where that supply charges it (``iovdd`` on a rising pad, ``vdd``
+       on a rising ``p2c``); written per supply with ``related_pg_pin``
+   * - pin capacitance
+     - the charge the pin's source gives over an edge divided by the swing,
+       averaged over every point, per edge; on the pad of a three-state or
+       bidirectional pad with the driver off
    * - leakage
      - operating point current of each supply times its voltage, for each static
-       input state, written with ``when`` and ``related_pg_pin``
+       state, with ``when`` and ``related_pg_pin``
+
+A disabled three-state pad that nothing drives keeps the level it was last
+driven to. In its leakage states the 1 mS pull stands for that, and its ``when``
+names the pad's level (``!c2p_en&c2p&pad``), because a floating pad node stops
+the operating point of the whole session.
 
 A measurement that ngspice cannot make prints no value, and the parser raises an
 error that names the measurement, the point and the session log. No point is
-ever given a default. The characterisation also fails a point whose output
-settles less than two measured transitions before its window ends, because the
-energy integral would be cut short.
+ever given a default. The characterisation also fails an edge that settles less
+than two measured transitions before its window ends.
 
 Results are cached in ``build/cache`` under the SHA-256 of the deck text. The
 deck text holds the kit version (the changelog heading and a digest of every
@@ -108,12 +156,51 @@ that does not parse is an error that names the file.
 Liberty
 -------
 
-Tables are NLDM on the kit's template names and on each pad pin's own kit grid,
-index_1 input slew and index_2 the load placed outside the pad, in pF. Each
-input pin gets ``max_transition`` at its last slew index and each output pin
+Tables are NLDM on each pin's own kit grid, with the kit's template names,
+index_1 input slew and index_2 the load placed outside the pad, in pF. A grid
+that gained points gets a template of its own size (``delay_template_8x6``). Each input
+pin gets ``max_transition`` at its last slew index and each output pin
 ``max_capacitance`` at its last load index, so the kit header's defaults
 (0.3 pF and 1.2 ns) do not flag every pad at board loads. Area comes from the
 kit's LEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pad
+     - Pins and arcs
+   * - sg13g2_IOPadIn
+     - ``pad`` input; ``p2c`` with ``function : "pad"`` and the input arc
+   * - sg13g2_IOPadOut4mA, 16mA, 30mA
+     - ``c2p`` input; ``pad`` output with ``function : "c2p"``
+   * - sg13g2_IOPadTriOut16mA
+     - ``c2p``, ``c2p_en`` inputs; ``pad`` output with ``three_state :
+       "c2p_en'"``, output, ``three_state_enable`` (positive unate) and
+       ``three_state_disable`` (negative unate) arcs
+   * - sg13g2_IOPadInOut30mA
+     - as TriOut16mA with ``pad`` inout, and ``p2c`` whose input arc holds
+       ``when : "!c2p_en"``
+
+Input delays are kept as measured, negative ones included (doc/input.rst).
+
+Grid study
+----------
+
+The kit's grids are not always fine enough for the bound between points. ``make
+grid-study`` (``python -m ilpadcorner.grid``) simulates, for every pad and arc
+class at the set's first corner, the midpoint of every slew interval at every
+load and of every load interval at every slew, and compares all four tables
+there with the written library. Where a midpoint misses by more than 0.9 of the
+bound of 5 % or 2 ps, the bound less the largest gap between our grid values and
+signoff's grid-point runs (0.4 %), the midpoint joins the grid. The additions go
+to ``grids/PAD.toml``, committed with their generator named, and every session
+uses them at every temperature.
+
+The run of 2026-12-20 at typ_1p2V_3p3V_25C, over 284 figures per arc class, added
+one slew, 0.9 ns, to the input arcs of IOPadIn and InOut30mA, whose rise delay
+bends between 0.6 and 1.2 ns where it turns negative. There the midpoint missed
+by 1.54 times the bound (3.1 ps against 2 ps allowed). Every other arc class
+stayed within 0.33 of the bound.
 
 Interpolation is bilinear inside the grid and linear from the last interval
 outside it. ``tests/test_tables.py`` checks it against values worked out in the

@@ -49,11 +49,15 @@ session deck for ``typ_1p2V_3p3V``.
      - straight pulse ramp of the same 10-90 % time
      - yes
    * - options
-     - ``.option seed=1 reltol=1e-4`` and then, in the arc decks,
+     - ``.option seed=1 reltol=1e-4 klu`` and then, in the arc decks,
        ``.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
-       abstol=3.9e-10``
-     - ``.options reltol=1e-4``
+       abstol=...``
+     - ``.options reltol=1e-4 klu``
      - no
+   * - ``p2c`` of the bidirectional pad while its pad-side arcs are measured
+     - the pad's table load (``alter cload_p2c = 1e-12`` beside ``cload_pad``)
+     - 1 fF
+     - no, but the pad's delays and slews do not depend on it
 
 The model sections, the netlist and the supplies are equal, which was the
 purpose of the comparison. The options are not: signoff puts our
@@ -63,9 +67,9 @@ replaces ours in the arc decks. The leakage deck also sets its own
 ``gmin=1e-15``. This stands on the pending list as the row
 ``project:tool:spice-options``.
 
-The effect on the arc figures was read from ``report.json`` of the CI run of
-2026-12-20 (``.ci/run`` on a clean clone, two cores), by comparing ``table_ps``
-with ``ngspice_ps`` on every arcs item.
+The effect on the arc figures was read from ``report.json`` of signoff's run of
+2026-12-20 on the library of the six pads (``make`` then ``signoff run``), by
+comparing ``table_ps`` with ``ngspice_ps`` on every arcs item.
 
 .. list-table::
    :header-rows: 1
@@ -75,23 +79,41 @@ with ``ngspice_ps`` on every arcs item.
      - worst slew error, grid point
      - worst delay error, between points
      - worst slew error, between points
+   * - sg13g2_IOPadIn
+     - -0.19 % (-0.2 ps)
+     - -0.48 % (-0.7 ps)
+     - -1.65 % (-1.1 ps)
+     - +0.22 % (+0.3 ps)
    * - sg13g2_IOPadOut4mA
-     - -0.21 %
+     - -0.19 %
      - -0.39 %
-     - -0.27 %
+     - -0.22 %
      - -0.45 %
    * - sg13g2_IOPadOut16mA
-     - -0.11 %
-     - -0.11 %
+     - -0.04 %
      - -0.17 %
-     - +0.07 %
+     - -0.05 %
+     - -0.06 %
    * - sg13g2_IOPadOut30mA
-     - -0.18 %
-     - -0.02 %
+     - -0.04 %
+     - -0.03 %
      - -1.09 %
-     - -1.77 %
+     - -1.80 %
+   * - sg13g2_IOPadTriOut16mA
+     - +0.56 % (enable)
+     - -1.95 % (enable)
+     - +0.54 % (enable)
+     - -1.14 % (enable)
+   * - sg13g2_IOPadInOut30mA
+     - +0.02 %
+     - +0.02 %
+     - -0.18 %
+     - +0.18 %
 
 The grid-point errors, where no interpolation is involved, are the gap between
-the two sides' integration settings and stay within 0.4 %. The largest errors
-are between points of Out30mA at 4 pF, where bilinear interpolation over the
-kit's load interval from 2 to 6 pF adds to that gap.
+the two sides' integration settings. They stay within 0.6 % on delays and 2 %
+on slews, the largest on the enable edges, which signoff starts from a pad held
+at the other rail by its own pull. The largest errors between points are those
+of Out30mA at 4 pF, where bilinear interpolation over the kit's load interval
+from 2 to 6 pF adds to that gap. signoff simulates no disable table and none of
+InOut30mA's enable and input arcs (doc/three_state.rst).

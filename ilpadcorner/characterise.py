@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .decks import DISABLE_MOVE
+from .pads import ARC_PINS, PADS
 from .tables import Table
 
 
@@ -15,6 +17,24 @@ class CharacterisationError(Exception):
 
 # a window must run this many measured transitions past its last slew crossing
 WINDOW_MARGIN_TRANSITIONS = 2.0
+# largest sag of the driven level under the disable pull, as a share of the swing
+SAG_LIMIT = 0.02
+# the measured node and the supply that charges its load, for each arc class
+LOADED = {"output": ("pad", "iovdd"), "enable": ("pad", "iovdd"), "input": ("p2c", "vdd")}
+# input charge of each measured edge: the pin, its source, and the pin's own edge;
+# both enable edges raise c2p_en and both disable edges lower it
+CHARGES = {
+    ("output", "rise"): ("c2p", "c2p", "rise"),
+    ("output", "fall"): ("c2p", "c2p", "fall"),
+    ("enable", "rise"): ("c2p_en", "c2p_en", "rise"),
+    ("enable", "fall"): ("c2p_en", "c2p_en", "rise"),
+    ("disable", "rise"): ("c2p_en", "c2p_en", "fall"),
+    ("disable", "fall"): ("c2p_en", "c2p_en", "fall"),
+    ("input", "rise"): ("pad", "sense", "rise"),
+    ("input", "fall"): ("pad", "sense", "fall"),
+    ("capacitance", "rise"): ("pad", "sense", "rise"),
+    ("capacitance", "fall"): ("pad", "sense", "fall"),
+}
 
 
 @dataclass
@@ -36,6 +56,12 @@ class PadData:
     capacitance: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
 
+    def arc(self, name):
+        for arc in self.arcs:
+            if arc.arc == name:
+                return arc
+        raise KeyError(name)
+
 
 def load_session(path):
     path = Path(path)
@@ -47,80 +73,124 @@ def load_session(path):
         raise CharacterisationError(f"session record {path} does not parse: {error}") from None
 
 
-def pad_data(record, pad, temp, header):
-    from .pads import ARC_PINS, PADS
+def end_state(pad, arc, edge):
+    """The static state that an edge ends in, whose leakage is taken off its energy."""
+    high = edge == "rise"
+    if arc == "input":
+        level = "pad" if high else "!pad"
+        return f"!c2p_en&!c2p&{level}" if "output" in pad.arcs else level
+    level = "c2p" if high else "!c2p"
+    return f"c2p_en&{level}" if pad.three_state else level
 
+
+def pad_data(record, pad_name, temp, header):
     temps = record["temperatures"]
     if temp not in temps:
-        raise CharacterisationError(
-            f"session {record['supply']} has no temperature {temp} C (it has {temps})"
-        )
+        raise CharacterisationError(f"session {record['supply']} has no temperature {temp} C (it has {temps})")
     t_index = temps.index(temp)
+    members = [inst for inst in record["instances"] if inst["pad"] == pad_name]
+    if not members:
+        raise CharacterisationError(f"session {record['supply']} has no instance of {pad_name}")
+    inst = members[0]
+    pad = PADS[pad_name]
+    i = inst["id"]
     vdd, iovdd = record["vdd"], record["iovdd"]
-    time_scale = header.time_scale
-    cap_scale = header.cap_scale
-    energy_scale = header.energy_scale
+    swing = {"pad": iovdd, "p2c": vdd, "c2p": vdd, "c2p_en": vdd}
+    time_scale, cap_scale, energy_scale = header.time_scale, header.cap_scale, header.energy_scale
     derate = header.thresholds["slew_derate_from_library"]
     results = record["results"]
     points = {point["id"]: point for point in record["points"]}
-    data = PadData(pad, temp, vdd, iovdd)
+    data = PadData(pad_name, temp, vdd, iovdd)
 
-    leak = {}
-    for state in range(2):
-        leak[state] = results[f"t{t_index}_leak{state}"]
+    # leakage, one figure per state and supply
+    voltage = {"vdd": vdd, "iovdd": iovdd}
+    for state, when in enumerate(inst["leakage_states"]):
+        values = results[f"t{t_index}_leak{state}"]
+        for supply in ("vdd", "iovdd"):
+            watts = values[f"{i}_leak{state}_{supply}"] * voltage[supply]
+            data.leakage[(when, supply)] = watts / header.leakage_scale
 
-    members = [inst for inst in record["instances"] if inst["pad"] == pad]
-    if not members:
-        raise CharacterisationError(f"session {record['supply']} has no instance of {pad}")
-    rise_caps, fall_caps = [], []
-    for inst in members:
-        i = inst["id"]
-        arc = inst["arc"]
+    group_of = {"output": "pad", "enable": "pad", "disable": "disable", "input": "core"}
+    charges = {}
+    for arc in [arc for arc in pad.arcs if arc in inst["grids"]]:
         pin, related, _ = ARC_PINS[arc]
-        slews, loads = inst["slews"], inst["loads"]
+        grid = inst["grids"][arc]
+        slews, loads = grid["slews"], grid["loads"]
         shape = (len(slews), len(loads))
-        grids = {name: np.zeros(shape) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-        energy = {
-            (edge, supply): np.zeros(shape) for edge in ("rise", "fall") for supply in ("vdd", "iovdd")
-        }
+        tables = {kind: np.zeros(shape) for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        energy = {(edge, supply): np.zeros(shape) for edge in ("rise", "fall") for supply in ("vdd", "iovdd")}
         for load_index, load in enumerate(loads):
             for slew_index in range(len(slews)):
-                point_id = f"t{t_index}_l{load_index}_s{slew_index}_pad"
+                point_id = f"t{t_index}_l{load_index}_s{slew_index}_{group_of[arc]}"
                 values = results[point_id]
                 window = points[point_id]["windows"][i]
-                grids["cell_rise"][slew_index, load_index] = values[f"{i}_delay_rise"] / time_scale
-                grids["cell_fall"][slew_index, load_index] = values[f"{i}_delay_fall"] / time_scale
-                grids["rise_transition"][slew_index, load_index] = values[f"{i}_slew_rise"] / derate / time_scale
-                grids["fall_transition"][slew_index, load_index] = values[f"{i}_slew_fall"] / derate / time_scale
-                for edge, stop, state in (("rise", window["fall"], 1), ("fall", window["end"], 0)):
-                    settle = values[f"{i}_settle_{edge}"] * 1e9
-                    slew_ns = values[f"{i}_slew_{edge}"] * 1e9
-                    if settle + WINDOW_MARGIN_TRANSITIONS * slew_ns > stop:
-                        raise CharacterisationError(
-                            f"{pad} {arc} {edge} at point {point_id}: the pad settles at {settle:.3f} ns "
-                            f"with a {slew_ns:.3f} ns transition, too close to the window end at {stop:.3f} ns"
+                tag = f"{i}_{arc}"
+                for edge in ("rise", "fall"):
+                    start, stop = window["edges"][f"{arc}_{edge}"]
+                    tables[f"cell_{edge}"][slew_index, load_index] = values[f"{tag}_delay_{edge}"] / time_scale
+                    add_charge(charges, arc, edge, values[f"{tag}_q_{CHARGES[(arc, edge)][1]}_{edge}"], swing, cap_scale)
+                    if arc == "disable":
+                        _check_disable(values, tag, edge, start, stop, iovdd, pad_name, point_id)
+                        # the slope of the pad's first tenth of movement, as a 10-90 % ramp
+                        lower = header.fraction(f"slew_lower_threshold_pct_{edge}")
+                        upper = header.fraction(f"slew_upper_threshold_pct_{edge}")
+                        step = values[f"{tag}_cross2_{edge}"] - values[f"{tag}_cross_{edge}"]
+                        tables[f"{edge}_transition"][slew_index, load_index] = (
+                            step * (upper - lower) / DISABLE_MOVE / derate / time_scale
                         )
-                    start = window["rise"] if edge == "rise" else window["fall"]
+                        continue
+                    slew = values[f"{tag}_slew_{edge}"]
+                    tables[f"{edge}_transition"][slew_index, load_index] = slew / derate / time_scale
+                    settle = values[f"{tag}_settle_{edge}"] * 1e9
+                    if settle + WINDOW_MARGIN_TRANSITIONS * slew * 1e9 > stop:
+                        raise CharacterisationError(
+                            f"{pad_name} {arc} {edge} at point {point_id}: it settles at {settle:.3f} ns with a "
+                            f"{slew * 1e9:.3f} ns transition, too close to the window end at {stop:.3f} ns"
+                        )
+                    node, charging = LOADED[arc]
+                    state = end_state(pad, arc, edge)
                     seconds = (stop - start) * 1e-9
-                    for supply, volts in (("vdd", vdd), ("iovdd", iovdd)):
-                        drawn = -values[f"{i}_q_{supply}_{edge}"] * volts
-                        drawn -= leak[state][f"{i}_leak{state}_{supply}"] * volts * seconds
-                        if supply == "iovdd" and edge == "rise":
-                            drawn -= load * cap_scale * iovdd**2
+                    for supply in ("vdd", "iovdd"):
+                        drawn = -values[f"{tag}_q_{supply}_{edge}"] * voltage[supply]
+                        drawn -= data.leakage[(state, supply)] * header.leakage_scale * seconds
+                        if supply == charging and edge == "rise":
+                            drawn -= load * cap_scale * swing[node] ** 2
                         energy[(edge, supply)][slew_index, load_index] = drawn / energy_scale
-                rise_caps.append(-values[f"{i}_q_in_rise"] / vdd / cap_scale)
-                fall_caps.append(values[f"{i}_q_in_fall"] / vdd / cap_scale)
         arc_data = ArcData(arc, pin, related)
-        arc_data.tables = {name: Table(slews, loads, grid) for name, grid in grids.items()}
-        arc_data.energy = {key: Table(slews, loads, grid) for key, grid in energy.items()}
+        arc_data.tables = {kind: Table(slews, loads, grid_values) for kind, grid_values in tables.items()}
+        if arc != "disable":
+            arc_data.energy = {key: Table(slews, loads, grid_values) for key, grid_values in energy.items()}
         data.arcs.append(arc_data)
 
-    data.capacitance["c2p"] = (float(np.mean(rise_caps)), float(np.mean(fall_caps)))
-    first = members[0]["id"]
-    for state, when in ((0, "!c2p"), (1, "c2p")):
-        for supply, volts in (("vdd", vdd), ("iovdd", iovdd)):
-            watts = leak[state][f"{first}_leak{state}_{supply}"] * volts
-            data.leakage[(when, supply)] = watts / header.leakage_scale
-    if PADS[pad].arcs != ("output",):
-        raise CharacterisationError(f"{pad}: only output pads are characterised so far")
+    if "capacitance" in pad.measurements:
+        values = results[f"t{t_index}_l0_s0_core"]
+        for edge in ("rise", "fall"):
+            add_charge(charges, "capacitance", edge, values[f"{i}_capacitance_q_sense_{edge}"], swing, cap_scale)
+    for pin, by_edge in charges.items():
+        # a pin needs both of its edges, which a record of some arcs alone may lack
+        if by_edge["rise"] and by_edge["fall"]:
+            data.capacitance[pin] = (float(np.mean(by_edge["rise"])), float(np.mean(by_edge["fall"])))
     return data
+
+
+def add_charge(charges, arc, edge, charge, swing, cap_scale):
+    """A source gives charge on its pin's rising edge and takes it back on the falling one."""
+    pin, _, pin_edge = CHARGES[(arc, edge)]
+    farads = (-charge if pin_edge == "rise" else charge) / swing[pin]
+    charges.setdefault(pin, {"rise": [], "fall": []})[pin_edge].append(farads / cap_scale)
+
+
+def _check_disable(values, tag, edge, start, stop, iovdd, pad_name, point_id):
+    before = values[f"{tag}_before_{edge}"]
+    sag = (iovdd - before) / iovdd if edge == "fall" else before / iovdd
+    if sag >= SAG_LIMIT:
+        raise CharacterisationError(
+            f"{pad_name} disable {edge} at point {point_id}: the pull sags the driven level by "
+            f"{sag * 100:.2f} % of the swing, at least {SAG_LIMIT * 100:g} %"
+        )
+    cross = values[f"{tag}_cross_{edge}"] * 1e9
+    if cross > stop:
+        raise CharacterisationError(
+            f"{pad_name} disable {edge} at point {point_id}: the pad moves a tenth of the swing at "
+            f"{cross:.3f} ns, after its window ends at {stop:.3f} ns"
+        )

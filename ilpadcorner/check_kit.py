@@ -127,12 +127,20 @@ def report(result):
     if result.skipped:
         lines.append(f"  {result.skipped} kit entries within {SMALLEST_KIT_NS * 1000:g} ps of zero were not compared")
     lines.append("  arc class  table  entries  median %  signed median %  worst %")
+    above = [
+        f"{arc} {kind} {np.median(np.abs(values)):.2f} %"
+        for (arc, kind), values in sorted(result.errors.items())
+        if np.median(np.abs(values)) > MEDIAN_BOUND_PCT
+    ]
     for (arc, kind), values in sorted(result.errors.items()):
         values = np.asarray(values)
         lines.append(
             f"  {arc}  {kind}  {len(values)}  {np.median(np.abs(values)):.2f}  "
             f"{np.median(values):+.2f}  {worst(values):+.2f}"
         )
+    if above:
+        # the gate is the median of the corner, as signoff's reference check defines it
+        lines.append(f"  classes whose own median exceeds {MEDIAN_BOUND_PCT:g} % (not gated): " + ", ".join(above))
     return "\n".join(lines)
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import corners
 from .kit import Kit
+from .pads import PADS
 
 STDCELL = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 GATES = ("&", "|", "^", "~&", "~|", "~^")
@@ -30,19 +31,33 @@ class ToolCheckError(Exception):
 
 
 def design(pads):
-    """Core logic of two inputs feeding an output pad each."""
-    ports = ["a", "b"] + [f"pad_{n}" for n in range(len(pads))]
-    lines = [f"module pad_ring ({', '.join(ports)});", "  input a, b;"]
-    lines.append("  output " + ", ".join(ports[2:]) + ";")
-    for number, pad in enumerate(pads):
-        gate = GATES[number % len(GATES)]
-        expression = f"~(a {gate[1:]} b)" if gate.startswith("~") else f"a {gate} b"
-        lines += [
-            f"  wire core_{number} = {expression};",
-            f"  {pad} pad{number} (.c2p(core_{number}), .pad(pad_{number}));",
-        ]
-    lines.append("endmodule")
-    return "\n".join(lines) + "\n"
+    """Core logic between the pads: gates of two core inputs drive the output pads, and
+    the levels read by the input pads meet in one core output."""
+    ports, directions, lines, received = ["a", "b"], ["  input a, b;"], [], []
+    for number, name in enumerate(pads):
+        pad = PADS[name]
+        port = f"pad_{number}"
+        ports.append(port)
+        connections = [f".pad({port})"]
+        if "output" in pad.arcs:
+            gate = GATES[number % len(GATES)]
+            expression = f"~(a {gate[1:]} b)" if gate.startswith("~") else f"a {gate} b"
+            lines.append(f"  wire core_{number} = {expression};")
+            connections.append(f".c2p(core_{number})")
+            if pad.three_state:
+                connections.append(".c2p_en(b)")
+        if "input" in pad.arcs:
+            lines.append(f"  wire read_{number};")
+            connections.append(f".p2c(read_{number})")
+            received.append(f"read_{number}")
+        kind = "inout" if "input" in pad.arcs and "output" in pad.arcs else "output" if "output" in pad.arcs else "input"
+        directions.append(f"  {kind} {port};")
+        lines.append(f"  {name} pad{number} ({', '.join(connections)});")
+    if received:
+        ports.append("y")
+        directions.append("  output y;")
+        lines.append(f"  assign y = {' ^ '.join(received)};")
+    return "\n".join([f"module pad_ring ({', '.join(ports)});"] + directions + lines + ["endmodule"]) + "\n"
 
 
 def judge(log_text, pads):

@@ -1,4 +1,4 @@
-"""Session decks: kit sections, pad instances and the .control loop."""
+"""Session decks: kit sections, one instance per pad and the .control loop."""
 
 import hashlib
 import math
@@ -12,11 +12,42 @@ TEMPLATES = Path(__file__).parent / "decks"
 
 # edge start after the operating point, and time allowed for the level shifters
 EDGE_START_NS = 0.1
-PATH_ALLOWANCE_NS = 3.0
+PATH_ALLOWANCE_NS = 2.0
+INPUT_PATH_ALLOWANCE_NS = 1.0
+# c2p_en to the driver turning off takes about 2.4 ns at typical on InOut30mA
+DISABLE_PATH_ALLOWANCE_NS = 3.0
+# paths and edges at a slow corner take about twice as long as at typical
+# (ss, 1.08 V and 3.0 V, 125 C: delays of 2.3 to 2.8 ns against 1.3 to 1.6 ns)
+CORNER_SLOWNESS = {"tt": 1.0, "ss": 2.0, "ff": 1.0}
 # output transitions that a window runs past its edge
 SETTLE_TRANSITIONS = 4.0
 # largest internal step, as a share of the expected output transition (convergence study)
-STEPS_PER_TRANSITION = 25
+STEPS_PER_TRANSITION = 50
+# largest step of a disable transient, as a share of the pull time constant
+DISABLE_STEPS_PER_CONSTANT = 100
+# share of the I/O swing that the pad moves to mark a disable edge
+DISABLE_MOVE = 0.1
+# disable window, in expected pull time constants past the driver's path
+DISABLE_TIME_CONSTANTS = 0.25
+# a pad's own capacitance, as an allowance in the pull time constant
+PAD_ALLOWANCE_PF = 0.5
+# conductance that holds a disabled pad at a rail before an enable edge, and for how long
+HOLD_SIEMENS = 1e-3
+HOLD_NS = 0.5
+# conductance of the ideal drive that forces the pad in input and capacitance runs
+DRIVE_SIEMENS = 1.0
+# ramp of the pad capacitance run
+CAPACITANCE_RAMP_NS = 0.5
+CAPACITANCE_SPAN_NS = 1.5
+# far end of every PWL source, past any transient
+FAR_NS = 1.0e6
+# p2c load while a bidirectional pad's pad-side arcs are measured
+P2C_REST_PF = 0.001
+# load that stands for none, because ngspice keeps a capacitor in the matrix
+NO_LOAD_PF = 1e-6
+
+# transient groups, with the arc classes that each measures
+GROUPS = {"pad": ("output", "enable"), "disable": ("disable",), "core": ("input", "capacitance")}
 
 
 def template(name):
@@ -25,17 +56,35 @@ def template(name):
 
 def expected_transition_ns(pad, load_pf, iovdd):
     """Rough pad-edge transition, from the drive current named by the pad."""
-    return 0.1 + iovdd * load_pf / pad.drive_ma
+    return 0.35 + iovdd * load_pf / pad.drive_ma
+
+
+def expected_core_transition_ns(load_pf, slew_ns):
+    """Rough p2c transition, from the core inverter that drives it and the pad's slew."""
+    return 0.03 + 1.4 * load_pf + 0.025 * slew_ns
+
+
+def _num(value):
+    return f"{value:.6g}"
+
+
+def pwl(points):
+    """ngspice vector of a PWL source, from (ns, value) pairs."""
+    return "[ " + " ".join(f"{_num(t * 1e-9)} {_num(v)}" for t, v in points) + " ]"
 
 
 @dataclass
 class Instance:
+    """One pad in the session, with the index grid of each arc class it measures."""
+
     id: str
     pad: object
-    arc: str
-    slews: list
-    loads: list
     ports: list
+    grids: dict
+
+    def passes(self, arc):
+        slews, loads = self.grids[arc]
+        return len(loads), len(slews)
 
 
 @dataclass
@@ -72,128 +121,393 @@ class Thresholds:
         return lower, upper
 
 
-def _num(value):
-    return f"{value:.6g}"
+class PadInstance:
+    """Sources, stimulus and measurements of one pad instance.
 
-
-class OutputArc:
-    """c2p drives pad through the load; rise then fall in one transient."""
-
-    name = "output"
-    group = "pad"
+    Each pad has its own supply sources, so that each supply's charge can be
+    integrated per pad. All arcs of a pad are measured on one instance, because every
+    instance of the session is evaluated at every step of every transient.
+    """
 
     def __init__(self, instance, supply, thresholds, steps_per_transition=STEPS_PER_TRANSITION):
         self.inst = instance
+        self.pad = instance.pad
         self.supply = supply
         self.th = thresholds
         self.steps_per_transition = steps_per_transition
 
-    def port_map(self):
-        i = self.inst.id
-        nets = {
-            "vss": f"{i}_vss",
-            "vdd": f"{i}_vdd",
-            "iovss": f"{i}_iovss",
-            "iovdd": f"{i}_iovdd",
-            "c2p": f"{i}_c2p",
-            "pad": f"{i}_pad",
-            "c2p_en": f"{i}_vdd",
-            "p2c": f"{i}_p2c",
-        }
-        return [nets[port] for port in self.inst.ports]
+    # netlist
+
+    @property
+    def i(self):
+        return self.inst.id
+
+    @property
+    def vdd(self):
+        return self.supply.vdd
+
+    @property
+    def iovdd(self):
+        return self.supply.iovdd
+
+    def has(self, port):
+        return port in self.inst.ports
+
+    @property
+    def driven(self):
+        """The pad can be forced from outside: input arcs and the pad capacitance."""
+        return "input" in self.pad.arcs or "capacitance" in self.pad.measurements
+
+    def rest_levels(self):
+        """Static levels while another group's transient runs: driver on and low, or pad held low."""
+        levels = {}
+        if self.has("c2p"):
+            levels["c2p"] = 0.0
+        if self.has("c2p_en"):
+            levels["c2p_en"] = self.vdd
+        if self.pad.three_state:
+            levels.update(g0=0.0, g1=0.0)
+        if self.driven:
+            levels.update(ramp=0.0, gd=0.0 if self.has("c2p") else DRIVE_SIEMENS)
+        return levels
 
     def netlist(self):
+        i = self.i
         values = dict(
-            inst=self.inst.id,
-            pad=self.inst.pad.name,
-            arc=self.name,
-            vdd=_num(self.supply.vdd),
-            iovdd=_num(self.supply.iovdd),
-            ports=" ".join(self.port_map()),
+            inst=i,
+            pad=self.pad.name,
+            arcs=", ".join(self.pad.arcs),
+            vdd=_num(self.vdd),
+            iovdd=_num(self.iovdd),
+            ports=" ".join(f"{i}_{port}" for port in self.inst.ports),
         )
-        text = template("supplies").substitute(values) + template("output").substitute(values)
-        if "p2c" in self.inst.ports:
-            text += f"C{self.inst.id}_p2c {self.inst.id}_p2c 0 1f\n"
-        return text
+        lines = [template("supplies").substitute(values).rstrip("\n")]
+        for source, level in self.rest_levels().items():
+            lines.append(f"V{i}_{source} {i}_{source} 0 PWL(0 {_num(level)} 1 {_num(level)})")
+        if self.has("c2p"):
+            lines.append(f"C{i}_load {i}_pad 0 1p")
+        if self.has("p2c"):
+            lines.append(f"C{i}_p2c {i}_p2c 0 {_num(P2C_REST_PF * 1e-12)}")
+        if self.pad.three_state:
+            lines.append(template("pull").substitute(inst=i, iovdd=_num(self.iovdd)).rstrip("\n"))
+        if self.driven:
+            lines.append(template("drive").substitute(inst=i).rstrip("\n"))
+        return "\n".join(lines) + "\n"
 
     def saves(self):
-        i = self.inst.id
-        return [f"v({i}_c2p)", f"v({i}_pad)", f"i(v{i}_vdd)", f"i(v{i}_iovdd)", f"i(v{i}_c2p)"]
+        i = self.i
+        names = [f"i(v{i}_vdd)", f"i(v{i}_iovdd)", f"v({i}_pad)"]
+        for port in ("c2p", "c2p_en"):
+            if self.has(port):
+                names += [f"v({i}_{port})", f"i(v{i}_{port})"]
+        if self.has("p2c"):
+            names.append(f"v({i}_p2c)")
+        if self.driven:
+            names.append(f"i(v{i}_sense)")
+        return names
+
+    def p2c_at_rest(self):
+        """The p2c load of the last core transient must not load the pad-side arcs."""
+        return [f"alter c{self.i}_p2c = {_num(P2C_REST_PF * 1e-12)}"] if self.has("p2c") else []
+
+    def level_lines(self, levels):
+        return [f"alter @v{self.i}_{source}[pwl] = {pwl([(0, v), (1, v)])}" for source, v in levels.items()]
+
+    # leakage
 
     def leakage_states(self):
-        """Input levels for each static state, as (when, alter lines)."""
-        i = self.inst.id
-        vdd = _num(self.supply.vdd)
-        return [
-            ("!c2p", [f"alter @v{i}_c2p[pulse] = [ 0 {vdd} 0.1n 0.1n 0.1n 10n 1u ]"]),
-            ("c2p", [f"alter @v{i}_c2p[pulse] = [ {vdd} 0 0.1n 0.1n 0.1n 10n 1u ]"]),
-        ]
+        """Static states as (when, source levels), every node driven or held."""
+        vdd, iovdd = self.vdd, self.iovdd
+        rest = self.rest_levels()
+        states = []
+        if not self.has("c2p"):
+            for pad in (0.0, iovdd):
+                states.append(("pad" if pad else "!pad", {**rest, "ramp": pad, "gd": DRIVE_SIEMENS}))
+            return states
+        for c2p in (0.0, vdd):
+            when = "c2p" if c2p else "!c2p"
+            if self.has("c2p_en"):
+                when = f"c2p_en&{when}"
+            states.append((when, {**rest, "c2p": c2p}))
+        if not self.pad.three_state:
+            return states
+        for c2p in (0.0, vdd):
+            if "input" in self.pad.arcs:
+                # a disabled bidirectional pad is an input, driven from outside
+                for pad in (0.0, iovdd):
+                    when = f"!c2p_en&{'' if c2p else '!'}c2p&{'' if pad else '!'}pad"
+                    levels = {**rest, "c2p": c2p, "c2p_en": 0.0, "ramp": pad, "gd": DRIVE_SIEMENS}
+                    states.append((when, levels))
+            else:
+                # a disabled pad that nothing drives keeps the level it was last driven to;
+                # the hold stands in for that, because a floating pad stops the operating point
+                held = {"g1": HOLD_SIEMENS} if c2p else {"g0": HOLD_SIEMENS}
+                when = f"!c2p_en&{'' if c2p else '!'}c2p&{'' if c2p else '!'}pad"
+                states.append((when, {**rest, "c2p": c2p, "c2p_en": 0.0, **held}))
+        return states
 
     def leakage_lines(self, state):
-        i = self.inst.id
-        lines = []
-        names = []
+        lines, names = [], []
         for supply in ("vdd", "iovdd"):
-            name = f"{i}_leak{state}_{supply}"
-            lines.append(f"let {name} = -i(v{i}_{supply})")
-            lines.append(f"print {name}")
+            name = f"{self.i}_leak{state}_{supply}"
+            lines += [f"let {name} = -i(v{self.i}_{supply})", f"print {name}"]
             names.append(name)
         return lines, names
 
-    def window(self, load_index, slew_index):
-        """Edge times in ns: rise start, fall start, end."""
-        load = self.inst.loads[load_index]
-        slew = self.inst.slews[slew_index]
-        ramp = max(self.th.ramp_ns(slew, "rise"), self.th.ramp_ns(slew, "fall"))
-        transition = expected_transition_ns(self.inst.pad, load, self.supply.iovdd)
-        span = ramp + PATH_ALLOWANCE_NS + SETTLE_TRANSITIONS * transition
-        rise = EDGE_START_NS
-        fall = rise + span
-        return {
-            "rise": rise,
-            "fall": fall,
-            "end": fall + span,
-            "ramp_rise": self.th.ramp_ns(slew, "rise"),
-            "ramp_fall": self.th.ramp_ns(slew, "fall"),
-            "step": transition / self.steps_per_transition if self.steps_per_transition else None,
-            "load": load,
-            "slew": slew,
-        }
+    # transients
 
-    def point_lines(self, load_index, slew_index):
-        i = self.inst.id
-        w = self.window(load_index, slew_index)
-        vdd = self.supply.vdd
-        iovdd = self.supply.iovdd
-        width = w["fall"] - w["rise"] - w["ramp_rise"]
-        lines = [
-            f"alter c{i}_load = {_num(w['load'])}p",
-            f"alter @v{i}_c2p[pulse] = [ 0 {_num(vdd)} {_num(w['rise'])}n "
-            f"{_num(w['ramp_rise'])}n {_num(w['ramp_fall'])}n {_num(width)}n {_num(4 * w['end'])}n ]",
+    def groups(self):
+        return [group for group, arcs in GROUPS.items() if any(arc in self.pad.measurements for arc in arcs)]
+
+    def takes_part(self, group, load_index, slew_index):
+        for arc in GROUPS[group]:
+            if arc == "capacitance":
+                if arc in self.pad.measurements and (load_index, slew_index) == (0, 0):
+                    return True
+                continue
+            if arc in self.pad.arcs:
+                loads, slews = self.inst.passes(arc)
+                if load_index < loads and slew_index < slews:
+                    return True
+        return False
+
+    @property
+    def slowness(self):
+        return CORNER_SLOWNESS[self.supply.process]
+
+    def step(self, transition):
+        return transition / self.steps_per_transition if self.steps_per_transition else None
+
+    def edge(self, arc, edge, trig, trig_edge, targ, swing, start, stop, charged):
+        """Delay, transition, settling time and charges of one measured output edge."""
+        i = self.i
+        low, high = self.th.slew_levels(swing, edge)
+        first, last = (low, high) if edge == "rise" else (high, low)
+        trig_swing = self.iovdd if trig == "pad" else self.vdd
+        td = f"td={_num(start)}n"
+        tag = f"{i}_{arc}"
+        meas = [
+            f"meas tran {tag}_delay_{edge} trig v({i}_{trig}) val={_num(self.th.input_level(trig_swing, trig_edge))} "
+            f"{trig_edge}=1 {td} targ v({i}_{targ}) val={_num(self.th.output_level(swing, edge))} {edge}=1 {td}",
+            f"meas tran {tag}_slew_{edge} trig v({i}_{targ}) val={_num(first)} {edge}=1 {td} "
+            f"targ v({i}_{targ}) val={_num(last)} {edge}=1 {td}",
+            f"meas tran {tag}_settle_{edge} when v({i}_{targ})={_num(last)} {edge}=1 {td}",
         ]
-        meas = []
-        names = []
-        for edge, start, stop in (("rise", w["rise"], w["fall"]), ("fall", w["fall"], w["end"])):
-            low, high = self.th.slew_levels(iovdd, edge)
-            first, last = (low, high) if edge == "rise" else (high, low)
-            meas += [
-                f"meas tran {i}_delay_{edge} trig v({i}_c2p) val={_num(self.th.input_level(vdd, edge))} "
-                f"{edge}=1 targ v({i}_pad) val={_num(self.th.output_level(iovdd, edge))} {edge}=1",
-                f"meas tran {i}_slew_{edge} trig v({i}_pad) val={_num(first)} {edge}=1 "
-                f"targ v({i}_pad) val={_num(last)} {edge}=1",
-                f"meas tran {i}_settle_{edge} when v({i}_pad)={_num(last)} {edge}=1",
-                f"meas tran {i}_q_vdd_{edge} integ i(v{i}_vdd) from={_num(start)}n to={_num(stop)}n",
-                f"meas tran {i}_q_iovdd_{edge} integ i(v{i}_iovdd) from={_num(start)}n to={_num(stop)}n",
-                f"meas tran {i}_q_in_{edge} integ i(v{i}_c2p) from={_num(start)}n to={_num(stop)}n",
+        names = [f"{tag}_delay_{edge}", f"{tag}_slew_{edge}", f"{tag}_settle_{edge}"]
+        for source in charged:
+            meas.append(
+                f"meas tran {tag}_q_{source}_{edge} integ i(v{i}_{source}) from={_num(start)}n to={_num(stop)}n"
+            )
+            names.append(f"{tag}_q_{source}_{edge}")
+        return meas, names
+
+    def group_lines(self, group, load_index, slew_index):
+        """Stimulus, measurements and windows of this pad in one group's transient."""
+        if not self.takes_part(group, load_index, slew_index):
+            return self.level_lines(self.rest_levels()), [], [], None
+        return getattr(self, f"_{group}")(load_index, slew_index)
+
+    def _pad(self, load_index, slew_index):
+        i, vdd = self.i, self.vdd
+        slews, loads = self.inst.grids["output"]
+        load, slew = loads[load_index], slews[slew_index]
+        transition = expected_transition_ns(self.pad, load, self.iovdd) * self.slowness
+        path = PATH_ALLOWANCE_NS * self.slowness
+        ramp_rise, ramp_fall = self.th.ramp_ns(slew, "rise"), self.th.ramp_ns(slew, "fall")
+        span = max(ramp_rise, ramp_fall) + path + SETTLE_TRANSITIONS * transition
+        w = {"load": load, "slew": slew, "step": self.step(transition)}
+        w["output_rise"] = EDGE_START_NS
+        w["output_fall"] = w["output_rise"] + span
+        w["end"] = w["output_fall"] + span
+        w["edges"] = {"output_rise": [w["output_rise"], w["output_fall"]], "output_fall": [w["output_fall"], w["end"]]}
+        data = [(0, 0), (w["output_rise"], 0), (w["output_rise"] + ramp_rise, vdd)]
+        data += [(w["output_fall"], vdd), (w["output_fall"] + ramp_fall, 0)]
+        lines = [f"alter c{i}_load = {_num(load * 1e-12)}"] + self.p2c_at_rest()
+        meas, names = [], []
+        charged = ["vdd", "iovdd", "c2p"]
+        for edge, start, stop in (("rise", w["output_rise"], w["output_fall"]), ("fall", w["output_fall"], w["end"])):
+            more, more_names = self.edge("output", edge, "c2p", edge, "pad", self.iovdd, start, stop, charged)
+            meas += more
+            names += more_names
+
+        if "enable" in self.pad.arcs:
+            # Z to 1 from a pad held low, disabled again, then Z to 0 from a pad held high
+            enable_slews, enable_loads = self.inst.grids["enable"]
+            if enable_loads[load_index] != load:
+                raise ValueError(f"{self.pad.name}: enable and output arcs need one load grid")
+            ramp_on = self.th.ramp_ns(enable_slews[slew_index], "rise")
+            ramp_off = self.th.ramp_ns(enable_slews[slew_index], "fall")
+            span_on = ramp_on + path + SETTLE_TRANSITIONS * transition
+            settle_off = ramp_off + path
+            output_end = w["end"]
+            w["hold_low"] = output_end + settle_off
+            w["enable_rise"] = w["hold_low"] + HOLD_NS
+            w["disable_high"] = w["enable_rise"] + span_on
+            w["hold_high"] = w["disable_high"] + settle_off
+            w["enable_fall"] = w["hold_high"] + HOLD_NS
+            w["end"] = w["enable_fall"] + span_on
+            w["edges"]["enable_rise"] = [w["enable_rise"], w["disable_high"]]
+            w["edges"]["enable_fall"] = [w["enable_fall"], w["end"]]
+            enable = [
+                (0, vdd),
+                (output_end, vdd),
+                (output_end + ramp_off, 0),
+                (w["enable_rise"], 0),
+                (w["enable_rise"] + ramp_on, vdd),
+                (w["disable_high"], vdd),
+                (w["disable_high"] + ramp_off, 0),
+                (w["enable_fall"], 0),
+                (w["enable_fall"] + ramp_on, vdd),
+                (FAR_NS, vdd),
             ]
-            names += [
-                f"{i}_{quantity}_{edge}"
-                for quantity in ("delay", "slew", "settle", "q_vdd", "q_iovdd", "q_in")
+            data += [(w["hold_low"], 0), (w["hold_low"] + 0.1, vdd), (w["hold_high"], vdd), (w["hold_high"] + 0.1, 0)]
+            hold_low = [(0, 0), (w["hold_low"], 0), (w["hold_low"] + 0.001, HOLD_SIEMENS)]
+            hold_low += [(w["enable_rise"], HOLD_SIEMENS), (w["enable_rise"] + 0.001, 0), (FAR_NS, 0)]
+            hold_high = [(0, 0), (w["hold_high"], 0), (w["hold_high"] + 0.001, HOLD_SIEMENS)]
+            hold_high += [(w["enable_fall"], HOLD_SIEMENS), (w["enable_fall"] + 0.001, 0), (FAR_NS, 0)]
+            lines += [
+                f"alter @v{i}_c2p_en[pwl] = {pwl(enable)}",
+                f"alter @v{i}_g0[pwl] = {pwl(hold_low)}",
+                f"alter @v{i}_g1[pwl] = {pwl(hold_high)}",
             ]
+            charged = ["vdd", "iovdd", "c2p_en"]
+            for edge, start, stop in (
+                ("rise", w["enable_rise"], w["disable_high"]),
+                ("fall", w["enable_fall"], w["end"]),
+            ):
+                more, more_names = self.edge("enable", edge, "c2p_en", "rise", "pad", self.iovdd, start, stop, charged)
+                meas += more
+                names += more_names
+        elif self.has("c2p_en"):
+            lines += self.level_lines({"c2p_en": vdd})
+        if self.driven and self.has("c2p"):
+            lines += self.level_lines({"gd": 0.0, "ramp": 0.0})
+        lines.insert(1, f"alter @v{i}_c2p[pwl] = {pwl(data + [(FAR_NS, data[-1][1])])}")
         return lines, meas, names, w
 
+    def _disable(self, load_index, slew_index):
+        """c2p_en falls while a pull to the other rail loads the pad beside its load.
 
-ARC_CLASSES = {"output": OutputArc}
+        The delay runs to the pad moving a tenth of the I/O swing away from its level
+        just before the edge. The pad goes from 1 to Z, is enabled and driven low, and
+        goes from 0 to Z. Liberty's fall table is 1 to Z and its rise table 0 to Z.
+        """
+        i, vdd, iovdd = self.i, self.vdd, self.iovdd
+        slews, loads = self.inst.grids["disable"]
+        load, slew = loads[load_index], slews[slew_index]
+        ramp_off, ramp_on = self.th.ramp_ns(slew, "fall"), self.th.ramp_ns(slew, "rise")
+        transition = expected_transition_ns(self.pad, load, iovdd) * self.slowness
+        path = PATH_ALLOWANCE_NS * self.slowness
+        constant = self.pad.pull_ohm * (load + PAD_ALLOWANCE_PF) * 1e-3
+        span = ramp_off + DISABLE_PATH_ALLOWANCE_NS * self.slowness + DISABLE_TIME_CONSTANTS * constant
+        drive = ramp_on + path + SETTLE_TRANSITIONS * transition
+        w = {"load": load, "slew": slew, "time_constant": constant}
+        w["step"] = self.step(constant * STEPS_PER_TRANSITION / DISABLE_STEPS_PER_CONSTANT)
+        w["disable_fall"] = EDGE_START_NS
+        w["enable_high"] = w["disable_fall"] + span
+        w["drive_low"] = w["enable_high"] + drive
+        w["disable_rise"] = w["drive_low"] + 0.1 + path + SETTLE_TRANSITIONS * transition
+        w["end"] = w["disable_rise"] + span
+        w["edges"] = {"disable_fall": [w["disable_fall"], w["enable_high"]], "disable_rise": [w["disable_rise"], w["end"]]}
+        g = 1.0 / self.pad.pull_ohm
+        enable = [
+            (0, vdd),
+            (w["disable_fall"], vdd),
+            (w["disable_fall"] + ramp_off, 0),
+            (w["enable_high"], 0),
+            (w["enable_high"] + ramp_on, vdd),
+            (w["disable_rise"], vdd),
+            (w["disable_rise"] + ramp_off, 0),
+            (FAR_NS, 0),
+        ]
+        data = [(0, vdd), (w["drive_low"], vdd), (w["drive_low"] + 0.1, 0), (FAR_NS, 0)]
+        to_ground = [(0, g), (w["drive_low"], g), (w["drive_low"] + 0.001, 0), (FAR_NS, 0)]
+        to_supply = [(0, 0), (w["drive_low"], 0), (w["drive_low"] + 0.001, g), (FAR_NS, g)]
+        lines = [
+            f"alter c{i}_load = {_num(load * 1e-12)}",
+            f"alter @v{i}_c2p_en[pwl] = {pwl(enable)}",
+            f"alter @v{i}_c2p[pwl] = {pwl(data)}",
+            f"alter @v{i}_g0[pwl] = {pwl(to_ground)}",
+            f"alter @v{i}_g1[pwl] = {pwl(to_supply)}",
+        ] + self.p2c_at_rest()
+        if self.driven:
+            lines += self.level_lines({"gd": 0.0, "ramp": 0.0})
+        trig = _num(self.th.input_level(vdd, "fall"))
+        meas, names = [], []
+        tag = f"{i}_disable"
+        windows = (("fall", w["disable_fall"], w["enable_high"], "-"), ("rise", w["disable_rise"], w["end"], "+"))
+        for edge, start, stop, sign in windows:
+            td = f"td={_num(start)}n"
+            level, second = f"{tag}_level_{edge}", f"{tag}_second_{edge}"
+            meas += [
+                f"meas tran {tag}_before_{edge} find v({i}_pad) at={_num(start)}n",
+                f"let {level} = {tag}_before_{edge} {sign} {_num(DISABLE_MOVE * iovdd)}",
+                f"let {second} = {tag}_before_{edge} {sign} {_num(2 * DISABLE_MOVE * iovdd)}",
+                f"meas tran {tag}_delay_{edge} trig v({i}_c2p_en) val={trig} fall=1 {td} "
+                f"targ v({i}_pad) val=$&{level} {edge}=1 {td}",
+                f"meas tran {tag}_cross_{edge} when v({i}_pad)=$&{level} {edge}=1 {td}",
+                f"meas tran {tag}_cross2_{edge} when v({i}_pad)=$&{second} {edge}=1 {td}",
+                f"meas tran {tag}_q_c2p_en_{edge} integ i(v{i}_c2p_en) from={_num(start)}n to={_num(stop)}n",
+            ]
+            names += [f"{tag}_{name}_{edge}" for name in ("before", "delay", "cross", "cross2", "q_c2p_en")]
+        return lines, meas, names, w
+
+    def _core(self, load_index, slew_index):
+        """The pad forced through an ideal drive, with the driver off and no pad load."""
+        i, iovdd = self.i, self.iovdd
+        lines = [f"alter c{i}_load = {_num(NO_LOAD_PF * 1e-12)}"] if self.has("c2p") else []
+        off = {}
+        if self.has("c2p"):
+            off["c2p"] = 0.0
+        if self.has("c2p_en"):
+            off["c2p_en"] = 0.0
+        if self.pad.three_state:
+            off.update(g0=0.0, g1=0.0)
+        off["gd"] = DRIVE_SIEMENS
+        lines += self.level_lines(off)
+        meas, names = [], []
+        if "input" in self.pad.arcs:
+            slews, loads = self.inst.grids["input"]
+            load, slew = loads[load_index], slews[slew_index]
+            transition = expected_core_transition_ns(load, slew) * self.slowness
+            ramp_rise, ramp_fall = self.th.ramp_ns(slew, "rise"), self.th.ramp_ns(slew, "fall")
+            path = INPUT_PATH_ALLOWANCE_NS * self.slowness
+            span = max(ramp_rise, ramp_fall) + path + SETTLE_TRANSITIONS * transition
+            w = {"load": load, "slew": slew, "step": self.step(transition)}
+            w["input_rise"] = EDGE_START_NS
+            w["input_fall"] = w["input_rise"] + span
+            w["end"] = w["input_fall"] + span
+            w["edges"] = {"input_rise": [w["input_rise"], w["input_fall"]], "input_fall": [w["input_fall"], w["end"]]}
+            lines.append(f"alter c{i}_p2c = {_num(load * 1e-12)}")
+            charged = ["vdd", "iovdd", "sense"]
+            for edge, start, stop in (("rise", w["input_rise"], w["input_fall"]), ("fall", w["input_fall"], w["end"])):
+                more, more_names = self.edge("input", edge, "pad", edge, "p2c", self.vdd, start, stop, charged)
+                meas += more
+                names += more_names
+        else:
+            w = {"load": 0.0, "slew": CAPACITANCE_RAMP_NS, "step": self.step(CAPACITANCE_RAMP_NS)}
+            w["input_rise"] = EDGE_START_NS
+            w["input_fall"] = w["input_rise"] + CAPACITANCE_SPAN_NS
+            w["end"] = w["input_fall"] + CAPACITANCE_SPAN_NS
+            w["edges"] = {
+                "capacitance_rise": [w["input_rise"], w["input_fall"]],
+                "capacitance_fall": [w["input_fall"], w["end"]],
+            }
+            ramp_rise = ramp_fall = CAPACITANCE_RAMP_NS
+            for edge, start, stop in (("rise", w["input_rise"], w["input_fall"]), ("fall", w["input_fall"], w["end"])):
+                name = f"{i}_capacitance_q_sense_{edge}"
+                meas.append(f"meas tran {name} integ i(v{i}_sense) from={_num(start)}n to={_num(stop)}n")
+                names.append(name)
+        ramp = [
+            (0, 0),
+            (w["input_rise"], 0),
+            (w["input_rise"] + ramp_rise, iovdd),
+            (w["input_fall"], iovdd),
+            (w["input_fall"] + ramp_fall, 0),
+            (FAR_NS, 0),
+        ]
+        lines.append(f"alter @v{i}_ramp[pwl] = {pwl(ramp)}")
+        return lines, meas, names, w
 
 
 def transient(end, step):
@@ -222,7 +536,7 @@ def transient(end, step):
 
 
 class Session:
-    """One ngspice session: a supply corner, every instance, every temperature."""
+    """One ngspice session: a supply corner, one instance per pad, every temperature."""
 
     def __init__(
         self,
@@ -234,13 +548,12 @@ class Session:
         ngspice_version,
         steps_per_transition=STEPS_PER_TRANSITION,
         only=None,
+        groups=None,
     ):
         self.supply = supply
+        self.groups = list(groups or GROUPS)
         self.thresholds = Thresholds(header)
-        self.arcs = [
-            ARC_CLASSES[inst.arc](inst, supply, self.thresholds, steps_per_transition)
-            for inst in instances
-        ]
+        self.pads = [PadInstance(inst, supply, self.thresholds, steps_per_transition) for inst in instances]
         self.only = only
         self.kit_version = kit_version
         self.netlist_text = netlist_text
@@ -274,31 +587,34 @@ class Session:
             cap=sections["cap"],
             options=spice.OPTIONS,
         )
-        body = "".join(arc.netlist() for arc in self.arcs)
+        body = "".join("\n" + pad.netlist() for pad in self.pads)
         control = self._control()
         return head + body + "\n" + control + ".end\n"
+
+    def _passes(self):
+        loads = max(max(inst.passes(arc)[0] for arc in inst.grids) for inst in (p.inst for p in self.pads))
+        slews = max(max(inst.passes(arc)[1] for arc in inst.grids) for inst in (p.inst for p in self.pads))
+        return loads, slews
 
     def _control(self):
         self.points = []
         lines = [".control", "set num_threads=1", "option noinit"]
-        saves = [name for arc in self.arcs for name in arc.saves()]
-        lines.append("save " + " ".join(saves))
-        groups = sorted({arc.group for arc in self.arcs})
-        passes_load = max(len(arc.inst.loads) for arc in self.arcs)
-        passes_slew = max(len(arc.inst.slews) for arc in self.arcs)
+        lines.append("save " + " ".join(name for pad in self.pads for name in pad.saves()))
+        states = max(len(pad.leakage_states()) for pad in self.pads)
+        passes_load, passes_slew = self._passes()
         for t_index, temp in enumerate(self.supply.temperatures):
             lines.append(f"option temp={_num(temp)}")
-            for state_index in range(2):
+            for state_index in range(states):
                 point = Point(f"t{t_index}_leak{state_index}", temp, -1, -1, "leakage")
                 lines.append(f"echo ilpc-point {point.id}")
-                for arc in self.arcs:
-                    states = arc.leakage_states()
-                    if state_index < len(states):
-                        lines += states[state_index][1]
+                for pad in self.pads:
+                    pad_states = pad.leakage_states()
+                    if state_index < len(pad_states):
+                        lines += pad.level_lines(pad_states[state_index][1])
                 lines.append("op")
-                for arc in self.arcs:
-                    if state_index < len(arc.leakage_states()):
-                        more, names = arc.leakage_lines(state_index)
+                for pad in self.pads:
+                    if state_index < len(pad.leakage_states()):
+                        more, names = pad.leakage_lines(state_index)
                         lines += more
                         point.names += names
                 lines += ["destroy all", f"echo ilpc-end {point.id}"]
@@ -307,31 +623,22 @@ class Session:
                 for slew_index in range(passes_slew):
                     if self.only is not None and (load_index, slew_index) not in self.only:
                         continue
-                    for group in groups:
-                        members = [
-                            arc
-                            for arc in self.arcs
-                            if arc.group == group
-                            and load_index < len(arc.inst.loads)
-                            and slew_index < len(arc.inst.slews)
-                        ]
-                        if not members:
+                    for group in self.groups:
+                        if not any(pad.takes_part(group, load_index, slew_index) for pad in self.pads):
                             continue
                         point = Point(
-                            f"t{t_index}_l{load_index}_s{slew_index}_{group}",
-                            temp,
-                            load_index,
-                            slew_index,
-                            group,
+                            f"t{t_index}_l{load_index}_s{slew_index}_{group}", temp, load_index, slew_index, group
                         )
                         alters, measures = [], []
                         end, step = 0.0, None
-                        for arc in members:
-                            more, meas, names, window = arc.point_lines(load_index, slew_index)
+                        for pad in self.pads:
+                            more, meas, names, window = pad.group_lines(group, load_index, slew_index)
                             alters += more
+                            if window is None:
+                                continue
                             measures += meas
                             point.names += names
-                            point.windows[arc.inst.id] = window
+                            point.windows[pad.i] = window
                             end = max(end, window["end"])
                             if window["step"] is not None:
                                 step = window["step"] if step is None else min(step, window["step"])

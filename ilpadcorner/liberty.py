@@ -4,14 +4,23 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise
+from . import characterise, grids
 from .corners import CornerError
 from .kit import Kit, read_header
 from .pads import PADS
 
-TIMING_TYPE = {"output": "combinational"}
-TIMING_SENSE = {"output": "positive_unate"}
-FUNCTION = {"output": "c2p"}
+TIMING_TYPE = {
+    "output": "combinational",
+    "enable": "three_state_enable",
+    "disable": "three_state_disable",
+    "input": "combinational",
+}
+TIMING_SENSE = {
+    "output": "positive_unate",
+    "enable": "positive_unate",
+    "disable": "negative_unate",
+    "input": "positive_unate",
+}
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 GENERATOR = "ilpadcorner.liberty"
 
@@ -46,6 +55,58 @@ def table_text(kind, template, table, indent):
     return lines
 
 
+def pin_lines(name, attributes, body=()):
+    lines = [f"    pin ({name}) {{"] + [f"      {line}" for line in attributes] + list(body) + ["    }"]
+    return lines
+
+
+def pin_capacitance(data, pin):
+    if pin not in data.capacitance:
+        raise characterise.CharacterisationError(f"{data.pad}: no capacitance of pin {pin} was measured")
+    return capacitance_lines(*data.capacitance[pin])
+
+
+def capacitance_lines(rise, fall):
+    return [
+        f"capacitance : {number((rise + fall) / 2)};",
+        f"rise_capacitance : {number(rise)};",
+        f"fall_capacitance : {number(fall)};",
+    ]
+
+
+def timing_lines(data, header, arc, extra=()):
+    template = grids.templates(header, data.pad, arc.arc)[0]
+    lines = [
+        "      timing () {",
+        f'        related_pin : "{arc.related_pin}";',
+        f"        timing_sense : {TIMING_SENSE[arc.arc]};",
+        f"        timing_type : {TIMING_TYPE[arc.arc]};",
+    ] + [f"        {line}" for line in extra]
+    for kind in TABLES:
+        if kind in arc.tables:
+            lines += table_text(kind, template, arc.tables[kind], 8)
+    return lines + ["      }"]
+
+
+def power_lines(data, header, arc):
+    template = grids.templates(header, data.pad, arc.arc)[1]
+    lines = []
+    for supply in ("iovdd", "vdd"):
+        lines += [
+            "      internal_power () {",
+            f'        related_pin : "{arc.related_pin}";',
+            f"        related_pg_pin : {supply};",
+        ]
+        lines += table_text("rise_power", template, arc.energy[("rise", supply)], 8)
+        lines += table_text("fall_power", template, arc.energy[("fall", supply)], 8)
+        lines.append("      }")
+    return lines
+
+
+def last(arc, index):
+    return max(getattr(arc.tables["cell_rise"], index))
+
+
 def cell_text(data, header, kit):
     pad = PADS[data.pad]
     lines = [
@@ -58,7 +119,7 @@ def cell_text(data, header, kit):
     for name, kind in (("vdd", "primary_power"), ("vss", "primary_ground"), ("iovdd", "primary_power"), ("iovss", "primary_ground")):
         lines += [f"    pg_pin ({name}) {{", f"      pg_type : {kind};", f'      voltage_name : "{name}";', "    }"]
 
-    states = sorted({when for when, _ in data.leakage})
+    states = list(dict.fromkeys(when for when, _ in data.leakage))
     total = sum(data.leakage.values()) / len(states)
     lines.append(f"    cell_leakage_power : {number(total)};")
     for when in states:
@@ -71,58 +132,49 @@ def cell_text(data, header, kit):
                 "    }",
             ]
 
-    for pin in pad.inputs:
-        rise, fall = data.capacitance[pin]
-        arcs = [arc for arc in data.arcs if arc.related_pin == pin]
-        slews = max((list(arc.tables["cell_rise"].index_1) for arc in arcs), key=max)
-        lines += [
-            f"    pin ({pin}) {{",
-            "      direction : input;",
-            "      related_power_pin : vdd;",
-            "      related_ground_pin : vss;",
-            f"      capacitance : {number((rise + fall) / 2)};",
-            f"      rise_capacitance : {number(rise)};",
-            f"      fall_capacitance : {number(fall)};",
-            f"      max_transition : {number(max(slews))};",
-            "    }",
-        ]
+    arcs = {arc.arc: arc for arc in data.arcs}
+    core = ["related_power_pin : vdd;", "related_ground_pin : vss;"]
+    io = ["related_power_pin : iovdd;", "related_ground_pin : iovss;"]
 
-    outputs = sorted({arc.pin for arc in data.arcs})
-    for pin in outputs:
-        arcs = [arc for arc in data.arcs if arc.pin == pin]
-        loads = max(max(arc.tables["cell_rise"].index_2) for arc in arcs)
-        lines += [
-            f"    pin ({pin}) {{",
-            "      direction : output;",
-            "      is_pad : true;",
-            f'      function : "{FUNCTION[arcs[0].arc]}";',
-            "      related_power_pin : iovdd;",
-            "      related_ground_pin : iovss;",
-            f"      max_capacitance : {number(loads)};",
-        ]
-        for arc in arcs:
-            template = header.grid(data.pad, arc.pin, arc.related_pin, TIMING_TYPE[arc.arc])[2]
-            lines += [
-                "      timing () {",
-                f'        related_pin : "{arc.related_pin}";',
-                f"        timing_sense : {TIMING_SENSE[arc.arc]};",
-                f"        timing_type : {TIMING_TYPE[arc.arc]};",
-            ]
-            for kind in TABLES:
-                lines += table_text(kind, template, arc.tables[kind], 8)
-            lines.append("      }")
-        for arc in arcs:
-            template = header.power_template(data.pad, arc.pin, arc.related_pin)
-            for supply in ("iovdd", "vdd"):
-                lines += [
-                    "      internal_power () {",
-                    f'        related_pin : "{arc.related_pin}";',
-                    f"        related_pg_pin : {supply};",
-                ]
-                lines += table_text("rise_power", template, arc.energy[("rise", supply)], 8)
-                lines += table_text("fall_power", template, arc.energy[("fall", supply)], 8)
-                lines.append("      }")
-        lines.append("    }")
+    # core inputs
+    for pin, arc in (("c2p", "output"), ("c2p_en", "enable")):
+        if arc in arcs:
+            attributes = ["direction : input;"] + core + pin_capacitance(data, pin)
+            attributes.append(f"max_transition : {number(last(arcs[arc], 'index_1'))};")
+            lines += pin_lines(pin, attributes)
+
+    # the pad
+    if "output" in arcs:
+        attributes = [f"direction : {'inout' if 'input' in arcs else 'output'};", "is_pad : true;", 'function : "c2p";']
+        if pad.three_state:
+            # measured with the driver off; OpenSTA adds it to the net's load
+            attributes.append("three_state : \"c2p_en'\";")
+            attributes += pin_capacitance(data, "pad")
+        attributes += io
+        attributes.append(f"max_capacitance : {number(last(arcs['output'], 'index_2'))};")
+        if "input" in arcs:
+            attributes.append(f"max_transition : {number(last(arcs['input'], 'index_1'))};")
+        body = []
+        for name in ("output", "enable", "disable"):
+            if name in arcs:
+                body += timing_lines(data, header, arcs[name])
+        for name in ("output", "enable"):
+            if name in arcs:
+                body += power_lines(data, header, arcs[name])
+        lines += pin_lines("pad", attributes, body)
+    else:
+        attributes = ["direction : input;", "is_pad : true;"] + io + pin_capacitance(data, "pad")
+        attributes.append(f"max_transition : {number(last(arcs['input'], 'index_1'))};")
+        lines += pin_lines("pad", attributes)
+
+    # the core output of the receiver
+    if "input" in arcs:
+        attributes = ["direction : output;", 'function : "pad";'] + core
+        attributes.append(f"max_capacitance : {number(last(arcs['input'], 'index_2'))};")
+        # a bidirectional pad passes its level to p2c only while its driver is off
+        extra = ['when : "!c2p_en";', 'sdf_cond : "c2p_en == 1\'b0";'] if "output" in arcs else []
+        body = timing_lines(data, header, arcs["input"], extra) + power_lines(data, header, arcs["input"])
+        lines += pin_lines("p2c", attributes, body)
     lines.append("  }")
     return "\n".join(lines) + "\n"
 
@@ -199,11 +251,12 @@ def merge(corner_set, corner, cells, out):
     header = read_header(kit.liberty(corner_set.kit_header), corner_set.pads)
     templates = {}
     for pad in corner_set.pads:
-        for (pin, related, timing_type), (slews, loads, name) in header.grids[pad].items():
-            templates.setdefault(name, ("lu_table_template", slews, loads))
-        for (pin, related), name in header.power_templates.get(pad, {}).items():
-            grid = next(g for (p, r, _), g in header.grids[pad].items() if (p, r) == (pin, related))
-            templates.setdefault(name, ("power_lut_template", grid[0], grid[1]))
+        for arc in PADS[pad].arcs:
+            slews, loads = grids.grid(header, pad, arc)
+            delay, power = grids.templates(header, pad, arc)
+            templates.setdefault(delay, ("lu_table_template", slews, loads))
+            if arc != "disable":
+                templates.setdefault(power, ("power_lut_template", slews, loads))
     parts = [library_header(corner_set, corner, header, templates)]
     for path in cells:
         path = Path(path)

@@ -4,6 +4,9 @@ import math
 import re
 from pathlib import Path
 
+# an operating point that only ngspice's pseudo-transient fallback reached is not trusted
+FAILED_OPERATING_POINT = "source stepping failed"
+
 VALUE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
@@ -41,6 +44,11 @@ def parse(log, points):
             continue
         if current is None:
             continue
+        if FAILED_OPERATING_POINT in line:
+            raise MeasurementError(
+                f"{log}:{number}: the operating point of point {current} did not converge "
+                f"by gmin or source stepping"
+            )
         match = VALUE.match(line)
         if match:
             name, value = match.group(1), float(match.group(2))

@@ -8,6 +8,8 @@ class Pad:
     name: str
     arcs: tuple
     drive_ma: float = 0.0
+    # pull that loads a disable edge, sized by ilpadcorner.pull (doc/disable.rst)
+    pull_ohm: float = 0.0
 
     @property
     def inputs(self):
@@ -24,6 +26,13 @@ class Pad:
     def three_state(self):
         return "enable" in self.arcs
 
+    @property
+    def measurements(self):
+        """Arc classes, plus the pad capacitance with the driver off where no input arc gives it."""
+        if self.three_state and "input" not in self.arcs:
+            return self.arcs + ("capacitance",)
+        return self.arcs
+
 
 # output, enable and disable arcs drive the pad from c2p or c2p_en; input arcs drive p2c from pad
 PADS = {
@@ -33,8 +42,9 @@ PADS = {
         Pad("sg13g2_IOPadOut4mA", ("output",), 4),
         Pad("sg13g2_IOPadOut16mA", ("output",), 16),
         Pad("sg13g2_IOPadOut30mA", ("output",), 30),
-        Pad("sg13g2_IOPadTriOut16mA", ("output", "enable", "disable"), 16),
-        Pad("sg13g2_IOPadInOut30mA", ("output", "enable", "disable", "input"), 30),
+        Pad("sg13g2_IOPadTriOut4mA", ("output", "enable", "disable"), 4, 50e3),
+        Pad("sg13g2_IOPadTriOut16mA", ("output", "enable", "disable"), 16, 10e3),
+        Pad("sg13g2_IOPadInOut30mA", ("output", "enable", "disable", "input"), 30, 5e3),
     )
 }
 

@@ -9,22 +9,18 @@ from . import decks, measure, netlist, spice
 from .cache import Cache
 from .kit import Kit, read_header
 from .measure import MeasurementError
-from .pads import ARC_PINS, PADS
+from .grids import grid
+from .pads import PADS
 
 
 def instances(corner_set, header, kit):
     result = []
     for pad_name in corner_set.pads:
         pad = PADS[pad_name]
-        ports = kit.ports(pad_name)
+        grids = {}
         for arc in pad.arcs:
-            if arc not in decks.ARC_CLASSES:
-                continue
-            pin, related, timing_type = ARC_PINS[arc]
-            slews, loads, _ = header.grid(pad_name, pin, related, timing_type)
-            result.append(
-                decks.Instance(f"p{len(result)}", pad, arc, list(slews), list(loads), ports)
-            )
+            grids[arc] = grid(header, pad_name, arc)
+        result.append(decks.Instance(f"p{len(result)}", pad, kit.ports(pad_name), grids))
     return result
 
 
@@ -85,13 +81,12 @@ def run(corner_set, supply_name, build="build", kit=None):
         "ngspice_version": plan.ngspice_version,
         "instances": [
             {
-                "id": arc.inst.id,
-                "pad": arc.inst.pad.name,
-                "arc": arc.inst.arc,
-                "slews": arc.inst.slews,
-                "loads": arc.inst.loads,
+                "id": pad.inst.id,
+                "pad": pad.pad.name,
+                "grids": {arc: {"slews": slews, "loads": loads} for arc, (slews, loads) in pad.inst.grids.items()},
+                "leakage_states": [when for when, _ in pad.leakage_states()],
             }
-            for arc in plan.arcs
+            for pad in plan.pads
         ],
         "points": [asdict(point) for point in plan.points],
         "results": results,

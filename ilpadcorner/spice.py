@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 # one source for our decks and signoff's [spice] options, so both sides integrate alike
-OPTIONS = "reltol=1e-4"
+OPTIONS = "reltol=1e-4 klu"
 
 
 class SpiceError(Exception):
@@ -35,28 +35,31 @@ def version():
 
 
 def run(deck, folder):
-    """Run one deck in batch mode in its own folder and return the stdout log path."""
+    """Run one deck in batch mode in its own folder and return its log.
+
+    Standard error goes into the same log, line by line, so that a warning stands
+    inside the point that caused it.
+    """
     folder = Path(folder)
     log = folder / "session.log"
-    errors = folder / "session.err"
-    with open(log, "w") as out, open(errors, "w") as err:
+    with open(log, "w") as out:
         try:
             result = subprocess.run(
-                ["ngspice", "-b", deck.name],
+                ["stdbuf", "-oL", "-eL", "ngspice", "-b", deck.name],
                 cwd=folder,
                 stdout=out,
-                stderr=err,
+                stderr=subprocess.STDOUT,
                 env=environment(),
                 check=False,
             )
         except FileNotFoundError:
-            raise SpiceError("ngspice is not on PATH") from None
+            raise SpiceError("ngspice or stdbuf is not on PATH") from None
     # ngspice exits with 1 after any failed analysis, also one that a retry replaced,
     # so completeness is judged from the log, point by point
     ended = "ilpc-session-end" in log.read_text(errors="replace")
     if result.returncode < 0 or result.returncode > 1 or not ended:
         raise SpiceError(
             f"ngspice stopped with exit code {result.returncode} before the end of "
-            f"{folder / deck.name}; see {log} and {errors}"
+            f"{folder / deck.name}; see {log}"
         )
     return log

@@ -9,27 +9,37 @@ from pathlib import Path
 
 from . import corners, decks, measure, spice
 from .kit import Kit, read_header
+from .pads import PADS
 from .session import instances
 
-FACTORS = (None, 12.5, 25, 50, 100, 200, 400)
-# (pad, load index, slew index): lightest and heaviest loads, fastest and slowest input
+FACTORS = (None, 12.5, 25, 50, 100, 200)
+# (pad, load index, slew index), -1 for the last: lightest and heaviest loads, fastest and slowest input
 POINTS = (
     ("sg13g2_IOPadOut30mA", 0, 0),
-    ("sg13g2_IOPadOut30mA", 0, 6),
-    ("sg13g2_IOPadOut30mA", 5, 0),
+    ("sg13g2_IOPadOut30mA", 0, -1),
+    ("sg13g2_IOPadOut30mA", -1, 0),
     ("sg13g2_IOPadOut16mA", 0, 0),
     ("sg13g2_IOPadOut4mA", 0, 0),
-    ("sg13g2_IOPadOut4mA", 5, 0),
+    ("sg13g2_IOPadOut4mA", -1, 0),
+    ("sg13g2_IOPadIn", 0, 0),
+    ("sg13g2_IOPadIn", 0, -1),
+    ("sg13g2_IOPadIn", -1, -1),
+    ("sg13g2_IOPadTriOut16mA", 0, 0),
+    ("sg13g2_IOPadTriOut16mA", -1, -1),
+    ("sg13g2_IOPadInOut30mA", 0, 0),
 )
 BOUND_PCT = 0.2
+QUANTITIES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
 
 
 def run_one(corner_set, supply, pad, point, factor, build):
     kit = Kit()
-    header = read_header(kit.liberty(corner_set.kit_header), corner_set.pads)
+    header = read_header(kit.liberty(corner_set.kit_header), [pad])
     netlist_path = Path(build) / "netlist" / "sg13g2_io_ilpadcorner.spi"
-    chosen = [inst for inst in instances(corner_set, header, kit) if inst.pad.name == pad]
-    chosen = [decks.Instance("p0", inst.pad, inst.arc, inst.slews, inst.loads, inst.ports) for inst in chosen]
+    single = corners.CornerSet(corner_set.path, corner_set.name, [pad], corner_set.supplies, corner_set.kit_header)
+    chosen = instances(single, header, kit)
+    loads, slews = chosen[0].passes(PADS[pad].arcs[0])
+    point = (point[0] % loads, point[1] % slews)
     plan = decks.Session(
         corner_set.supply(supply),
         chosen,
@@ -40,20 +50,22 @@ def run_one(corner_set, supply, pad, point, factor, build):
         steps_per_transition=factor,
         only=[point],
     )
-    text = plan.text()
     folder = Path(build) / "study" / f"{pad}_{point[0]}_{point[1]}_{factor or 'own'}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(kit.spiceinit, folder / ".spiceinit")
     shutil.copy(netlist_path, folder / plan.netlist_name)
-    (folder / "session.sp").write_text(text)
+    (folder / "session.sp").write_text(plan.text())
     start = time.perf_counter()
     log = spice.run(folder / "session.sp", folder)
     seconds = time.perf_counter() - start
     results = measure.parse(log, plan.points)
-    values = next(values for pid, values in results.items() if "leak" not in pid)
-    return {name[3:]: value for name, value in values.items()}, seconds
+    values = {}
+    for point_id, point_values in results.items():
+        if "leak" not in point_id:
+            values.update({name[3:]: value for name, value in point_values.items() if name != "ilpc_reach"})
+    return values, seconds
 
 
 def main(argv=None):
@@ -75,23 +87,24 @@ def main(argv=None):
 
     print(f"step study at {args.supply}, bound {BOUND_PCT} % between successive halvings")
     print()
-    print("pad  load  slew  steps  delay_rise  delay_fall  slew_rise  slew_fall  seconds  moved_pct")
+    print("pad  arc  load  slew  steps  delay_rise  delay_fall  slew_rise  slew_fall  seconds  moved_pct")
     for pad, load, slew in POINTS:
-        previous = None
-        for factor in FACTORS:
-            values, seconds = outcome[(pad, (load, slew), factor)]
-            quantities = [values[f"{q}_{e}"] * 1e12 for q in ("delay", "slew") for e in ("rise", "fall")]
-            ordered = quantities
-            moved = ""
-            if previous is not None and factor is not None:
-                moved = f"{max(abs(a - b) / b * 100 for a, b in zip(ordered, previous)):.3f}"
-            print(
-                f"{pad}  {load}  {slew}  {factor or 'own'}  "
-                + "  ".join(f"{q:.1f}" for q in ordered)
-                + f"  {seconds:.2f}  {moved}"
-            )
-            if factor is not None:
-                previous = ordered
+        for arc in PADS[pad].arcs:
+            names = [f"{arc}_{q}" for q in QUANTITIES if f"{arc}_{q}" in outcome[(pad, (load, slew), FACTORS[0])][0]]
+            previous = None
+            for factor in FACTORS:
+                values, seconds = outcome[(pad, (load, slew), factor)]
+                figures = [values[name] * 1e12 for name in names]
+                moved = ""
+                if previous is not None and factor is not None:
+                    moved = f"{max(abs(a - b) / abs(b) * 100 for a, b in zip(figures, previous)):.3f}"
+                print(
+                    f"{pad}  {arc}  {load}  {slew}  {factor or 'own'}  "
+                    + "  ".join(f"{q:.1f}" for q in figures)
+                    + f"  {seconds:.2f}  {moved}"
+                )
+                if factor is not None:
+                    previous = figures
     return 0
 
 

@@ -50,4 +50,12 @@ def test_missing_library_fails(tmp_path):
 def test_design_drives_each_pad_from_its_own_gate():
     text = design(PADS)
     assert "wire core_0 = a & b;" in text and "wire core_1 = a | b;" in text
-    assert "sg13g2_IOPadOut16mA pad1 (.c2p(core_1), .pad(pad_1));" in text
+    assert "sg13g2_IOPadOut16mA pad1 (.pad(pad_1), .c2p(core_1));" in text
+
+
+def test_design_reads_the_input_pads_and_enables_the_three_state_ones():
+    text = design(["sg13g2_IOPadIn", "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"])
+    assert "sg13g2_IOPadIn pad0 (.pad(pad_0), .p2c(read_0));" in text
+    assert "sg13g2_IOPadTriOut16mA pad1 (.pad(pad_1), .c2p(core_1), .c2p_en(b));" in text
+    assert "  inout pad_2;" in text and "  input pad_0;" in text
+    assert "assign y = read_0 ^ read_2;" in text

@@ -86,3 +86,34 @@ def test_copy_matches_the_kit_netlist_on_a_rising_edge(tmp_path, kit, netlist_te
     assert 1.0e-9 < original["delay"] < 2.0e-9
     assert abs(copy["delay"] - original["delay"]) < 0.1e-12
     assert abs(copy["slew"] - original["slew"]) < 0.1e-12
+
+
+FINGERS = """.subckt clamp iovss pad gate
+Xg0 iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um
+Xg1 pad gate iovss iovss sg13_hv_nmos l=0.6um w=4.4um
+Xg2 iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um m=2
+Xother iovss other pad iovss sg13_hv_nmos l=0.6um w=4.4um
+Xwide iovss gate pad iovss sg13_hv_nmos l=0.6um w=8.8um
+Xfingers iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um ng=2
+XDGATE iovss gate dantenna l=0.64um w=0.48um
+.ends clamp
+"""
+
+
+def test_parallel_fingers_merge_in_either_orientation():
+    lines = netlist.merge_parallel(FINGERS).splitlines()
+    assert "Xg0 iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um m=4" in lines
+    assert not [line for line in lines if line.startswith(("Xg1", "Xg2"))]
+
+
+def test_fingers_that_differ_stay_apart():
+    lines = netlist.merge_parallel(FINGERS).splitlines()
+    for name in ("Xother", "Xwide", "Xfingers", "XDGATE"):
+        assert len([line for line in lines if line.startswith(name + " ")]) == 1
+
+
+def test_generated_clamps_carry_their_finger_count(netlist_text):
+    clamp = netlist._subckt(netlist_text, "sg13g2_Clamp_N15N15D")
+    assert "Xclamp_g0 iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um m=15" in clamp
+    clamp = netlist._subckt(netlist_text, "sg13g2_Clamp_P15N15D")
+    assert "sg13_hv_pmos l=0.6um w=6.66um m=30" in clamp

@@ -1,5 +1,4 @@
-
-* ${pad}, ${arc} arcs
+* ${pad}: ${arcs}
 V${inst}_vdd ${inst}_vdd 0 ${vdd}
 V${inst}_vss ${inst}_vss 0 0
 V${inst}_iovdd ${inst}_iovdd 0 ${iovdd}

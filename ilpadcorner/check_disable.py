@@ -1,0 +1,219 @@
+"""Tables that signoff does not simulate, against direct ngspice runs at points off the grid.
+
+signoff simulates no three_state_disable table, and none of the bidirectional pad's
+enable and input arcs, so these are compared here with the same bound.
+"""
+
+import argparse
+import dataclasses
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from . import corners, decks, measure, spice
+from .check_kit import _numbers
+from .kit import Kit, read_header
+from .pads import ARC_PINS, PADS
+from .session import instances
+from .tables import Table
+
+# the specification's bound for unseen points
+BOUND_PCT = 5.0
+BOUND_PS = 2.0
+SEED = 20261220
+POINTS_PER_ARC = 3
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+GROUP = {"output": "pad", "enable": "pad", "disable": "disable", "input": "core"}
+QUANTITY = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall")}
+TIMING_TYPE = {"enable": "three_state_enable", "disable": "three_state_disable", "input": "combinational"}
+
+
+class CheckError(Exception):
+    pass
+
+
+def allowed_ps(simulated_ps):
+    return max(abs(simulated_ps) * BOUND_PCT / 100.0, BOUND_PS)
+
+
+def judge(rows):
+    """rows of (name, table_ps, simulated_ps); returns the failures and the worst row."""
+    if not rows:
+        raise CheckError("no table entry was compared")
+    failures = []
+    worst = None
+    for name, table_ps, simulated_ps in rows:
+        for value in (table_ps, simulated_ps):
+            if value is None or not np.isfinite(value):
+                raise CheckError(f"{name}: a figure is missing or not a number")
+        error = table_ps - simulated_ps
+        share = abs(error) / allowed_ps(simulated_ps)
+        if worst is None or share > worst[3]:
+            worst = (name, table_ps, simulated_ps, share)
+        if abs(error) > allowed_ps(simulated_ps):
+            failures.append(
+                f"{name}: the table gives {table_ps:.1f} ps and ngspice {simulated_ps:.1f} ps, "
+                f"{error:+.1f} ps where {allowed_ps(simulated_ps):.1f} ps is allowed"
+            )
+    return failures, worst
+
+
+def draw(grid, count, generator):
+    """Points strictly inside the grid, uniform in the logarithm of slew and load."""
+    slews, loads = grid
+    points = []
+    for _ in range(count):
+        slew = float(np.exp(generator.uniform(np.log(slews[0]), np.log(slews[-1]))))
+        load = float(np.exp(generator.uniform(np.log(loads[0]), np.log(loads[-1]))))
+        points.append((round(slew, 4), round(load, 4)))
+    return points
+
+
+def arc_tables(library_path, pad, arc):
+    path = Path(library_path)
+    if not path.is_file():
+        raise CheckError(f"Liberty file {path} is missing")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise CheckError(f"Liberty file {path} does not parse: {error}") from None
+    cells = [cell for cell in library.get_groups("cell") if str(cell.args[0]) == pad]
+    if not cells:
+        raise CheckError(f"{path} has no cell {pad}")
+    pin, related, timing_type = ARC_PINS[arc]
+    for timing in cells[0].get_groups("pin", pin)[0].get_groups("timing"):
+        if str(timing.get("timing_type")) == timing_type and str(timing.get("related_pin")).strip('"') == related:
+            tables = {}
+            for kind in TABLES:
+                groups = timing.get_groups(kind)
+                if not groups:
+                    raise CheckError(f"{path}: {pad} has no {kind} on its {arc} arc")
+                group = groups[0]
+                tables[kind] = Table(_numbers(group["index_1"]), _numbers(group["index_2"]), group.get_array("values"))
+            return tables
+    raise CheckError(f"{path}: {pad} has no {timing_type} arc from {related} to {pin}")
+
+
+def direct_runs(corner_set, supply, temp, points, build, steps_per_transition=decks.STEPS_PER_TRANSITION):
+    """Table figures in ps at each drawn point, by (pad, arc, point number, table).
+
+    points maps (pad, arc) to its drawn (slew, load) pairs; every arc of a pad that is
+    run at once must share them.
+    """
+    kit = Kit()
+    header = read_header(kit.liberty(corner_set.kit_header), corner_set.pads)
+    by_pad = {}
+    for (pad, arc), drawn in points.items():
+        if by_pad.setdefault(pad, drawn) != drawn:
+            raise CheckError(f"{pad}: arcs checked together need the same points")
+    groups = sorted({GROUP[arc] for _, arc in points})
+    runs = []
+    for inst in instances(corner_set, header, kit):
+        if inst.pad.name in by_pad:
+            drawn = by_pad[inst.pad.name]
+            grid = ([slew for slew, _ in drawn], [load for _, load in drawn])
+            runs.append(dataclasses.replace(inst, grids={arc: grid for arc in inst.grids}))
+    single = dataclasses.replace(supply, temperatures=[temp], held_out=[])
+    netlist_path = Path(build) / "netlist" / "sg13g2_io_ilpadcorner.spi"
+    if not netlist_path.is_file():
+        raise CheckError(f"{netlist_path} is missing; make builds it first")
+    count = max(len(drawn) for drawn in by_pad.values())
+    plan = decks.Session(
+        single,
+        runs,
+        header,
+        kit.version(),
+        netlist_path.read_text(),
+        spice.version(),
+        steps_per_transition=steps_per_transition,
+        only=[(k, k) for k in range(count)],
+        groups=groups,
+    )
+    tag = "_".join(sorted(by_pad) + groups + [str(steps_per_transition)])
+    folder = Path(build) / "check-direct" / f"{supply.operating(temp)}_{tag}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    shutil.copy(netlist_path, folder / plan.netlist_name)
+    (folder / "session.sp").write_text(plan.text())
+    results = measure.parse(spice.run(folder / "session.sp", folder), plan.points)
+    derate = header.thresholds["slew_derate_from_library"]
+    figures = {}
+    for pad in plan.pads:
+        for (name, arc), drawn in points.items():
+            if name != pad.pad.name:
+                continue
+            for k in range(len(drawn)):
+                values = results[f"t0_l{k}_s{k}_{GROUP[arc]}"]
+                tag = f"{pad.i}_{arc}"
+                for edge in ("rise", "fall"):
+                    figures[(name, arc, k, f"cell_{edge}")] = values[f"{tag}_delay_{edge}"] * 1e12
+                    if arc == "disable":
+                        lower = header.fraction(f"slew_lower_threshold_pct_{edge}")
+                        upper = header.fraction(f"slew_upper_threshold_pct_{edge}")
+                        step = values[f"{tag}_cross2_{edge}"] - values[f"{tag}_cross_{edge}"]
+                        slew = step * (upper - lower) / decks.DISABLE_MOVE
+                    else:
+                        slew = values[f"{tag}_slew_{edge}"]
+                    figures[(name, arc, k, f"{edge}_transition")] = slew / derate * 1e12
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ilpadcorner.check_disable")
+    parser.add_argument("corner_set")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--arcs", default="disable", help="arc classes, separated by commas")
+    parser.add_argument("--pads", default=None, help="pads, separated by commas; default every pad with those arcs")
+    args = parser.parse_args(argv)
+    corner_set = corners.load(args.corner_set)
+    arcs = args.arcs.split(",")
+    chosen = args.pads.split(",") if args.pads else corner_set.pads
+    targets = [(pad, arc) for pad in corner_set.pads if pad in chosen for arc in arcs if arc in PADS[pad].arcs]
+    if not targets:
+        print(f"FAIL no pad of the set has a {' or '.join(arcs)} arc, so nothing was compared")
+        return 1
+    header = read_header(Kit().liberty(corner_set.kit_header), corner_set.pads)
+    generator = np.random.default_rng(SEED)
+    failed = False
+    for supply, temp in corner_set.operating_corners():
+        corner = supply.operating(temp)
+        library = Path(args.build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
+        points, drawn_by_pad = {}, {}
+        for pad, arc in targets:
+            slews, loads, _ = header.grid(pad, *ARC_PINS[arc])
+            drawn_by_pad.setdefault((pad, GROUP[arc], tuple(slews), tuple(loads)), draw((slews, loads), POINTS_PER_ARC, generator))
+            points[(pad, arc)] = drawn_by_pad[(pad, GROUP[arc], tuple(slews), tuple(loads))]
+        try:
+            figures = {}
+            for group in sorted({GROUP[arc] for _, arc in targets}):
+                subset = {key: value for key, value in points.items() if GROUP[key[1]] == group}
+                figures.update(direct_runs(corner_set, supply, temp, subset, args.build))
+            rows = []
+            for (pad, arc), drawn in points.items():
+                tables = arc_tables(library, pad, arc)
+                for k, (slew, load) in enumerate(drawn):
+                    for kind in TABLES:
+                        name = f"{pad}/{corner}/{arc}/{kind} at {slew:g} ns, {load:g} pF"
+                        rows.append((name, tables[kind].lookup(slew, load) * 1e3, figures[(pad, arc, k, kind)]))
+            failures, worst = judge(rows)
+        except (CheckError, measure.MeasurementError, spice.SpiceError) as error:
+            print(f"FAIL {corner}: {error}")
+            failed = True
+            continue
+        for name, table_ps, simulated_ps in rows:
+            print(f"{name}: table {table_ps:.1f} ps, ngspice {simulated_ps:.1f} ps, {table_ps - simulated_ps:+.1f} ps")
+        for failure in failures:
+            print(f"FAIL {failure}")
+        print(f"worst {worst[0]}: {worst[3] * 100:.0f} % of the allowed error")
+        failed = failed or bool(failures)
+    print(f"FAIL check of {args.arcs}" if failed else f"PASS check of {args.arcs}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+import pytest
+
+from ilpadcorner import grids
+from ilpadcorner.grid import INTERPOLATION_SHARE, additions, midpoints, misses, study_points
+from ilpadcorner.grids import GridError
+
+
+def test_midpoints_of_every_interval():
+    assert midpoints([0.6, 1.2, 2.4]) == [0.9, 1.8]
+    points = study_points([0.1, 0.3], [1.0, 2.0, 4.0])
+    assert (0.2, 1.0) in points and (0.2, 4.0) in points and (0.1, 1.5) in points and (0.3, 3.0) in points
+    assert len(points) == 3 + 2 * 2
+
+
+def test_error_just_past_the_share_is_a_miss():
+    # 2000 ps allows 100 ps, so the share is 90 ps
+    found, worst = misses([(0.9, 1.0, 2090.1, 2000.0), (1.8, 1.0, 2089.9, 2000.0)])
+    assert [row[:2] for row in found] == [(0.9, 1.0)]
+    assert worst == pytest.approx(0.901)
+    # below 40 ps the floor of 2 ps rules: 1.8 ps is the share
+    found, _ = misses([(0.9, 1.0, 21.81, 20.0), (1.8, 1.0, 21.79, 20.0)])
+    assert [row[:2] for row in found] == [(0.9, 1.0)]
+    assert INTERPOLATION_SHARE == 0.9
+
+
+def test_worst_is_the_largest_in_either_order():
+    rows = [(0.9, 1.0, 2050.0, 2000.0), (1.8, 1.0, 1930.0, 2000.0)]
+    assert misses(rows)[1] == pytest.approx(0.7)
+    assert misses(list(reversed(rows)))[1] == pytest.approx(0.7)
+
+
+def test_a_miss_adds_the_midpoint_of_its_own_interval_only():
+    slews, loads = [0.6, 1.2, 2.4], [1.0, 2.0]
+    assert additions([(0.9, 1.0, 1.5), (0.9, 2.0, 1.2)], slews, loads) == ([0.9], [])
+    assert additions([(1.2, 1.5, 1.1)], slews, loads) == ([], [1.5])
+
+
+def test_added_points_join_the_kits_grid(header, tmp_path):
+    (tmp_path / "sg13g2_IOPadOut4mA.toml").write_text("[output]\nslews = [0.05]\nloads = [1.5]\n")
+    slews, loads = grids.grid(header, "sg13g2_IOPadOut4mA", "output", tmp_path)
+    assert slews == [0.02, 0.05, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5]
+    assert loads == [1, 1.5, 2, 3, 4, 7, 10]
+    assert grids.templates(header, "sg13g2_IOPadOut4mA", "output", tmp_path) == (
+        "delay_template_8x7",
+        "power_template_8x7",
+    )
+    assert grids.templates(header, "sg13g2_IOPadOut16mA", "output", tmp_path) == (
+        "delay_template_7x6_16",
+        "power_template_7x6_16",
+    )
+
+
+def test_added_point_outside_the_kits_grid_fails(header, tmp_path):
+    (tmp_path / "sg13g2_IOPadOut4mA.toml").write_text("[output]\nslews = [3.0]\nloads = []\n")
+    with pytest.raises(GridError, match="outside the kit's grid"):
+        grids.grid(header, "sg13g2_IOPadOut4mA", "output", tmp_path)
+
+
+def test_garbled_or_unknown_grid_file_fails(tmp_path):
+    (tmp_path / "a.toml").write_text("[output\n")
+    with pytest.raises(GridError, match="does not parse"):
+        grids.added("a", tmp_path)
+    (tmp_path / "b.toml").write_text("[outputs]\nslews = []\n")
+    with pytest.raises(GridError, match="not an arc class"):
+        grids.added("b", tmp_path)
+
+
+def test_points_added_before_stay(tmp_path):
+    from ilpadcorner.grid import write
+
+    (tmp_path / "pad.toml").write_text("[input]\nslews = [0.9]\nloads = []\n")
+    write("pad", {"input": (([1.8], []), 0.95, 10)}, "typ", "test", tmp_path)
+    assert grids.added("pad", tmp_path)["input"] == {"slews": [0.9, 1.8], "loads": []}

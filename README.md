@@ -9,7 +9,11 @@ On a fresh machine, from the project's root:
     make          # characterise the default corner set and write its Liberty
     make test     # run the tests
 
-Both commands create the Python environment in `.venv` on first use, from the pinned `requirements.txt` (numpy, scipy, matplotlib, liberty-parser, pytest). The default corner set is `corners/ci.toml`: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA at typ_1p2V_3p3V_25C. Another set is chosen with `make CORNERS=corners/NAME.toml`. The library is written to `build/liberty/typ_1p2V_3p3V_25C/ilpadcorner_typ_1p2V_3p3V_25C.lib`.
+Both commands create the Python environment in `.venv` on first use, from the pinned `requirements.txt` (numpy, scipy, matplotlib, liberty-parser, pytest). The default corner set is `corners/ci.toml`: sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C. Another set is chosen with `make CORNERS=corners/NAME.toml`. The library is written to `build/liberty/typ_1p2V_3p3V_25C/ilpadcorner_typ_1p2V_3p3V_25C.lib`. One session takes about 17 minutes on one core.
+
+## Loads on three-state and bidirectional pads
+
+A table's load is the capacitance placed outside the pad, as signoff places it when it simulates a table entry again. The pad's own capacitance is already inside the characterised netlist. OpenSTA adds the Liberty capacitance of a three-state or bidirectional pad pin to the net's load, so it looks the tables up at a slightly larger load than the board's. With our library of 2026-12-20, `make report-load` (`sta/pad_load.tcl`) gives a total of 1.236 pF on an sg13g2_IOPadInOut30mA net at `set_load 1.0`, the pad pin's 0.236 pF measured with the driver off added to the board's 1 pF, and a c2p to pad rise delay of 1.631 ns at 0.1 ns input slew against the table's 1.597 ns at 1 pF. Delays through these pads are therefore a little pessimistic in OpenSTA.
 
 ## Tools
 
@@ -34,9 +38,15 @@ Our own checks cover what signoff does not judge:
 | command | what it checks |
 |---|---|
 | `make check-kit` | median error of our delay and slew tables against the kit's at each corner the kit ships, at most 25 %, with a histogram per arc class in `build/check-kit/` |
+| `make check-disable` | disable tables, which signoff does not simulate, against direct ngspice runs at points off the grid, within 5 % or 2 ps |
+| `make check-bidirectional` | the bidirectional pad's enable and input tables, which signoff reports as not simulated, against direct runs in the same way |
+| `make check-three-state` | three-state and bidirectional pads settle within 10 % of a rail in every static state, as their function and `three_state` say |
 | `make check-tools` | Yosys maps a small design with each written library, with no error or warning |
 | `make check-pending` | no accuracy check stands on the pending list |
 | `make study-step` | the convergence study of the transient step limit (doc/convergence.rst) |
+| `make grid-study` | midpoints where interpolation misses, added to `grids/PAD.toml` for the next build (doc/method.rst) |
+| `make pull-study` | the sizing of each three-state pad's disable pull (doc/disable.rst) |
+| `make substrate-study` | how much the node of the protection resistor's `sub!` moves the input delay (doc/input.rst) |
 
 ## Continuous integration
 
@@ -50,8 +60,10 @@ Our own checks cover what signoff does not judge:
 | `ilpadcorner/decks/` | SPICE deck templates |
 | `corners/` | corner sets |
 | `signoff/` | `ilpadcorner.toml` (generated) and `pending` |
+| `sta/` | Tcl for OpenSTA |
 | `liberty/` | committed Liberty samples, compared with a fresh build by signoff's `[[rebuilt]]` |
+| `grids/` | grid points that the grid study added to the kit's, per pad |
 | `doc/` | method, studies, measured reports and the design review table |
 | `tests/` | pytest, with our own inputs in `tests/cases/` |
 
-Waveforms, caches and full libraries stay in `build/`, which is never committed. The method is described in doc/method.rst.
+Waveforms, caches and full libraries stay in `build/`, which is never committed. The method is described in doc/method.rst, the disable arcs in doc/disable.rst, the input pads in doc/input.rst and the three-state pads against signoff in doc/three_state.rst.
