@@ -6,18 +6,16 @@ enable and input arcs, so these are compared here with the same bound.
 
 import argparse
 import dataclasses
-import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from . import corners, decks, measure, spice
 from .check_kit import _numbers
-from .kit import Kit, read_header
+from .kit import Kit, read_header, read_library
 from .pads import ARC_PINS, PADS
-from .session import instances
+from .session import instances, run_plan
 from .tables import Table
 
 # the specification's bound for unseen points
@@ -74,12 +72,7 @@ def draw(grid, count, generator):
 
 def arc_tables(library_path, pad, arc):
     path = Path(library_path)
-    if not path.is_file():
-        raise CheckError(f"Liberty file {path} is missing")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise CheckError(f"Liberty file {path} does not parse: {error}") from None
+    library = read_library(path, CheckError)
     cells = [cell for cell in library.get_groups("cell") if str(cell.args[0]) == pad]
     if not cells:
         raise CheckError(f"{path} has no cell {pad}")
@@ -133,14 +126,7 @@ def direct_runs(corner_set, supply, temp, points, build, steps_per_transition=de
         groups=groups,
     )
     tag = "_".join(sorted(by_pad) + groups + [str(steps_per_transition)])
-    folder = Path(build) / "check-direct" / f"{supply.operating(temp)}_{tag}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit.spiceinit, folder / ".spiceinit")
-    shutil.copy(netlist_path, folder / plan.netlist_name)
-    (folder / "session.sp").write_text(plan.text())
-    results = measure.parse(spice.run(folder / "session.sp", folder), plan.points)
+    results = run_plan(plan, Path(build) / "check-direct" / f"{supply.operating(temp)}_{tag}", kit)
     derate = header.thresholds["slew_derate_from_library"]
     figures = {}
     for pad in plan.pads:

@@ -4,9 +4,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
-from .kit import Kit, KitError
+from .kit import Kit, KitError, read_library
 from .tables import Table
 
 # the specification's bound for plain (not extracted) netlists
@@ -44,13 +43,7 @@ class Comparison:
 
 
 def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"Liberty file {path} is missing")
-    try:
-        return parse_liberty(path.read_text())
-    except Exception as error:
-        raise CheckError(f"Liberty file {path} does not parse: {error}") from None
+    return read_library(path, CheckError)
 
 
 def _numbers(value):

@@ -13,11 +13,10 @@ import tempfile
 from pathlib import Path
 
 import sympy
-from liberty.parser import parse_liberty
 from liberty.types import parse_boolean_function
 
 from . import corners, spice
-from .kit import Kit
+from .kit import Kit, read_library
 from .pads import PADS
 
 # outputs must settle within this share of their swing from a rail
@@ -42,12 +41,7 @@ def evaluate(expression, levels):
 
 def views(library_path, pad):
     path = Path(library_path)
-    if not path.is_file():
-        raise CheckError(f"Liberty file {path} is missing")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise CheckError(f"Liberty file {path} does not parse: {error}") from None
+    library = read_library(path, CheckError)
     for cell in library.get_groups("cell"):
         if str(cell.args[0]) == pad:
             pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}

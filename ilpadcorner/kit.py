@@ -171,6 +171,17 @@ class Kit:
         return f"{self.name} {heading} sha256:{digest.hexdigest()[:16]}"
 
 
+def read_library(path, error=KitError):
+    """A parsed Liberty file, or the given error naming the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"Liberty file {path} is missing")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as reason:
+        raise error(f"Liberty file {path} does not parse: {reason}") from None
+
+
 def _number_list(text):
     return [float(word) for word in str(text).replace('"', "").split(",") if word.strip()]
 
@@ -178,12 +189,7 @@ def _number_list(text):
 def read_header(path, pads=()):
     """Thresholds, units and each pad pin's index grids from a shipped Liberty file."""
     path = Path(path)
-    if not path.is_file():
-        raise KitError(f"Liberty header {path} is missing")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise KitError(f"Liberty header {path} does not parse: {error}") from None
+    library = read_library(path)
 
     thresholds = {}
     for key in HEADER_KEYS:

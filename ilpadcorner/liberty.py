@@ -2,11 +2,9 @@
 
 from pathlib import Path
 
-import numpy as np
-
 from . import characterise, grids
 from .corners import CornerError
-from .kit import Kit, read_header
+from .kit import HEADER_KEYS, Kit, read_header
 from .pads import PADS
 
 TIMING_TYPE = {
@@ -207,17 +205,7 @@ def library_header(corner_set, corner, header, templates):
         f'  pulling_resistance_unit : "{units["pulling_resistance_unit"]}";',
         f"  capacitive_load_unit ({number(value)},{unit});",
     ]
-    for key in (
-        "input_threshold_pct_rise",
-        "input_threshold_pct_fall",
-        "output_threshold_pct_rise",
-        "output_threshold_pct_fall",
-        "slew_lower_threshold_pct_rise",
-        "slew_lower_threshold_pct_fall",
-        "slew_upper_threshold_pct_rise",
-        "slew_upper_threshold_pct_fall",
-        "slew_derate_from_library",
-    ):
+    for key in HEADER_KEYS:
         lines.append(f"  {key} : {number(th[key])};")
     lines += [
         "  nom_process : 1;",

@@ -5,7 +5,7 @@ import shutil
 from dataclasses import asdict
 from pathlib import Path
 
-from . import decks, measure, netlist, spice
+from . import decks, measure, spice
 from .cache import Cache
 from .kit import Kit, read_header
 from .measure import MeasurementError
@@ -43,23 +43,25 @@ def build_session(corner_set, supply_name, build="build", kit=None):
     return plan, header, kit, netlist_path
 
 
+def run_plan(plan, folder, kit):
+    """A deck in a run folder of its own, beside the kit's .spiceinit and the pad netlist."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    (folder / plan.netlist_name).write_text(plan.netlist_text)
+    (folder / "session.sp").write_text(plan.text())
+    return measure.parse(spice.run(folder / "session.sp", folder), plan.points)
+
+
 def run(corner_set, supply_name, build="build", kit=None):
     plan, header, kit, netlist_path = build_session(corner_set, supply_name, build, kit)
-    text = plan.text()
     key = plan.sha256()
     cache = Cache(Path(build) / "cache")
     results = cache.get(key)
-    folder = Path(build) / "runs" / supply_name
     if results is None:
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        shutil.copy(kit.spiceinit, folder / ".spiceinit")
-        shutil.copy(netlist_path, folder / plan.netlist_name)
-        deck = folder / "session.sp"
-        deck.write_text(text)
-        log = spice.run(deck, folder)
-        results = measure.parse(log, plan.points)
+        results = run_plan(plan, Path(build) / "runs" / supply_name, kit)
         cache.put(key, results)
     else:
         for point in plan.points:

@@ -10,8 +10,10 @@ from .corners import SIGNOFF_CORNER
 from .pads import PADS
 
 NETLIST = "build/netlist/sg13g2_io_ilpadcorner.spi"
-# signoff's logic check pulls a floating pad through 4.6521317e-05 S (its logic deck,
-# build/signoff/ilpadcorner/models/CELL/CORNER/logic.sp, signoff 1.6c)
+# signoff's logic check pulls a floating pad through 4.6521317e-05 S at its default
+# step of 6.81 ns (its logic deck, models/CELL/CORNER/logic.sp, signoff 1.6c). It scales
+# that pull down as the step grows, so a longer step does not settle the pad either
+# (doc/three_state.rst).
 SIGNOFF_PULL_OHM = 1 / 4.6521317e-05
 # time constants per step, so that the pull brings the pad within 10 % of a rail
 # (2.3 time constants) with room to spare

@@ -1,16 +1,15 @@
 """Convergence study of the transient step limit."""
 
 import argparse
-import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import corners, decks, measure, spice
+from . import corners, decks, spice
 from .kit import Kit, read_header
 from .pads import PADS
-from .session import instances
+from .session import instances, run_plan
 
 FACTORS = (None, 12.5, 25, 50, 100, 200)
 # (pad, load index, slew index), -1 for the last: lightest and heaviest loads, fastest and slowest input
@@ -51,16 +50,9 @@ def run_one(corner_set, supply, pad, point, factor, build):
         only=[point],
     )
     folder = Path(build) / "study" / f"{pad}_{point[0]}_{point[1]}_{factor or 'own'}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit.spiceinit, folder / ".spiceinit")
-    shutil.copy(netlist_path, folder / plan.netlist_name)
-    (folder / "session.sp").write_text(plan.text())
     start = time.perf_counter()
-    log = spice.run(folder / "session.sp", folder)
+    results = run_plan(plan, folder, kit)
     seconds = time.perf_counter() - start
-    results = measure.parse(log, plan.points)
     values = {}
     for point_id, point_values in results.items():
         if "leak" not in point_id:

@@ -1,14 +1,13 @@
 """How much the node chosen for sub! of the protection resistor moves the input delay."""
 
 import argparse
-import shutil
 import sys
 import tempfile
 from pathlib import Path
 
 from . import corners, decks, measure, netlist, spice
 from .kit import Kit, read_header
-from .session import instances
+from .session import instances, run_plan
 
 PAD = "sg13g2_IOPadIn"
 # our choice, the kit's own text (a node of its own in each resistor), and the far rail
@@ -31,11 +30,7 @@ def run(corner_set, supply_name, substrate, points=POINTS):
         only=list(points),
     )
     with tempfile.TemporaryDirectory() as folder:
-        folder = Path(folder)
-        shutil.copy(kit.spiceinit, folder / ".spiceinit")
-        (folder / plan.netlist_name).write_text(text)
-        (folder / "session.sp").write_text(plan.text())
-        results = measure.parse(spice.run(folder / "session.sp", folder), plan.points)
+        results = run_plan(plan, Path(folder) / "run", kit)
     delays = {}
     for load_index, slew_index in points:
         values = results[f"t0_l{load_index}_s{slew_index}_core"]
