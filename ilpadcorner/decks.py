@@ -301,6 +301,17 @@ class PadInstance:
             names.append(f"{tag}_q_{source}_{edge}")
         return meas, names
 
+    def rise_then_fall(self, arc, load, slew, transition, path):
+        """Windows of a rising and then a falling input edge, and the two ramps."""
+        ramp_rise, ramp_fall = self.th.ramp_ns(slew, "rise"), self.th.ramp_ns(slew, "fall")
+        span = max(ramp_rise, ramp_fall) + path + SETTLE_TRANSITIONS * transition
+        w = {"load": load, "slew": slew, "step": self.step(transition)}
+        w[f"{arc}_rise"] = EDGE_START_NS
+        w[f"{arc}_fall"] = w[f"{arc}_rise"] + span
+        w["end"] = w[f"{arc}_fall"] + span
+        w["edges"] = {f"{arc}_rise": [w[f"{arc}_rise"], w[f"{arc}_fall"]], f"{arc}_fall": [w[f"{arc}_fall"], w["end"]]}
+        return w, ramp_rise, ramp_fall
+
     def group_lines(self, group, load_index, slew_index):
         """Stimulus, measurements and windows of this pad in one group's transient."""
         if not self.takes_part(group, load_index, slew_index):
@@ -313,13 +324,7 @@ class PadInstance:
         load, slew = loads[load_index], slews[slew_index]
         transition = expected_transition_ns(self.pad, load, self.iovdd) * self.slowness
         path = PATH_ALLOWANCE_NS * self.slowness
-        ramp_rise, ramp_fall = self.th.ramp_ns(slew, "rise"), self.th.ramp_ns(slew, "fall")
-        span = max(ramp_rise, ramp_fall) + path + SETTLE_TRANSITIONS * transition
-        w = {"load": load, "slew": slew, "step": self.step(transition)}
-        w["output_rise"] = EDGE_START_NS
-        w["output_fall"] = w["output_rise"] + span
-        w["end"] = w["output_fall"] + span
-        w["edges"] = {"output_rise": [w["output_rise"], w["output_fall"]], "output_fall": [w["output_fall"], w["end"]]}
+        w, ramp_rise, ramp_fall = self.rise_then_fall("output", load, slew, transition, path)
         data = [(0, 0), (w["output_rise"], 0), (w["output_rise"] + ramp_rise, vdd)]
         data += [(w["output_fall"], vdd), (w["output_fall"] + ramp_fall, 0)]
         lines = [f"alter c{i}_load = {_num(load * 1e-12)}"] + self.p2c_at_rest()
@@ -470,14 +475,8 @@ class PadInstance:
             slews, loads = self.inst.grids["input"]
             load, slew = loads[load_index], slews[slew_index]
             transition = expected_core_transition_ns(load, slew) * self.slowness
-            ramp_rise, ramp_fall = self.th.ramp_ns(slew, "rise"), self.th.ramp_ns(slew, "fall")
             path = INPUT_PATH_ALLOWANCE_NS * self.slowness
-            span = max(ramp_rise, ramp_fall) + path + SETTLE_TRANSITIONS * transition
-            w = {"load": load, "slew": slew, "step": self.step(transition)}
-            w["input_rise"] = EDGE_START_NS
-            w["input_fall"] = w["input_rise"] + span
-            w["end"] = w["input_fall"] + span
-            w["edges"] = {"input_rise": [w["input_rise"], w["input_fall"]], "input_fall": [w["input_fall"], w["end"]]}
+            w, ramp_rise, ramp_fall = self.rise_then_fall("input", load, slew, transition, path)
             lines.append(f"alter c{i}_p2c = {_num(load * 1e-12)}")
             charged = ["vdd", "iovdd", "sense"]
             for edge, start, stop in (("rise", w["input_rise"], w["input_fall"]), ("fall", w["input_fall"], w["end"])):
