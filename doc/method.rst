@@ -29,7 +29,8 @@ generates from the kit's ``sg13g2_io.spi`` in three steps.
    The kit's wrappers pass ``m`` to PSP and are source and drain symmetric at one
    finger. The 30 mA clamps, for example, go from 45 instances to two. Every
    instance of a session is evaluated at every time step, so this halved the
-   session time.
+   session time: four passes of all six pads took 109 s against 212 s in a
+   trial of 2026-12-20, with delays and slews within 0.09 % of each other.
 
 The same file is given to signoff with its ``netlist`` key, so both sides
 simulate one circuit. ``tests/test_netlist.py`` compares it with the kit's own
@@ -45,8 +46,8 @@ The deck is built from the templates in ``ilpadcorner/decks/``. Each pad gets
 one instance with its own supply sources, so the current of each supply can be
 integrated per pad, and all of its arcs are measured on that instance. One
 instance per pad matters because ngspice evaluates every device at every step:
-with an instance per arc class, a transient that exercised two of nine instances
-ran eight times slower than the two alone.
+with an instance per arc class, a core transient that exercised two of nine
+instances took 50.7 s against 6.3 s for the two alone, in a trial of 2026-12-20.
 
 The ``.control`` script is generated in Python. For every temperature it sets
 ``option temp``, runs one operating point per static state, and then for every

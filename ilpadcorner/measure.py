@@ -25,9 +25,15 @@ def parse(log, points):
         raise MeasurementError(f"session log {log} is missing")
     blocks = {}
     ended = set()
-    current = None
+    current = last = None
     for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
         words = line.split()
+        # standard error can land just outside the point that caused it, so look everywhere
+        if FAILED_OPERATING_POINT in line:
+            raise MeasurementError(
+                f"{log}:{number}: an operating point did not converge by gmin or source stepping "
+                f"(in or after point {current or last}); see {log}"
+            )
         if words[:1] == ["ilpc-point"] and len(words) == 2:
             if current is not None:
                 raise MeasurementError(f"{log}:{number}: point {words[1]} starts inside {current}")
@@ -40,15 +46,10 @@ def parse(log, points):
             if current != words[1]:
                 raise MeasurementError(f"{log}:{number}: end of {words[1]} outside its point")
             ended.add(current)
-            current = None
+            last, current = current, None
             continue
         if current is None:
             continue
-        if FAILED_OPERATING_POINT in line:
-            raise MeasurementError(
-                f"{log}:{number}: the operating point of point {current} did not converge "
-                f"by gmin or source stepping"
-            )
         match = VALUE.match(line)
         if match:
             name, value = match.group(1), float(match.group(2))

@@ -81,6 +81,8 @@ def measure(pads, supply=SLOWEST, resistances=CANDIDATES_OHM):
         result = subprocess.run(
             ["ngspice", "-b", "pull.sp"], cwd=folder, capture_output=True, text=True, env=spice.environment()
         )
+    if "source stepping failed" in result.stdout + result.stderr:
+        raise spice.SpiceError("an operating point of the pull deck did not converge by gmin or source stepping")
     sags = {}
     for number, temp, ohm, level, volts in re.findall(
         r"^sag (\d+) (\S+) (\S+) (high|low) (\S+)$", result.stdout, re.M

@@ -68,3 +68,12 @@ def test_value_printed_twice_fails(tmp_path):
     log.write_text(text.replace("ilpc-end t0_leak0", "p0_leak0_vdd = 1e-10\nilpc-end t0_leak0"))
     with pytest.raises(MeasurementError, match="printed twice"):
         parse(log, points())
+
+
+@pytest.mark.parametrize("where", ["ilpc-end t0_leak0", "ilpc-point t0_l0_s0_pad"])
+def test_failed_operating_point_fails_inside_or_beside_its_point(tmp_path, where):
+    text = (CASES / "session_complete.stdout").read_text()
+    log = tmp_path / "session.stdout"
+    log.write_text(text.replace(where, f"{where}\nWarning: source stepping failed", 1))
+    with pytest.raises(MeasurementError, match="did not converge by gmin or source stepping"):
+        parse(log, points())
