@@ -14,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 SET := $(basename $(notdir $(CORNERS)))
 SETMK := $(BUILD)/$(SET).mk
 
-.PHONY: all test check-kit check-tools check-disable check-bidirectional check-three-state check-pending report-load grid-study pull-study substrate-study sample signoff-config signoff study-step clean FORCE
+.PHONY: all test check-kit check-tools check-disable check-bidirectional check-three-state check-pending report-load grid-study report-disable-slew disable-channel bench substrate-study sample signoff-config signoff study-step clean FORCE
 .DELETE_ON_ERROR:
 
 all: libraries
@@ -80,12 +80,23 @@ study-step: $(NETLIST)
 report-load: $(LIBRARIES)
 	LIBERTY=$(firstword $(LIBRARIES)) sta -no_splash -exit sta/pad_load.tcl
 
+# the three-state pads' slew at their largest load, which no disable arc may set
+report-disable-slew: $(LIBRARIES)
+	LIBERTY=$(firstword $(LIBRARIES)) sta -no_splash -exit sta/disable_slew.tcl
+
 # adds grid points where interpolation misses; make again afterwards
 grid-study: $(LIBRARIES)
 	$(PY) -m ilpadcorner.grid $(CORNERS) --build $(BUILD)
 
-pull-study: $(VENV)/stamp
-	$(PY) -m ilpadcorner.pull
+# the disable delay found a second way, from the driver's channel current under a pull
+disable-channel: $(NETLIST)
+	$(PY) -m ilpadcorner.channel $(CORNERS) sg13g2_IOPadTriOut16mA --slew 0.3 --load 10
+	$(PY) -m ilpadcorner.channel $(CORNERS) sg13g2_IOPadInOut30mA --slew 0.3 --load 10
+
+# session speed four ways, and before against after; writes doc/performance.rst
+BENCH_BEFORE ?= e99805c
+bench: $(NETLIST)
+	$(PY) -m ilpadcorner.bench $(CORNERS) --before $(BENCH_BEFORE) --build $(BUILD)/bench
 
 substrate-study: $(VENV)/stamp
 	$(PY) -m ilpadcorner.substrate $(CORNERS) typ_1p2V_3p3V

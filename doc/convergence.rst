@@ -2,20 +2,21 @@ Step limit study
 ================
 
 The largest internal step of a transient is an expected transition divided by a
-factor, and this study chose the factor. The expected pad transition is
-``0.35 ns + iovdd * C / I``, the expected ``p2c`` transition
-``0.03 ns + 1.4 ns/pF * C + 0.025 * slew``, and the disable transients use the
-pull time constant over twice the factor (doc/method.rst). We halved the step
-until no delay or slew moved by more than 0.2 % from one halving to the next.
+factor, and this study measures how the figures move with that factor. The
+expected pad transition is ``0.35 ns + iovdd * C / I``, the expected ``p2c``
+transition ``0.03 ns + 1.4 ns/pF * C + 0.025 * slew``, and a disable edge takes
+0.5 ns, the driver's turn-off (doc/method.rst). We halved the step until no
+delay or slew moved by more than 0.2 % from one halving to the next.
 
 The run was ``make study-step`` (``python -m ilpadcorner.study corners/ci.toml
-typ_1p2V_3p3V --jobs 7``) on 2026-12-20, at typ_1p2V_3p3V_25C, with the
-generated netlist of that day. Each case is a session of one pad at one index
-pair, run with factors of 12.5, 25, 50, 100 and 200 and with ngspice's own step
-control ("own", whose limit is a fiftieth of the transient). The points are
-those where the step matters most: the lightest and heaviest loads with the
-fastest and the slowest input. The table leaves out 12.5 and 200; the move of the
-25 row is the one from 12.5.
+typ_1p2V_3p3V --jobs 2``) on 2026-12-20, at typ_1p2V_3p3V_25C, with the
+generated netlist of that day and the sessions of one circuit per pad. Each
+case is a session of one pad at one index pair, run with factors of 12.5, 25,
+50, 100 and 200 and with ngspice's own step control ("own", whose limit is a
+fiftieth of the transient). The points are those where the step matters most:
+the lightest and heaviest loads with the fastest and the slowest input. A
+disable edge is simulated at the first load only, so it appears at the first
+index pair.
 
 .. list-table::
    :header-rows: 1
@@ -30,16 +31,27 @@ fastest and the slowest input. The table leaves out 12.5 and 200; the move of th
      - 0.291
      - InOut30mA enable, lightest load, fastest input
    * - 50 to 100
-     - 0.113
-     - InOut30mA disable, lightest load, fastest input
+     - 0.080
+     - Out30mA output, heaviest load, fastest input
    * - 100 to 200
-     - 0.083
-     - TriOut16mA disable, lightest load, fastest input
+     - 0.035
+     - Out4mA output, heaviest load, fastest input
 
 So 50 is the coarsest factor whose next halving moves no figure by more than
-0.2 %, and ``decks.STEPS_PER_TRANSITION`` is 50. ngspice's own step control missed
-by up to 5.4 % (the IOPadIn fall slew at the lightest load and fastest input,
-against the 100 row), so a limit is needed.
+0.2 %. ngspice's own step control missed by up to 5.4 % against the 100
+row, so a limit is needed.
+
+``decks.STEPS_PER_TRANSITION`` is 50 for the core and disable groups and 100
+for the pad group. Before each pad had a circuit of its own, every transient
+solved all pads with the step of the fastest, so a slow pad's edges ran with a
+step up to six times finer than its own rule gave. With every group at 50, the
+session of the six pads reproduced the input arcs of the session before within
+0.03 %, but the output delays moved by up to 0.24 % (Out4mA at 1.26 ns and
+10 pF: 5.802 ns before, 5.788 ns after). With every group at 100 the output and
+enable figures stayed within 0.1 %, but the input delays, whose step had been
+their own rule at 50 before as well, moved by up to 0.17 % (0.2 ps). Both runs
+were made on 2026-12-20 and compared with the library of the session before;
+``make bench`` repeats the comparison (doc/performance.rst).
 
 .. list-table::
    :header-rows: 1
@@ -53,12 +65,7 @@ against the 100 row), so a limit is needed.
      - own
      - 1666.2 / 1460.0
      - 623.3 / 964.4
-     - 
-   * - Out30mA output, 0, 0
-     - 25
-     - 1664.1 / 1469.0
-     - 618.1 / 964.5
-     - 0.371
+     -
    * - Out30mA output, 0, 0
      - 50
      - 1664.3 / 1469.4
@@ -69,16 +76,16 @@ against the 100 row), so a limit is needed.
      - 1664.4 / 1469.5
      - 617.7 / 964.4
      - 0.011
+   * - Out30mA output, 0, 0
+     - 200
+     - 1664.8 / 1469.6
+     - 617.7 / 964.4
+     - 0.023
    * - Out30mA output, 0, last
      - own
      - 2840.6 / 1617.5
      - 623.6 / 970.6
-     - 
-   * - Out30mA output, 0, last
-     - 25
-     - 2864.1 / 1619.5
-     - 618.4 / 968.7
-     - 0.303
+     -
    * - Out30mA output, 0, last
      - 50
      - 2864.1 / 1619.3
@@ -89,16 +96,16 @@ against the 100 row), so a limit is needed.
      - 2864.1 / 1619.3
      - 617.7 / 968.6
      - 0.010
+   * - Out30mA output, 0, last
+     - 200
+     - 2864.1 / 1619.3
+     - 617.7 / 968.6
+     - 0.005
    * - Out30mA output, last, 0
      - own
      - 3546.3 / 3038.9
      - 3811.3 / 3577.7
-     - 
-   * - Out30mA output, last, 0
-     - 25
-     - 3542.1 / 3040.4
-     - 3810.7 / 3570.7
-     - 0.212
+     -
    * - Out30mA output, last, 0
      - 50
      - 3541.2 / 3039.6
@@ -109,16 +116,16 @@ against the 100 row), so a limit is needed.
      - 3539.5 / 3042.0
      - 3806.4 / 3568.5
      - 0.080
+   * - Out30mA output, last, 0
+     - 200
+     - 3538.9 / 3043.1
+     - 3806.2 / 3568.5
+     - 0.034
    * - Out16mA output, 0, 0
      - own
      - 1326.1 / 1118.9
      - 471.7 / 584.1
-     - 
-   * - Out16mA output, 0, 0
-     - 25
-     - 1324.4 / 1122.8
-     - 470.5 / 581.3
-     - 0.363
+     -
    * - Out16mA output, 0, 0
      - 50
      - 1324.1 / 1123.2
@@ -129,16 +136,16 @@ against the 100 row), so a limit is needed.
      - 1324.4 / 1123.3
      - 469.4 / 580.9
      - 0.035
+   * - Out16mA output, 0, 0
+     - 200
+     - 1324.7 / 1123.5
+     - 469.4 / 580.9
+     - 0.028
    * - Out4mA output, 0, 0
      - own
      - 1317.6 / 1139.9
      - 1047.0 / 954.2
-     - 
-   * - Out4mA output, 0, 0
-     - 25
-     - 1316.8 / 1141.1
-     - 1033.9 / 942.1
-     - 0.424
+     -
    * - Out4mA output, 0, 0
      - 50
      - 1315.5 / 1142.3
@@ -149,16 +156,16 @@ against the 100 row), so a limit is needed.
      - 1315.2 / 1142.7
      - 1032.9 / 941.9
      - 0.032
+   * - Out4mA output, 0, 0
+     - 200
+     - 1315.3 / 1142.7
+     - 1032.9 / 941.8
+     - 0.007
    * - Out4mA output, last, 0
      - own
      - 5219.3 / 4986.3
      - 9092.8 / 8441.9
-     - 
-   * - Out4mA output, last, 0
-     - 25
-     - 5202.5 / 4967.4
-     - 9061.7 / 8370.9
-     - 0.282
+     -
    * - Out4mA output, last, 0
      - 50
      - 5202.1 / 4966.9
@@ -169,16 +176,16 @@ against the 100 row), so a limit is needed.
      - 5202.2 / 4966.8
      - 9061.1 / 8368.3
      - 0.014
+   * - Out4mA output, last, 0
+     - 200
+     - 5200.9 / 4968.6
+     - 9060.8 / 8367.9
+     - 0.035
    * - In input, 0, 0
      - own
      - 73.9 / 430.4
      - 57.6 / 129.7
-     - 
-   * - In input, 0, 0
-     - 25
-     - 73.8 / 431.2
-     - 56.6 / 123.2
-     - 0.397
+     -
    * - In input, 0, 0
      - 50
      - 73.8 / 431.2
@@ -189,16 +196,16 @@ against the 100 row), so a limit is needed.
      - 73.8 / 431.2
      - 56.5 / 123.1
      - 0.009
+   * - In input, 0, 0
+     - 200
+     - 73.8 / 431.2
+     - 56.5 / 123.1
+     - 0.008
    * - In input, 0, last
      - own
      - -792.2 / 2220.3
      - 126.9 / 138.8
-     - 
-   * - In input, 0, last
-     - 25
-     - -788.8 / 2227.8
-     - 121.2 / 132.7
-     - 0.922
+     -
    * - In input, 0, last
      - 50
      - -788.8 / 2227.8
@@ -209,16 +216,16 @@ against the 100 row), so a limit is needed.
      - -788.8 / 2227.8
      - 121.1 / 132.4
      - 0.057
+   * - In input, 0, last
+     - 200
+     - -788.8 / 2227.8
+     - 121.1 / 132.3
+     - 0.014
    * - In input, last, last
      - own
      - -624.4 / 2378.6
      - 403.5 / 327.5
-     - 
-   * - In input, last, last
-     - 25
-     - -622.4 / 2385.9
-     - 389.3 / 321.1
-     - 0.996
+     -
    * - In input, last, last
      - 50
      - -622.6 / 2385.9
@@ -229,16 +236,16 @@ against the 100 row), so a limit is needed.
      - -622.6 / 2385.9
      - 388.5 / 320.0
      - 0.063
+   * - In input, last, last
+     - 200
+     - -622.6 / 2385.9
+     - 388.4 / 320.0
+     - 0.015
    * - TriOut16mA output, 0, 0
      - own
      - 1383.8 / 1195.8
      - 474.4 / 546.7
-     - 
-   * - TriOut16mA output, 0, 0
-     - 25
-     - 1382.0 / 1200.5
-     - 471.6 / 546.6
-     - 0.449
+     -
    * - TriOut16mA output, 0, 0
      - 50
      - 1382.0 / 1200.7
@@ -249,16 +256,16 @@ against the 100 row), so a limit is needed.
      - 1382.1 / 1200.8
      - 470.8 / 546.0
      - 0.023
+   * - TriOut16mA output, 0, 0
+     - 200
+     - 1382.2 / 1201.0
+     - 470.7 / 546.0
+     - 0.016
    * - TriOut16mA enable, 0, 0
      - own
      - 1377.3 / 1046.5
      - 482.3 / 358.2
-     - 
-   * - TriOut16mA enable, 0, 0
-     - 25
-     - 1374.9 / 1048.8
-     - 476.5 / 352.2
-     - 1.342
+     -
    * - TriOut16mA enable, 0, 0
      - 50
      - 1375.0 / 1048.9
@@ -269,36 +276,36 @@ against the 100 row), so a limit is needed.
      - 1375.0 / 1048.9
      - 475.7 / 351.4
      - 0.067
+   * - TriOut16mA enable, 0, 0
+     - 200
+     - 1375.2 / 1049.1
+     - 475.6 / 351.4
+     - 0.017
    * - TriOut16mA disable, 0, 0
      - own
-     - 2405.7 / 3010.8
-     - - / -
-     - 
-   * - TriOut16mA disable, 0, 0
-     - 25
-     - 2404.6 / 3011.4
-     - - / -
-     - 0.044
+     - 929.7 / 1189.2
+     - (not simulated)
+     -
    * - TriOut16mA disable, 0, 0
      - 50
-     - 2404.2 / 3009.9
-     - - / -
-     - 0.049
+     - 926.6 / 1200.4
+     - (not simulated)
+     - 0.030
    * - TriOut16mA disable, 0, 0
      - 100
-     - 2403.7 / 3012.4
-     - - / -
-     - 0.081
+     - 926.7 / 1200.5
+     - (not simulated)
+     - 0.010
+   * - TriOut16mA disable, 0, 0
+     - 200
+     - 926.8 / 1200.7
+     - (not simulated)
+     - 0.013
    * - TriOut16mA output, last, last
      - own
      - 2610.1 / 2492.9
      - 2397.0 / 2214.1
-     - 
-   * - TriOut16mA output, last, last
-     - 25
-     - 2608.0 / 2492.1
-     - 2380.9 / 2200.6
-     - 0.265
+     -
    * - TriOut16mA output, last, last
      - 50
      - 2608.6 / 2494.4
@@ -309,16 +316,16 @@ against the 100 row), so a limit is needed.
      - 2608.3 / 2495.2
      - 2378.6 / 2199.3
      - 0.033
+   * - TriOut16mA output, last, last
+     - 200
+     - 2607.7 / 2495.3
+     - 2378.5 / 2199.4
+     - 0.022
    * - TriOut16mA enable, last, last
      - own
      - 2609.9 / 2186.5
      - 2385.6 / 2175.1
-     - 
-   * - TriOut16mA enable, last, last
-     - 25
-     - 2606.1 / 2183.1
-     - 2380.6 / 2149.9
-     - 0.246
+     -
    * - TriOut16mA enable, last, last
      - 50
      - 2605.9 / 2185.1
@@ -329,36 +336,16 @@ against the 100 row), so a limit is needed.
      - 2604.7 / 2186.0
      - 2378.6 / 2149.1
      - 0.044
-   * - TriOut16mA disable, last, last
-     - own
-     - 12338.0 / 13261.6
-     - - / -
-     - 
-   * - TriOut16mA disable, last, last
-     - 25
-     - 12337.8 / 13265.7
-     - - / -
-     - 0.118
-   * - TriOut16mA disable, last, last
-     - 50
-     - 12335.2 / 13261.3
-     - - / -
-     - 0.033
-   * - TriOut16mA disable, last, last
-     - 100
-     - 12335.7 / 13260.9
-     - - / -
-     - 0.004
+   * - TriOut16mA enable, last, last
+     - 200
+     - 2604.3 / 2186.3
+     - 2378.5 / 2149.0
+     - 0.017
    * - InOut30mA output, 0, 0
      - own
      - 1579.5 / 1453.7
      - 463.0 / 873.8
-     - 
-   * - InOut30mA output, 0, 0
-     - 25
-     - 1577.4 / 1461.5
-     - 460.1 / 872.5
-     - 0.321
+     -
    * - InOut30mA output, 0, 0
      - 50
      - 1577.4 / 1461.6
@@ -369,16 +356,16 @@ against the 100 row), so a limit is needed.
      - 1577.5 / 1461.8
      - 459.5 / 872.2
      - 0.037
+   * - InOut30mA output, 0, 0
+     - 200
+     - 1577.6 / 1461.9
+     - 459.5 / 872.3
+     - 0.010
    * - InOut30mA enable, 0, 0
      - own
      - 1558.4 / 1112.4
      - 492.9 / 334.7
-     - 
-   * - InOut30mA enable, 0, 0
-     - 25
-     - 1556.5 / 1114.8
-     - 487.9 / 331.1
-     - 0.909
+     -
    * - InOut30mA enable, 0, 0
      - 50
      - 1556.7 / 1115.0
@@ -389,36 +376,36 @@ against the 100 row), so a limit is needed.
      - 1556.7 / 1115.0
      - 487.1 / 330.0
      - 0.048
+   * - InOut30mA enable, 0, 0
+     - 200
+     - 1556.9 / 1115.2
+     - 487.1 / 329.9
+     - 0.013
    * - InOut30mA disable, 0, 0
      - own
-     - 2008.3 / 3228.5
-     - - / -
-     - 
-   * - InOut30mA disable, 0, 0
-     - 25
-     - 2008.3 / 3226.4
-     - - / -
-     - 0.037
+     - 1093.6 / 1692.1
+     - (not simulated)
+     -
    * - InOut30mA disable, 0, 0
      - 50
-     - 2006.8 / 3229.1
-     - - / -
-     - 0.085
+     - 1089.5 / 1700.3
+     - (not simulated)
+     - 0.021
    * - InOut30mA disable, 0, 0
      - 100
-     - 2004.5 / 3231.2
-     - - / -
-     - 0.113
+     - 1089.6 / 1700.4
+     - (not simulated)
+     - 0.008
+   * - InOut30mA disable, 0, 0
+     - 200
+     - 1089.7 / 1700.5
+     - (not simulated)
+     - 0.009
    * - InOut30mA input, 0, 0
      - own
      - 74.0 / 430.8
      - 57.3 / 128.6
-     - 
-   * - InOut30mA input, 0, 0
-     - 25
-     - 73.8 / 431.2
-     - 56.6 / 123.2
-     - 0.362
+     -
    * - InOut30mA input, 0, 0
      - 50
      - 73.8 / 431.2
@@ -429,8 +416,8 @@ against the 100 row), so a limit is needed.
      - 73.8 / 431.2
      - 56.5 / 123.1
      - 0.026
-
-
-A session of the default set, with all six pads and all three transient groups,
-ran 42 passes in 16 minutes on one core of this machine (``make`` of
-2026-12-20), about 23 s a pass. The CI run on two cores is in doc/ci_time.rst.
+   * - InOut30mA input, 0, 0
+     - 200
+     - 73.8 / 431.2
+     - 56.5 / 123.1
+     - 0.006

@@ -111,13 +111,12 @@ that no test or run covers yet names the part that will cover it.
      - Disable on a 4 mA three-state pad at slow, 125 C: a 1 kOhm pull sags the
        driven level past the 10 % threshold before the edge.
      - medium
-     - The 10 % is counted from the pad's level just before the edge, and the
-       pull is sized per pad so that the sag stays under 2 % of the swing at
-       the slowest corner.
-     - ``tests/test_pull.py`` (the 4 mA pad at ss, 125 C with a 1 kOhm pull sags
-       38 %, with its sized 50 kOhm pull 0.83 %; every committed pull is the one
-       the study chooses) and ``tests/test_characterise.py`` (a sag just past
-       2 % fails), doc/disable.rst.
+     - Superseded. The pull, its sizing and the 2 % sag check were removed when
+       the disable delay became the driver turning off against a pad held by an
+       ideal source (doc/disable.rst), which has no pull and no sag.
+     - The held-source definition: ``tests/test_characterise.py`` (a holding
+       current of the wrong sign, or one that has not fallen to a tenth by the
+       window's end, fails the point) and ``make check-disable``.
 
 The same review also reports that triad ordering over the fast, typical and
 slow kit tables of five pads held for every entry, so it raised no finding
@@ -161,12 +160,11 @@ change, worked cases through it in ngspice and reported the faults below.
        delay (TriOut16mA, 10 kOhm, 10 pF: about 12.5 ns against 1.36 ns), and a
        median pooled over all tables of a corner does not show it.
      - high
-     - No change to the definition, which is the one the plan and the issue
-       prescribe. ``make check-kit`` prints the median of each arc class and
-       table beside the pooled median that gates, and doc/kit_comparison.rst
-       states the disable and input-rise classes with their cause.
-     - ``make check-kit`` output in CI, doc/kit_comparison.rst. The pooled
-       median is the gate signoff's own reference check would apply.
+     - At first no change, and ``make check-kit`` printed each class's median.
+       Then the definition changed to the driver turning off against a held pad
+       (doc/disable.rst), which puts the disable delays 11 and 17 % under the
+       kit's, as our output and enable delays are.
+     - ``make check-kit`` output in CI, doc/kit_comparison.rst.
    * - 13
      - The p2c load of one pass's core transient stayed on InOut30mA through the
        next pass's pad-side transients, adding 0.023 pF times 1.2 V of charge to
@@ -178,3 +176,128 @@ change, worked cases through it in ngspice and reported the faults below.
 The reviewer found no fault in the enable hold, the input drive, the merged
 fingers (merged and unmerged Out16mA at ss, 125 C agreed to seven digits) or the
 leakage operating points.
+
+Cases from a second review of the plan
+--------------------------------------
+
+A second reading of the plan and the specification, with nothing simulated,
+raised three cases. Each was checked against the project as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Only the ``ci`` set has a signoff configuration, so the ``kit`` and
+       ``release`` sets, with pads and supplies that the ``ci`` set lacks,
+       would ship without a signoff run.
+     - high
+     - Neither set is built yet. Their pending rows say that each gets a
+       generated signoff configuration and a target that runs signoff on it
+       whole, and that the release target runs every own check and publishes
+       nothing on any failure.
+     - ``signoff/pending`` (``project:corner-set:kit`` and
+       ``project:corner-set:release``); comes with the corner work.
+   * - 15
+     - Every transient solves every pad instance of the session, so a session's
+       time grows with the number of pads, not with the points it measures.
+     - high
+     - One circuit per pad, and one more for the held disable edges, loaded
+       once and chosen with ``setcirc`` (doc/method.rst). The session of the six
+       pads at typ_1p2V_3p3V_25C took 1029 s before and 511 s after
+       on one core.
+     - ``tests/test_decks.py``
+       (``test_each_transient_solves_only_the_pad_it_measures``), ``make bench``
+       (doc/performance.rst).
+   * - 16
+     - The plan's grid study tests slew intervals at the largest load only,
+       where an error in picoseconds is the smallest share of the delay, and
+       never tests the two intervals that an added midpoint makes.
+     - medium
+     - The study as built tests every slew midpoint at every load and every
+       load midpoint at every slew (doc/method.rst). The second pass over new
+       intervals is not built yet, and stands on the pending list.
+     - ``tests/test_grid.py`` (``test_midpoints_of_every_interval``);
+       ``signoff/pending`` (``project:grid:study-corners``).
+
+Review of the held disable and the per-pad circuits
+---------------------------------------------------
+
+The disable arcs measured against a held pad and the sessions with one circuit
+per pad changed the architecture. A reviewer who had no part in them was given
+the specification, the plan and doc/, ran the library at typical, the disable
+edges at ss, 1.08 V and 3.0 V, 125 C and at ff, 1.32 V and 3.6 V, -40 C, and a
+whole session of In and InOut30mA at the slow corner, and reported the faults
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The committed sample was written by a build at 50 steps per transition
+       while the code took 100, so signoff's ``rebuilt`` check failed on 14
+       energy entries against a fresh build, and CI with it.
+     - high
+     - The sample was written again from the build of the final step rule.
+     - signoff's ``rebuilt`` item in CI.
+   * - 18
+     - The step study judged delay and slew only. From 50 to 100 steps per
+       transition the vdd energy of Out4mA's falling output at 0.64 ns and
+       10 pF moved from 0.0671 to 0.0626 pJ, and a vdd entry near zero by a
+       factor of 4.8.
+     - medium
+     - Not fixed here. The energies are small beside the iovdd ones, which
+       moved by up to 0.53 %, and no energy bound of our own exists yet; the
+       case stands in the pending row of the power check, which is to show
+       energy convergence against its bound.
+     - ``signoff/pending`` (``project:check:power``).
+   * - 19
+     - The grid study adds slews per arc class, but the output, enable and
+       disable arcs of a pad share their transients and their slews. A slew
+       added to the enable arc alone made the deck generator index past the
+       output grid.
+     - medium
+     - The study gives a point that one of these arcs needs to all three, and
+       the deck generator fails by name where the enable and output grids
+       differ.
+     - ``tests/test_grid.py``
+       (``test_a_point_one_pad_side_arc_needs_joins_them_all``),
+       ``tests/test_decks.py``
+       (``test_enable_grid_unlike_the_output_grid_fails_by_name``).
+   * - 20
+     - The pooled median of ``make check-kit`` includes the disable transition
+       tables, where both sides follow a convention: ours copy the enable
+       transition, the kit's its own disable delay. They are 168 of 1848
+       entries with class medians of 43 and 59 %.
+     - low
+     - No change. Leaving them out would lower the gated median, so the gate
+       keeps them, and doc/kit_comparison.rst names the two conventions.
+     - ``make check-kit`` output in CI.
+   * - 21
+     - Documents still described the pull and the factor of 50 (rows 10 and
+       12 of this table, doc/kit_comparison.rst, doc/three_state.rst,
+       doc/method.rst).
+     - low
+     - Updated with the change.
+     - This table and the documents named.
+
+The reviewer found sound: the temperature and options of each circuit after
+``setcirc`` (every analysis of the ss and ff logs ran at its corner's
+temperature with KLU), ``save`` and ``alter`` acting on the chosen circuit, the
+sign of the holding current before each disable edge at both corners, its fall
+to a tenth within the window (at the latest 4.06 ns into a 13.1 ns window), the
+0.5 ns step rule of the disable edges (a step ten times finer moved no delay by
+more than 0.033 %), OpenSTA and the project's readers on the tables over slew
+alone, and the transition convention (the disable arcs' slews equal the enable
+arcs' within 1e-5 ns).

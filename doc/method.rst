@@ -42,42 +42,60 @@ and the 10-90 % slews 471.553 ps and 471.538 ps.
 Sessions
 --------
 
-The deck is built from the templates in ``ilpadcorner/decks/``. Each pad gets
-one instance with its own supply sources, so the current of each supply can be
-integrated per pad, and all of its arcs are measured on that instance. One
-instance per pad matters because ngspice evaluates every device at every step:
-with an instance per arc class, a core transient that exercised two of nine
-instances took 50.7 s against 6.3 s for the two alone, in a trial of 2026-12-20.
+A session is one ngspice process for one supply corner, with one thread. Its
+deck (``session.sp``) holds no devices of its own. It loads one circuit for
+each pad, and a second one for each three-state pad in which the pad is held
+for its disable edges (doc/disable.rst), each from a file of its own built from
+the templates in ``ilpadcorner/decks/``. ``setcirc`` then chooses the circuit
+before its points run, so every transient solves only the pad that it
+measures, with that pad's own step and window. Each pad has its own supply
+sources, so the current of each supply is integrated per pad.
 
-The ``.control`` script is generated in Python. For every temperature it sets
-``option temp``, runs one operating point per static state, and then for every
-load and slew index runs up to three transients, one per group:
+Each circuit file carries the kit's ``.lib`` lines and includes the pad
+netlist, so ngspice reads the models once for each circuit, when the session
+loads it at its start, and never again for a point. In a trial of 2026-12-20,
+ngspice took 0.4 s to load one pad's circuit and 2.5 s for six. The compiled
+OSDI models are loaded once for the session by the kit's ``.spiceinit``.
+
+Before this, one circuit held every pad, and ngspice evaluates every device of
+a circuit at every time step. Each transient then solved all six pads, its step
+was set by the fastest edge among them and its length by the slowest.
+``make bench`` times both ways (doc/performance.rst).
+
+The ``.control`` script is generated in Python. For every temperature it goes
+through the circuits: it chooses one, sets ``option temp`` (each circuit keeps
+its own), runs one operating point per static state of the pad, and then for
+every load and slew index runs the transients of that circuit's groups:
 
 .. list-table::
    :header-rows: 1
 
    * - Group
+     - Circuit
      - Arcs
      - Largest step
    * - pad
+     - the pad
      - output rise and fall; on three-state pads then Z to 1 and Z to 0
-     - expected pad transition / 50
+     - expected pad transition / 100
    * - disable
-     - 1 to Z, then 0 to Z (doc/disable.rst)
-     - pull time constant / 100
+     - the held pad
+     - 1 to Z, then 0 to Z (doc/disable.rst), at the first load index only
+     - 0.5 ns / 50, the driver's turn-off as an expected transition
    * - core
+     - the pad
      - input rise and fall through an ideal drive; the pad capacitance of
        three-state pads at the first index
      - expected ``p2c`` transition / 50
 
 The expected pad transition is ``0.35 ns + iovdd * C / I``, with ``I`` the drive
 current in the pad's name, and the expected ``p2c`` transition
-``0.03 ns + 1.4 ns/pF * C + 0.025 * slew``. The convergence study in
-doc/convergence.rst chose the divisors. A pad that takes no part in a group is
-held at rest: its driver on and low, or its pad held low.
+``0.03 ns + 1.4 ns/pF * C + 0.025 * slew``. The convergence study and the
+comparison with the session before (doc/convergence.rst) chose the divisors. At the slow corner every expected
+transition and path allowance is doubled.
 
-Each edge has a window of the input ramp, 1.5 ns (1 ns for ``p2c``) and four
-expected transitions. The transient stops at the next half nanosecond past the
+Each edge has a window of the input ramp, a path allowance (2 ns, 1 ns for
+``p2c`` and 3 ns for a disable edge) and four expected transitions. The transient stops at the next half nanosecond past the
 last window, because ngspice can fail to place its very last point. A transient
 that stops before its last window ends is run again with half the step, twice at
 most. The script prints the time reached, and the parser fails the session,

@@ -68,8 +68,9 @@ replaces ours in the arc decks. The leakage deck also sets its own
 ``project:tool:spice-options``.
 
 The effect on the arc figures was read from ``report.json`` of signoff's run of
-2026-12-20 on the library of the six pads (``make`` then ``signoff run``), by
-comparing ``table_ps`` with ``ngspice_ps`` on every arcs item.
+2026-12-20 on the library of the six pads built with one circuit per pad
+(``make`` then ``signoff run``), by comparing ``table_ps`` with ``ngspice_ps``
+on every arcs item.
 
 .. list-table::
    :header-rows: 1
@@ -80,35 +81,35 @@ comparing ``table_ps`` with ``ngspice_ps`` on every arcs item.
      - worst delay error, between points
      - worst slew error, between points
    * - sg13g2_IOPadIn
-     - -0.19 % (-0.2 ps)
+     - -0.20 % (-0.2 ps)
      - -0.48 % (-0.7 ps)
      - -1.65 % (-1.1 ps)
      - +0.22 % (+0.3 ps)
    * - sg13g2_IOPadOut4mA
-     - -0.19 %
+     - -0.26 %
      - -0.39 %
-     - -0.22 %
-     - -0.45 %
+     - -0.28 %
+     - -0.44 %
    * - sg13g2_IOPadOut16mA
-     - -0.04 %
-     - -0.17 %
+     - -0.05 %
+     - -0.18 %
      - -0.05 %
      - -0.06 %
    * - sg13g2_IOPadOut30mA
      - -0.04 %
-     - -0.03 %
+     - -0.02 %
      - -1.09 %
-     - -1.80 %
+     - -1.78 %
    * - sg13g2_IOPadTriOut16mA
-     - +0.56 % (enable)
-     - -1.95 % (enable)
+     - +0.57 % (enable)
+     - -2.00 % (enable)
      - +0.54 % (enable)
-     - -1.14 % (enable)
+     - -1.15 % (enable)
    * - sg13g2_IOPadInOut30mA
-     - +0.02 %
-     - +0.02 %
-     - -0.18 %
-     - +0.18 %
+     - +0.01 %
+     - -0.05 %
+     - -0.17 %
+     - +0.17 %
 
 The grid-point errors, where no interpolation is involved, are the gap between
 the two sides' integration settings. They stay within 0.6 % on delays and 2 %

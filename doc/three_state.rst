@@ -24,9 +24,9 @@ sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA drive their pad while
 This is how OpenSTA builds the arcs (0Z and Z1 are rise, 1Z and Z0 are fall).
 Enable edges start from a pad held at the other rail, as signoff's own runs of
 them do, and disable edges are defined in doc/disable.rst. OpenSTA warns of a
-timing group without transition tables, so the disable arcs carry a transition
-too: the slope of the pad's movement from a tenth to two tenths of the swing
-under the disable pull, written as a 10-90 % ramp.
+timing group without transition tables, so the disable arcs carry the enable
+arc's transition tables, a convention that leaves the pad's slew to the driven
+arcs (doc/disable.rst).
 
 Starting a disabled pad
 -----------------------
@@ -63,7 +63,7 @@ these pads, with 0.24 and 0.35 pF, fared alike, as the plan records.
 
 Both items stand on the pending list as ``tool:`` rows. ``make
 check-three-state`` stands in for them: it solves each pad's operating point in
-every combination of ``c2p`` and ``c2p_en``, against its disable pull to the
+every combination of ``c2p`` and ``c2p_en``, against a 50 kOhm pull to the
 rail that the driver should not be at, and for the bidirectional pad also with
 the pad driven to either rail, and requires ``pad`` and ``p2c`` to lie within
 10 % of the rail that the Liberty ``function`` and ``three_state`` give.
@@ -73,13 +73,22 @@ The bidirectional pad's arcs
 
 signoff treats an inout pad pin as an output that it only pulls. On
 InOut30mA it reports its enable arcs, its pad to ``p2c`` arc under
-``when : "!c2p_en"``, its ``c2p_en`` capacitance and its ``p2c`` energy as not
-simulated, "since no allowed input sequence shows them". That too stands on the
-pending list as a ``tool:`` row. ``make check-bidirectional`` compares the
-enable and input tables with direct runs at points off the grid, as ``make
-check-disable`` does for the disable tables. The ``c2p_en`` and ``p2c`` circuits
-of these arcs are the same as those that signoff does compare on TriOut16mA and
-IOPadIn.
+``when : "!c2p_en"`` and its ``p2c`` energy as not simulated, "since no
+allowed input sequence shows them". We tried its keys for unusual cells in
+runs of 2026-12-20 on this pad alone. A vector may not set the inout pad, and
+``legal`` may not name it, so neither reaches the pad to ``p2c`` arc; ruling out
+the disabled state with ``legal`` only hides it from the logic check. A
+sequence of our own (``vectors``) whose two unjudged steps disable the driven
+pad did reach the ``c2p_en`` capacitance (30.49 fF in our library, 27.47 fF in
+signoff's run, within its factor of 1.35), so the generated configuration keeps
+that sequence. The enable arcs, the pad to ``p2c`` arc and the ``p2c`` energy
+stayed not simulated under every sequence we tried.
+
+What remains stands on the pending list as a ``tool:`` row. ``make
+check-bidirectional`` compares the enable and input tables with direct runs at
+points off the grid, as ``make check-disable`` does for the disable delays. The
+``c2p_en`` and ``p2c`` circuits of these arcs are the same as those that signoff
+does compare on TriOut16mA and IOPadIn.
 
 Leakage
 -------

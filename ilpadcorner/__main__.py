@@ -20,8 +20,9 @@ def main(argv=None):
     command = commands.add_parser("session", help="run or fetch one supply corner's session")
     command.add_argument("corner_set")
     command.add_argument("supply")
+    command.add_argument("--steps-per-transition", type=float, default=None, help="one factor for every group, for studies")
 
-    command = commands.add_parser("deck", help="write one supply corner's deck without running it")
+    command = commands.add_parser("deck", help="write one supply corner's decks into a folder without running them")
     command.add_argument("corner_set")
     command.add_argument("supply")
     command.add_argument("out")
@@ -69,12 +70,15 @@ def main(argv=None):
     elif args.command == "session":
         from . import session
 
-        session.run(corners.load(args.corner_set), args.supply, build)
+        session.run(corners.load(args.corner_set), args.supply, build, steps_per_transition=args.steps_per_transition)
     elif args.command == "deck":
         from . import session
 
         plan = session.build_session(corners.load(args.corner_set), args.supply, build)[0]
-        Path(args.out).write_text(plan.text())
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        for name, text in plan.files().items():
+            (out / name).write_text(text)
     elif args.command == "liberty":
         from . import liberty
 

@@ -6,7 +6,6 @@ from pathlib import Path
 
 import numpy as np
 
-from .decks import DISABLE_MOVE
 from .pads import ARC_PINS, PADS
 from .tables import Table
 
@@ -17,8 +16,9 @@ class CharacterisationError(Exception):
 
 # a window must run this many measured transitions past its last slew crossing
 WINDOW_MARGIN_TRANSITIONS = 2.0
-# largest sag of the driven level under the disable pull, as a share of the swing
-SAG_LIMIT = 0.02
+# sign of the holding current before a disable edge: the driver pushes into a pad
+# held below it (1 to Z) and pulls from a pad held above it (0 to Z)
+HOLDING_SIGN = {"fall": 1.0, "rise": -1.0}
 # the measured node and the supply that charges its load, for each arc class
 LOADED = {"output": ("pad", "iovdd"), "enable": ("pad", "iovdd"), "input": ("p2c", "vdd")}
 # input charge of each measured edge: the pin, its source, and the pin's own edge;
@@ -105,7 +105,7 @@ def pad_data(record, pad_name, temp, header):
     # leakage, one figure per state and supply
     voltage = {"vdd": vdd, "iovdd": iovdd}
     for state, when in enumerate(inst["leakage_states"]):
-        values = results[f"t{t_index}_leak{state}"]
+        values = results[f"t{t_index}_{i}_leak{state}"]
         for supply in ("vdd", "iovdd"):
             watts = values[f"{i}_leak{state}_{supply}"] * voltage[supply]
             data.leakage[(when, supply)] = watts / header.leakage_scale
@@ -121,7 +121,7 @@ def pad_data(record, pad_name, temp, header):
         energy = {(edge, supply): np.zeros(shape) for edge in ("rise", "fall") for supply in ("vdd", "iovdd")}
         for load_index, load in enumerate(loads):
             for slew_index in range(len(slews)):
-                point_id = f"t{t_index}_l{load_index}_s{slew_index}_{group_of[arc]}"
+                point_id = f"t{t_index}_{i}_l{load_index}_s{slew_index}_{group_of[arc]}"
                 values = results[point_id]
                 window = points[point_id]["windows"][i]
                 tag = f"{i}_{arc}"
@@ -130,14 +130,7 @@ def pad_data(record, pad_name, temp, header):
                     tables[f"cell_{edge}"][slew_index, load_index] = values[f"{tag}_delay_{edge}"] / time_scale
                     add_charge(charges, arc, edge, values[f"{tag}_q_{CHARGES[(arc, edge)][1]}_{edge}"], swing, cap_scale)
                     if arc == "disable":
-                        _check_disable(values, tag, edge, start, stop, iovdd, pad_name, point_id)
-                        # the slope of the pad's first tenth of movement, as a 10-90 % ramp
-                        lower = header.fraction(f"slew_lower_threshold_pct_{edge}")
-                        upper = header.fraction(f"slew_upper_threshold_pct_{edge}")
-                        step = values[f"{tag}_cross2_{edge}"] - values[f"{tag}_cross_{edge}"]
-                        tables[f"{edge}_transition"][slew_index, load_index] = (
-                            step * (upper - lower) / DISABLE_MOVE / derate / time_scale
-                        )
+                        _check_disable(values, tag, edge, stop, pad_name, point_id)
                         continue
                     slew = values[f"{tag}_slew_{edge}"]
                     tables[f"{edge}_transition"][slew_index, load_index] = slew / derate / time_scale
@@ -157,13 +150,25 @@ def pad_data(record, pad_name, temp, header):
                             drawn -= load * cap_scale * swing[node] ** 2
                         energy[(edge, supply)][slew_index, load_index] = drawn / energy_scale
         arc_data = ArcData(arc, pin, related)
-        arc_data.tables = {kind: Table(slews, loads, grid_values) for kind, grid_values in tables.items()}
-        if arc != "disable":
+        if arc == "disable":
+            # measured at one load and written over slew alone, because the held pad never
+            # charges its load; a disabled pad has no edge of its own, so the enable
+            # transition stands in, by convention
+            if "enable" not in inst["grids"]:
+                raise CharacterisationError(f"{pad_name}: the disable arc needs the enable arc's transitions")
+            enable = data.arc("enable").tables
+            if enable["rise_transition"].index_1 != slews or len(loads) != 1:
+                raise CharacterisationError(f"{pad_name}: the disable arc needs the enable arc's slews and one load")
+            for edge in ("rise", "fall"):
+                arc_data.tables[f"cell_{edge}"] = Table(slews, None, tables[f"cell_{edge}"][:, 0])
+                arc_data.tables[f"{edge}_transition"] = enable[f"{edge}_transition"]
+        else:
+            arc_data.tables = {kind: Table(slews, loads, grid_values) for kind, grid_values in tables.items()}
             arc_data.energy = {key: Table(slews, loads, grid_values) for key, grid_values in energy.items()}
         data.arcs.append(arc_data)
 
     if "capacitance" in pad.measurements:
-        values = results[f"t{t_index}_l0_s0_core"]
+        values = results[f"t{t_index}_{i}_l0_s0_core"]
         for edge in ("rise", "fall"):
             add_charge(charges, "capacitance", edge, values[f"{i}_capacitance_q_sense_{edge}"], swing, cap_scale)
     for pin, by_edge in charges.items():
@@ -180,17 +185,16 @@ def add_charge(charges, arc, edge, charge, swing, cap_scale):
     charges.setdefault(pin, {"rise": [], "fall": []})[pin_edge].append(farads / cap_scale)
 
 
-def _check_disable(values, tag, edge, start, stop, iovdd, pad_name, point_id):
+def _check_disable(values, tag, edge, stop, pad_name, point_id):
     before = values[f"{tag}_before_{edge}"]
-    sag = (iovdd - before) / iovdd if edge == "fall" else before / iovdd
-    if sag >= SAG_LIMIT:
+    if before * HOLDING_SIGN[edge] <= 0:
         raise CharacterisationError(
-            f"{pad_name} disable {edge} at point {point_id}: the pull sags the driven level by "
-            f"{sag * 100:.2f} % of the swing, at least {SAG_LIMIT * 100:g} %"
+            f"{pad_name} disable {edge} at point {point_id}: the holding current before the edge is "
+            f"{before:.4g} A, so the driver was not driving against the held pad"
         )
-    cross = values[f"{tag}_cross_{edge}"] * 1e9
-    if cross > stop:
+    off = values[f"{tag}_off_{edge}"] * 1e9
+    if off > stop:
         raise CharacterisationError(
-            f"{pad_name} disable {edge} at point {point_id}: the pad moves a tenth of the swing at "
-            f"{cross:.3f} ns, after its window ends at {stop:.3f} ns"
+            f"{pad_name} disable {edge} at point {point_id}: the holding current falls to a tenth at "
+            f"{off:.3f} ns, after its window ends at {stop:.3f} ns"
         )

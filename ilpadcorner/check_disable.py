@@ -12,18 +12,19 @@ from pathlib import Path
 import numpy as np
 
 from . import corners, decks, measure, spice
-from .check_kit import _numbers
+from .grids import grid
 from .kit import Kit, read_header, read_library
 from .pads import ARC_PINS, PADS
 from .session import instances, run_plan
-from .tables import Table
+from .tables import TableError, from_group
 
 # the specification's bound for unseen points
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
 SEED = 20261220
-POINTS_PER_ARC = 3
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# a disable arc's transition tables repeat its enable arc's, so only its delays are simulated
+SIMULATED = {"disable": ("cell_rise", "cell_fall")}
 GROUP = {"output": "pad", "enable": "pad", "disable": "disable", "input": "core"}
 QUANTITY = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall")}
 TIMING_TYPE = {"enable": "three_state_enable", "disable": "three_state_disable", "input": "combinational"}
@@ -59,15 +60,35 @@ def judge(rows):
     return failures, worst
 
 
-def draw(grid, count, generator):
-    """Points strictly inside the grid, uniform in the logarithm of slew and load."""
+def simulated(arc):
+    return SIMULATED.get(arc, TABLES)
+
+
+def draw(grid, generator):
+    """One point inside each slew interval, the last included, at a load inside the grid,
+    both uniform in their logarithm."""
     slews, loads = grid
     points = []
-    for _ in range(count):
-        slew = float(np.exp(generator.uniform(np.log(slews[0]), np.log(slews[-1]))))
+    for low, high in zip(slews, slews[1:]):
+        slew = float(np.exp(generator.uniform(np.log(low), np.log(high))))
         load = float(np.exp(generator.uniform(np.log(loads[0]), np.log(loads[-1]))))
         points.append((round(slew, 4), round(load, 4)))
     return points
+
+
+def rows(points, tables, figures, corner):
+    """(name, table_ps, simulated_ps) of every simulated table at every drawn point."""
+    result = []
+    for (pad, arc), drawn in points.items():
+        for k, (slew, load) in enumerate(drawn):
+            for kind in simulated(arc):
+                name = f"{pad}/{corner}/{arc}/{kind} at {slew:g} ns, {load:g} pF"
+                if (pad, arc) not in tables or kind not in tables[(pad, arc)]:
+                    raise CheckError(f"{name}: the library has no such table")
+                if (pad, arc, k, kind) not in figures:
+                    raise CheckError(f"{name}: the direct run gave no figure")
+                result.append((name, tables[(pad, arc)][kind].lookup(slew, load) * 1e3, figures[(pad, arc, k, kind)]))
+    return result
 
 
 def arc_tables(library_path, pad, arc):
@@ -84,13 +105,15 @@ def arc_tables(library_path, pad, arc):
                 groups = timing.get_groups(kind)
                 if not groups:
                     raise CheckError(f"{path}: {pad} has no {kind} on its {arc} arc")
-                group = groups[0]
-                tables[kind] = Table(_numbers(group["index_1"]), _numbers(group["index_2"]), group.get_array("values"))
+                try:
+                    tables[kind] = from_group(groups[0])
+                except (TableError, KeyError, ValueError) as error:
+                    raise CheckError(f"{path}: {pad} {kind} on its {arc} arc is not a table: {error}") from None
             return tables
     raise CheckError(f"{path}: {pad} has no {timing_type} arc from {related} to {pin}")
 
 
-def direct_runs(corner_set, supply, temp, points, build, steps_per_transition=decks.STEPS_PER_TRANSITION):
+def direct_runs(corner_set, supply, temp, points, build, steps_per_transition=None):
     """Table figures in ps at each drawn point, by (pad, arc, point number, table).
 
     points maps (pad, arc) to its drawn (slew, load) pairs; every arc of a pad that is
@@ -125,7 +148,7 @@ def direct_runs(corner_set, supply, temp, points, build, steps_per_transition=de
         only=[(k, k) for k in range(count)],
         groups=groups,
     )
-    tag = "_".join(sorted(by_pad) + groups + [str(steps_per_transition)])
+    tag = "_".join(sorted(by_pad) + groups + [str(steps_per_transition or "rule")])
     results = run_plan(plan, Path(build) / "check-direct" / f"{supply.operating(temp)}_{tag}", kit)
     derate = header.thresholds["slew_derate_from_library"]
     figures = {}
@@ -134,18 +157,12 @@ def direct_runs(corner_set, supply, temp, points, build, steps_per_transition=de
             if name != pad.pad.name:
                 continue
             for k in range(len(drawn)):
-                values = results[f"t0_l{k}_s{k}_{GROUP[arc]}"]
+                values = results[f"t0_{pad.i}_l{k}_s{k}_{GROUP[arc]}"]
                 tag = f"{pad.i}_{arc}"
                 for edge in ("rise", "fall"):
                     figures[(name, arc, k, f"cell_{edge}")] = values[f"{tag}_delay_{edge}"] * 1e12
-                    if arc == "disable":
-                        lower = header.fraction(f"slew_lower_threshold_pct_{edge}")
-                        upper = header.fraction(f"slew_upper_threshold_pct_{edge}")
-                        step = values[f"{tag}_cross2_{edge}"] - values[f"{tag}_cross_{edge}"]
-                        slew = step * (upper - lower) / decks.DISABLE_MOVE
-                    else:
-                        slew = values[f"{tag}_slew_{edge}"]
-                    figures[(name, arc, k, f"{edge}_transition")] = slew / derate * 1e12
+                    if f"{edge}_transition" in simulated(arc):
+                        figures[(name, arc, k, f"{edge}_transition")] = values[f"{tag}_slew_{edge}"] / derate * 1e12
     return figures
 
 
@@ -171,27 +188,23 @@ def main(argv=None):
         library = Path(args.build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
         points, drawn_by_pad = {}, {}
         for pad, arc in targets:
-            slews, loads, _ = header.grid(pad, *ARC_PINS[arc])
-            drawn_by_pad.setdefault((pad, GROUP[arc], tuple(slews), tuple(loads)), draw((slews, loads), POINTS_PER_ARC, generator))
-            points[(pad, arc)] = drawn_by_pad[(pad, GROUP[arc], tuple(slews), tuple(loads))]
+            slews, loads = grid(header, pad, arc)
+            key = (pad, GROUP[arc], tuple(slews), tuple(loads))
+            drawn_by_pad.setdefault(key, draw((slews, loads), generator))
+            points[(pad, arc)] = drawn_by_pad[key]
         try:
             figures = {}
             for group in sorted({GROUP[arc] for _, arc in targets}):
                 subset = {key: value for key, value in points.items() if GROUP[key[1]] == group}
                 figures.update(direct_runs(corner_set, supply, temp, subset, args.build))
-            rows = []
-            for (pad, arc), drawn in points.items():
-                tables = arc_tables(library, pad, arc)
-                for k, (slew, load) in enumerate(drawn):
-                    for kind in TABLES:
-                        name = f"{pad}/{corner}/{arc}/{kind} at {slew:g} ns, {load:g} pF"
-                        rows.append((name, tables[kind].lookup(slew, load) * 1e3, figures[(pad, arc, k, kind)]))
-            failures, worst = judge(rows)
+            tables = {(pad, arc): arc_tables(library, pad, arc) for pad, arc in points}
+            compared = rows(points, tables, figures, corner)
+            failures, worst = judge(compared)
         except (CheckError, measure.MeasurementError, spice.SpiceError) as error:
             print(f"FAIL {corner}: {error}")
             failed = True
             continue
-        for name, table_ps, simulated_ps in rows:
+        for name, table_ps, simulated_ps in compared:
             print(f"{name}: table {table_ps:.1f} ps, ngspice {simulated_ps:.1f} ps, {table_ps - simulated_ps:+.1f} ps")
         for failure in failures:
             print(f"FAIL {failure}")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .kit import Kit, KitError, read_library
-from .tables import Table
+from .tables import from_group
 
 # the specification's bound for plain (not extracted) netlists
 MEDIAN_BOUND_PCT = 25.0
@@ -46,10 +46,6 @@ def _read(path):
     return read_library(path, CheckError)
 
 
-def _numbers(value):
-    return [float(word) for word in str(value[0]).replace('"', "").split(",") if word.strip()]
-
-
 def _tables(library, path, cells=None):
     """(cell, pin, related_pin, timing_type, table kind) to Table."""
     found = {}
@@ -63,8 +59,7 @@ def _tables(library, path, cells=None):
                 for kind in TABLES:
                     for group in timing.get_groups(kind):
                         try:
-                            values = group.get_array("values")
-                            table = Table(_numbers(group["index_1"]), _numbers(group["index_2"]), values)
+                            table = from_group(group)
                         except Exception as error:
                             raise CheckError(
                                 f"{path}: {cell.args[0]} {pin.args[0]} {kind} is not a table: {error}"

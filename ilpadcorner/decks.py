@@ -21,16 +21,14 @@ DISABLE_PATH_ALLOWANCE_NS = 3.0
 CORNER_SLOWNESS = {"tt": 1.0, "ss": 2.0, "ff": 1.0}
 # output transitions that a window runs past its edge
 SETTLE_TRANSITIONS = 4.0
-# largest internal step, as a share of the expected output transition (convergence study)
-STEPS_PER_TRANSITION = 50
-# largest step of a disable transient, as a share of the pull time constant
-DISABLE_STEPS_PER_CONSTANT = 100
-# share of the I/O swing that the pad moves to mark a disable edge
-DISABLE_MOVE = 0.1
-# disable window, in expected pull time constants past the driver's path
-DISABLE_TIME_CONSTANTS = 0.25
-# a pad's own capacitance, as an allowance in the pull time constant
-PAD_ALLOWANCE_PF = 0.5
+# largest internal step, as a share of the expected transition (convergence study); pad
+# edges take a finer one, because on a circuit of its own a slow pad no longer inherits
+# the step of the fastest, and at 50 its delays moved by up to 0.24 % (doc/convergence.rst)
+STEPS_PER_TRANSITION = {"pad": 100, "core": 50, "disable": 50}
+# the driver's turn-off, as the expected transition of a disable edge's step rule
+DISABLE_TRANSITION_NS = 0.5
+# a disable edge has ended once the holding current has fallen to this share
+DISABLE_OFF_SHARE = 0.1
 # conductance that holds a disabled pad at a rail before an enable edge, and for how long
 HOLD_SIEMENS = 1e-3
 HOLD_NS = 0.5
@@ -129,7 +127,7 @@ class PadInstance:
     instance of the session is evaluated at every step of every transient.
     """
 
-    def __init__(self, instance, supply, thresholds, steps_per_transition=STEPS_PER_TRANSITION):
+    def __init__(self, instance, supply, thresholds, steps_per_transition=None):
         self.inst = instance
         self.pad = instance.pad
         self.supply = supply
@@ -171,7 +169,18 @@ class PadInstance:
             levels.update(ramp=0.0, gd=0.0 if self.has("c2p") else DRIVE_SIEMENS)
         return levels
 
-    def netlist(self):
+    def circuits(self):
+        """The pad's circuits with their groups: the pad itself, and the pad held for disable edges."""
+        own = [group for group in self.groups() if group != "disable"]
+        result = [("pad", own)] if own else []
+        if "disable" in self.groups():
+            result.append(("hold", ["disable"]))
+        return result
+
+    def circuit_file(self, kind):
+        return f"{self.i}_{kind}.sp"
+
+    def netlist(self, kind="pad"):
         i = self.i
         values = dict(
             inst=i,
@@ -182,20 +191,26 @@ class PadInstance:
             ports=" ".join(f"{i}_{port}" for port in self.inst.ports),
         )
         lines = [template("supplies").substitute(values).rstrip("\n")]
-        for source, level in self.rest_levels().items():
+        levels = self.rest_levels() if kind == "pad" else {"c2p": 0.0, "c2p_en": self.vdd}
+        for source, level in levels.items():
             lines.append(f"V{i}_{source} {i}_{source} 0 PWL(0 {_num(level)} 1 {_num(level)})")
         if self.has("c2p"):
             lines.append(f"C{i}_load {i}_pad 0 1p")
         if self.has("p2c"):
             lines.append(f"C{i}_p2c {i}_p2c 0 {_num(P2C_REST_PF * 1e-12)}")
-        if self.pad.three_state:
+        if kind == "hold":
+            # an ideal source on the pad, which the driver pushes against until it turns off
+            lines.append(f"V{i}_hold {i}_pad 0 PWL(0 0 1 0)")
+        elif self.pad.three_state:
             lines.append(template("pull").substitute(inst=i, iovdd=_num(self.iovdd)).rstrip("\n"))
-        if self.driven:
+        if kind == "pad" and self.driven:
             lines.append(template("drive").substitute(inst=i).rstrip("\n"))
         return "\n".join(lines) + "\n"
 
-    def saves(self):
+    def saves(self, kind="pad"):
         i = self.i
+        if kind == "hold":
+            return [f"v({i}_c2p_en)", f"i(v{i}_c2p_en)", f"i(v{i}_hold)"]
         names = [f"i(v{i}_vdd)", f"i(v{i}_iovdd)", f"v({i}_pad)"]
         for port in ("c2p", "c2p_en"):
             if self.has(port):
@@ -275,8 +290,11 @@ class PadInstance:
     def slowness(self):
         return CORNER_SLOWNESS[self.supply.process]
 
-    def step(self, transition):
-        return transition / self.steps_per_transition if self.steps_per_transition else None
+    def step(self, transition, group):
+        """Largest step of a group's transient; a study's one factor replaces the rule's,
+        and a factor of 0 leaves the step to ngspice."""
+        factor = STEPS_PER_TRANSITION[group] if self.steps_per_transition is None else self.steps_per_transition
+        return transition / factor if factor else None
 
     def edge(self, arc, edge, trig, trig_edge, targ, swing, start, stop, charged):
         """Delay, transition, settling time and charges of one measured output edge."""
@@ -301,11 +319,11 @@ class PadInstance:
             names.append(f"{tag}_q_{source}_{edge}")
         return meas, names
 
-    def rise_then_fall(self, arc, load, slew, transition, path):
+    def rise_then_fall(self, arc, load, slew, transition, path, group):
         """Windows of a rising and then a falling input edge, and the two ramps."""
         ramp_rise, ramp_fall = self.th.ramp_ns(slew, "rise"), self.th.ramp_ns(slew, "fall")
         span = max(ramp_rise, ramp_fall) + path + SETTLE_TRANSITIONS * transition
-        w = {"load": load, "slew": slew, "step": self.step(transition)}
+        w = {"load": load, "slew": slew, "step": self.step(transition, group)}
         w[f"{arc}_rise"] = EDGE_START_NS
         w[f"{arc}_fall"] = w[f"{arc}_rise"] + span
         w["end"] = w[f"{arc}_fall"] + span
@@ -314,8 +332,6 @@ class PadInstance:
 
     def group_lines(self, group, load_index, slew_index):
         """Stimulus, measurements and windows of this pad in one group's transient."""
-        if not self.takes_part(group, load_index, slew_index):
-            return self.level_lines(self.rest_levels()), [], [], None
         return getattr(self, f"_{group}")(load_index, slew_index)
 
     def _pad(self, load_index, slew_index):
@@ -324,7 +340,7 @@ class PadInstance:
         load, slew = loads[load_index], slews[slew_index]
         transition = expected_transition_ns(self.pad, load, self.iovdd) * self.slowness
         path = PATH_ALLOWANCE_NS * self.slowness
-        w, ramp_rise, ramp_fall = self.rise_then_fall("output", load, slew, transition, path)
+        w, ramp_rise, ramp_fall = self.rise_then_fall("output", load, slew, transition, path, "pad")
         data = [(0, 0), (w["output_rise"], 0), (w["output_rise"] + ramp_rise, vdd)]
         data += [(w["output_fall"], vdd), (w["output_fall"] + ramp_fall, 0)]
         lines = [f"alter c{i}_load = {_num(load * 1e-12)}"] + self.p2c_at_rest()
@@ -338,8 +354,8 @@ class PadInstance:
         if "enable" in self.pad.arcs:
             # Z to 1 from a pad held low, disabled again, then Z to 0 from a pad held high
             enable_slews, enable_loads = self.inst.grids["enable"]
-            if enable_loads[load_index] != load:
-                raise ValueError(f"{self.pad.name}: enable and output arcs need one load grid")
+            if (enable_slews, enable_loads) != (slews, loads):
+                raise ValueError(f"{self.pad.name}: enable and output arcs share a transient, so they need one grid")
             ramp_on = self.th.ramp_ns(enable_slews[slew_index], "rise")
             ramp_off = self.th.ramp_ns(enable_slews[slew_index], "fall")
             span_on = ramp_on + path + SETTLE_TRANSITIONS * transition
@@ -391,70 +407,64 @@ class PadInstance:
         return lines, meas, names, w
 
     def _disable(self, load_index, slew_index):
-        """c2p_en falls while a pull to the other rail loads the pad beside its load.
+        """c2p_en falls while an ideal source holds the pad at the edge's first slew threshold.
 
-        The delay runs to the pad moving a tenth of the I/O swing away from its level
-        just before the edge. The pad goes from 1 to Z, is enabled and driven low, and
-        goes from 0 to Z. Liberty's fall table is 1 to Z and its rise table 0 to Z.
+        The delay runs to the holding current falling through half its value before the
+        edge. The pad goes from 1 to Z, is driven low against the source at the other
+        threshold, and goes from 0 to Z. Liberty's fall table is 1 to Z and its rise table
+        0 to Z.
         """
         i, vdd, iovdd = self.i, self.vdd, self.iovdd
         slews, loads = self.inst.grids["disable"]
         load, slew = loads[load_index], slews[slew_index]
         ramp_off, ramp_on = self.th.ramp_ns(slew, "fall"), self.th.ramp_ns(slew, "rise")
-        transition = expected_transition_ns(self.pad, load, iovdd) * self.slowness
-        path = PATH_ALLOWANCE_NS * self.slowness
-        constant = self.pad.pull_ohm * (load + PAD_ALLOWANCE_PF) * 1e-3
-        span = ramp_off + DISABLE_PATH_ALLOWANCE_NS * self.slowness + DISABLE_TIME_CONSTANTS * constant
-        drive = ramp_on + path + SETTLE_TRANSITIONS * transition
-        w = {"load": load, "slew": slew, "time_constant": constant}
-        w["step"] = self.step(constant * STEPS_PER_TRANSITION / DISABLE_STEPS_PER_CONSTANT)
+        transition = DISABLE_TRANSITION_NS * self.slowness
+        span = ramp_off + DISABLE_PATH_ALLOWANCE_NS * self.slowness + SETTLE_TRANSITIONS * transition
+        settle = ramp_on + PATH_ALLOWANCE_NS * self.slowness + SETTLE_TRANSITIONS * transition
+        w = {"load": load, "slew": slew, "step": self.step(transition, "disable")}
         w["disable_fall"] = EDGE_START_NS
-        w["enable_high"] = w["disable_fall"] + span
-        w["drive_low"] = w["enable_high"] + drive
-        w["disable_rise"] = w["drive_low"] + 0.1 + path + SETTLE_TRANSITIONS * transition
+        w["drive_low"] = w["disable_fall"] + span
+        w["enable_low"] = w["drive_low"] + 0.2
+        w["disable_rise"] = w["enable_low"] + settle
         w["end"] = w["disable_rise"] + span
-        w["edges"] = {"disable_fall": [w["disable_fall"], w["enable_high"]], "disable_rise": [w["disable_rise"], w["end"]]}
-        g = 1.0 / self.pad.pull_ohm
+        w["edges"] = {"disable_fall": [w["disable_fall"], w["drive_low"]], "disable_rise": [w["disable_rise"], w["end"]]}
+        # 1 to Z would fall, so it is held at the upper threshold; 0 to Z at the lower one
+        held_high = self.th.slew_levels(iovdd, "fall")[1]
+        held_low = self.th.slew_levels(iovdd, "rise")[0]
         enable = [
             (0, vdd),
             (w["disable_fall"], vdd),
             (w["disable_fall"] + ramp_off, 0),
-            (w["enable_high"], 0),
-            (w["enable_high"] + ramp_on, vdd),
+            (w["enable_low"], 0),
+            (w["enable_low"] + ramp_on, vdd),
             (w["disable_rise"], vdd),
             (w["disable_rise"] + ramp_off, 0),
             (FAR_NS, 0),
         ]
         data = [(0, vdd), (w["drive_low"], vdd), (w["drive_low"] + 0.1, 0), (FAR_NS, 0)]
-        to_ground = [(0, g), (w["drive_low"], g), (w["drive_low"] + 0.001, 0), (FAR_NS, 0)]
-        to_supply = [(0, 0), (w["drive_low"], 0), (w["drive_low"] + 0.001, g), (FAR_NS, g)]
+        hold = [(0, held_high), (w["drive_low"], held_high), (w["drive_low"] + 0.1, held_low), (FAR_NS, held_low)]
         lines = [
             f"alter c{i}_load = {_num(load * 1e-12)}",
             f"alter @v{i}_c2p_en[pwl] = {pwl(enable)}",
             f"alter @v{i}_c2p[pwl] = {pwl(data)}",
-            f"alter @v{i}_g0[pwl] = {pwl(to_ground)}",
-            f"alter @v{i}_g1[pwl] = {pwl(to_supply)}",
-        ] + self.p2c_at_rest()
-        if self.driven:
-            lines += self.level_lines({"gd": 0.0, "ramp": 0.0})
+            f"alter @v{i}_hold[pwl] = {pwl(hold)}",
+        ]
         trig = _num(self.th.input_level(vdd, "fall"))
         meas, names = [], []
         tag = f"{i}_disable"
-        windows = (("fall", w["disable_fall"], w["enable_high"], "-"), ("rise", w["disable_rise"], w["end"], "+"))
-        for edge, start, stop, sign in windows:
+        for edge, (start, stop) in (("fall", w["edges"]["disable_fall"]), ("rise", w["edges"]["disable_rise"])):
             td = f"td={_num(start)}n"
-            level, second = f"{tag}_level_{edge}", f"{tag}_second_{edge}"
+            before, half, off = f"{tag}_before_{edge}", f"{tag}_half_{edge}", f"{tag}_offlevel_{edge}"
             meas += [
-                f"meas tran {tag}_before_{edge} find v({i}_pad) at={_num(start)}n",
-                f"let {level} = {tag}_before_{edge} {sign} {_num(DISABLE_MOVE * iovdd)}",
-                f"let {second} = {tag}_before_{edge} {sign} {_num(2 * DISABLE_MOVE * iovdd)}",
+                f"meas tran {before} find i(v{i}_hold) at={_num(start)}n",
+                f"let {half} = 0.5 * {before}",
+                f"let {off} = {_num(DISABLE_OFF_SHARE)} * {before}",
                 f"meas tran {tag}_delay_{edge} trig v({i}_c2p_en) val={trig} fall=1 {td} "
-                f"targ v({i}_pad) val=$&{level} {edge}=1 {td}",
-                f"meas tran {tag}_cross_{edge} when v({i}_pad)=$&{level} {edge}=1 {td}",
-                f"meas tran {tag}_cross2_{edge} when v({i}_pad)=$&{second} {edge}=1 {td}",
+                f"targ i(v{i}_hold) val=$&{half} cross=1 {td}",
+                f"meas tran {tag}_off_{edge} when i(v{i}_hold)=$&{off} cross=1 {td}",
                 f"meas tran {tag}_q_c2p_en_{edge} integ i(v{i}_c2p_en) from={_num(start)}n to={_num(stop)}n",
             ]
-            names += [f"{tag}_{name}_{edge}" for name in ("before", "delay", "cross", "cross2", "q_c2p_en")]
+            names += [f"{tag}_{name}_{edge}" for name in ("before", "delay", "off", "q_c2p_en")]
         return lines, meas, names, w
 
     def _core(self, load_index, slew_index):
@@ -476,7 +486,7 @@ class PadInstance:
             load, slew = loads[load_index], slews[slew_index]
             transition = expected_core_transition_ns(load, slew) * self.slowness
             path = INPUT_PATH_ALLOWANCE_NS * self.slowness
-            w, ramp_rise, ramp_fall = self.rise_then_fall("input", load, slew, transition, path)
+            w, ramp_rise, ramp_fall = self.rise_then_fall("input", load, slew, transition, path, "core")
             lines.append(f"alter c{i}_p2c = {_num(load * 1e-12)}")
             charged = ["vdd", "iovdd", "sense"]
             for edge, start, stop in (("rise", w["input_rise"], w["input_fall"]), ("fall", w["input_fall"], w["end"])):
@@ -484,7 +494,7 @@ class PadInstance:
                 meas += more
                 names += more_names
         else:
-            w = {"load": 0.0, "slew": CAPACITANCE_RAMP_NS, "step": self.step(CAPACITANCE_RAMP_NS)}
+            w = {"load": 0.0, "slew": CAPACITANCE_RAMP_NS, "step": self.step(CAPACITANCE_RAMP_NS, "core")}
             w["input_rise"] = EDGE_START_NS
             w["input_fall"] = w["input_rise"] + CAPACITANCE_SPAN_NS
             w["end"] = w["input_fall"] + CAPACITANCE_SPAN_NS
@@ -535,7 +545,11 @@ def transient(end, step):
 
 
 class Session:
-    """One ngspice session: a supply corner, one instance per pad, every temperature."""
+    """One ngspice session: a supply corner, every pad's circuits, every temperature.
+
+    Each pad has circuits of its own, loaded once at the start and chosen with
+    setcirc, so that a transient solves only the pad it measures.
+    """
 
     def __init__(
         self,
@@ -545,7 +559,7 @@ class Session:
         kit_version,
         netlist_text,
         ngspice_version,
-        steps_per_transition=STEPS_PER_TRANSITION,
+        steps_per_transition=None,
         only=None,
         groups=None,
     ):
@@ -558,16 +572,30 @@ class Session:
         self.netlist_text = netlist_text
         self.ngspice_version = ngspice_version
         self.points = []
-        self._text = None
+        self._files = None
 
     @property
     def netlist_name(self):
         return "pads.spi"
 
+    def circuits(self):
+        """(pad, kind, groups) of every circuit that a chosen group needs, in loading order."""
+        result = []
+        for pad in self.pads:
+            for kind, groups in pad.circuits():
+                chosen = [group for group in groups if group in self.groups]
+                if chosen:
+                    result.append((pad, kind, chosen))
+        return result
+
+    def files(self):
+        """The session deck and each circuit's deck, by file name."""
+        if self._files is None:
+            self._files = self._build()
+        return self._files
+
     def text(self):
-        if self._text is None:
-            self._text = self._build()
-        return self._text
+        return "".join(f"*** file {name}\n{text}" for name, text in self.files().items())
 
     def sha256(self):
         return hashlib.sha256(self.text().encode()).hexdigest()
@@ -586,68 +614,58 @@ class Session:
             cap=sections["cap"],
             options=spice.OPTIONS,
         )
-        body = "".join("\n" + pad.netlist() for pad in self.pads)
-        control = self._control()
-        return head + body + "\n" + control + ".end\n"
-
-    def _passes(self):
-        loads = max(max(inst.passes(arc)[0] for arc in inst.grids) for inst in (p.inst for p in self.pads))
-        slews = max(max(inst.passes(arc)[1] for arc in inst.grids) for inst in (p.inst for p in self.pads))
-        return loads, slews
+        files = {"session.sp": None}
+        for pad, kind, _ in self.circuits():
+            title = f"* ilpadcorner {pad.pad.name} ({kind}) at {self.supply.name}\n"
+            files[pad.circuit_file(kind)] = title + head + "\n" + pad.netlist(kind) + ".end\n"
+        lines = [
+            f"* ilpadcorner session {self.supply.name}",
+            f"* kit: {self.kit_version}",
+            f"* simulator: {self.ngspice_version}",
+        ]
+        files["session.sp"] = "\n".join(lines) + "\n" + self._control() + ".end\n"
+        return files
 
     def _control(self):
         self.points = []
-        lines = [".control", "set num_threads=1", "option noinit"]
-        lines.append("save " + " ".join(name for pad in self.pads for name in pad.saves()))
-        states = max(len(pad.leakage_states()) for pad in self.pads)
-        passes_load, passes_slew = self._passes()
+        circuits = self.circuits()
+        lines = [".control", "set num_threads=1"]
+        # each circuit reads the models once, when it is loaded
+        for pad, kind, _ in circuits:
+            lines += [f"source {pad.circuit_file(kind)}", "save " + " ".join(pad.saves(kind))]
         for t_index, temp in enumerate(self.supply.temperatures):
-            lines.append(f"option temp={_num(temp)}")
-            for state_index in range(states):
-                point = Point(f"t{t_index}_leak{state_index}", temp, -1, -1, "leakage")
-                lines.append(f"echo ilpc-point {point.id}")
-                for pad in self.pads:
-                    pad_states = pad.leakage_states()
-                    if state_index < len(pad_states):
-                        lines += pad.level_lines(pad_states[state_index][1])
-                lines.append("op")
-                for pad in self.pads:
-                    if state_index < len(pad.leakage_states()):
-                        more, names = pad.leakage_lines(state_index)
-                        lines += more
-                        point.names += names
-                lines += ["destroy all", f"echo ilpc-end {point.id}"]
-                self.points.append(point)
-            for load_index in range(passes_load):
-                for slew_index in range(passes_slew):
-                    if self.only is not None and (load_index, slew_index) not in self.only:
-                        continue
-                    for group in self.groups:
-                        if not any(pad.takes_part(group, load_index, slew_index) for pad in self.pads):
+            for number, (pad, kind, groups) in enumerate(circuits):
+                # setcirc counts from the circuit loaded last
+                lines += [f"setcirc {len(circuits) - number}", "option noinit", f"option temp={_num(temp)}"]
+                if kind == "pad":
+                    lines += self._leakage(pad, t_index, temp)
+                loads, slews = (max(values) for values in zip(*(pad.inst.passes(arc) for arc in pad.inst.grids)))
+                for load_index in range(loads):
+                    for slew_index in range(slews):
+                        if self.only is not None and (load_index, slew_index) not in self.only:
                             continue
-                        point = Point(
-                            f"t{t_index}_l{load_index}_s{slew_index}_{group}", temp, load_index, slew_index, group
-                        )
-                        alters, measures = [], []
-                        end, step = 0.0, None
-                        for pad in self.pads:
-                            more, meas, names, window = pad.group_lines(group, load_index, slew_index)
-                            alters += more
-                            if window is None:
-                                continue
-                            measures += meas
-                            point.names += names
-                            point.windows[pad.i] = window
-                            end = max(end, window["end"])
-                            if window["step"] is not None:
-                                step = window["step"] if step is None else min(step, window["step"])
-                        lines.append(f"echo ilpc-point {point.id}")
-                        lines += alters
-                        lines += transient(end, step)
-                        point.end_ns = end
-                        point.names.append("ilpc_reach")
-                        lines += measures
-                        lines += ["destroy all", f"echo ilpc-end {point.id}"]
-                        self.points.append(point)
+                        for group in groups:
+                            if pad.takes_part(group, load_index, slew_index):
+                                lines += self._transient(pad, group, t_index, temp, load_index, slew_index)
         lines += ["echo ilpc-session-end", ".endc"]
         return "\n".join(lines) + "\n"
+
+    def _leakage(self, pad, t_index, temp):
+        lines = []
+        for state_index, (_, levels) in enumerate(pad.leakage_states()):
+            point = Point(f"t{t_index}_{pad.i}_leak{state_index}", temp, -1, -1, "leakage")
+            more, point.names = pad.leakage_lines(state_index)
+            lines += [f"echo ilpc-point {point.id}"] + pad.level_lines(levels) + ["op"] + more
+            lines += ["destroy all", f"echo ilpc-end {point.id}"]
+            self.points.append(point)
+        return lines
+
+    def _transient(self, pad, group, t_index, temp, load_index, slew_index):
+        point = Point(f"t{t_index}_{pad.i}_l{load_index}_s{slew_index}_{group}", temp, load_index, slew_index, group)
+        alters, measures, point.names, window = pad.group_lines(group, load_index, slew_index)
+        point.windows[pad.i] = window
+        point.end_ns = window["end"]
+        point.names.append("ilpc_reach")
+        self.points.append(point)
+        lines = [f"echo ilpc-point {point.id}"] + alters + transient(window["end"], window["step"]) + measures
+        return lines + ["destroy all", f"echo ilpc-end {point.id}"]

@@ -7,10 +7,12 @@ from datetime import date
 from pathlib import Path
 
 from . import corners
-from .check_disable import GROUP, TABLES, allowed_ps, arc_tables, direct_runs
+from .check_disable import GROUP, allowed_ps, arc_tables, direct_runs, simulated
 from .grids import FOLDER, added, grid
 from .kit import Kit, read_header
 from .pads import PADS
+
+PAD_SIDE = ("output", "enable", "disable")
 
 # The interpolation share of the bound: the bound less the gap between our grid values
 # and signoff's own runs at grid points, at most 0.4 % against 5 % in its run of
@@ -60,7 +62,7 @@ def study_pad(corner_set, supply, temp, pad, header, library, build):
             tables = arc_tables(library, pad, arc)
             rows = []
             for k, (slew, load) in enumerate(points):
-                for kind in TABLES:
+                for kind in simulated(arc):
                     rows.append((slew, load, tables[kind].lookup(slew, load) * 1e3, figures[(pad, arc, k, kind)]))
             found, worst = misses(rows)
             result[arc] = (additions(found, slews, loads), worst, len(rows))
@@ -75,9 +77,15 @@ def write(pad, result, corner, source, folder=FOLDER):
         f"# Run of {date.today().isoformat()} at {corner}: a midpoint is added where interpolation misses its",
         "# own simulation by more than 0.9 of the bound of 5 % or 2 ps.",
     ]
+    # the arcs that drive the pad share one transient, so a point one of them needs joins all
+    shared = {"slews": set(), "loads": set()}
+    for arc, ((slews, loads), _, _) in result.items():
+        if arc in PAD_SIDE:
+            shared["slews"] |= set(slews) | set(before.get(arc, {}).get("slews", []))
+            shared["loads"] |= set(loads) | set(before.get(arc, {}).get("loads", []))
     for arc, ((slews, loads), worst, count) in sorted(result.items()):
-        slews = sorted(set(slews) | set(before.get(arc, {}).get("slews", [])))
-        loads = sorted(set(loads) | set(before.get(arc, {}).get("loads", [])))
+        slews = sorted(set(slews) | set(before.get(arc, {}).get("slews", [])) | (shared["slews"] if arc in PAD_SIDE else set()))
+        loads = sorted(set(loads) | set(before.get(arc, {}).get("loads", [])) | (shared["loads"] if arc in PAD_SIDE else set()))
         lines += ["", f"# {count} figures at midpoints, the worst at {worst:.2f} of the bound"]
         lines += [f"[{arc}]", f"slews = {slews}", f"loads = {loads}"]
     path = Path(folder) / f"{pad}.toml"

@@ -37,6 +37,17 @@ def grid(header, pad, arc, folder=FOLDER):
     return sorted(set(slews) | set(extra.get("slews", []))), sorted(set(loads) | set(extra.get("loads", [])))
 
 
+def session_grid(header, pad, arc, folder=FOLDER):
+    """The grid that a session simulates: a disable edge holds its pad, which never charges
+    its load, so its delay is simulated at the first load alone and written over slew."""
+    slews, loads = grid(header, pad, arc, folder)
+    return (slews, loads[:1]) if arc == "disable" else (slews, loads)
+
+
+def slew_template(slews):
+    return f"delay_template_{len(slews)}x1"
+
+
 def templates(header, pad, arc, folder=FOLDER):
     """Delay and power template names; a grid that gained points gets templates of its own size."""
     pin, related, timing_type = ARC_PINS[arc]

@@ -41,13 +41,12 @@ def find_corner(corner_set, corner):
 
 def table_text(kind, template, table, indent):
     pad = " " * indent
-    lines = [
-        f"{pad}{kind} ({template}) {{",
-        f'{pad}  index_1 ("{row(table.index_1)}");',
-        f'{pad}  index_2 ("{row(table.index_2)}");',
-        f"{pad}  values ( \\",
-    ]
-    rows = [f'{pad}    "{row(values)}"' for values in table.values]
+    lines = [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{row(table.index_1)}");']
+    if table.index_2 is not None:
+        lines.append(f'{pad}  index_2 ("{row(table.index_2)}");')
+    lines.append(f"{pad}  values ( \\")
+    table_rows = [table.values] if table.index_2 is None else table.values
+    rows = [f'{pad}    "{row(values)}"' for values in table_rows]
     lines.append(", \\\n".join(rows) + " \\")
     lines += [f"{pad}  );", f"{pad}}}"]
     return lines
@@ -82,7 +81,9 @@ def timing_lines(data, header, arc, extra=()):
     ] + [f"        {line}" for line in extra]
     for kind in TABLES:
         if kind in arc.tables:
-            lines += table_text(kind, template, arc.tables[kind], 8)
+            table = arc.tables[kind]
+            name = grids.slew_template(table.index_1) if table.index_2 is None else template
+            lines += table_text(kind, name, table, 8)
     return lines + ["      }"]
 
 
@@ -223,13 +224,14 @@ def library_header(corner_set, corner, header, templates):
         "  voltage_map (iovss, 0);",
     ]
     for name, (kind, index_1, index_2) in sorted(templates.items()):
-        variables = (
-            ["variable_1 : input_transition_time;", "variable_2 : total_output_net_capacitance;"]
-            if kind == "power_lut_template"
-            else ["variable_1 : input_net_transition;", "variable_2 : total_output_net_capacitance;"]
-        )
-        lines += [f"  {kind} ({name}) {{"] + [f"    {v}" for v in variables]
-        lines += [f'    index_1 ("{row(index_1)}");', f'    index_2 ("{row(index_2)}");', "  }"]
+        slew = "input_transition_time" if kind == "power_lut_template" else "input_net_transition"
+        lines += [f"  {kind} ({name}) {{", f"    variable_1 : {slew};"]
+        if index_2 is not None:
+            lines.append("    variable_2 : total_output_net_capacitance;")
+        lines.append(f'    index_1 ("{row(index_1)}");')
+        if index_2 is not None:
+            lines.append(f'    index_2 ("{row(index_2)}");')
+        lines.append("  }")
     return "\n".join(lines) + "\n"
 
 
@@ -243,7 +245,9 @@ def merge(corner_set, corner, cells, out):
             slews, loads = grids.grid(header, pad, arc)
             delay, power = grids.templates(header, pad, arc)
             templates.setdefault(delay, ("lu_table_template", slews, loads))
-            if arc != "disable":
+            if arc == "disable":
+                templates.setdefault(grids.slew_template(slews), ("lu_table_template", slews, None))
+            else:
                 templates.setdefault(power, ("power_lut_template", slews, loads))
     parts = [library_header(corner_set, corner, header, templates)]
     for path in cells:

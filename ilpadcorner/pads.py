@@ -8,8 +8,6 @@ class Pad:
     name: str
     arcs: tuple
     drive_ma: float = 0.0
-    # pull that loads a disable edge, sized by ilpadcorner.pull (doc/disable.rst)
-    pull_ohm: float = 0.0
 
     @property
     def inputs(self):
@@ -42,9 +40,9 @@ PADS = {
         Pad("sg13g2_IOPadOut4mA", ("output",), 4),
         Pad("sg13g2_IOPadOut16mA", ("output",), 16),
         Pad("sg13g2_IOPadOut30mA", ("output",), 30),
-        Pad("sg13g2_IOPadTriOut4mA", ("output", "enable", "disable"), 4, 50e3),
-        Pad("sg13g2_IOPadTriOut16mA", ("output", "enable", "disable"), 16, 10e3),
-        Pad("sg13g2_IOPadInOut30mA", ("output", "enable", "disable", "input"), 30, 5e3),
+        Pad("sg13g2_IOPadTriOut4mA", ("output", "enable", "disable"), 4),
+        Pad("sg13g2_IOPadTriOut16mA", ("output", "enable", "disable"), 16),
+        Pad("sg13g2_IOPadInOut30mA", ("output", "enable", "disable", "input"), 30),
     )
 }
 

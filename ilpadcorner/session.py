@@ -9,7 +9,7 @@ from . import decks, measure, spice
 from .cache import Cache
 from .kit import Kit, read_header
 from .measure import MeasurementError
-from .grids import grid
+from .grids import session_grid
 from .pads import PADS
 
 
@@ -19,12 +19,12 @@ def instances(corner_set, header, kit):
         pad = PADS[pad_name]
         grids = {}
         for arc in pad.arcs:
-            grids[arc] = grid(header, pad_name, arc)
+            grids[arc] = session_grid(header, pad_name, arc)
         result.append(decks.Instance(f"p{len(result)}", pad, kit.ports(pad_name), grids))
     return result
 
 
-def build_session(corner_set, supply_name, build="build", kit=None):
+def build_session(corner_set, supply_name, build="build", kit=None, steps_per_transition=None):
     kit = kit or Kit()
     kit.confirm_pads(corner_set.pads)
     header = read_header(kit.liberty(corner_set.kit_header), corner_set.pads)
@@ -39,6 +39,7 @@ def build_session(corner_set, supply_name, build="build", kit=None):
         kit.version(),
         netlist_path.read_text(),
         spice.version(),
+        steps_per_transition=steps_per_transition,
     )
     return plan, header, kit, netlist_path
 
@@ -51,12 +52,13 @@ def run_plan(plan, folder, kit):
     folder.mkdir(parents=True)
     shutil.copy(kit.spiceinit, folder / ".spiceinit")
     (folder / plan.netlist_name).write_text(plan.netlist_text)
-    (folder / "session.sp").write_text(plan.text())
+    for name, text in plan.files().items():
+        (folder / name).write_text(text)
     return measure.parse(spice.run(folder / "session.sp", folder), plan.points)
 
 
-def run(corner_set, supply_name, build="build", kit=None):
-    plan, header, kit, netlist_path = build_session(corner_set, supply_name, build, kit)
+def run(corner_set, supply_name, build="build", kit=None, steps_per_transition=None):
+    plan, header, kit, netlist_path = build_session(corner_set, supply_name, build, kit, steps_per_transition)
     key = plan.sha256()
     cache = Cache(Path(build) / "cache")
     results = cache.get(key)

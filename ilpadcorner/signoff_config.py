@@ -18,6 +18,13 @@ SIGNOFF_PULL_OHM = 1 / 4.6521317e-05
 # time constants per step, so that the pull brings the pad within 10 % of a rail
 # (2.3 time constants) with room to spare
 STEP_TIME_CONSTANTS = 8
+# signoff drives no inout pin, so on the bidirectional pad it only reaches the c2p_en
+# capacitance through a sequence of our own: its two unjudged steps disable the driven
+# pad, and the judged ones enable it from either level and move c2p while it is off
+BIDIRECTIONAL_VECTORS = (
+    "c2p_en=1 c2p=0", "c2p=1", "c2p=0", "? c2p_en=0", "c2p_en=1", "c2p=1", "? c2p_en=0",
+    "c2p_en=1", "c2p_en=0", "c2p=0", "c2p_en=1", "c2p_en=0", "c2p=1", "c2p_en=1",
+)
 
 
 class ConfigError(Exception):
@@ -97,6 +104,9 @@ def generate(corner_set, source, root="."):
                 'start = {pad = "0"}',
                 f"step_ns = {step_ns(capacitance)}",
             ]
+            if "input" in PADS[pad].arcs:
+                lines.insert(-4, "# signoff drives no inout pin; this sequence reaches the c2p_en capacitance")
+                lines.append("vectors = [" + ", ".join(f'"{vector}"' for vector in BIDIRECTIONAL_VECTORS) + "]")
     for supply in corner_set.supplies:
         for temp in supply.temperatures + supply.held_out:
             corner = supply.operating(temp)

@@ -46,7 +46,7 @@ def run_one(corner_set, supply, pad, point, factor, build):
         kit.version(),
         netlist_path.read_text(),
         spice.version(),
-        steps_per_transition=factor,
+        steps_per_transition=factor or 0,
         only=[point],
     )
     folder = Path(build) / "study" / f"{pad}_{point[0]}_{point[1]}_{factor or 'own'}"
@@ -83,6 +83,9 @@ def main(argv=None):
     for pad, load, slew in POINTS:
         for arc in PADS[pad].arcs:
             names = [f"{arc}_{q}" for q in QUANTITIES if f"{arc}_{q}" in outcome[(pad, (load, slew), FACTORS[0])][0]]
+            # a disable arc is simulated at the first load only
+            if not names:
+                continue
             previous = None
             for factor in FACTORS:
                 values, seconds = outcome[(pad, (load, slew), factor)]

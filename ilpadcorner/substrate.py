@@ -33,7 +33,7 @@ def run(corner_set, supply_name, substrate, points=POINTS):
         results = run_plan(plan, Path(folder) / "run", kit)
     delays = {}
     for load_index, slew_index in points:
-        values = results[f"t0_l{load_index}_s{slew_index}_core"]
+        values = results[f"t0_p0_l{load_index}_s{slew_index}_core"]
         for edge in ("rise", "fall"):
             delays[(load_index, slew_index, edge)] = values[f"p0_input_delay_{edge}"] * 1e12
     return delays

@@ -91,8 +91,8 @@ def test_library_without_tables_fails(tmp_path):
 
 def test_one_entry_of_the_sample_by_hand(kit):
     result = compare(SAMPLE, kit.liberty("typ_1p2V_3p3V_25C"), "typ_1p2V_3p3V_25C")
-    # cell_rise of Out4mA at 0.02 ns and 1 pF: ours 1.31548 ns, the kit's 1.48454 ns,
-    # (1.31548 - 1.48454) / 1.48454 = -11.388 %, the first entry of that table
+    # cell_rise of Out4mA at 0.02 ns and 1 pF: ours 1.31517 ns, the kit's 1.48454 ns,
+    # (1.31517 - 1.48454) / 1.48454 = -11.409 %, the first entry of that table
     error = result.entries[("sg13g2_IOPadOut4mA", "cell_rise", 0.02, 1.0)]
-    assert error == pytest.approx(-11.388, abs=0.01)
+    assert error == pytest.approx(-11.409, abs=0.01)
     assert result.median() < check_kit.MEDIAN_BOUND_PCT

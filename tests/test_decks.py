@@ -6,8 +6,9 @@ import pytest
 from conftest import ROOT
 from ilpadcorner import decks, spice
 from ilpadcorner.corners import SupplyCorner
+from ilpadcorner.grids import session_grid
 from ilpadcorner.kit import read_header
-from ilpadcorner.pads import ARC_PINS, PADS
+from ilpadcorner.pads import PADS
 
 ALL = ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA", "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"]
 
@@ -22,8 +23,7 @@ def session(header, kit, supply, pads=("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30m
     for pad in pads:
         grids = {}
         for arc in PADS[pad].arcs:
-            slews, loads, _ = header.grid(pad, *ARC_PINS[arc])
-            grids[arc] = (slews, loads)
+            grids[arc] = session_grid(header, pad, arc)
         instances.append(decks.Instance(f"p{len(instances)}", PADS[pad], kit.ports(pad), grids))
     return decks.Session(supply, instances, header, version, "* netlist\n", "ngspice-45", **options)
 
@@ -43,7 +43,7 @@ def block(text, point):
 
 
 def test_deck_loads_the_sections_of_its_process(full_header, kit, typical, slow):
-    text = session(full_header, kit, typical).text()
+    text = session(full_header, kit, typical).files()["p0_pad.sp"]
     assert re.findall(r"^\.lib (\S+) (\S+)$", text, re.M) == [
         ("cornerMOSlv.lib", "mos_tt"),
         ("cornerMOShv.lib", "mos_tt"),
@@ -58,12 +58,16 @@ def test_deck_loads_the_sections_of_its_process(full_header, kit, typical, slow)
 def test_every_temperature_is_set_before_its_points(full_header, kit, slow):
     plan = session(full_header, kit, slow)
     lines = plan.text().splitlines()
+    # set again after each setcirc, because every circuit keeps its own temperature
     assert [line for line in lines if line.startswith("option temp")] == [
         "option temp=-40",
+        "option temp=-40",
+        "option temp=25",
         "option temp=25",
         "option temp=125",
+        "option temp=125",
     ]
-    assert lines.index("option temp=125") < lines.index("echo ilpc-point t2_leak0")
+    assert lines.index("option temp=125") < lines.index("echo ilpc-point t2_p0_leak0")
     assert {point.temp for point in plan.points} == {-40.0, 25.0, 125.0}
 
 
@@ -76,7 +80,7 @@ def test_supplies_and_levels_are_those_of_the_corner(full_header, kit, slow):
 
 def test_options_come_from_one_place(full_header, kit, typical):
     text = session(full_header, kit, typical).text()
-    assert re.findall(r"^\.options (.*)$", text, re.M) == [spice.OPTIONS]
+    assert set(re.findall(r"^\.options (.*)$", text, re.M)) == {spice.OPTIONS}
     config = tomllib.loads((ROOT / "signoff" / "ilpadcorner.toml").read_text())
     assert config["spice"]["options"] == spice.OPTIONS
 
@@ -89,18 +93,47 @@ def test_deck_text_names_kit_and_simulator_so_the_key_follows_them(full_header, 
     assert one.sha256() == session(full_header, kit, typical, version="kit one").sha256()
 
 
-def test_step_limit_follows_the_fastest_expected_transition(full_header, kit, typical):
+def circuit_of_each_point(plan):
+    """The file of the circuit that is current when each point runs."""
+    files = [pad.circuit_file(kind) for pad, kind, _ in plan.circuits()]
+    current, found = None, {}
+    for line in plan.files()["session.sp"].splitlines():
+        if line.startswith("setcirc "):
+            current = files[len(files) - int(line.split()[1])]
+        elif line.startswith("echo ilpc-point "):
+            found[line.split()[2]] = current
+    return found
+
+
+def test_each_transient_solves_only_the_pad_it_measures(full_header, kit, typical):
+    plan = session(full_header, kit, typical, pads=ALL)
+    files = plan.files()
+    for name, text in files.items():
+        if name != "session.sp":
+            assert len(re.findall(r"^X", text, re.M)) == 1
+    for point, circuit in circuit_of_each_point(plan).items():
+        pad = point.split("_")[1]
+        kind = "hold" if point.endswith("_disable") else "pad"
+        assert circuit == f"{pad}_{kind}.sp"
+        assert re.search(rf"^X{pad} ", files[circuit], re.M)
+    # every circuit is loaded once, before the first point
+    session_text = files["session.sp"]
+    assert [line.split()[1] for line in session_text.splitlines() if line.startswith("source ")] == list(files)[1:]
+    assert session_text.index("source ") < session_text.index("echo ilpc-point")
+
+
+def test_step_limit_follows_each_pads_own_expected_transition(full_header, kit, typical):
     plan = session(full_header, kit, typical)
-    text = plan.text()
-    point = next(p for p in plan.points if p.id == "t0_l0_s0_pad")
-    fast = decks.expected_transition_ns(PADS["sg13g2_IOPadOut30mA"], 2.0, 3.3)
-    assert fast < decks.expected_transition_ns(PADS["sg13g2_IOPadOut4mA"], 1.0, 3.3)
-    step = fast / decks.STEPS_PER_TRANSITION
-    assert point.windows["p1"]["step"] == pytest.approx(step)
-    tries = re.findall(r"tran (\S+)n (\S+)n 0 (\S+)n", block(text, "t0_l0_s0_pad"))
-    assert [float(t[2]) for t in tries] == pytest.approx([step, step / 2, step / 4], rel=1e-5)
-    assert float(tries[0][1]) >= point.end_ns + 0.5
-    assert point.end_ns == max(w["end"] for w in point.windows.values())
+    text = plan.files()["session.sp"]
+    for pad, name in (("p0", "sg13g2_IOPadOut4mA"), ("p1", "sg13g2_IOPadOut30mA")):
+        point = next(p for p in plan.points if p.id == f"t0_{pad}_l0_s0_pad")
+        load = session_grid(full_header, name, "output")[1][0]
+        step = decks.expected_transition_ns(PADS[name], load, 3.3) / decks.STEPS_PER_TRANSITION["pad"]
+        assert point.windows[pad]["step"] == pytest.approx(step)
+        tries = re.findall(r"tran (\S+)n (\S+)n 0 (\S+)n", block(text, point.id))
+        assert [float(t[2]) for t in tries] == pytest.approx([step, step / 2, step / 4], rel=1e-5)
+        assert float(tries[0][1]) >= point.end_ns + 0.5
+        assert point.end_ns == point.windows[pad]["end"]
 
 
 def test_groups_get_their_own_transients_and_steps(full_header, kit, typical):
@@ -108,22 +141,11 @@ def test_groups_get_their_own_transients_and_steps(full_header, kit, typical):
     plan.text()
     groups = {point.group for point in plan.points if point.load_index == 0 and point.slew_index == 0}
     assert groups == {"pad", "disable", "core"}
-    core = next(p for p in plan.points if p.id == "t0_l0_s0_core")
-    expected = decks.expected_core_transition_ns(0.024, 0.12) / decks.STEPS_PER_TRANSITION
+    core = next(p for p in plan.points if p.id == "t0_p0_l0_s0_core")
+    expected = decks.expected_core_transition_ns(0.024, 0.12) / decks.STEPS_PER_TRANSITION["core"]
     assert core.windows["p0"]["step"] == pytest.approx(expected)
-    disable = next(p for p in plan.points if p.id == "t0_l0_s0_disable")
-    constant = PADS["sg13g2_IOPadTriOut16mA"].pull_ohm * (1.0 + decks.PAD_ALLOWANCE_PF) * 1e-3
-    assert disable.windows["p4"]["step"] == pytest.approx(constant / decks.DISABLE_STEPS_PER_CONSTANT)
-
-
-def test_idle_pads_are_held_at_rest(full_header, kit, typical):
-    text = session(full_header, kit, typical, pads=ALL).text()
-    core = block(text, "t0_l0_s0_core")
-    # the output pad only waits, its driver on and low
-    assert "alter @vp1_c2p[pwl] = [ 0 0 1e-09 0 ]" in core
-    # the bidirectional pad has its driver off and the ideal drive on
-    assert "alter @vp5_c2p_en[pwl] = [ 0 0 1e-09 0 ]" in core
-    assert "alter @vp5_gd[pwl] = [ 0 1 1e-09 1 ]" in core
+    disable = next(p for p in plan.points if p.id == "t0_p4_l0_s0_disable")
+    assert disable.windows["p4"]["step"] == pytest.approx(decks.DISABLE_TRANSITION_NS / decks.STEPS_PER_TRANSITION["disable"])
 
 
 def test_input_ramp_follows_the_header_thresholds(full_header, kit, typical):
@@ -131,16 +153,27 @@ def test_input_ramp_follows_the_header_thresholds(full_header, kit, typical):
     assert thresholds.ramp_ns(0.8, "rise") == pytest.approx(1.0)
     text = session(full_header, kit, typical).text()
     # 2.5 ns between 10 and 90 % is a full ramp of 3.125 ns from 0.1 ns
-    assert "alter @vp0_c2p[pwl] = [ 0 0 1e-10 0 3.225e-09 1.2" in block(text, "t0_l0_s6_pad")
+    assert "alter @vp0_c2p[pwl] = [ 0 0 1e-10 0 3.225e-09 1.2" in block(text, "t0_p0_l0_s6_pad")
 
 
-def test_disable_counts_from_the_level_before_the_edge(full_header, kit, typical):
-    text = session(full_header, kit, typical, pads=["sg13g2_IOPadTriOut16mA"]).text()
-    lines = block(text, "t0_l0_s0_disable")
-    assert "meas tran p0_disable_before_fall find v(p0_pad) at=0.1n" in lines
-    assert "let p0_disable_level_fall = p0_disable_before_fall - 0.33" in lines
-    assert "targ v(p0_pad) val=$&p0_disable_level_fall fall=1 td=0.1n" in lines
-    assert "let p0_disable_level_rise = p0_disable_before_rise + 0.33" in lines
+def test_disable_holds_the_pad_at_each_edges_first_slew_threshold(full_header, kit, typical):
+    plan = session(full_header, kit, typical, pads=["sg13g2_IOPadTriOut16mA"])
+    files = plan.files()
+    assert "Vp0_hold p0_pad 0 PWL(0 0 1 0)" in files["p0_hold.sp"]
+    assert "Bp0_pull" not in files["p0_hold.sp"] and "Bp0_pull" in files["p0_pad.sp"]
+    lines = block(files["session.sp"], "t0_p0_l0_s0_disable")
+    # held at 90 % of iovdd while driven high (1 to Z), then at 10 % while driven low (0 to Z)
+    hold = re.search(r"alter @vp0_hold\[pwl\] = \[ (.*) \]", lines).group(1).split()
+    assert [float(v) for v in hold[1::2]] == pytest.approx([2.97, 2.97, 0.33, 0.33])
+    assert "meas tran p0_disable_before_fall find i(vp0_hold) at=0.1n" in lines
+    assert "let p0_disable_half_fall = 0.5 * p0_disable_before_fall" in lines
+    assert (
+        "meas tran p0_disable_delay_fall trig v(p0_c2p_en) val=0.6 fall=1 td=0.1n "
+        "targ i(vp0_hold) val=$&p0_disable_half_fall cross=1 td=0.1n"
+    ) in lines
+    # the held pad never charges its load, so only the first load is simulated
+    assert {p.load_index for p in plan.points if p.group == "disable"} == {0}
+    assert len([p for p in plan.points if p.group == "disable"]) == 7
 
 
 def test_leakage_states_leave_no_pad_floating(full_header, kit, typical):
@@ -161,7 +194,9 @@ def test_measurement_names_are_unique_in_each_point(full_header, kit, typical):
     plan.text()
     for point in plan.points:
         assert len(point.names) == len(set(point.names))
-    assert len(plan.points) == 6 + 3 * 7 * 6
+    # leakage states and passes of In, three Out, TriOut16mA and InOut30mA; the input
+    # arcs have the grid study's eighth slew, and disable arcs one load
+    assert len(plan.points) == (2 + 8 * 6) + 3 * (2 + 7 * 6) + (4 + 7 * 6 + 1 + 7) + (6 + 7 * 6 + 7 + 8 * 6)
 
 
 def test_slow_corner_windows_cover_its_slower_paths(full_header, kit, typical, slow):
@@ -172,15 +207,29 @@ def test_slow_corner_windows_cover_its_slower_paths(full_header, kit, typical, s
     slow_plan = session(full_header, kit, hot, pads=["sg13g2_IOPadOut16mA"])
     fast.text()
     slow_plan.text()
-    typical_edge = next(p for p in fast.points if p.id == "t0_l0_s0_pad").windows["p0"]["edges"]["output_rise"]
-    slow_edge = next(p for p in slow_plan.points if p.id == "t0_l0_s0_pad").windows["p0"]["edges"]["output_rise"]
+    typical_edge = next(p for p in fast.points if p.id == "t0_p0_l0_s0_pad").windows["p0"]["edges"]["output_rise"]
+    slow_edge = next(p for p in slow_plan.points if p.id == "t0_p0_l0_s0_pad").windows["p0"]["edges"]["output_rise"]
     assert slow_edge[1] > 4.164
     assert slow_edge[1] - slow_edge[0] > 1.9 * (typical_edge[1] - typical_edge[0])
 
 
 def test_p2c_load_is_reset_for_the_pad_side_arcs(full_header, kit, typical):
-    text = session(full_header, kit, typical, pads=ALL).text()
-    # the bidirectional pad is p5; its core transient sets its p2c load, the others reset it
-    assert "alter cp5_p2c = 2.4e-14" in block(text, "t0_l0_s0_core")
-    for group in ("pad", "disable"):
-        assert "alter cp5_p2c = 1e-15" in block(text, f"t0_l0_s1_{group}")
+    plan = session(full_header, kit, typical, pads=ALL)
+    text = plan.files()["session.sp"]
+    # the bidirectional pad is p5; its core transient sets its p2c load, its pad transient resets it
+    assert "alter cp5_p2c = 2.4e-14" in block(text, "t0_p5_l0_s0_core")
+    assert "alter cp5_p2c = 1e-15" in block(text, "t0_p5_l0_s1_pad")
+    # its held circuit keeps the small load throughout
+    assert "Cp5_p2c p5_p2c 0 1e-15" in plan.files()["p5_hold.sp"]
+    assert "cp5_p2c" not in block(text, "t0_p5_l0_s1_disable")
+
+
+def test_enable_grid_unlike_the_output_grid_fails_by_name(full_header, kit, typical):
+    pad = "sg13g2_IOPadTriOut16mA"
+    grids = {arc: session_grid(full_header, pad, arc) for arc in PADS[pad].arcs}
+    slews, loads = grids["enable"]
+    grids["enable"] = (sorted(slews + [1.8]), loads)
+    instance = decks.Instance("p0", PADS[pad], kit.ports(pad), grids)
+    plan = decks.Session(typical, [instance], full_header, "kit", "* netlist\n", "ngspice-45")
+    with pytest.raises(ValueError, match="need one grid"):
+        plan.text()

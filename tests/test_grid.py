@@ -71,3 +71,18 @@ def test_points_added_before_stay(tmp_path):
     (tmp_path / "pad.toml").write_text("[input]\nslews = [0.9]\nloads = []\n")
     write("pad", {"input": (([1.8], []), 0.95, 10)}, "typ", "test", tmp_path)
     assert grids.added("pad", tmp_path)["input"] == {"slews": [0.9, 1.8], "loads": []}
+
+
+def test_a_point_one_pad_side_arc_needs_joins_them_all(tmp_path):
+    from ilpadcorner.grid import write
+
+    result = {
+        "output": (([], []), 0.1, 10),
+        "enable": (([1.8], []), 0.95, 10),
+        "disable": (([], []), 0.1, 10),
+        "input": (([0.9], []), 0.95, 10),
+    }
+    write("pad", result, "typ", "test", tmp_path)
+    added = grids.added("pad", tmp_path)
+    assert [added[arc]["slews"] for arc in ("output", "enable", "disable")] == [[1.8], [1.8], [1.8]]
+    assert added["input"]["slews"] == [0.9]

@@ -5,8 +5,7 @@ from liberty.parser import parse_liberty
 from conftest import ROOT
 from ilpadcorner import corners, liberty
 from ilpadcorner.characterise import ArcData, PadData
-from ilpadcorner.check_kit import _numbers
-from ilpadcorner.tables import Table
+from ilpadcorner.tables import Table, from_group, numbers
 
 SAMPLE = ROOT / "liberty" / "typ_1p2V_3p3V_25C" / "ilpadcorner_typ_1p2V_3p3V_25C.lib"
 SIX = [
@@ -51,8 +50,8 @@ def test_written_values_read_back_the_same(header, kit, tmp_path):
     timing = cell.get_groups("pin", "pad")[0].get_groups("timing")[0]
     for kind in liberty.TABLES:
         group = timing.get_groups(kind)[0]
-        assert _numbers(group["index_1"]) == data.arcs[0].tables[kind].index_1
-        assert _numbers(group["index_2"]) == data.arcs[0].tables[kind].index_2
+        assert numbers(group["index_1"]) == data.arcs[0].tables[kind].index_1
+        assert numbers(group["index_2"]) == data.arcs[0].tables[kind].index_2
         np.testing.assert_allclose(group.get_array("values"), data.arcs[0].tables[kind].values, rtol=1e-5)
     powers = cell.get_groups("pin", "pad")[0].get_groups("internal_power")
     assert sorted(str(p["related_pg_pin"]) for p in powers) == ["iovdd", "vdd"]
@@ -115,11 +114,13 @@ def test_every_table_lies_within_its_pins_limits(sample):
                 related = pins[str(timing["related_pin"]).strip('"')]
                 for kind in liberty.TABLES:
                     group = timing.get_groups(kind)[0]
-                    assert max(_numbers(group["index_2"])) <= float(pin["max_capacitance"])
-                    assert max(_numbers(group["index_1"])) <= float(related["max_transition"])
+                    # a disable delay is written over slew alone
+                    if group.get("index_2") is not None:
+                        assert max(numbers(group["index_2"])) <= float(pin["max_capacitance"])
+                    assert max(numbers(group["index_1"])) <= float(related["max_transition"])
             # the last index is the limit, so no library default below the grid constrains a pad
             if pin.get_groups("timing"):
-                loads = _numbers(pin.get_groups("timing")[0].get_groups("cell_rise")[0]["index_2"])
+                loads = numbers(pin.get_groups("timing")[0].get_groups("cell_rise")[0]["index_2"])
                 assert float(pin["max_capacitance"]) == max(loads)
 
 
@@ -135,6 +136,8 @@ def bidirectional(header):
         arc = ArcData(arc_name, pin, related)
         for offset, kind in enumerate(liberty.TABLES):
             arc.tables[kind] = Table(slews, loads, 10 * number + offset + base / 1000.0)
+            if arc_name == "disable" and kind.startswith("cell_"):
+                arc.tables[kind] = Table(slews, None, 10 * number + offset + base[:, 0] / 1000.0)
         if arc_name != "disable":
             for offset, key in enumerate((("rise", "vdd"), ("fall", "vdd"), ("rise", "iovdd"), ("fall", "iovdd"))):
                 arc.energy[key] = Table(slews, loads, 100.0 * number + offset + base / 100.0)
@@ -162,12 +165,13 @@ def test_bidirectional_pad_reads_back_with_its_arcs(header, kit, tmp_path):
     assert str(timings["three_state_disable"]["timing_sense"]) == "negative_unate"
     assert str(timings["three_state_disable"]["related_pin"]).strip('"') == "c2p_en"
     assert timings["three_state_disable"].get_groups("rise_transition")
-    # Liberty's disable rise table is 0 to Z and its fall table 1 to Z
-    np.testing.assert_allclose(
-        timings["three_state_disable"].get_groups("cell_fall")[0].get_array("values"),
-        data.arc("disable").tables["cell_fall"].values,
-        rtol=1e-5,
-    )
+    # Liberty's disable rise table is 0 to Z and its fall table 1 to Z, both over slew alone
+    for kind in ("cell_rise", "cell_fall"):
+        group = timings["three_state_disable"].get_groups(kind)[0]
+        assert str(group.args[0]) == "delay_template_7x1" and group.get("index_2") is None
+        np.testing.assert_allclose(from_group(group).values, data.arc("disable").tables[kind].values, rtol=1e-5)
+    transition = timings["three_state_disable"].get_groups("fall_transition")[0]
+    assert str(transition.args[0]) == "delay_template_7x6_16"
     core = cell.get_groups("pin", "p2c")[0]
     timing = core.get_groups("timing")[0]
     assert str(timing["when"]).strip('"') == "!c2p_en"

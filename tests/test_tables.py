@@ -6,8 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from ilpadcorner.check_kit import _numbers
-from ilpadcorner.tables import Table, TableError
+from ilpadcorner.tables import Table, TableError, from_group, numbers
 from liberty.parser import parse_liberty
 
 # four corners that all differ, and curvature along both axes
@@ -54,6 +53,40 @@ def test_shape_and_order_errors():
         Table(SLEWS, LOADS, [[1.1, 1.9, float("nan")], [1.3, 2.25, 4.2], [2.05, 3.1, 5.6]])
 
 
+# a table over slew alone, whose points all differ and bend
+SLEW_ONLY = [1.2, 1.35, 1.9]
+
+
+def test_slew_table_off_the_grid_in_its_last_interval_and_beyond():
+    one = Table(SLEWS, None, SLEW_ONLY)
+    assert one.lookup(0.1) == pytest.approx(1.2, abs=1e-12)
+    assert one.lookup(0.3) == pytest.approx(1.275, abs=1e-12)
+    # the last interval, and the load is ignored
+    assert one.lookup(1.25, 7.0) == pytest.approx(1.625, abs=1e-12)
+    assert one.lookup(3.0, 1.0) == pytest.approx(1.35 + 2.5 * 0.55 / 1.5, abs=1e-12)
+    assert one.lookup(0.0) == pytest.approx(1.2 - 0.1 * 0.15 / 0.4, abs=1e-12)
+
+
+def test_slew_table_shape_errors():
+    with pytest.raises(TableError, match="does not fit"):
+        Table(SLEWS, None, DELAY)
+    with pytest.raises(TableError, match="does not fit"):
+        Table(SLEWS, LOADS, SLEW_ONLY)
+
+
+def test_tables_read_from_liberty_with_one_or_two_indexes():
+    text = """library (x) { cell (c) { pin (y) { timing () {
+      cell_rise (t1) { index_1 ("0.1, 0.5, 2"); values ("1.2, 1.35, 1.9"); }
+      cell_fall (t2) { index_1 ("0.1, 0.5"); index_2 ("1, 4"); values ("1.1, 1.9", "1.3, 2.25"); }
+      rise_transition (t1) { index_1 ("0.1, 0.5, 2"); values ("1, 2", "3, 4"); }
+    } } } }"""
+    timing = parse_liberty(text).get_groups("cell")[0].get_groups("pin")[0].get_groups("timing")[0]
+    assert from_group(timing.get_groups("cell_rise")[0]).lookup(1.25) == pytest.approx(1.625)
+    assert from_group(timing.get_groups("cell_fall")[0]).lookup(0.3, 2.5) == pytest.approx(1.6375)
+    with pytest.raises(TableError, match="holds 2 rows"):
+        from_group(timing.get_groups("rise_transition")[0])
+
+
 POINTS = [(0.3, 2.5), (1.25, 7.0), (3.0, 12.0), (0.05, 0.5)]
 STA = """read_liberty interpolation.lib
 read_verilog interpolation.v
@@ -88,7 +121,7 @@ def test_opensta_interpolates_as_we_do(tmp_path):
     ours = {}
     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         group = timing.get_groups(kind)[0]
-        ours[kind] = Table(_numbers(group["index_1"]), _numbers(group["index_2"]), group.get_array("values"))
+        ours[kind] = Table(numbers(group["index_1"]), numbers(group["index_2"]), group.get_array("values"))
     for number, (slew, load) in enumerate(POINTS):
         assert delays[2 * number] == pytest.approx(ours["cell_rise"].lookup(slew, load), abs=2e-6)
         assert delays[2 * number + 1] == pytest.approx(ours["cell_fall"].lookup(slew, load), abs=2e-6)

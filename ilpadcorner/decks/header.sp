@@ -1,4 +1,3 @@
-* ilpadcorner session ${corner}
 * kit: ${kit_version}
 * simulator: ${ngspice_version}
 * netlist: ${netlist_name} sha256:${netlist_sha256}

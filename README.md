@@ -9,7 +9,7 @@ On a fresh machine, from the project's root:
     make          # characterise the default corner set and write its Liberty
     make test     # run the tests
 
-Both commands create the Python environment in `.venv` on first use, from the pinned `requirements.txt` (numpy, scipy, matplotlib, liberty-parser, pytest). The default corner set is `corners/ci.toml`: sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C. Another set is chosen with `make CORNERS=corners/NAME.toml`. The library is written to `build/liberty/typ_1p2V_3p3V_25C/ilpadcorner_typ_1p2V_3p3V_25C.lib`. One session of this set took 16 to 18 minutes on one core on 2026-12-20 (doc/ci_time.rst).
+Both commands create the Python environment in `.venv` on first use, from the pinned `requirements.txt` (numpy, scipy, matplotlib, liberty-parser, pytest). The default corner set is `corners/ci.toml`: sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C. Another set is chosen with `make CORNERS=corners/NAME.toml`. The library is written to `build/liberty/typ_1p2V_3p3V_25C/ilpadcorner_typ_1p2V_3p3V_25C.lib`. One session of this set took about 8.5 minutes on one core on 2026-12-20 (doc/performance.rst).
 
 ## Loads on three-state and bidirectional pads
 
@@ -38,14 +38,16 @@ Our own checks cover what signoff does not judge:
 | command | what it checks |
 |---|---|
 | `make check-kit` | median error of our delay and slew tables against the kit's at each corner the kit ships, at most 25 %, with a histogram per arc class in `build/check-kit/` |
-| `make check-disable` | disable tables, which signoff does not simulate, against direct ngspice runs at points off the grid, within 5 % or 2 ps |
+| `make check-disable` | disable delays, which signoff does not simulate, against direct ngspice runs at a point off the grid in every slew interval, within 5 % or 2 ps |
 | `make check-bidirectional` | the bidirectional pad's enable and input tables, which signoff reports as not simulated, against direct runs in the same way |
 | `make check-three-state` | three-state and bidirectional pads settle within 10 % of a rail in every static state, as their function and `three_state` say |
 | `make check-tools` | Yosys maps a small design with each written library, with no error or warning |
 | `make check-pending` | no accuracy check stands on the pending list |
 | `make study-step` | the convergence study of the transient step limit (doc/convergence.rst) |
 | `make grid-study` | midpoints where interpolation misses, added to `grids/PAD.toml` for the next build (doc/method.rst) |
-| `make pull-study` | the sizing of each three-state pad's disable pull (doc/disable.rst) |
+| `make report-disable-slew` | OpenSTA's slew of the three-state pads at their largest load, which no disable arc may set (doc/disable.rst) |
+| `make disable-channel` | the disable delay found a second way, from the driver's channel current under a 1 kOhm pull (doc/disable.rst) |
+| `make bench` | session time four ways and before against after, written to doc/performance.rst |
 | `make substrate-study` | how much the node of the protection resistor's `sub!` moves the input delay (doc/input.rst) |
 
 ## Continuous integration
