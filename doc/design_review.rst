@@ -208,9 +208,9 @@ raised three cases. Each was checked against the project as built.
        time grows with the number of pads, not with the points it measures.
      - high
      - One circuit per pad, and one more for the held disable edges, loaded
-       once and chosen with ``setcirc`` (doc/method.rst). The session of the six
-       pads at typ_1p2V_3p3V_25C took 1029 s before and 511 s after
-       on one core.
+       once and chosen with ``setcirc`` (doc/method.rst). In ``make bench`` of
+       2026-12-20 the session of the six pads at typ_1p2V_3p3V_25C took 954 s
+       before and 519 s after, each on one core.
      - ``tests/test_decks.py``
        (``test_each_transient_solves_only_the_pad_it_measures``), ``make bench``
        (doc/performance.rst).

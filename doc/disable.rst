@@ -85,28 +85,29 @@ convention and not a measurement.
 
 ``make report-disable-slew`` (``sta/disable_slew.tcl``) loads both three-state
 pads with 10 pF, the largest load, and drives ``c2p`` and ``c2p_en`` with
-2.5 ns, the slowest slew. With the library of the run of 2026-12-20 OpenSTA gave:
+2.5 ns, the slowest slew. With the committed sample of 2026-12-20 OpenSTA gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
-     - Rise slew (ns), output arc : three-state arcs
-     - Fall slew (ns), three-state arcs : output arc
+     - Rise slew (ns), least : greatest over the arcs
+     - Fall slew (ns), least : greatest over the arcs
      - max_slew
    * - three_state/pad (TriOut16mA)
-     - 2.4136 : 2.4138
-     - 2.1820 : 2.2305
+     - 2.4131 : 2.4132
+     - 2.1816 : 2.2307
      - no limit on an output
    * - bidirectional/pad (InOut30mA)
-     - 1.5741 : 1.5752
-     - 1.3159 : 1.5892
-     - 1.5892 against 3.5, met
+     - 1.5738 : 1.5749
+     - 1.3154 : 1.5893
+     - 1.5893 against 3.5, met
 
-Every figure is a value of the output or enable tables at the load OpenSTA
-sees (10 pF plus the pad pin's own capacitance), so the disable arcs set no
-slew. ``tests/test_disable_slew.py`` runs the same script on the committed
-sample and checks this. With the earlier pull definition the same check gave
+On TriOut16mA the greatest of each pair is the larger of the output and enable
+tables' values at the load OpenSTA sees (10 pF plus the pad pin's own
+capacitance), so the disable arcs set no slew there. ``tests/test_disable_slew.py``
+runs the same script on the committed sample and checks this, and the max_slew
+check of the bidirectional pad. With the earlier pull definition the same check gave
 49.8 ns on the bidirectional pad against its 3.5 ns limit.
 
 Second simulation

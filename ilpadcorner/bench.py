@@ -2,7 +2,9 @@
 
 import argparse
 import dataclasses
+import json
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -96,6 +98,13 @@ def compare(before, after):
         if kind not in worst or share > worst[kind][0]:
             worst[kind] = (share, key, old, new)
     return worst
+
+
+def same_rule(key):
+    """Figures of the core group, whose step rule was the same before and after."""
+    if key[1] == "capacitance":
+        return key[2] == "pad"
+    return key[2].endswith(">p2c") or ">p2c/" in key[2]
 
 
 def timed(command, cwd, log):
@@ -200,6 +209,8 @@ def write_doc(result, ref, corner_set, supply, cores):
     b_c, c_d, b_e = seconds["b"] / seconds["c"], seconds["c"] / seconds["d"], seconds["b"] / seconds["e"]
     delay_c = max(result["worst"][kind][0] for kind in ("delay", "transition")) * 100
     delay_e = max(result["coarser"][kind][0] for kind in ("delay", "transition")) * 100
+    beyond = [kind for kind, (share, *_) in sorted(result["worst"].items()) if share > 0.001]
+    scatter = ", ".join(f"{kind} {share * 100:.3f} %" for kind, (share, *_) in sorted(result["same_rule"].items()))
     lines = [
         "Session speed",
         "=============",
@@ -227,6 +238,11 @@ def write_doc(result, ref, corner_set, supply, cores):
         f"target of at most 1.5. With the earlier factor of 50, (b)/(e) is {b_e:.2f}, but its delays and",
         f"slews then differ from the session before by up to {delay_e:.3f} %, where (c) differs by up to",
         f"{delay_c:.3f} % (tables below).",
+        "",
+        f"Figures of (c) that differ from (b) by more than 0.1 %: {', '.join(beyond) or 'none'}. The core",
+        "group, which measures the input arcs and the pad capacitances, kept the same step rule, and only",
+        "the other pads left its transients; its figures differ by up to this much, the scatter of the",
+        f"time grid itself: {scatter}.",
         "",
         "Before and after were compared on every figure of the two libraries but the",
         "three_state_disable arcs, whose definition changed with the same commit, and the",
@@ -259,7 +275,9 @@ def main(argv=None):
     folder = Path(args.build).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = generate_netlist(folder)
+    # every session starts from an empty cache, or it would time a lookup
     for name in ("before", "after", "coarser"):
+        shutil.rmtree(folder / name / "build", ignore_errors=True)
         (folder / name).mkdir(exist_ok=True)
 
     tasks = {
@@ -277,15 +295,19 @@ def main(argv=None):
             print(f"bench ({name}): {outcome[name][0]:.0f} s", flush=True)
 
     before = figures(outcome["b"][1])
-    worst = compare(before, figures(outcome["c"][1]))
+    after = figures(outcome["c"][1])
+    worst = compare(before, after)
     coarser = compare(before, figures(outcome["e"][1]))
+    subset = [key for key in before if same_rule(key)]
     result = {
+        "same_rule": compare({key: before[key] for key in subset}, {key: after[key] for key in subset}),
         "coarser": coarser,
         "seconds": {name: value[0] for name, value in outcome.items()},
         "processes": outcome["a"][1],
         "passes": passes(corner_set),
         "worst": worst,
     }
+    (folder / "result.json").write_text(json.dumps({name: value[0] for name, value in outcome.items()}, indent=1))
     write_doc(result, args.before, corner_set, supply, len(os.sched_getaffinity(0)))
     print(DOC.read_text())
     return 0

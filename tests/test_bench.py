@@ -1,6 +1,6 @@
 import pytest
 
-from ilpadcorner.bench import BenchError, compare, figures, kind_of
+from ilpadcorner.bench import BenchError, compare, figures, kind_of, same_rule
 
 LIBRARY = """library (x) {{
   cell (c) {{
@@ -79,3 +79,12 @@ def test_figures_taken_on_disable_edges_are_left_out():
     assert kind_of(("c", "capacitance", "c2p_en", "fall_capacitance")) == "changed"
     assert kind_of(("c", "capacitance", "c2p_en", "rise_capacitance")) == "capacitance"
     assert kind_of(("c", "three_state_disable", "c2p_en>pad", "cell_rise", (0,))) == "changed"
+
+
+def test_core_group_figures_are_told_apart():
+    assert same_rule(("In", "combinational", "pad>p2c", "cell_rise", (0, 0)))
+    assert same_rule(("In", "internal_power", "pad>p2c/vdd", "rise_power", (0, 0)))
+    assert same_rule(("Tri", "capacitance", "pad", "rise_capacitance"))
+    assert not same_rule(("Out", "combinational", "c2p>pad", "cell_rise", (0, 0)))
+    assert not same_rule(("Out", "internal_power", "c2p>pad/vdd", "rise_power", (0, 0)))
+    assert not same_rule(("Out", "capacitance", "c2p", "rise_capacitance"))

@@ -9,7 +9,7 @@ On a fresh machine, from the project's root:
     make          # characterise the default corner set and write its Liberty
     make test     # run the tests
 
-Both commands create the Python environment in `.venv` on first use, from the pinned `requirements.txt` (numpy, scipy, matplotlib, liberty-parser, pytest). The default corner set is `corners/ci.toml`: sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C. Another set is chosen with `make CORNERS=corners/NAME.toml`. The library is written to `build/liberty/typ_1p2V_3p3V_25C/ilpadcorner_typ_1p2V_3p3V_25C.lib`. One session of this set took about 8.5 minutes on one core on 2026-12-20 (doc/performance.rst).
+Both commands create the Python environment in `.venv` on first use, from the pinned `requirements.txt` (numpy, scipy, matplotlib, liberty-parser, pytest). The default corner set is `corners/ci.toml`: sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C. Another set is chosen with `make CORNERS=corners/NAME.toml`. The library is written to `build/liberty/typ_1p2V_3p3V_25C/ilpadcorner_typ_1p2V_3p3V_25C.lib`. One session of this set took about 9 minutes on one core in `make bench` of 2026-12-20 (doc/performance.rst).
 
 ## Loads on three-state and bidirectional pads
 
