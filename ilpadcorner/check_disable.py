@@ -26,8 +26,6 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # a disable arc's transition tables repeat its enable arc's, so only its delays are simulated
 SIMULATED = {"disable": ("cell_rise", "cell_fall")}
 GROUP = {"output": "pad", "enable": "pad", "disable": "disable", "input": "core"}
-QUANTITY = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall")}
-TIMING_TYPE = {"enable": "three_state_enable", "disable": "three_state_disable", "input": "combinational"}
 
 
 class CheckError(Exception):

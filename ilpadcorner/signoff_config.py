@@ -95,17 +95,16 @@ def generate(corner_set, source, root="."):
     for pad in corner_set.pads:
         if PADS[pad].three_state:
             capacitance = pad_capacitance(sample, pad)
+            bidirectional = "input" in PADS[pad].arcs
             lines += [
                 "",
                 "# a disabled pad floats: it starts low, and each logic step lasts",
                 f"# {STEP_TIME_CONSTANTS} times signoff's pull into {capacitance:g} pF",
-                "[[cell]]",
-                f'name = "{pad}"',
-                'start = {pad = "0"}',
-                f"step_ns = {step_ns(capacitance)}",
             ]
-            if "input" in PADS[pad].arcs:
-                lines.insert(-4, "# signoff drives no inout pin; this sequence reaches the c2p_en capacitance")
+            if bidirectional:
+                lines.append("# signoff drives no inout pin; this sequence reaches the c2p_en capacitance")
+            lines += ["[[cell]]", f'name = "{pad}"', 'start = {pad = "0"}', f"step_ns = {step_ns(capacitance)}"]
+            if bidirectional:
                 lines.append("vectors = [" + ", ".join(f'"{vector}"' for vector in BIDIRECTIONAL_VECTORS) + "]")
     for supply in corner_set.supplies:
         for temp in supply.temperatures + supply.held_out:
