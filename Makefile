@@ -14,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 SET := $(basename $(notdir $(CORNERS)))
 SETMK := $(BUILD)/$(SET).mk
 
-.PHONY: all test check-kit check-tools check-disable check-bidirectional check-three-state check-pending report-load grid-study report-disable-slew disable-channel bench substrate-study sample signoff-config signoff study-step clean FORCE
+.PHONY: all test kit-set signoff-kit check-kit check-tools check-disable check-bidirectional check-three-state check-pending report-load grid-study report-disable-slew disable-channel bench substrate-study sample signoff-config signoff study-step clean FORCE
 .DELETE_ON_ERROR:
 
 all: libraries
@@ -68,10 +68,21 @@ sample: $(LIBRARIES)
 	  mkdir -p liberty/$$corner && cp $$lib liberty/$$corner/; done
 
 signoff-config: $(VENV)/stamp
-	$(PY) -m ilpadcorner signoff-config $(CORNERS) signoff/ilpadcorner.toml
+	$(PY) -m ilpadcorner signoff-config corners/ci.toml signoff/ilpadcorner.toml
+	$(PY) -m ilpadcorner signoff-config corners/kit.toml signoff/ilpadcorner-kit.toml --sampled-only
 
 signoff: $(LIBRARIES)
 	signoff run signoff/ilpadcorner.toml
+
+# every corner the kit ships: built, compared with the kit's tables and signed off whole
+signoff-kit: $(VENV)/stamp
+	$(MAKE) CORNERS=corners/kit.toml libraries
+	$(MAKE) CORNERS=corners/kit.toml check-kit
+	signoff run signoff/ilpadcorner-kit.toml
+
+# corners/kit.toml, from the kit's own Liberty folder
+kit-set: $(VENV)/stamp
+	$(PY) -m ilpadcorner.kitset corners/kit.toml
 
 study-step: $(NETLIST)
 	$(PY) -m ilpadcorner.study $(CORNERS) typ_1p2V_3p3V --build $(BUILD)
@@ -84,9 +95,19 @@ report-load: $(LIBRARIES)
 report-disable-slew: $(LIBRARIES)
 	LIBERTY=$(firstword $(LIBRARIES)) sta -no_splash -exit sta/disable_slew.tcl
 
-# adds grid points where interpolation misses; make again afterwards
-grid-study: $(LIBRARIES)
-	$(PY) -m ilpadcorner.grid $(CORNERS) --build $(BUILD)
+# midpoints where interpolation misses join grids/PAD.toml; each pass builds the study
+# corners again with the grids so far and tests every midpoint, new intervals included
+GRID_SET ?= corners/kit.toml
+GRID_CORNERS ?= fast_1p65V_3p6V_m40C slow_1p08V_3p0V_125C
+GRID_PASSES ?= 4
+GRID_JOBS ?= 2
+grid-study: $(NETLIST)
+	for pass in $$(seq 1 $(GRID_PASSES)); do \
+	  $(MAKE) CORNERS=$(GRID_SET) $(foreach c,$(GRID_CORNERS),$(BUILD)/liberty/$(c)/ilpadcorner_$(c).lib) || exit 1; \
+	  $(PY) -m ilpadcorner.grid $(GRID_SET) --corners $(GRID_CORNERS) --pass $$pass --build $(BUILD) --jobs $(GRID_JOBS); \
+	  status=$$?; [ $$status -eq 0 ] && exit 0; [ $$status -eq 3 ] || exit 1; \
+	done; \
+	echo "grid-study: pass $(GRID_PASSES) still added points"; exit 1
 
 # the disable delay found a second way, from the driver's channel current under a pull
 disable-channel: $(NETLIST)

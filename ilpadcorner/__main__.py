@@ -42,6 +42,7 @@ def main(argv=None):
     command = commands.add_parser("signoff-config", help="write signoff's configuration")
     command.add_argument("corner_set")
     command.add_argument("out")
+    command.add_argument("--sampled-only", action="store_true", help="[[rebuilt]] only for corners with a committed sample")
 
     command = commands.add_parser("check-kit", help="median error against the kit's tables")
     command.add_argument("corner_set")
@@ -90,7 +91,8 @@ def main(argv=None):
     elif args.command == "signoff-config":
         from . import signoff_config
 
-        Path(args.out).write_text(signoff_config.generate(corners.load(args.corner_set), args.corner_set))
+        text = signoff_config.generate(corners.load(args.corner_set), args.corner_set, every_sample=not args.sampled_only)
+        Path(args.out).write_text(text)
     elif args.command == "check-kit":
         from . import check_kit
 

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners, decks, spice
-from .kit import Kit, read_header, read_library
+from .kit import Kit, read_library, supply_header
 from .session import instances, run_plan
 from .tables import from_group
 
@@ -147,7 +147,7 @@ def after_session(folder, corner_set, supply, options=()):
 def single_pad_sessions(folder, corner_set, supply, netlist_text, per_point):
     """Each pad alone, in a session of its own or in one process for each index pair."""
     kit = Kit()
-    header = read_header(kit.liberty(corner_set.kit_header), corner_set.pads)
+    header = supply_header(kit, corner_set, supply)
     jobs = []
     for inst in instances(corner_set, header, kit):
         pairs = sorted({(l, s) for arc in inst.grids for l in range(inst.passes(arc)[0]) for s in range(inst.passes(arc)[1])})
@@ -165,9 +165,9 @@ def single_pad_sessions(folder, corner_set, supply, netlist_text, per_point):
     return seconds, len(jobs)
 
 
-def passes(corner_set):
+def passes(corner_set, supply):
     kit = Kit()
-    header = read_header(kit.liberty(corner_set.kit_header), corner_set.pads)
+    header = supply_header(kit, corner_set, supply)
     pairs = set()
     for inst in instances(corner_set, header, kit):
         for arc in inst.grids:
@@ -304,7 +304,7 @@ def main(argv=None):
         "coarser": coarser,
         "seconds": {name: value[0] for name, value in outcome.items()},
         "processes": outcome["a"][1],
-        "passes": passes(corner_set),
+        "passes": passes(corner_set, supply),
         "worst": worst,
     }
     (folder / "result.json").write_text(json.dumps({name: value[0] for name, value in outcome.items()}, indent=1))

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import corners, spice
 from .decks import Thresholds, pwl
-from .kit import Kit, read_header
+from .kit import Kit, supply_header
 from .netlist import generate
 
 PULL_OHM = 1e3
@@ -113,7 +113,7 @@ def deck(pad, supply, temp, slew, load, header, netlist_text, ports):
 def run(pad, supply, temp, slew, load, corner_set):
     """The 0 to Z (cell_rise) and 1 to Z (cell_fall) delays in ps, and the channel currents before."""
     kit = Kit()
-    header = read_header(kit.liberty(corner_set.kit_header), [pad])
+    header = supply_header(kit, corner_set, supply, [pad])
     netlist_text = generate(kit)
     text = deck(pad, supply, temp, slew, load, header, netlist_text, kit.ports(pad))
     with tempfile.TemporaryDirectory() as folder:

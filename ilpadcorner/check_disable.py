@@ -13,7 +13,7 @@ import numpy as np
 
 from . import corners, decks, measure, spice
 from .grids import grid
-from .kit import Kit, read_header, read_library
+from .kit import Kit, read_library, supply_header
 from .pads import ARC_PINS, PADS
 from .session import instances, run_plan
 from .tables import TableError, from_group
@@ -118,7 +118,7 @@ def direct_runs(corner_set, supply, temp, points, build, steps_per_transition=No
     run at once must share them.
     """
     kit = Kit()
-    header = read_header(kit.liberty(corner_set.kit_header), corner_set.pads)
+    header = supply_header(kit, corner_set, supply)
     by_pad = {}
     for (pad, arc), drawn in points.items():
         if by_pad.setdefault(pad, drawn) != drawn:
@@ -178,10 +178,11 @@ def main(argv=None):
     if not targets:
         print(f"FAIL no pad of the set has a {' or '.join(arcs)} arc, so nothing was compared")
         return 1
-    header = read_header(Kit().liberty(corner_set.kit_header), corner_set.pads)
+    kit = Kit()
     generator = np.random.default_rng(SEED)
     failed = False
     for supply, temp in corner_set.operating_corners():
+        header = supply_header(kit, corner_set, supply)
         corner = supply.operating(temp)
         library = Path(args.build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
         points, drawn_by_pad = {}, {}

@@ -9,7 +9,7 @@ from pathlib import Path
 from . import corners
 from .check_disable import GROUP, allowed_ps, arc_tables, direct_runs, simulated
 from .grids import FOLDER, added, grid
-from .kit import Kit, read_header
+from .kit import Kit, supply_header
 from .pads import PADS
 
 PAD_SIDE = ("output", "enable", "disable")
@@ -69,24 +69,58 @@ def study_pad(corner_set, supply, temp, pad, header, library, build):
     return result
 
 
-def write(pad, result, corner, source, folder=FOLDER):
+def extremes(libraries):
+    """Per arc class, the corners of least and greatest mean delay over every pad's
+    cell_rise and cell_fall entries; libraries maps corner to its Liberty file."""
+    from .check_kit import ARC_CLASS, _read, _tables
+
+    means = {}
+    for corner, path in libraries.items():
+        sums = {}
+        for (cell, pin, related, timing_type, kind), table in _tables(_read(path), path).items():
+            if kind.startswith("cell_"):
+                arc = ARC_CLASS[(pin, related, timing_type)]
+                sums.setdefault(arc, []).extend(float(value) for value in table.values.flat)
+        for arc, values in sums.items():
+            means.setdefault(arc, {})[corner] = sum(values) / len(values)
+    if not means:
+        raise ValueError("no delay table in " + ", ".join(str(path) for path in libraries.values()))
+    return {arc: (min(by_corner, key=by_corner.get), max(by_corner, key=by_corner.get), by_corner) for arc, by_corner in means.items()}
+
+
+def merge(results):
+    """One pad's results at several corners: the union of the additions, and per arc the
+    worst share of the bound and the figure count at each corner."""
+    merged = {}
+    for corner, result in results.items():
+        for arc, ((slews, loads), worst, count) in result.items():
+            entry = merged.setdefault(arc, [set(), set(), {}, 0])
+            entry[0] |= set(slews)
+            entry[1] |= set(loads)
+            entry[2][corner] = worst
+            entry[3] += count
+    return {arc: ((sorted(s), sorted(l)), worsts, count) for arc, (s, l, worsts, count) in merged.items()}
+
+
+def write(pad, merged, pass_number, source, folder=FOLDER):
     """The grid file of a pad: the points added before and those added now."""
     before = added(pad, folder)
     lines = [
         f"# Grid points of {pad} added by the grid study ({source}), do not edit.",
-        f"# Run of {date.today().isoformat()} at {corner}: a midpoint is added where interpolation misses its",
-        "# own simulation by more than 0.9 of the bound of 5 % or 2 ps.",
+        f"# Pass {pass_number} of the run of {date.today().isoformat()}: a midpoint is added where interpolation",
+        f"# misses its own simulation by more than {INTERPOLATION_SHARE:g} of the bound of 5 % or 2 ps.",
     ]
     # the arcs that drive the pad share one transient, so a point one of them needs joins all
     shared = {"slews": set(), "loads": set()}
-    for arc, ((slews, loads), _, _) in result.items():
+    for arc, ((slews, loads), _, _) in merged.items():
         if arc in PAD_SIDE:
             shared["slews"] |= set(slews) | set(before.get(arc, {}).get("slews", []))
             shared["loads"] |= set(loads) | set(before.get(arc, {}).get("loads", []))
-    for arc, ((slews, loads), worst, count) in sorted(result.items()):
+    for arc, ((slews, loads), worsts, count) in sorted(merged.items()):
         slews = sorted(set(slews) | set(before.get(arc, {}).get("slews", [])) | (shared["slews"] if arc in PAD_SIDE else set()))
         loads = sorted(set(loads) | set(before.get(arc, {}).get("loads", [])) | (shared["loads"] if arc in PAD_SIDE else set()))
-        lines += ["", f"# {count} figures at midpoints, the worst at {worst:.2f} of the bound"]
+        shares = ", ".join(f"{worst:.2f} at {corner}" for corner, worst in sorted(worsts.items()))
+        lines += ["", f"# {count} figures at midpoints, the worst {shares} of the bound"]
         lines += [f"[{arc}]", f"slews = {slews}", f"loads = {loads}"]
     path = Path(folder) / f"{pad}.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -94,29 +128,54 @@ def write(pad, result, corner, source, folder=FOLDER):
     return path
 
 
+# exit status of a pass that added points, so that make rebuilds and tests again
+ADDED = 3
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ilpadcorner.grid")
     parser.add_argument("corner_set")
+    parser.add_argument("--corners", nargs="+", required=True, help="operating corners of the set to study")
+    parser.add_argument("--pass", dest="pass_number", type=int, default=1)
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--extremes", action="store_true", help="print each arc class's fastest and slowest corner, and stop")
     args = parser.parse_args(argv)
     corner_set = corners.load(args.corner_set)
-    header = read_header(Kit().liberty(corner_set.kit_header), corner_set.pads)
-    supply, temp = corner_set.operating_corners()[0]
-    corner = supply.operating(temp)
-    library = Path(args.build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
+    kit = Kit()
+    if args.extremes:
+        libraries = {corner: Path(args.build) / "liberty" / corner / f"ilpadcorner_{corner}.lib" for corner in args.corners}
+        for arc, (fastest, slowest, by_corner) in sorted(extremes(libraries).items()):
+            means = ", ".join(f"{corner} {value:.3f}" for corner, value in by_corner.items())
+            print(f"{arc}: fastest {fastest}, slowest {slowest} (mean delay, ns: {means})")
+        return 0
+    chosen = {supply.operating(temp): (supply, temp) for supply, temp in corner_set.operating_corners()}
+    for corner in args.corners:
+        if corner not in chosen:
+            raise SystemExit(f"{args.corner_set} has no operating corner {corner}")
     with ThreadPoolExecutor(args.jobs) as pool:
-        futures = {
-            pad: pool.submit(study_pad, corner_set, supply, temp, pad, header, library, args.build)
-            for pad in corner_set.pads
-        }
-        results = {pad: future.result() for pad, future in futures.items()}
-    source = f"python -m ilpadcorner.grid {args.corner_set}"
-    for pad, result in results.items():
-        write(pad, result, corner, source)
-        for arc, ((slews, loads), worst, count) in result.items():
-            print(f"{pad} {arc}: {count} figures, worst {worst:.2f} of the bound, adds slews {slews} and loads {loads}")
-    return 0
+        futures = {}
+        for corner in args.corners:
+            supply, temp = chosen[corner]
+            header = supply_header(kit, corner_set, supply)
+            library = Path(args.build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
+            for pad in corner_set.pads:
+                futures[(pad, corner)] = pool.submit(study_pad, corner_set, supply, temp, pad, header, library, args.build)
+        results = {}
+        for number, ((pad, corner), future) in enumerate(futures.items(), 1):
+            results.setdefault(pad, {})[corner] = future.result()
+            print(f"pass {args.pass_number}: {number} of {len(futures)} studied ({pad} at {corner})", flush=True)
+    source = f"python -m ilpadcorner.grid {args.corner_set} --corners {' '.join(args.corners)}"
+    grew = False
+    for pad, by_corner in results.items():
+        merged = merge(by_corner)
+        write(pad, merged, args.pass_number, source)
+        for arc, ((slews, loads), worsts, count) in sorted(merged.items()):
+            grew = grew or bool(slews or loads)
+            shares = ", ".join(f"{worst:.2f} at {corner}" for corner, worst in sorted(worsts.items()))
+            print(f"pass {args.pass_number} {pad} {arc}: {count} figures, worst {shares} of the bound, adds slews {slews} and loads {loads}")
+    print(f"pass {args.pass_number}: " + ("points added, so the study corners are built again and tested" if grew else "every midpoint meets the share"))
+    return ADDED if grew else 0
 
 
 if __name__ == "__main__":

@@ -248,3 +248,17 @@ def read_header(path, pads=()):
                     )
         header.grids[pad] = grids
     return header
+
+
+def header_corner(kit, corner_set, supply):
+    """The kit corner whose Liberty gives a supply corner its conventions and grids: the
+    first of its own corners that the kit ships, else the set's kit_header."""
+    for temp in supply.temperatures + supply.held_out:
+        name = supply.operating(temp)
+        if (kit.io / "lib" / f"{IO_LIBRARY}_{name}.lib").is_file():
+            return name
+    return corner_set.kit_header
+
+
+def supply_header(kit, corner_set, supply, pads=None):
+    return read_header(kit.liberty(header_corner(kit, corner_set, supply)), corner_set.pads if pads is None else pads)

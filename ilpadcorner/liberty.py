@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import characterise, grids
 from .corners import CornerError
-from .kit import HEADER_KEYS, Kit, read_header
+from .kit import HEADER_KEYS, Kit, supply_header
 from .pads import PADS
 
 TIMING_TYPE = {
@@ -181,7 +181,7 @@ def cell_text(data, header, kit):
 def write_cell(corner_set, corner, pad, build, out):
     supply, temp = find_corner(corner_set, corner)
     kit = Kit()
-    header = read_header(kit.liberty(corner_set.kit_header), corner_set.pads)
+    header = supply_header(kit, corner_set, supply)
     record = characterise.load_session(Path(build) / "sessions" / f"{supply.name}.json")
     data = characterise.pad_data(record, pad, temp, header)
     out = Path(out)
@@ -236,9 +236,9 @@ def library_header(corner_set, corner, header, templates):
 
 
 def merge(corner_set, corner, cells, out):
-    find_corner(corner_set, corner)
+    supply, _ = find_corner(corner_set, corner)
     kit = Kit()
-    header = read_header(kit.liberty(corner_set.kit_header), corner_set.pads)
+    header = supply_header(kit, corner_set, supply)
     templates = {}
     for pad in corner_set.pads:
         for arc in PADS[pad].arcs:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import decks, measure, spice
 from .cache import Cache
-from .kit import Kit, read_header
+from .kit import Kit, supply_header
 from .measure import MeasurementError
 from .grids import session_grid
 from .pads import PADS
@@ -27,8 +27,8 @@ def instances(corner_set, header, kit):
 def build_session(corner_set, supply_name, build="build", kit=None, steps_per_transition=None):
     kit = kit or Kit()
     kit.confirm_pads(corner_set.pads)
-    header = read_header(kit.liberty(corner_set.kit_header), corner_set.pads)
     supply = corner_set.supply(supply_name)
+    header = supply_header(kit, corner_set, supply)
     netlist_path = Path(build) / "netlist" / "sg13g2_io_ilpadcorner.spi"
     if not netlist_path.is_file():
         raise FileNotFoundError(f"{netlist_path} is missing; make builds it first")

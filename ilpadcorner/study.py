@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import corners, decks, spice
-from .kit import Kit, read_header
+from .kit import Kit, supply_header
 from .pads import PADS
 from .session import instances, run_plan
 
@@ -33,7 +33,7 @@ QUANTITIES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
 
 def run_one(corner_set, supply, pad, point, factor, build):
     kit = Kit()
-    header = read_header(kit.liberty(corner_set.kit_header), [pad])
+    header = supply_header(kit, corner_set, corner_set.supply(supply), [pad])
     netlist_path = Path(build) / "netlist" / "sg13g2_io_ilpadcorner.spi"
     single = corners.CornerSet(corner_set.path, corner_set.name, [pad], corner_set.supplies, corner_set.kit_header)
     chosen = instances(single, header, kit)

@@ -6,7 +6,7 @@ import tempfile
 from pathlib import Path
 
 from . import corners, decks, measure, netlist, spice
-from .kit import Kit, read_header
+from .kit import Kit, supply_header
 from .session import instances, run_plan
 
 PAD = "sg13g2_IOPadIn"
@@ -17,7 +17,7 @@ POINTS = ((0, 0), (0, 6), (5, 6), (3, 3))
 
 def run(corner_set, supply_name, substrate, points=POINTS):
     kit = Kit()
-    header = read_header(kit.liberty(corner_set.kit_header), [PAD])
+    header = supply_header(kit, corner_set, corner_set.supply(supply_name), [PAD])
     single = corners.CornerSet(corner_set.path, corner_set.name, [PAD], corner_set.supplies, corner_set.kit_header)
     text = netlist.generate(kit, substrate=substrate)
     plan = decks.Session(
@@ -45,7 +45,7 @@ def main(argv=None):
     parser.add_argument("supply")
     args = parser.parse_args(argv)
     corner_set = corners.load(args.corner_set)
-    header = read_header(Kit().liberty(corner_set.kit_header), [PAD])
+    header = supply_header(Kit(), corner_set, corner_set.supply(args.supply), [PAD])
     slews, loads, _ = header.grid(PAD, "p2c", "pad", "combinational")
     results = {}
     for choice in CHOICES:

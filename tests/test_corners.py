@@ -14,7 +14,7 @@ def test_corner_names_follow_the_kit():
 def test_default_set_reads():
     corner_set = corners.load(ROOT / "corners" / "ci.toml")
     assert corner_set.kit_header == "typ_1p2V_3p3V_25C"
-    assert [s.operating(t) for s, t in corner_set.operating_corners()] == ["typ_1p2V_3p3V_25C"]
+    assert [s.operating(t) for s, t in corner_set.operating_corners()] == ["typ_1p2V_3p3V_25C", "slow_1p08V_3p0V_125C"]
 
 
 @pytest.mark.parametrize(

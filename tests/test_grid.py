@@ -69,7 +69,7 @@ def test_points_added_before_stay(tmp_path):
     from ilpadcorner.grid import write
 
     (tmp_path / "pad.toml").write_text("[input]\nslews = [0.9]\nloads = []\n")
-    write("pad", {"input": (([1.8], []), 0.95, 10)}, "typ", "test", tmp_path)
+    write("pad", {"input": (([1.8], []), {"typ": 0.95}, 10)}, 1, "test", tmp_path)
     assert grids.added("pad", tmp_path)["input"] == {"slews": [0.9, 1.8], "loads": []}
 
 
@@ -77,12 +77,32 @@ def test_a_point_one_pad_side_arc_needs_joins_them_all(tmp_path):
     from ilpadcorner.grid import write
 
     result = {
-        "output": (([], []), 0.1, 10),
-        "enable": (([1.8], []), 0.95, 10),
-        "disable": (([], []), 0.1, 10),
-        "input": (([0.9], []), 0.95, 10),
+        "output": (([], []), {"typ": 0.1}, 10),
+        "enable": (([1.8], []), {"typ": 0.95}, 10),
+        "disable": (([], []), {"typ": 0.1}, 10),
+        "input": (([0.9], []), {"typ": 0.95}, 10),
     }
-    write("pad", result, "typ", "test", tmp_path)
+    write("pad", result, 1, "test", tmp_path)
     added = grids.added("pad", tmp_path)
     assert [added[arc]["slews"] for arc in ("output", "enable", "disable")] == [[1.8], [1.8], [1.8]]
     assert added["input"]["slews"] == [0.9]
+
+
+def test_corners_add_their_points_together_and_keep_their_own_worst():
+    from ilpadcorner.grid import merge
+
+    fast = {"output": (([0.05], []), 0.95, 10), "input": (([], []), 0.2, 10)}
+    slow = {"output": (([1.8], [1.5]), 1.4, 10), "input": (([], []), 0.3, 10)}
+    for results in ({"fast": fast, "slow": slow}, {"slow": slow, "fast": fast}):
+        merged = merge(results)
+        assert merged["output"] == (([0.05, 1.8], [1.5]), {"fast": 0.95, "slow": 1.4}, 20)
+        assert merged["input"] == (([], []), {"fast": 0.2, "slow": 0.3}, 20)
+
+
+def test_the_grid_file_names_the_pass_and_each_corners_worst(tmp_path):
+    from ilpadcorner.grid import write
+
+    write("pad", {"input": (([], []), {"fast": 0.2, "slow": 0.31}, 20)}, 2, "test", tmp_path)
+    text = (tmp_path / "pad.toml").read_text()
+    assert "Pass 2 of the run" in text
+    assert "the worst 0.20 at fast, 0.31 at slow of the bound" in text

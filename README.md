@@ -9,7 +9,9 @@ On a fresh machine, from the project's root:
     make          # characterise the default corner set and write its Liberty
     make test     # run the tests
 
-Both commands create the Python environment in `.venv` on first use, from the pinned `requirements.txt` (numpy, scipy, matplotlib, liberty-parser, pytest). The default corner set is `corners/ci.toml`: sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C. Another set is chosen with `make CORNERS=corners/NAME.toml`. The library is written to `build/liberty/typ_1p2V_3p3V_25C/ilpadcorner_typ_1p2V_3p3V_25C.lib`. One session of this set took about 9 minutes on one core in `make bench` of 2026-12-20 (doc/performance.rst).
+Both commands create the Python environment in `.venv` on first use, from the pinned `requirements.txt` (numpy, scipy, matplotlib, liberty-parser, pytest). The default corner set is `corners/ci.toml`: sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C and at slow_1p08V_3p0V_125C, the slowest corner that the kit ships. Each supply corner is one ngspice session on one core, so `make -j2` runs the two side by side. The libraries are written to `build/liberty/CORNER/ilpadcorner_CORNER.lib`. One session of the six pads took about 9 minutes on one core in `make bench` of 2026-12-20 (doc/performance.rst).
+
+Another set is chosen with `make CORNERS=corners/NAME.toml`. `corners/kit.toml` holds every corner that the kit's sg13g2_io Liberty ships, written from the kit's Liberty folder by `make kit-set`. `make -j6 signoff-kit` builds that set, compares it with the kit's tables and runs signoff on it whole (doc/kit_corners.rst).
 
 ## Loads on three-state and bidirectional pads
 
@@ -31,20 +33,20 @@ The kit is read where it lies, under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`)
 
 ## Sign-off
 
-The project is signed off by `signoff run signoff/ilpadcorner.toml`, run whole after `make`. Only a last line of `SIGNOFF PASS` is signed off. `signoff/ilpadcorner.toml` is generated from the corner set by `make signoff-config`, so its corners describe exactly the circuits we simulated. What is not met or not built yet stands in `signoff/pending`, one row each, and no release is cut while it holds a row.
+The project is signed off by `signoff run signoff/ilpadcorner.toml`, run whole after `make`, and the kit set by `signoff run signoff/ilpadcorner-kit.toml` in `make signoff-kit`. Only a last line of `SIGNOFF PASS` is signed off. Both configurations are generated from their corner sets by `make signoff-config`, so their corners describe exactly the circuits we simulated. What is not met or not built yet stands in `signoff/pending`, one row each, and no release is cut while it holds a row.
 
 Our own checks cover what signoff does not judge:
 
 | command | what it checks |
 |---|---|
-| `make check-kit` | median error of our delay and slew tables against the kit's at each corner the kit ships, at most 25 %, with a histogram per arc class in `build/check-kit/` |
+| `make check-kit` | median error of our delay and slew tables against the kit's at each corner of the set that the kit ships, at most 25 %, with a histogram per arc class and corner in `build/check-kit/` |
 | `make check-disable` | disable delays, which signoff does not simulate, against direct ngspice runs at a point off the grid in every slew interval, within 5 % or 2 ps |
 | `make check-bidirectional` | the bidirectional pad's enable and input tables, which signoff reports as not simulated, against direct runs in the same way |
 | `make check-three-state` | three-state and bidirectional pads settle within 10 % of a rail in every static state, as their function and `three_state` say |
 | `make check-tools` | Yosys maps a small design with each written library, with no error or warning |
 | `make check-pending` | no accuracy check stands on the pending list |
 | `make study-step` | the convergence study of the transient step limit (doc/convergence.rst) |
-| `make grid-study` | midpoints where interpolation misses, added to `grids/PAD.toml` for the next build (doc/method.rst) |
+| `make grid-study` | midpoints where interpolation misses at the kit set's fastest and slowest corners, added to `grids/PAD.toml`, in passes until every midpoint meets the share (doc/method.rst) |
 | `make report-disable-slew` | OpenSTA's slew of the three-state pads at their largest load, which no disable arc may set (doc/disable.rst) |
 | `make disable-channel` | the disable delay found a second way, from the driver's channel current under a 1 kOhm pull (doc/disable.rst) |
 | `make bench` | session time four ways and before against after, written to doc/performance.rst |
@@ -52,7 +54,7 @@ Our own checks cover what signoff does not judge:
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, runs `make test`, prints `signoff/pending`, builds the default corner set, runs our own checks and ends with `signoff run signoff/ilpadcorner.toml`, failing when any of them fails. It picks its Python interpreter itself, because with an empty HOME `python3` can be another version.
+`.ci/run` installs the Python packages, runs `make test`, prints `signoff/pending`, builds the default corner set, runs our own checks and ends with `signoff run signoff/ilpadcorner.toml`, failing when any of them fails. Its check-kit and signoff runs gate the two corners of the default set on every landing; the other four shipped corners are built and signed off by `make signoff-kit` outside CI (doc/ci_time.rst, doc/kit_corners.rst). It picks its Python interpreter itself, because with an empty HOME `python3` can be another version.
 
 ## Layout
 
