@@ -77,8 +77,9 @@ signoff: $(LIBRARIES)
 # every corner the kit ships: built, compared with the kit's tables and signed off whole
 signoff-kit: $(VENV)/stamp
 	$(MAKE) CORNERS=corners/kit.toml libraries
-	$(MAKE) CORNERS=corners/kit.toml check-kit
-	signoff run signoff/ilpadcorner-kit.toml
+	$(MAKE) CORNERS=corners/kit.toml check-kit check-disable check-bidirectional check-three-state check-tools
+	signoff run signoff/ilpadcorner-kit.toml; status=$$?; \
+	  $(PY) -m ilpadcorner.signoff_errors build/signoff/ilpadcorner-kit/report.json; exit $$status
 
 # corners/kit.toml, from the kit's own Liberty folder
 kit-set: $(VENV)/stamp

@@ -197,12 +197,16 @@ raised three cases. Each was checked against the project as built.
        ``release`` sets, with pads and supplies that the ``ci`` set lacks,
        would ship without a signoff run.
      - high
-     - Neither set is built yet. Their pending rows say that each gets a
-       generated signoff configuration and a target that runs signoff on it
-       whole, and that the release target runs every own check and publishes
-       nothing on any failure.
-     - ``signoff/pending`` (``project:corner-set:kit`` and
-       ``project:corner-set:release``); comes with the corner work.
+     - The kit set is built (doc/kit_corners.rst): ``make signoff-config``
+       writes ``signoff/ilpadcorner-kit.toml`` from ``corners/kit.toml``, and
+       ``make signoff-kit`` builds the set, runs our own checks on it and
+       ``signoff run`` on it whole. The release set is not built yet, and its
+       pending row says that its release target runs every own check and
+       publishes nothing on any failure.
+     - ``tests/test_signoff_config.py``
+       (``test_committed_kit_configuration_is_the_generated_one``), ``make
+       signoff-kit`` (doc/kit_corners.rst), ``signoff/pending``
+       (``project:corner-set:release``).
    * - 15
      - Every transient solves every pad instance of the session, so a session's
        time grows with the number of pads, not with the points it measures.
@@ -219,11 +223,13 @@ raised three cases. Each was checked against the project as built.
        where an error in picoseconds is the smallest share of the delay, and
        never tests the two intervals that an added midpoint makes.
      - medium
-     - The study as built tests every slew midpoint at every load and every
-       load midpoint at every slew (doc/method.rst). The second pass over new
-       intervals is not built yet, and stands on the pending list.
-     - ``tests/test_grid.py`` (``test_midpoints_of_every_interval``);
-       ``signoff/pending`` (``project:grid:study-corners``).
+     - The study tests every slew midpoint at every load and every load
+       midpoint at every slew, at the kit set's fastest and slowest corners,
+       and runs again on the rebuilt libraries, new intervals included, until
+       a pass adds nothing (doc/method.rst).
+     - ``tests/test_grid.py`` (``test_midpoints_of_every_interval``,
+       ``test_corners_add_their_points_together_and_keep_their_own_worst``),
+       ``make grid-study`` (doc/method.rst).
 
 Review of the held disable and the per-pad circuits
 ---------------------------------------------------
@@ -301,3 +307,94 @@ to a tenth within the window (at the latest 4.06 ns into a 13.1 ns window), the
 more than 0.033 %), OpenSTA and the project's readers on the tables over slew
 alone, and the transition convention (the disable arcs' slews equal the enable
 arcs' within 1e-5 ns).
+
+Review of the kit corners
+-------------------------
+
+The kit set, the per-corner headers, the grid study in passes at two corners
+and the slow corner in CI's set changed the plan's corner sets and grid study.
+A reviewer who had no part in them was given the specification, the plan and
+the change, ran the tests, CI's steps after the tests on two cores and the
+grid-study loop with a stub in place of the study, and reported the faults
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - CI's set gained slow_1p08V_3p0V_125C, but no sample of it was
+       committed, so ``make test`` failed on the generated configuration and
+       signoff's configuration still judged the typical corner alone.
+     - high
+     - The sample of the slow corner is committed, and the configuration is
+       generated again with both corners.
+     - ``tests/test_signoff_config.py``
+       (``test_committed_configuration_is_the_generated_one``), signoff's
+       ``rebuilt`` items in CI.
+   * - 23
+     - With the grids of the study at typical alone, ``make
+       check-bidirectional`` failed at the slow corner: InOut30mA's input
+       rise delay at 1.5348 ns and 0.0603 pF read -42.5 ps from the table and
+       -36.4 ps from ngspice, 304 % of the 2 ps allowed.
+     - high
+     - The grid study at the two extreme corners added the input slews 1.8
+       and 1.5 ns, and its grids land with the corner.
+     - ``make check-bidirectional`` at both corners in CI.
+   * - 24
+     - ``make signoff-kit`` ran check-kit and signoff but none of the checks
+       that stand in for what signoff does not simulate, so the disable
+       delays and InOut30mA's enable and input arcs went unchecked at four
+       corners.
+     - medium
+     - The target runs check-disable, check-bidirectional, check-three-state
+       and check-tools on the kit set too.
+     - ``make signoff-kit`` (doc/kit_corners.rst).
+   * - 25
+     - The hot corner and a low-supply corner are now in CI's set, but the two
+       planted deck faults are still missing and their pending rows said the
+       corners were not in the set.
+     - medium
+     - The rows are rewritten to say that the faults are not built, with
+       their targets now in the set. The faults come with the temperature
+       work.
+     - ``signoff/pending`` (``project:fault:hot-corner-temperature``,
+       ``project:fault:low-supply-vddio``).
+   * - 26
+     - The kit-set generator took a misspelt process (``Slow_``, ``ss_``) for
+       a file that is not a corner, and read ``slow_1p080V_3p0V_125C`` as a
+       corner named ``slow_1p08V_3p0V_125C``, a file that does not exist, so
+       check-kit would have skipped it.
+     - low
+     - Only the dummy library may be other than a corner, and a corner name
+       must read back to itself.
+     - ``tests/test_kitset.py``
+       (``test_a_garbled_file_of_a_process_fails``).
+   * - 27
+     - The logic step of the three-state pads came from the typical sample,
+       but their pad capacitance is larger at the slow corner (0.1682 and
+       0.2477 pF), which needs 29 and 43 ns for eight time constants.
+     - low
+     - The step comes from the largest pad capacitance of the committed
+       samples.
+     - ``tests/test_signoff_config.py``
+       (``test_committed_configuration_is_the_generated_one``).
+   * - 28
+     - The README cited doc/kit_corners.rst, which did not exist yet, and
+       doc/ci_time.rst described the set of one corner.
+     - low
+     - Both are written with the runs of this change.
+     - doc/kit_corners.rst, doc/ci_time.rst.
+
+The reviewer found sound: the exit codes of the grid-study loop (a stub
+returning 3, 3, 0 ended the loop with 0, and four passes that all added points
+ended it with 1), the rebuild of both corners before each pass, the choice of
+each supply corner's header, the corner entries of the kit configuration
+(process, vdd, temperature, resistor and capacitor sections and ``vddio``), and
+CI's time on two cores (characterisation 534 s with ``-j2``, our own checks
+158 s, signoff 71 s, tests 91 s).

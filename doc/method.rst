@@ -110,8 +110,12 @@ klu``) and are written both into our decks and into signoff's
 Stimulus and measurement
 ------------------------
 
-Thresholds, slew derate and units are read from the kit's
-``sg13g2_io_typ_1p2V_3p3V_25C.lib`` with liberty-parser. Each threshold is a
+Thresholds, slew derate, units and index grids are read with liberty-parser
+from the kit's Liberty of the session's own corner (for example
+``sg13g2_io_slow_1p08V_3p0V_125C.lib``), and from the set's ``kit_header``
+where the kit ships none. The six shipped corners have the same thresholds,
+units and grids for all six pads, which ``tests/test_kitset.py`` checks, so
+every corner of a set has one grid per pin. Each threshold is a
 share of the pin's own supply: the pad swings to ``iovdd``, ``c2p``, ``c2p_en``
 and ``p2c`` to ``vdd``. Every input edge is a straight PWL ramp whose 10-90 %
 time is the table slew times the derate, so the full ramp lasts slew / 0.8.
@@ -207,19 +211,45 @@ Grid study
 
 The kit's grids are not always fine enough for the bound between points. ``make
 grid-study`` (``python -m ilpadcorner.grid``) simulates, for every pad and arc
-class at the set's first corner, the midpoint of every slew interval at every
-load and of every load interval at every slew, and compares all four tables
-there with the written library. Where a midpoint misses by more than 0.9 of the
-bound of 5 % or 2 ps, the bound less the largest gap between our grid values and
-signoff's grid-point runs (0.4 %), the midpoint joins the grid. The additions go
-to ``grids/PAD.toml``, committed with their generator named, and every session
-uses them at every temperature.
+class, the midpoint of every slew interval at every load and of every load
+interval at every slew, and compares all four tables there with the written
+library. Where a midpoint misses by more than 0.9 of the bound of 5 % or 2 ps,
+the bound less the largest gap between our grid values and signoff's
+grid-point runs (0.4 %), the midpoint joins the grid. The study runs at the
+kit set's fastest and slowest corners, which ``python -m ilpadcorner.grid
+corners/kit.toml --extremes`` picks per arc class from the mean delay of the
+built libraries. On 2026-12-20 fast_1p65V_3p6V_m40C was the fastest and
+slow_1p08V_3p0V_125C the slowest for all four classes (output: 1.461 and
+3.837 ns). Each pass builds both corners again with the grids so far and tests
+every midpoint, so the two intervals that an added point makes are tested in
+the next pass. The study stops when a pass adds nothing, and fails if the
+fourth still does. The additions go to ``grids/PAD.toml``, committed with
+their generator named, and every session of every set uses them.
 
-The run of 2026-12-20 at typ_1p2V_3p3V_25C, over 284 figures per arc class, added
-one slew, 0.9 ns, to the input arcs of IOPadIn and InOut30mA, whose rise delay
-bends between 0.6 and 1.2 ns where it turns negative. There the midpoint missed
-by 1.54 times the bound (3.1 ps against 2 ps allowed). Every other arc class
-stayed within 0.33 of the bound.
+The run of 2026-12-20 took three passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass
+     - Added
+     - Largest midpoint error, input arcs, fast / slow (share of the bound)
+   * - 1
+     - input slew 1.8 ns (IOPadIn, InOut30mA)
+     - 0.76 / 3.08
+   * - 2
+     - input slew 1.5 ns
+     - 0.76 / 0.97
+   * - 3
+     - nothing
+     - 0.76 / 0.62
+
+With the slew 0.9 ns of the earlier study at typical, the input grid is now
+0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4 and 3.5 ns. The input rise delay
+bends where it turns negative, and at the slow corner that bend lies at slower
+slews than at typical. The largest remaining midpoint error of every other arc
+class, over both corners, is 0.43 of the bound (output, Out30mA at the fast
+corner), 0.16 (enable), 0.06 (disable delays).
 
 Interpolation is bilinear inside the grid and linear from the last interval
 outside it. ``tests/test_tables.py`` checks it against values worked out in the

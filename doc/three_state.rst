@@ -51,15 +51,19 @@ The logic check
 signoff's logic check pulls a floating output towards each rail in turn and
 expects it to end within 10 % of that rail. The plan expected a longer step to
 help, so the configuration sets ``step_ns`` to eight time constants of signoff's
-pull into the pad's own capacitance: 28 ns for TriOut16mA (0.160 pF) and 41 ns
-for InOut30mA (0.236 pF), with the pull of 21.5 kOhm read from signoff's logic
+pull into the pad's own capacitance, the largest of the committed samples: 29 ns
+for TriOut16mA (0.168 pF) and 43 ns for InOut30mA (0.248 pF), both at
+slow_1p08V_3p0V_125C, with the pull of 21.5 kOhm read from signoff's logic
 deck. It did not help, because signoff scales its pull with the step. In its
 decks of 2026-12-20 the pull was 4.65e-5 S at a 6.81 ns step and 1.26e-5 S at
 28 ns, on for 5.5 ns and 19.7 ns, so every step moves about 2.5e-13 C per volt
 whatever its length. That brings about 0.1 pF within 10 % of a rail, but not
 these pads: TriOut16mA ended at 2.56 V and 0.57 V and InOut30mA at 2.12 V, about
 1.5 and 1.0 time constants of their measured capacitance. The kit's own view of
-these pads, with 0.24 and 0.35 pF, fared alike, as the plan records.
+these pads, with 0.24 and 0.35 pF, fared alike, as the plan records. In the
+runs of the kit set on 2026-12-20, at the 29 and 43 ns steps, the pull was
+1.21e-5 and 8.19e-6 S, and the pads read alike at all six corners (2.28 to
+2.85 V and 0.55 to 0.60 V on TriOut16mA, doc/kit_corners.rst).
 
 Both items stand on the pending list as ``tool:`` rows. ``make
 check-three-state`` stands in for them: it solves each pad's operating point in
@@ -101,7 +105,7 @@ them.
 Windows at the slow corner
 --------------------------
 
-The default set has no slow corner yet, but the review of this change found
+Before the slow corner joined the default set, the review of this change found
 that the typical windows were too short there (doc/design_review.rst, finding
 11). After the fix, one session of all six pads at ss, 1.08 V and 3.0 V, 125 C,
 run on 2026-12-20 at the four extreme index pairs, left every output, enable and

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from .corners import KIT_PROCESS
+from .corners import KIT_PROCESS, SupplyCorner
 from .kit import IO_LIBRARY, Kit, KitError
 
 GENERATOR = "python -m ilpadcorner.kitset"
@@ -34,18 +34,24 @@ def parse(name):
     )
 
 
+# Liberty files of the folder that are not corners
+NOT_CORNERS = ("dummy",)
+
+
 def shipped(kit):
-    """Corner names of the kit's Liberty files; a file without a process prefix (the dummy
-    library) is returned apart, and any other name that does not parse is an error."""
+    """Corner names of the kit's Liberty files; the dummy library is returned apart, and any
+    other name that does not parse back to itself is an error."""
     folder = kit.io / "lib"
     corners, others = [], []
     for path in sorted(folder.glob(f"{IO_LIBRARY}_*.lib")):
         name = path.stem[len(IO_LIBRARY) + 1:]
-        if name.split("_")[0] in PROCESS:
-            parse(name)
-            corners.append(name)
-        else:
+        if name in NOT_CORNERS:
             others.append(path.name)
+            continue
+        process, vdd, iovdd, temp = parse(name)
+        if SupplyCorner(process, vdd, iovdd, [temp]).operating(temp) != name:
+            raise KitError(f"kit corner {name!r} does not read back as the same name")
+        corners.append(name)
     if not corners:
         raise KitError(f"{folder} holds no corner Liberty of {IO_LIBRARY}")
     return corners, others

@@ -97,16 +97,19 @@ def generate(corner_set, source, root=".", every_sample=True):
                 f"params = {{vddio = {_value(supply.iovdd)}}}",
                 f'lib = ["build/liberty/{corner}/ilpadcorner_{corner}.lib"]',
             ]
-    first = corner_set.supplies[0].operating(corner_set.supplies[0].temperatures[0])
-    sample = Path(root) / "liberty" / first / f"ilpadcorner_{first}.lib"
+    names = [supply.operating(temp) for supply in corner_set.supplies for temp in supply.temperatures + supply.held_out]
+    samples = [Path(root) / "liberty" / name / f"ilpadcorner_{name}.lib" for name in names]
+    samples = [sample for sample in samples if sample.parent.is_dir()]
+    if not samples:
+        raise ConfigError(f"no corner of {corner_set.name} has a committed sample; make sample writes one")
     for pad in corner_set.pads:
         if PADS[pad].three_state:
-            capacitance = pad_capacitance(sample, pad)
+            capacitance = max(pad_capacitance(sample, pad) for sample in samples)
             bidirectional = "input" in PADS[pad].arcs
             lines += [
                 "",
                 "# a disabled pad floats: it starts low, and each logic step lasts",
-                f"# {STEP_TIME_CONSTANTS} times signoff's pull into {capacitance:g} pF",
+                f"# {STEP_TIME_CONSTANTS} times signoff's pull into {capacitance:g} pF, the largest sampled",
             ]
             if bidirectional:
                 lines.append("# signoff drives no inout pin; this sequence reaches the c2p_en capacitance")

@@ -195,8 +195,8 @@ def test_measurement_names_are_unique_in_each_point(full_header, kit, typical):
     for point in plan.points:
         assert len(point.names) == len(set(point.names))
     # leakage states and passes of In, three Out, TriOut16mA and InOut30mA; the input
-    # arcs have the grid study's eighth slew, and disable arcs one load
-    assert len(plan.points) == (2 + 8 * 6) + 3 * (2 + 7 * 6) + (4 + 7 * 6 + 1 + 7) + (6 + 7 * 6 + 7 + 8 * 6)
+    # arcs have the grid study's three added slews, and disable arcs one load
+    assert len(plan.points) == (2 + 10 * 6) + 3 * (2 + 7 * 6) + (4 + 7 * 6 + 1 + 7) + (6 + 7 * 6 + 7 + 10 * 6)
 
 
 def test_slow_corner_windows_cover_its_slower_paths(full_header, kit, typical, slow):

@@ -41,6 +41,15 @@ def test_a_garbled_file_of_a_process_fails(tmp_path, kit):
     with pytest.raises(KitError, match="slow_1p08V_125C"):
         kitset.shipped(Folder)
     (tmp_path / "lib" / "sg13g2_io_slow_1p08V_125C.lib").unlink()
+    for name in ("Slow_1p08V_3p0V_125C", "ss_1p08V_3p0V_125C"):
+        (tmp_path / "lib" / f"sg13g2_io_{name}.lib").write_text("")
+        with pytest.raises(KitError, match="is not of the form"):
+            kitset.shipped(Folder)
+        (tmp_path / "lib" / f"sg13g2_io_{name}.lib").unlink()
+    (tmp_path / "lib" / "sg13g2_io_slow_1p080V_3p0V_125C.lib").write_text("")
+    with pytest.raises(KitError, match="does not read back"):
+        kitset.shipped(Folder)
+    (tmp_path / "lib" / "sg13g2_io_slow_1p080V_3p0V_125C.lib").unlink()
     (tmp_path / "lib" / "sg13g2_io_typ_1p2V_3p3V_25C.lib").unlink()
     with pytest.raises(KitError, match="holds no corner Liberty"):
         kitset.shipped(Folder)
