@@ -1,52 +1,69 @@
 CI time
 =======
 
-``.ci/run`` was timed on a clean clone of commit d311b0d with an empty HOME,
-restricted to two cores with ``taskset -c 2,3``, on 2026-12-20, with the six
-pads of the default set. Each figure is the wall time that the script printed
-for its step. The earlier run, of the session with every pad in one circuit,
-is in the last column.
+``.ci/run`` was timed on a clean clone of commit 7e2bad8 with an empty HOME,
+restricted to two cores with ``taskset -c 6,7``, on 2026-12-20. The default set
+then held the six pads at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, and make
+ran the two supply corners' sessions side by side (``make -j2``). Each figure
+is the wall time that the script printed for its step. The earlier runs, of the
+typical corner alone on commit d311b0d and of the session with every pad in one
+circuit before it, are in the last two columns.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Seconds
+     - Seconds, two corners
+     - Seconds, typical alone
      - Seconds, one circuit for all pads
-   * - virtual environment, package install and ``make test`` (160 tests; 144 before)
+   * - virtual environment, package install and ``make test`` (179 tests; 160 and
+       144 before)
+     - 115
      - 94
      - 86
-   * - characterisation of the default set (one session, six pads)
+   * - characterisation of the default set (two sessions, six pads each)
+     - 703
      - 505
      - 1060
    * - ``make check-kit``
+     - 11
      - 5
      - 7
    * - ``make check-disable``
+     - 51
      - 16
      - 11
    * - ``make check-bidirectional``
+     - 96
      - 32
      - 21
    * - ``make check-three-state``
+     - 8
      - 4
      - 5
    * - ``make check-tools``
+     - 6
      - 4
      - 3
    * - ``signoff run signoff/ilpadcorner.toml``
+     - 73
      - 33
      - 40
    * - total
+     - 1064
      - 693
      - 1233
 
-The session runs on one core with one ngspice thread, so the second core idles
-while it runs. ``make check-disable`` and ``make check-bidirectional`` now draw
-one point in every slew interval instead of three points in all, so they run
-more transients than before. doc/performance.rst compares the session's time
-with other ways of running it.
+Each session runs on one core with one ngspice thread, so the slow corner's
+session takes the second core that stood idle before. The characterisation
+grew by more than the slow session's own share because the grid study at the
+kit set's extreme corners added the input slews 1.5 and 1.8 ns (doc/method.rst),
+and because the slow corner's transients are longer. ``make check-disable`` and
+``make check-bidirectional`` run their corners one after the other, so they
+take about twice as long as before.
 
 The plan estimated 5 minutes for the characterisation of its two ``ci`` pads at
-five corners. The session of this run took about 10.5 s a pass for all six
-pads; the corner work must measure its own budget with the final grids.
+five corners. With the final grids a session of the six pads takes between 9
+and 12 minutes on one core, so a third supply corner still fits on two cores
+but must be measured when it is added. doc/performance.rst compares the
+session's time with other ways of running it.

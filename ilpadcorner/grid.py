@@ -85,6 +85,11 @@ def extremes(libraries):
             means.setdefault(arc, {})[corner] = sum(values) / len(values)
     if not means:
         raise ValueError("no delay table in " + ", ".join(str(path) for path in libraries.values()))
+    return pick_extremes(means)
+
+
+def pick_extremes(means):
+    """arc class to (fastest corner, slowest corner, means) from {arc: {corner: mean delay}}."""
     return {arc: (min(by_corner, key=by_corner.get), max(by_corner, key=by_corner.get), by_corner) for arc, by_corner in means.items()}
 
 

@@ -97,8 +97,8 @@ def generate(corner_set, source, root=".", every_sample=True):
                 f"params = {{vddio = {_value(supply.iovdd)}}}",
                 f'lib = ["build/liberty/{corner}/ilpadcorner_{corner}.lib"]',
             ]
-    names = [supply.operating(temp) for supply in corner_set.supplies for temp in supply.temperatures + supply.held_out]
-    samples = [Path(root) / "liberty" / name / f"ilpadcorner_{name}.lib" for name in names]
+    operating = [supply.operating(temp) for supply in corner_set.supplies for temp in supply.temperatures + supply.held_out]
+    samples = [Path(root) / "liberty" / corner / f"ilpadcorner_{corner}.lib" for corner in operating]
     samples = [sample for sample in samples if sample.parent.is_dir()]
     if not samples:
         raise ConfigError(f"no corner of {corner_set.name} has a committed sample; make sample writes one")

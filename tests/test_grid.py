@@ -106,3 +106,30 @@ def test_the_grid_file_names_the_pass_and_each_corners_worst(tmp_path):
     text = (tmp_path / "pad.toml").read_text()
     assert "Pass 2 of the run" in text
     assert "the worst 0.20 at fast, 0.31 at slow of the bound" in text
+
+
+def test_extreme_corners_in_either_order():
+    from ilpadcorner.grid import pick_extremes
+
+    for means in ({"fast": 1.0, "typ": 2.0, "slow": 3.5}, {"slow": 3.5, "typ": 2.0, "fast": 1.0}):
+        fastest, slowest, _ = pick_extremes({"output": means})["output"]
+        assert (fastest, slowest) == ("fast", "slow")
+
+
+def test_extremes_of_a_missing_library_fail(tmp_path):
+    from ilpadcorner.check_kit import CheckError
+    from ilpadcorner.grid import extremes
+
+    with pytest.raises(CheckError, match="is missing"):
+        extremes({"typ": tmp_path / "none.lib"})
+
+
+def test_the_slow_sample_is_slower_than_the_typical_one_in_every_arc_class():
+    from conftest import ROOT
+    from ilpadcorner.grid import extremes
+
+    libraries = {corner: ROOT / "liberty" / corner / f"ilpadcorner_{corner}.lib" for corner in ("typ_1p2V_3p3V_25C", "slow_1p08V_3p0V_125C")}
+    found = extremes(libraries)
+    assert sorted(found) == ["disable", "enable", "input", "output"]
+    for fastest, slowest, _ in found.values():
+        assert (fastest, slowest) == ("typ_1p2V_3p3V_25C", "slow_1p08V_3p0V_125C")
