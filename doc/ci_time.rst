@@ -63,7 +63,7 @@ and because the slow corner's transients are longer. ``make check-disable`` and
 take about twice as long as before.
 
 The plan estimated 5 minutes for the characterisation of its two ``ci`` pads at
-five corners. With the final grids a session of the six pads takes between 9
-and 12 minutes on one core, so a third supply corner still fits on two cores
-but must be measured when it is added. doc/performance.rst compares the
+five corners. With the final grids the characterisation step, whose longer
+session sets its length, took 703 s, so a third supply corner would share a core
+with another session and must be measured when it is added. doc/performance.rst compares the
 session's time with other ways of running it.
