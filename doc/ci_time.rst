@@ -54,6 +54,12 @@ circuit before it, are in the last two columns.
      - 693
      - 1233
 
+A second run in the same way, on commit ccca800 (the same code with three
+more tests and this page), took 784 s in all: tests 88 s, characterisation
+476 s, ``make check-disable`` 38 s, ``make check-bidirectional`` 90 s and
+signoff 67 s. We did not find out why the characterisation took a third less
+time in the second run; the table keeps the slower run as the budget's figure.
+
 Each session runs on one core with one ngspice thread, so the slow corner's
 session takes the second core that stood idle before. The characterisation
 grew by more than the slow session's own share because the grid study at the
