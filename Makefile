@@ -11,13 +11,27 @@ PACKAGE := $(wildcard ilpadcorner/*.py ilpadcorner/decks/*.sp grids/*.toml)
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
+# corners that the direct-run checks simulate side by side
+CHECK_JOBS ?= 1
+empty :=
+space := $(empty) $(empty)
+comma := ,
+BIDIRECTIONAL = $(subst $(space),$(comma),$(filter sg13g2_IOPadInOut%,$(PADS)))
+
 SET := $(basename $(notdir $(CORNERS)))
 SETMK := $(BUILD)/$(SET).mk
 
-.PHONY: all test kit-set signoff-kit check-kit check-tools check-disable check-bidirectional check-three-state check-pending report-load grid-study report-disable-slew disable-channel bench substrate-study sample signoff-config signoff study-step clean FORCE
+.PHONY: all ci-libraries test kit-set release signoff-kit check-kit check-tools check-disable check-bidirectional check-three-state check-power check-pending report-load grid-study report-disable-slew disable-channel bench substrate-study sample signoff-config signoff study-step clean FORCE
 .DELETE_ON_ERROR:
 
 all: libraries
+
+# CI's sample: the default set, and the hot set at a low I/O supply with its held-out
+# temperature; make -j2 ci-libraries builds their sessions side by side
+SAMPLE_SETS := ci lowio
+ci-libraries: $(SAMPLE_SETS:%=libraries-%)
+libraries-%: FORCE
+	+$(MAKE) CORNERS=corners/$*.toml libraries
 
 # corner set as make variables
 $(SETMK): $(CORNERS) ilpadcorner/corners.py ilpadcorner/makevars.py
@@ -47,11 +61,15 @@ check-kit: $(LIBRARIES)
 	$(PY) -m ilpadcorner --build $(BUILD) check-kit $(CORNERS) --report $(BUILD)/check-kit.txt
 
 check-disable: $(LIBRARIES)
-	$(PY) -m ilpadcorner.check_disable $(CORNERS) --build $(BUILD) --arcs disable
+	$(PY) -m ilpadcorner.check_disable $(CORNERS) --build $(BUILD) --arcs disable --jobs $(CHECK_JOBS)
 
-# the bidirectional pad's arcs that signoff does not simulate
+# the bidirectional pads' arcs that signoff does not simulate
 check-bidirectional: $(LIBRARIES)
-	$(PY) -m ilpadcorner.check_disable $(CORNERS) --build $(BUILD) --arcs enable,input --pads sg13g2_IOPadInOut30mA
+	$(PY) -m ilpadcorner.check_disable $(CORNERS) --build $(BUILD) --arcs enable,input --pads $(BIDIRECTIONAL) --jobs $(CHECK_JOBS)
+
+# internal energy and leakage against direct runs at points off the grid, to our own bounds
+check-power: $(LIBRARIES)
+	$(PY) -m ilpadcorner.check_power $(CORNERS) --build $(BUILD) --jobs $(CHECK_JOBS)
 
 check-three-state: $(LIBRARIES)
 	$(PY) -m ilpadcorner.check_three_state $(CORNERS) --build $(BUILD)
@@ -69,6 +87,7 @@ sample: $(LIBRARIES)
 
 signoff-config: $(VENV)/stamp
 	$(PY) -m ilpadcorner signoff-config corners/ci.toml signoff/ilpadcorner.toml
+	$(PY) -m ilpadcorner signoff-config corners/lowio.toml signoff/ilpadcorner-lowio.toml
 	$(PY) -m ilpadcorner signoff-config corners/kit.toml signoff/ilpadcorner-kit.toml --sampled-only
 
 signoff: $(LIBRARIES)
@@ -81,9 +100,21 @@ signoff-kit: $(VENV)/stamp
 	signoff run signoff/ilpadcorner-kit.toml; status=$$?; \
 	  $(PY) -m ilpadcorner.signoff_errors build/signoff/ilpadcorner-kit/report.json; exit $$status
 
-# corners/kit.toml, from the kit's own Liberty folder
+# corners/kit.toml and corners/release.toml, from the kit's own Liberty folder
 kit-set: $(VENV)/stamp
 	$(PY) -m ilpadcorner.kitset corners/kit.toml
+	$(PY) -m ilpadcorner.kitset --release corners/release.toml
+
+# the release set built, signed off and checked; release/ is written only if all pass
+# and signoff/pending is empty
+RELEASE_BUILD ?= build/release
+RELEASE_JOBS ?= 8
+release: $(VENV)/stamp
+	$(MAKE) -j$(RELEASE_JOBS) BUILD=$(RELEASE_BUILD) CORNERS=corners/release.toml libraries
+	$(PY) -m ilpadcorner --build $(RELEASE_BUILD) signoff-config corners/release.toml signoff/ilpadcorner-release.toml --from-build
+	$(PY) -m ilpadcorner.release corners/release.toml signoff/ilpadcorner-release.toml --build $(RELEASE_BUILD) \
+	  --jobs $(RELEASE_JOBS); status=$$?; \
+	  $(PY) -m ilpadcorner.signoff_errors build/signoff/ilpadcorner-release/report.json; exit $$status
 
 study-step: $(NETLIST)
 	$(PY) -m ilpadcorner.study $(CORNERS) typ_1p2V_3p3V --build $(BUILD)

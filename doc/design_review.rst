@@ -36,17 +36,21 @@ that no test or run covers yet names the part that will cover it.
      - high
      - The ``ci`` set is IOPadIn and InOut30mA at five signed-off corners, and
        each deck fault rebuilds one pad at one temperature.
-     - Not yet covered. The signoff run of the three output pads at one corner
-       is timed in doc/ci_time.rst; the ``ci`` set and its faults come with the
-       corner work.
+     - CI's second set (``corners/lowio.toml``, IOPadIn and InOut30mA at
+       ss, 1.08 and 2.25 V, four swept temperatures and 55 C held out) has a
+       signoff configuration of its own, and each deck fault rebuilds IOPadIn at
+       one corner (``ilpadcorner rebuild``). CI's time on two cores is in
+       doc/ci_time.rst.
    * - 3
      - The 85 C library, interpolated quadratically from -40, 25 and 125 C,
        reads leakage 1.9 times high, and at 55 C it can come out negative.
      - high
      - Leakage is interpolated in its logarithm, everything else
        quadratically, and a unit test returns an exponential within 1 %.
-     - Not yet covered. Comes with the interpolated temperature of the corner
-       work.
+     - ``tests/test_temperature.py``
+       (``test_an_exponential_comes_back_within_one_percent_in_its_logarithm``),
+       and ``make check-power`` at the held-out 55 C of CI's second set
+       (doc/power.rst).
    * - 4
      - The generated corner entries carried no I/O supply, and signoff takes
        only ``bcs`` or ``wcs`` for ``res`` and ``cap``, so the typical corner
@@ -398,3 +402,100 @@ each supply corner's header, the corner entries of the kit configuration
 (process, vdd, temperature, resistor and capacitor sections and ``vddio``), and
 CI's time on two cores (characterisation 534 s with ``-j2``, our own checks
 158 s, signoff 71 s, tests 91 s).
+
+Review of the temperature sweeps and the new corners
+----------------------------------------------------
+
+Held-out temperatures, CI's second set at a low I/O supply with its own signoff
+configuration, the deck faults rebuilt by a narrowed session, the window factor of
+low I/O supplies and the release set changed the plan. A reviewer who had no part
+in them was given the specification, the plan and the change. It ran the project's
+own checks and leakage, window and grid cases in ngspice at one pad and a few
+points each, and reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Held-out leakage through -40, 25 and 125 C missed direct runs at 55 C by
+       2 to 47 % (InOut30mA ``c2p_en&!c2p`` on vdd 377.1 against 447.7 pW), far
+       past check-power's first leakage bound of 1 pW, which only reflected the
+       printed digits at swept corners.
+     - high
+     - The low-I/O set sweeps -40, 25, 85 and 125 C, so 55 C comes from 25, 85
+       and 125 C as in the release set. The leakage bound is set by what the
+       decks resolve, the 97 to 131 pW that ngspice's gmin adds to each state
+       (doc/power.rst). No operating point is run at a held-out temperature.
+     - ``make check-power`` on both CI sets in ``.ci/run``, and the release run
+       (doc/release.rst).
+   * - 30
+     - The input rise delay of IOPadIn at ss, 1.08 V and 2.25 V missed between
+       points in the last slew interval: -5.2 against -2.4 ps at -40 C and 2.95
+       ns, and 2.41 times the bound at 125 C. The grids had been studied at 3.0
+       and 3.6 V only.
+     - high
+     - The grid study ran at the 2.25 V corners (``corners/grid_input.toml``)
+       and added the input slew 2.95 ns to every pad with the same receiver.
+     - signoff's arcs on ``signoff/ilpadcorner-lowio.toml`` in CI, the grid
+       study in doc/method.rst.
+   * - 31
+     - The typical 3.3 V supplies at 85 and 125 C overran their output
+       windows (Out30mA at 125 C needed 113 % of its window, InOut30mA and
+       TriOut30mA 117 %), so the release's libraries could not be written.
+     - high
+     - Typical and fast windows and steps grow by 0.4 % a degree above 25 C. Decks at 25
+       C and below, and every slow deck, are unchanged.
+     - ``tests/test_decks.py``
+       (``test_hot_typical_and_fast_corners_and_low_io_supplies_get_longer_windows``),
+       the release's sessions.
+   * - 32
+     - ``release.py`` compared the whole last line of signoff with ``SIGNOFF
+       PASS``, but signoff prints the name and a summary after it, so no
+       release could ever be written. signoff's exit status was ignored.
+     - medium
+     - The verdict is the line's second word, and a pass with a failing exit
+       status is refused.
+     - ``tests/test_release.py`` (``test_the_verdict_is_the_last_line``, with
+       signoff's own lines).
+   * - 33
+     - The release refuses any pending row, and the list holds the next
+       release's rows and ``tool:`` rows for good, so no release can be cut.
+     - medium
+     - None. The rule that no release is cut while the list holds a row is the
+       project's, so ``make release`` stops and names the rows.
+     - doc/release.rst.
+   * - 34
+     - The low-I/O factor also coarsens the largest step, the input group's
+       included, whose ``p2c`` edge is in the core domain. IOPadIn at ss, 2.25
+       V, 125 C read an input fall slew of 512.3 ps against 509.2 ps at 400
+       steps a transition, 12 % of the bound.
+     - low
+     - The input group's step keeps the process's factor alone, and only its
+       window takes the low-I/O and hot factors. The pad-side groups keep both
+       in their step, because their edges are slower by as much.
+     - ``tests/test_decks.py``
+       (``test_the_core_group_steps_by_the_process_alone``), the low-I/O set's
+       signoff run in CI.
+   * - 35
+     - doc/power.rst put the temperature share of the energy bound at 0.02 pJ,
+       where InOut30mA's output fall on iovdd at 2.5 ns and 10 pF missed by
+       0.077 pJ at 55 C, and the release set's header named a make target that
+       does not exist.
+     - low
+     - Both texts are corrected.
+     - doc/power.rst, ``tests/test_kitset.py``.
+
+The reviewer found sound: the interpolation nodes and weights at 55 C, the
+quadratic's error over temperature (11 % of the bound on IOPadIn's 60 points and
+3 % on InOut30mA's), that no leakage node of the release set is zero or negative,
+that a narrowed session's decks equal the full session's for the same pad and
+temperature and reproduce its values, that both deck faults move 60 of 60 entries
+of IOPadIn's tables past the bound, that a fault's rebuild in signoff's copy finds
+the copy's code and cells, that decks at 3.0 V and above are unchanged apart from
+the progress lines, and the windows at the 2.5 V corners at 125 C (94 % at most).

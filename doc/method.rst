@@ -251,6 +251,23 @@ slews than at typical. The largest remaining midpoint error of every other arc
 class, over both corners, is 0.43 of the bound (output, Out30mA at the fast
 corner), 0.16 (enable), 0.06 (disable delays).
 
+The 2.25 V I/O supply moves the bend of the input rise delay to slower slews
+still. signoff's first run of CI's low-I/O set (2026-12-20) found sg13g2_IOPadIn
+at slow_1p08V_2p25V_m40C 2.8 ps off between points at a slew of 2.95 ns (the
+table -5.2 ps, ngspice -2.4 ps, against 2 ps allowed). The grid study then ran on
+``corners/grid_input.toml``, sg13g2_IOPadIn alone at ss, 1.08 V and 2.25 V, -40
+and 125 C. Its first pass added the input slew 2.95 ns (worst midpoint 1.66 of
+the bound at 125 C and 1.18 at -40 C), and its second pass added nothing (0.76
+and 0.56). The bidirectional pads share the input pad's receiver
+(sg13g2_LevelDown), so ``--receiver-pads`` writes the same input points into
+their grid files. The input grid is now 0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8,
+2.4, 2.95 and 3.5 ns. The other arc classes were not studied at the 2.25 V
+corners, and signoff's between-point runs judge them there.
+
+sg13g2_IOPadTriOut4mA and sg13g2_IOPadTriOut30mA use the kit's grids, as
+sg13g2_IOPadTriOut16mA does, whose study added nothing. The grid study was not
+run on these two pads.
+
 Interpolation is bilinear inside the grid and linear from the last interval
 outside it. ``tests/test_tables.py`` checks it against values worked out in the
 test, off the grid in both axes, in the last interval and beyond the grid, and

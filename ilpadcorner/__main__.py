@@ -33,6 +33,11 @@ def main(argv=None):
     command.add_argument("pad")
     command.add_argument("out")
 
+    command = commands.add_parser("rebuild", help="one pad at one corner again, from a session of its own, and its library merged")
+    command.add_argument("corner_set")
+    command.add_argument("corner")
+    command.add_argument("pad")
+
     command = commands.add_parser("merge", help="merge Liberty cells into one library")
     command.add_argument("corner_set")
     command.add_argument("corner")
@@ -43,6 +48,7 @@ def main(argv=None):
     command.add_argument("corner_set")
     command.add_argument("out")
     command.add_argument("--sampled-only", action="store_true", help="[[rebuilt]] only for corners with a committed sample")
+    command.add_argument("--from-build", action="store_true", help="pad capacitances from the built libraries, and no [[rebuilt]]")
 
     command = commands.add_parser("check-kit", help="median error against the kit's tables")
     command.add_argument("corner_set")
@@ -64,7 +70,7 @@ def main(argv=None):
     elif args.command == "corners":
         corner_set = corners.load(args.corner_set)
         if args.operating:
-            names = [s.operating(t) for s, t in corner_set.operating_corners()]
+            names = [s.operating(t) for s, t in corner_set.every_corner()]
         else:
             names = [s.name for s in corner_set.supplies]
         print(" ".join(names))
@@ -84,6 +90,10 @@ def main(argv=None):
         from . import liberty
 
         liberty.write_cell(corners.load(args.corner_set), args.corner, args.pad, build, args.out)
+    elif args.command == "rebuild":
+        from . import liberty
+
+        liberty.rebuild(corners.load(args.corner_set), args.corner, args.pad, build)
     elif args.command == "merge":
         from . import liberty
 
@@ -91,7 +101,13 @@ def main(argv=None):
     elif args.command == "signoff-config":
         from . import signoff_config
 
-        text = signoff_config.generate(corners.load(args.corner_set), args.corner_set, every_sample=not args.sampled_only)
+        text = signoff_config.generate(
+            corners.load(args.corner_set),
+            args.corner_set,
+            every_sample=not args.sampled_only,
+            build=args.build,
+            from_build=args.from_build,
+        )
         Path(args.out).write_text(text)
     elif args.command == "check-kit":
         from . import check_kit

@@ -8,6 +8,7 @@ import numpy as np
 
 from .pads import ARC_PINS, PADS
 from .tables import Table
+from .temperature import InterpolationError, interpolate
 
 
 class CharacterisationError(Exception):
@@ -83,7 +84,8 @@ def end_state(pad, arc, edge):
     return f"c2p_en&{level}" if pad.three_state else level
 
 
-def pad_data(record, pad_name, temp, header):
+def pad_data(record, pad_name, temp, header, capacitance=True):
+    """capacitance=False skips the pad capacitance run, for a record without the core group."""
     temps = record["temperatures"]
     if temp not in temps:
         raise CharacterisationError(f"session {record['supply']} has no temperature {temp} C (it has {temps})")
@@ -167,7 +169,7 @@ def pad_data(record, pad_name, temp, header):
             arc_data.energy = {key: Table(slews, loads, grid_values) for key, grid_values in energy.items()}
         data.arcs.append(arc_data)
 
-    if "capacitance" in pad.measurements:
+    if capacitance and "capacitance" in pad.measurements:
         values = results[f"t{t_index}_{i}_l0_s0_core"]
         for edge in ("rise", "fall"):
             add_charge(charges, "capacitance", edge, values[f"{i}_capacitance_q_sense_{edge}"], swing, cap_scale)
@@ -198,3 +200,38 @@ def _check_disable(values, tag, edge, stop, pad_name, point_id):
             f"{pad_name} disable {edge} at point {point_id}: the holding current falls to a tenth at "
             f"{off:.3f} ns, after its window ends at {stop:.3f} ns"
         )
+
+
+def interpolated_pad_data(record, pad_name, temp, header):
+    """A pad at a held-out temperature, interpolated entry by entry from the session's sweep:
+    quadratically through the three nearest temperatures, and leakage in its logarithm."""
+    swept = record["temperatures"]
+    if temp in swept:
+        raise CharacterisationError(f"session {record['supply']} simulated {temp} C, so it is not held out")
+    at = {float(t): pad_data(record, pad_name, t, header) for t in swept}
+
+    def through(pick, logarithm=False):
+        values = {t: pick(data) for t, data in at.items()}
+        try:
+            return interpolate(values, temp, logarithm)
+        except InterpolationError as error:
+            raise CharacterisationError(f"{pad_name} at {temp} C: {error}") from None
+
+    first = next(iter(at.values()))
+    data = PadData(pad_name, temp, first.vdd, first.iovdd)
+    for arc in first.arcs:
+        result = ArcData(arc.arc, arc.pin, arc.related_pin)
+        for field_name in ("tables", "energy"):
+            for key, table in getattr(arc, field_name).items():
+                for other in at.values():
+                    twin = getattr(other.arc(arc.arc), field_name)[key]
+                    if (twin.index_1, twin.index_2) != (table.index_1, table.index_2):
+                        raise CharacterisationError(f"{pad_name} {arc.arc} {key}: indexes differ between temperatures")
+                values = through(lambda data: getattr(data.arc(arc.arc), field_name)[key].values)
+                getattr(result, field_name)[key] = Table(table.index_1, table.index_2, values)
+        data.arcs.append(result)
+    for pin in first.capacitance:
+        data.capacitance[pin] = tuple(float(v) for v in through(lambda data: data.capacitance[pin]))
+    for key in first.leakage:
+        data.leakage[key] = through(lambda data: data.leakage[key], logarithm=True)
+    return data

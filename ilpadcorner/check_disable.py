@@ -7,6 +7,7 @@ enable and input arcs, so these are compared here with the same bound.
 import argparse
 import dataclasses
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -111,11 +112,12 @@ def arc_tables(library_path, pad, arc):
     raise CheckError(f"{path}: {pad} has no {timing_type} arc from {related} to {pin}")
 
 
-def direct_runs(corner_set, supply, temp, points, build, steps_per_transition=None):
+def direct_runs(corner_set, supply, temp, points, build, steps_per_transition=None, raw=False, under="check-direct"):
     """Table figures in ps at each drawn point, by (pad, arc, point number, table).
 
     points maps (pad, arc) to its drawn (slew, load) pairs; every arc of a pad that is
-    run at once must share them.
+    run at once must share them. raw gives the plan and its results instead, and under
+    names the folder in build that holds the run.
     """
     kit = Kit()
     header = supply_header(kit, corner_set, supply)
@@ -147,7 +149,9 @@ def direct_runs(corner_set, supply, temp, points, build, steps_per_transition=No
         groups=groups,
     )
     tag = "_".join(sorted(by_pad) + groups + [str(steps_per_transition or "rule")])
-    results = run_plan(plan, Path(build) / "check-direct" / f"{supply.operating(temp)}_{tag}", kit)
+    results = run_plan(plan, Path(build) / under / f"{supply.operating(temp)}_{tag}", kit)
+    if raw:
+        return plan, results
     derate = header.thresholds["slew_derate_from_library"]
     figures = {}
     for pad in plan.pads:
@@ -170,9 +174,13 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--arcs", default="disable", help="arc classes, separated by commas")
     parser.add_argument("--pads", default=None, help="pads, separated by commas; default every pad with those arcs")
+    parser.add_argument("--jobs", type=int, default=1, help="corners run side by side")
     args = parser.parse_args(argv)
     corner_set = corners.load(args.corner_set)
     arcs = args.arcs.split(",")
+    if args.pads is not None and not args.pads.strip():
+        print("FAIL --pads names no pad, so nothing was compared")
+        return 1
     chosen = args.pads.split(",") if args.pads else corner_set.pads
     targets = [(pad, arc) for pad in corner_set.pads if pad in chosen for arc in arcs if arc in PADS[pad].arcs]
     if not targets:
@@ -180,17 +188,24 @@ def main(argv=None):
         return 1
     kit = Kit()
     generator = np.random.default_rng(SEED)
-    failed = False
-    for supply, temp in corner_set.operating_corners():
+
+    # every corner's points are drawn first, in order, so the draws do not depend on --jobs
+    plans = []
+    for supply, temp in corner_set.every_corner():
         header = supply_header(kit, corner_set, supply)
-        corner = supply.operating(temp)
-        library = Path(args.build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
         points, drawn_by_pad = {}, {}
         for pad, arc in targets:
             slews, loads = grid(header, pad, arc)
             key = (pad, GROUP[arc], tuple(slews), tuple(loads))
             drawn_by_pad.setdefault(key, draw((slews, loads), generator))
             points[(pad, arc)] = drawn_by_pad[key]
+        plans.append((supply, temp, points))
+
+    def one(plan):
+        supply, temp, points = plan
+        corner = supply.operating(temp)
+        library = Path(args.build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
+        lines = []
         try:
             figures = {}
             for group in sorted({GROUP[arc] for _, arc in targets}):
@@ -200,15 +215,19 @@ def main(argv=None):
             compared = rows(points, tables, figures, corner)
             failures, worst = judge(compared)
         except (CheckError, measure.MeasurementError, spice.SpiceError) as error:
-            print(f"FAIL {corner}: {error}")
-            failed = True
-            continue
+            return [f"FAIL {corner}: {error}"], True
         for name, table_ps, simulated_ps in compared:
-            print(f"{name}: table {table_ps:.1f} ps, ngspice {simulated_ps:.1f} ps, {table_ps - simulated_ps:+.1f} ps")
-        for failure in failures:
-            print(f"FAIL {failure}")
-        print(f"worst {worst[0]}: {worst[3] * 100:.0f} % of the allowed error")
-        failed = failed or bool(failures)
+            lines.append(f"{name}: table {table_ps:.1f} ps, ngspice {simulated_ps:.1f} ps, {table_ps - simulated_ps:+.1f} ps")
+        lines += [f"FAIL {failure}" for failure in failures]
+        lines.append(f"worst {worst[0]}: {worst[3] * 100:.0f} % of the allowed error")
+        return lines, bool(failures)
+
+    failed = False
+    # each corner's direct runs are an ngspice process of their own, so threads suffice
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        for lines, corner_failed in pool.map(one, plans):
+            print("\n".join(lines), flush=True)
+            failed = failed or corner_failed
     print(f"FAIL check of {args.arcs}" if failed else f"PASS check of {args.arcs}")
     return 1 if failed else 0
 

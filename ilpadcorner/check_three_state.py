@@ -166,7 +166,7 @@ def main(argv=None):
         print("FAIL no three-state pad in the set, so nothing was checked")
         return 1
     failed = False
-    for supply, temp in corner_set.operating_corners():
+    for supply, temp in corner_set.every_corner():
         corner = supply.operating(temp)
         library = Path(args.build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
         for pad in pads:

@@ -106,7 +106,7 @@ def check(library, pads, folder):
 def main(corner_set_path, build):
     corner_set = corners.load(corner_set_path)
     failed = False
-    for supply, temp in corner_set.operating_corners():
+    for supply, temp in corner_set.every_corner():
         corner = supply.operating(temp)
         library = Path(build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
         failures = check(library, corner_set.pads, Path(build) / "check-tools" / corner)

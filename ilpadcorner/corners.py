@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .pads import PADS
+from .temperature import InterpolationError, check_held_out
 
 # kit sections selected by each process
 SECTIONS = {
@@ -56,12 +57,23 @@ class SupplyCorner:
 
 
 @dataclass
+class Fault:
+    """A planted deck fault: its patch, and the one pad and swept corner that its rebuild covers."""
+
+    name: str
+    patch: str
+    corner: str
+    pad: str
+
+
+@dataclass
 class CornerSet:
     path: Path
     name: str
     pads: list
     supplies: list
     kit_header: str
+    faults: list = field(default_factory=list)
 
     def supply(self, name):
         for supply in self.supplies:
@@ -70,7 +82,12 @@ class CornerSet:
         raise CornerError(f"{self.path}: no supply corner {name}")
 
     def operating_corners(self):
+        """Swept corners, each simulated for its tables."""
         return [(supply, temp) for supply in self.supplies for temp in supply.temperatures]
+
+    def every_corner(self):
+        """Swept and held-out corners: every library that the set writes."""
+        return [(supply, temp) for supply in self.supplies for temp in supply.temperatures + supply.held_out]
 
 
 def load(path):
@@ -107,6 +124,10 @@ def load(path):
         for temp in supply.temperatures + supply.held_out:
             if not -40 <= temp <= 125:
                 raise CornerError(f"corner set {path}: temperature {temp} C is outside -40 to 125 C")
+        try:
+            check_held_out(supply.temperatures, supply.held_out)
+        except InterpolationError as error:
+            raise CornerError(f"corner set {path}: {supply.name}: {error}") from None
         supplies.append(supply)
     if not supplies:
         raise CornerError(f"corner set {path} has no supply corner")
@@ -117,4 +138,20 @@ def load(path):
     header = data.get("kit_header")
     if not header:
         raise CornerError(f"corner set {path} names no kit_header")
-    return CornerSet(path, path.stem, list(pads), supplies, header)
+    corner_set = CornerSet(path, path.stem, list(pads), supplies, header)
+
+    swept = [supply.operating(temp) for supply, temp in corner_set.operating_corners()]
+    for entry in data.get("fault", []):
+        keys = {"name", "patch", "corner", "pad"}
+        if set(entry) != keys:
+            raise CornerError(f"corner set {path}: a fault needs exactly {sorted(keys)}, and has {sorted(entry)}")
+        fault = Fault(**entry)
+        if fault.corner not in swept:
+            raise CornerError(f"corner set {path}: fault {fault.name} names {fault.corner}, which the set does not sweep")
+        if fault.pad not in corner_set.pads:
+            raise CornerError(f"corner set {path}: fault {fault.name} names pad {fault.pad}, which the set lacks")
+        corner_set.faults.append(fault)
+    names = [fault.name for fault in corner_set.faults]
+    if len(set(names)) != len(names):
+        raise CornerError(f"corner set {path}: fault names repeat: {names}")
+    return corner_set

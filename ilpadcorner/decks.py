@@ -19,6 +19,19 @@ DISABLE_PATH_ALLOWANCE_NS = 3.0
 # paths and edges at a slow corner take about twice as long as at typical
 # (ss, 1.08 V and 3.0 V, 125 C: delays of 2.3 to 2.8 ns against 1.3 to 1.6 ns)
 CORNER_SLOWNESS = {"tt": 1.0, "ss": 2.0, "ff": 1.0}
+# Below 3 V the driver's gate drive falls faster than the swing it covers, so the rule's
+# transition, which scales with iovdd, reads short: at ss, 1.08 V and 2.25 V, 125 C the
+# Out4mA rise at 10 pF took 18.8 ns against 14.0 ns at 3.0 V (works study, doc/low_supply.rst).
+# Such corners scale their windows, and the pad-side steps, by (3.3 V / iovdd) squared.
+LOW_IO_VOLTS = 3.0
+NOMINAL_IO_VOLTS = 3.3
+# The typical and fast factors hold at 25 C and below. Above it their windows grow by
+# 0.4 % a degree (1.4 at 125 C), because Out30mA at tt, 1.2 V and 3.3 V, 125 C needed
+# 113 % of its window (review of 2026-12-20, doc/design_review.rst). The slow factor was
+# set at 125 C.
+HOT_PROCESSES = ("tt", "ff")
+HOT_FROM_C = 25.0
+HOT_PER_DEGREE = 0.004
 # output transitions that a window runs past its edge
 SETTLE_TRANSITIONS = 4.0
 # largest internal step, as a share of the expected transition (convergence study); pad
@@ -261,6 +274,9 @@ class PadInstance:
                 states.append((when, {**rest, "c2p": c2p, "c2p_en": 0.0, **held}))
         return states
 
+    def level_nodes(self):
+        return ["pad"] + (["p2c"] if self.has("p2c") else [])
+
     def leakage_lines(self, state):
         lines, names = [], []
         for supply in ("vdd", "iovdd"):
@@ -286,9 +302,13 @@ class PadInstance:
                     return True
         return False
 
-    @property
-    def slowness(self):
-        return CORNER_SLOWNESS[self.supply.process]
+    def slowness(self, temp):
+        factor = CORNER_SLOWNESS[self.supply.process]
+        if self.supply.process in HOT_PROCESSES and temp > HOT_FROM_C:
+            factor *= 1.0 + HOT_PER_DEGREE * (temp - HOT_FROM_C)
+        if self.iovdd < LOW_IO_VOLTS:
+            factor *= (NOMINAL_IO_VOLTS / self.iovdd) ** 2
+        return factor
 
     def step(self, transition, group):
         """Largest step of a group's transient; a study's one factor replaces the rule's,
@@ -319,27 +339,29 @@ class PadInstance:
             names.append(f"{tag}_q_{source}_{edge}")
         return meas, names
 
-    def rise_then_fall(self, arc, load, slew, transition, path, group):
-        """Windows of a rising and then a falling input edge, and the two ramps."""
+    def rise_then_fall(self, arc, load, slew, transition, path, group, step_transition=None):
+        """Windows of a rising and then a falling input edge, and the two ramps; the step
+        follows step_transition where it is given, else the window's transition."""
         ramp_rise, ramp_fall = self.th.ramp_ns(slew, "rise"), self.th.ramp_ns(slew, "fall")
         span = max(ramp_rise, ramp_fall) + path + SETTLE_TRANSITIONS * transition
-        w = {"load": load, "slew": slew, "step": self.step(transition, group)}
+        step = self.step(transition if step_transition is None else step_transition, group)
+        w = {"load": load, "slew": slew, "step": step}
         w[f"{arc}_rise"] = EDGE_START_NS
         w[f"{arc}_fall"] = w[f"{arc}_rise"] + span
         w["end"] = w[f"{arc}_fall"] + span
         w["edges"] = {f"{arc}_rise": [w[f"{arc}_rise"], w[f"{arc}_fall"]], f"{arc}_fall": [w[f"{arc}_fall"], w["end"]]}
         return w, ramp_rise, ramp_fall
 
-    def group_lines(self, group, load_index, slew_index):
+    def group_lines(self, group, load_index, slew_index, temp):
         """Stimulus, measurements and windows of this pad in one group's transient."""
-        return getattr(self, f"_{group}")(load_index, slew_index)
+        return getattr(self, f"_{group}")(load_index, slew_index, self.slowness(temp))
 
-    def _pad(self, load_index, slew_index):
+    def _pad(self, load_index, slew_index, slowness):
         i, vdd = self.i, self.vdd
         slews, loads = self.inst.grids["output"]
         load, slew = loads[load_index], slews[slew_index]
-        transition = expected_transition_ns(self.pad, load, self.iovdd) * self.slowness
-        path = PATH_ALLOWANCE_NS * self.slowness
+        transition = expected_transition_ns(self.pad, load, self.iovdd) * slowness
+        path = PATH_ALLOWANCE_NS * slowness
         w, ramp_rise, ramp_fall = self.rise_then_fall("output", load, slew, transition, path, "pad")
         data = [(0, 0), (w["output_rise"], 0), (w["output_rise"] + ramp_rise, vdd)]
         data += [(w["output_fall"], vdd), (w["output_fall"] + ramp_fall, 0)]
@@ -406,7 +428,7 @@ class PadInstance:
         lines.insert(1, f"alter @v{i}_c2p[pwl] = {pwl(data + [(FAR_NS, data[-1][1])])}")
         return lines, meas, names, w
 
-    def _disable(self, load_index, slew_index):
+    def _disable(self, load_index, slew_index, slowness):
         """c2p_en falls while an ideal source holds the pad at the edge's first slew threshold.
 
         The delay runs to the holding current falling through half its value before the
@@ -418,9 +440,9 @@ class PadInstance:
         slews, loads = self.inst.grids["disable"]
         load, slew = loads[load_index], slews[slew_index]
         ramp_off, ramp_on = self.th.ramp_ns(slew, "fall"), self.th.ramp_ns(slew, "rise")
-        transition = DISABLE_TRANSITION_NS * self.slowness
-        span = ramp_off + DISABLE_PATH_ALLOWANCE_NS * self.slowness + SETTLE_TRANSITIONS * transition
-        settle = ramp_on + PATH_ALLOWANCE_NS * self.slowness + SETTLE_TRANSITIONS * transition
+        transition = DISABLE_TRANSITION_NS * slowness
+        span = ramp_off + DISABLE_PATH_ALLOWANCE_NS * slowness + SETTLE_TRANSITIONS * transition
+        settle = ramp_on + PATH_ALLOWANCE_NS * slowness + SETTLE_TRANSITIONS * transition
         w = {"load": load, "slew": slew, "step": self.step(transition, "disable")}
         w["disable_fall"] = EDGE_START_NS
         w["drive_low"] = w["disable_fall"] + span
@@ -467,7 +489,7 @@ class PadInstance:
             names += [f"{tag}_{name}_{edge}" for name in ("before", "delay", "off", "q_c2p_en")]
         return lines, meas, names, w
 
-    def _core(self, load_index, slew_index):
+    def _core(self, load_index, slew_index, slowness):
         """The pad forced through an ideal drive, with the driver off and no pad load."""
         i, iovdd = self.i, self.iovdd
         lines = [f"alter c{i}_load = {_num(NO_LOAD_PF * 1e-12)}"] if self.has("c2p") else []
@@ -484,9 +506,12 @@ class PadInstance:
         if "input" in self.pad.arcs:
             slews, loads = self.inst.grids["input"]
             load, slew = loads[load_index], slews[slew_index]
-            transition = expected_core_transition_ns(load, slew) * self.slowness
-            path = INPUT_PATH_ALLOWANCE_NS * self.slowness
-            w, ramp_rise, ramp_fall = self.rise_then_fall("input", load, slew, transition, path, "core")
+            transition = expected_core_transition_ns(load, slew) * slowness
+            path = INPUT_PATH_ALLOWANCE_NS * slowness
+            # p2c switches in the core domain, which neither a low I/O supply nor the hot
+            # factor slows as much as the pad, so its step keeps the process's factor alone
+            base = expected_core_transition_ns(load, slew) * CORNER_SLOWNESS[self.supply.process]
+            w, ramp_rise, ramp_fall = self.rise_then_fall("input", load, slew, transition, path, "core", base)
             lines.append(f"alter c{i}_p2c = {_num(load * 1e-12)}")
             charged = ["vdd", "iovdd", "sense"]
             for edge, start, stop in (("rise", w["input_rise"], w["input_fall"]), ("fall", w["input_fall"], w["end"])):
@@ -562,8 +587,12 @@ class Session:
         steps_per_transition=None,
         only=None,
         groups=None,
+        levels=False,
     ):
+        """levels: each static state also prints its pin voltages, for a study of whether
+        the pads work at a corner."""
         self.supply = supply
+        self.levels = levels
         self.groups = list(groups or GROUPS)
         self.thresholds = Thresholds(header)
         self.pads = [PadInstance(inst, supply, self.thresholds, steps_per_transition) for inst in instances]
@@ -633,8 +662,11 @@ class Session:
         # each circuit reads the models once, when it is loaded
         for pad, kind, _ in circuits:
             lines += [f"source {pad.circuit_file(kind)}", "save " + " ".join(pad.saves(kind))]
+        passes = len(self.supply.temperatures) * len(circuits)
         for t_index, temp in enumerate(self.supply.temperatures):
             for number, (pad, kind, groups) in enumerate(circuits):
+                done = t_index * len(circuits) + number + 1
+                lines.append(f"echo {spice.PASS_MARK} {done} {passes} {_num(temp)} {pad.pad.name} {kind}")
                 # setcirc counts from the circuit loaded last
                 lines += [f"setcirc {len(circuits) - number}", "option noinit", f"option temp={_num(temp)}"]
                 if kind == "pad":
@@ -655,6 +687,11 @@ class Session:
         for state_index, (_, levels) in enumerate(pad.leakage_states()):
             point = Point(f"t{t_index}_{pad.i}_leak{state_index}", temp, -1, -1, "leakage")
             more, point.names = pad.leakage_lines(state_index)
+            if self.levels:
+                for node in pad.level_nodes():
+                    name = f"{pad.i}_leak{state_index}_v_{node}"
+                    more += [f"let {name} = v({pad.i}_{node})", f"print {name}"]
+                    point.names.append(name)
             lines += [f"echo ilpc-point {point.id}"] + pad.level_lines(levels) + ["op"] + more
             lines += ["destroy all", f"echo ilpc-end {point.id}"]
             self.points.append(point)
@@ -662,7 +699,7 @@ class Session:
 
     def _transient(self, pad, group, t_index, temp, load_index, slew_index):
         point = Point(f"t{t_index}_{pad.i}_l{load_index}_s{slew_index}_{group}", temp, load_index, slew_index, group)
-        alters, measures, point.names, window = pad.group_lines(group, load_index, slew_index)
+        alters, measures, point.names, window = pad.group_lines(group, load_index, slew_index, temp)
         point.windows[pad.i] = window
         point.end_ns = window["end"]
         point.names.append("ilpc_reach")

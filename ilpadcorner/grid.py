@@ -107,14 +107,21 @@ def merge(results):
     return {arc: ((sorted(s), sorted(l)), worsts, count) for arc, (s, l, worsts, count) in merged.items()}
 
 
-def write(pad, merged, pass_number, source, folder=FOLDER):
-    """The grid file of a pad: the points added before and those added now."""
+def write(pad, merged, pass_number, source, folder=FOLDER, studied=None):
+    """The grid file of a pad: the points added before and those added now. An arc that this
+    study did not reach keeps its earlier points. studied names the pad whose study gave the
+    points, where this pad only shares its receiver."""
     before = added(pad, folder)
     lines = [
         f"# Grid points of {pad} added by the grid study ({source}), do not edit.",
         f"# Pass {pass_number} of the run of {date.today().isoformat()}: a midpoint is added where interpolation",
         f"# misses its own simulation by more than {INTERPOLATION_SHARE:g} of the bound of 5 % or 2 ps.",
     ]
+    if studied:
+        lines.append(f"# The study ran on {studied}, whose receiver this pad shares, and its input points join here.")
+    for arc, points in before.items():
+        if arc not in merged:
+            merged = {**merged, arc: ((points.get("slews", []), points.get("loads", [])), None, 0)}
     # the arcs that drive the pad share one transient, so a point one of them needs joins all
     shared = {"slews": set(), "loads": set()}
     for arc, ((slews, loads), _, _) in merged.items():
@@ -124,8 +131,11 @@ def write(pad, merged, pass_number, source, folder=FOLDER):
     for arc, ((slews, loads), worsts, count) in sorted(merged.items()):
         slews = sorted(set(slews) | set(before.get(arc, {}).get("slews", [])) | (shared["slews"] if arc in PAD_SIDE else set()))
         loads = sorted(set(loads) | set(before.get(arc, {}).get("loads", [])) | (shared["loads"] if arc in PAD_SIDE else set()))
-        shares = ", ".join(f"{worst:.2f} at {corner}" for corner, worst in sorted(worsts.items()))
-        lines += ["", f"# {count} figures at midpoints, the worst {shares} of the bound"]
+        if worsts is None:
+            lines += ["", "# points of an earlier study, not studied in this one"]
+        else:
+            shares = ", ".join(f"{worst:.2f} at {corner}" for corner, worst in sorted(worsts.items()))
+            lines += ["", f"# {count} figures at midpoints{' of ' + studied if studied else ''}, the worst {shares} of the bound"]
         lines += [f"[{arc}]", f"slews = {slews}", f"loads = {loads}"]
     path = Path(folder) / f"{pad}.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -145,6 +155,7 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--extremes", action="store_true", help="print each arc class's fastest and slowest corner, and stop")
+    parser.add_argument("--receiver-pads", nargs="*", default=[], help="pads outside the set that share the studied input pad's receiver and take its input points")
     args = parser.parse_args(argv)
     corner_set = corners.load(args.corner_set)
     kit = Kit()
@@ -172,9 +183,20 @@ def main(argv=None):
             print(f"pass {args.pass_number}: {number} of {len(futures)} studied ({pad} at {corner})", flush=True)
     source = f"python -m ilpadcorner.grid {args.corner_set} --corners {' '.join(args.corners)}"
     grew = False
+    if args.receiver_pads:
+        source += " --receiver-pads " + " ".join(args.receiver_pads)
+    input_pads = [pad for pad in results if PADS[pad].arcs == ("input",)]
+    if args.receiver_pads and len(input_pads) != 1:
+        raise SystemExit("--receiver-pads needs exactly one input pad in the set to take the points from")
     for pad, by_corner in results.items():
         merged = merge(by_corner)
         write(pad, merged, args.pass_number, source)
+        if pad in input_pads:
+            # the studied pad's every input point, those of its earlier passes included
+            points = added(pad)["input"]
+            _, worsts, count = merged["input"]
+            for other in args.receiver_pads:
+                write(other, {"input": ((points["slews"], points["loads"]), worsts, count)}, args.pass_number, source, studied=pad)
         for arc, ((slews, loads), worsts, count) in sorted(merged.items()):
             grew = grew or bool(slews or loads)
             shares = ", ".join(f"{worst:.2f} at {corner}" for corner, worst in sorted(worsts.items()))

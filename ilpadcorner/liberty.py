@@ -33,7 +33,7 @@ def row(values):
 
 
 def find_corner(corner_set, corner):
-    for supply, temp in corner_set.operating_corners():
+    for supply, temp in corner_set.every_corner():
         if supply.operating(temp) == corner:
             return supply, temp
     raise CornerError(f"{corner_set.path}: no operating corner {corner}")
@@ -178,12 +178,15 @@ def cell_text(data, header, kit):
     return "\n".join(lines) + "\n"
 
 
-def write_cell(corner_set, corner, pad, build, out):
+def write_cell(corner_set, corner, pad, build, out, record_path=None):
     supply, temp = find_corner(corner_set, corner)
     kit = Kit()
     header = supply_header(kit, corner_set, supply)
-    record = characterise.load_session(Path(build) / "sessions" / f"{supply.name}.json")
-    data = characterise.pad_data(record, pad, temp, header)
+    record = characterise.load_session(record_path or Path(build) / "sessions" / f"{supply.name}.json")
+    if temp in supply.held_out:
+        data = characterise.interpolated_pad_data(record, pad, temp, header)
+    else:
+        data = characterise.pad_data(record, pad, temp, header)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(cell_text(data, header, kit))
@@ -259,3 +262,18 @@ def merge(corner_set, corner, cells, out):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("".join(parts))
+
+
+def rebuild(corner_set, corner, pad, build):
+    """One pad at one swept corner, from a session of that pad and temperature alone, and
+    the corner's library merged again from its cells."""
+    from . import session
+
+    supply, temp = find_corner(corner_set, corner)
+    if temp in supply.held_out:
+        raise CornerError(f"{corner} is held out and interpolated, so it has no session of its own to rebuild")
+    record = session.run(corner_set, supply.name, build, pads=[pad], temperatures=[temp])
+    folder = Path(build) / "liberty" / corner
+    write_cell(corner_set, corner, pad, build, folder / "cells" / f"{pad}.lib", record)
+    cells = [folder / "cells" / f"{name}.lib" for name in corner_set.pads]
+    merge(corner_set, corner, cells, folder / f"ilpadcorner_{corner}.lib")

@@ -10,7 +10,7 @@ def main(argv):
     build = argv[1]
     libraries = []
     rules = []
-    for supply, temp in corner_set.operating_corners():
+    for supply, temp in corner_set.every_corner():
         corner = supply.operating(temp)
         folder = f"{build}/liberty/{corner}"
         cells = [f"{folder}/cells/{pad}.lib" for pad in corner_set.pads]
@@ -25,6 +25,7 @@ def main(argv):
             f"{library}: {' '.join(cells)} $(PACKAGE)",
             f"\t$(PY) -m ilpadcorner merge $(CORNERS) {corner} $@ {' '.join(cells)}",
         ]
+    print(f"PADS := {' '.join(corner_set.pads)}")
     print(f"SUPPLIES := {' '.join(supply.name for supply in corner_set.supplies)}")
     print(f"LIBRARIES := {' '.join(libraries)}")
     print("\n".join(rules))

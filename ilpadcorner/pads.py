@@ -42,6 +42,9 @@ PADS = {
         Pad("sg13g2_IOPadOut30mA", ("output",), 30),
         Pad("sg13g2_IOPadTriOut4mA", ("output", "enable", "disable"), 4),
         Pad("sg13g2_IOPadTriOut16mA", ("output", "enable", "disable"), 16),
+        Pad("sg13g2_IOPadTriOut30mA", ("output", "enable", "disable"), 30),
+        Pad("sg13g2_IOPadInOut4mA", ("output", "enable", "disable", "input"), 4),
+        Pad("sg13g2_IOPadInOut16mA", ("output", "enable", "disable", "input"), 16),
         Pad("sg13g2_IOPadInOut30mA", ("output", "enable", "disable", "input"), 30),
     )
 }

@@ -2,10 +2,11 @@
 
 import json
 import shutil
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 from . import decks, measure, spice
+from .corners import celsius
 from .cache import Cache
 from .kit import Kit, supply_header
 from .measure import MeasurementError
@@ -13,9 +14,9 @@ from .grids import session_grid
 from .pads import PADS
 
 
-def instances(corner_set, header, kit):
+def instances(corner_set, header, kit, pads=None):
     result = []
-    for pad_name in corner_set.pads:
+    for pad_name in corner_set.pads if pads is None else pads:
         pad = PADS[pad_name]
         grids = {}
         for arc in pad.arcs:
@@ -24,17 +25,27 @@ def instances(corner_set, header, kit):
     return result
 
 
-def build_session(corner_set, supply_name, build="build", kit=None, steps_per_transition=None):
+def build_session(corner_set, supply_name, build="build", kit=None, steps_per_transition=None, pads=None, temperatures=None):
+    """pads and temperatures narrow the session to a part of the set, for a rebuild of one
+    pad at one corner; the header stays that of the whole supply corner."""
     kit = kit or Kit()
     kit.confirm_pads(corner_set.pads)
     supply = corner_set.supply(supply_name)
     header = supply_header(kit, corner_set, supply)
+    for pad in pads or []:
+        if pad not in corner_set.pads:
+            raise ValueError(f"pad {pad} is not in corner set {corner_set.name}")
+    for temp in temperatures or []:
+        if temp not in supply.temperatures + supply.held_out:
+            raise ValueError(f"{supply_name} has no corner at {temp} C")
+    if temperatures is not None:
+        supply = replace(supply, temperatures=list(temperatures), held_out=[])
     netlist_path = Path(build) / "netlist" / "sg13g2_io_ilpadcorner.spi"
     if not netlist_path.is_file():
         raise FileNotFoundError(f"{netlist_path} is missing; make builds it first")
     plan = decks.Session(
         supply,
-        instances(corner_set, header, kit),
+        instances(corner_set, header, kit, pads),
         header,
         kit.version(),
         netlist_path.read_text(),
@@ -54,16 +65,24 @@ def run_plan(plan, folder, kit):
     (folder / plan.netlist_name).write_text(plan.netlist_text)
     for name, text in plan.files().items():
         (folder / name).write_text(text)
-    return measure.parse(spice.run(folder / "session.sp", folder), plan.points)
+    return measure.parse(spice.run(folder / "session.sp", folder, plan.supply.name), plan.points)
 
 
-def run(corner_set, supply_name, build="build", kit=None, steps_per_transition=None):
-    plan, header, kit, netlist_path = build_session(corner_set, supply_name, build, kit, steps_per_transition)
+def run(corner_set, supply_name, build="build", kit=None, steps_per_transition=None, pads=None, temperatures=None):
+    """The session record's path: build/sessions/SUPPLY.json, or for a narrowed session
+    build/sessions/narrow/SUPPLY_PADS_TEMPERATURES.json with a run folder of the same name."""
+    plan, header, kit, netlist_path = build_session(
+        corner_set, supply_name, build, kit, steps_per_transition, pads, temperatures
+    )
+    name = supply_name
+    if pads is not None or temperatures is not None:
+        parts = [supply_name] + list(pads or ["all"]) + [celsius(temp) for temp in temperatures or []]
+        name = "narrow/" + "_".join(parts)
     key = plan.sha256()
     cache = Cache(Path(build) / "cache")
     results = cache.get(key)
     if results is None:
-        results = run_plan(plan, Path(build) / "runs" / supply_name, kit)
+        results = run_plan(plan, Path(build) / "runs" / name, kit)
         cache.put(key, results)
     else:
         for point in plan.points:
@@ -95,7 +114,7 @@ def run(corner_set, supply_name, build="build", kit=None, steps_per_transition=N
         "points": [asdict(point) for point in plan.points],
         "results": results,
     }
-    out = Path(build) / "sessions" / f"{supply_name}.json"
+    out = Path(build) / "sessions" / f"{name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     text = json.dumps(record, indent=1, sort_keys=True)
     # left untouched when unchanged, so make rebuilds no Liberty after a cache hit

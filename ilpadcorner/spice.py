@@ -3,10 +3,14 @@
 import os
 import re
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 # one source for our decks and signoff's [spice] options, so both sides integrate alike
 OPTIONS = "reltol=1e-4 klu"
+# the control script echoes this before each pass: a circuit at one temperature
+PASS_MARK = "ilpc-pass"
 
 
 class SpiceError(Exception):
@@ -34,32 +38,52 @@ def version():
     return f"ngspice-{match.group(1)}"
 
 
-def run(deck, folder):
+def progress(line, corner, start):
+    """A user's line for a pass marker of the session's log, or None for any other line."""
+    words = line.split()
+    if len(words) != 6 or words[0] != PASS_MARK:
+        return None
+    _, done, passes, temp, pad, kind = words
+    return f"session {corner}: {temp} C, pass {done} of {passes} ({pad} {kind}), {time.monotonic() - start:.0f} s"
+
+
+def run(deck, folder, corner=None, report=None):
     """Run one deck in batch mode in its own folder and return its log.
 
     Standard error goes into the same log, line by line, so that a warning stands
-    inside the point that caused it.
+    inside the point that caused it. Each pass marker becomes a progress line on
+    report (standard error by default).
     """
     folder = Path(folder)
     log = folder / "session.log"
+    report = report or sys.stderr
+    corner = corner or folder.name
+    start = time.monotonic()
     with open(log, "w") as out:
         try:
-            result = subprocess.run(
+            process = subprocess.Popen(
                 ["stdbuf", "-oL", "-eL", "ngspice", "-b", deck.name],
                 cwd=folder,
-                stdout=out,
+                stdout=subprocess.PIPE,
                 stderr=subprocess.STDOUT,
                 env=environment(),
-                check=False,
+                text=True,
+                errors="replace",
             )
         except FileNotFoundError:
             raise SpiceError("ngspice or stdbuf is not on PATH") from None
+        for line in process.stdout:
+            out.write(line)
+            message = progress(line, corner, start)
+            if message:
+                print(message, file=report, flush=True)
+        returncode = process.wait()
     # ngspice exits with 1 after any failed analysis, also one that a retry replaced,
     # so completeness is judged from the log, point by point
     ended = "ilpc-session-end" in log.read_text(errors="replace")
-    if result.returncode < 0 or result.returncode > 1 or not ended:
+    if returncode < 0 or returncode > 1 or not ended:
         raise SpiceError(
-            f"ngspice stopped with exit code {result.returncode} before the end of "
+            f"ngspice stopped with exit code {returncode} before the end of "
             f"{folder / deck.name}; see {log}"
         )
     return log

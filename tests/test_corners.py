@@ -40,3 +40,61 @@ def test_edges_of_the_temperature_range_pass(tmp_path):
     path = tmp_path / "set.toml"
     path.write_text('pads = ["sg13g2_IOPadOut4mA"]\nkit_header = "x"\n[[supply]]\nprocess = "tt"\nvdd = 1.2\niovdd = 3.3\ntemperatures = [-40, 125]\n')
     assert corners.load(path).supplies[0].temperatures == [-40.0, 125.0]
+
+
+HELD = 'pads = ["sg13g2_IOPadIn"]\nkit_header = "x"\n[[supply]]\nprocess = "ss"\nvdd = 1.08\niovdd = 2.25\n'
+
+
+@pytest.mark.parametrize(
+    "sweep, held, message",
+    [
+        ("[-40, 25, 125]", "[125.5]", "outside -40 to 125 C"),
+        ("[-40, 25, 85]", "[85.5]", "outside the swept range"),
+        ("[-40, 25, 85]", "[-40]", "outside the swept range"),
+        ("[25, 125]", "[55]", "needs 3 swept temperatures"),
+        ("[-40, 25, 55, 125]", "[55]", "was swept"),
+    ],
+)
+def test_a_held_out_temperature_that_cannot_be_interpolated_fails(tmp_path, sweep, held, message):
+    path = tmp_path / "set.toml"
+    path.write_text(HELD + f"temperatures = {sweep}\nheld_out = {held}\n")
+    with pytest.raises(CornerError, match=message):
+        corners.load(path)
+
+
+def test_held_out_corners_are_written_but_not_swept(tmp_path):
+    path = tmp_path / "set.toml"
+    path.write_text(HELD + "temperatures = [-40, 25, 125]\nheld_out = [55]\n")
+    corner_set = corners.load(path)
+    assert [s.operating(t) for s, t in corner_set.operating_corners()] == [
+        "slow_1p08V_2p25V_m40C", "slow_1p08V_2p25V_25C", "slow_1p08V_2p25V_125C"]
+    assert [s.operating(t) for s, t in corner_set.every_corner()][-1] == "slow_1p08V_2p25V_55C"
+
+
+FAULT = '[[fault]]\nname = "hot"\npatch = "tests/faults/x.patch"\n'
+
+
+@pytest.mark.parametrize(
+    "entry, message",
+    [
+        (FAULT + 'corner = "slow_1p08V_2p25V_55C"\npad = "sg13g2_IOPadIn"\n', "does not sweep"),
+        (FAULT + 'corner = "slow_1p08V_2p25V_125C"\npad = "sg13g2_IOPadOut4mA"\n', "which the set lacks"),
+        (FAULT + 'corner = "slow_1p08V_2p25V_125C"\n', "needs exactly"),
+        (FAULT + 'corner = "slow_1p08V_2p25V_125C"\npad = "sg13g2_IOPadIn"\n' + FAULT + 'corner = "slow_1p08V_2p25V_125C"\npad = "sg13g2_IOPadIn"\n', "fault names repeat"),
+    ],
+)
+def test_bad_faults_fail(tmp_path, entry, message):
+    path = tmp_path / "set.toml"
+    path.write_text(HELD + "temperatures = [-40, 25, 125]\nheld_out = [55]\n" + entry)
+    with pytest.raises(CornerError, match=message):
+        corners.load(path)
+
+
+def test_the_second_ci_set_is_hot_and_low_in_io_supply():
+    corner_set = corners.load(ROOT / "corners" / "lowio.toml")
+    (supply,) = corner_set.supplies
+    assert (supply.process, supply.iovdd, supply.held_out) == ("ss", 2.25, [55.0])
+    assert max(supply.temperatures) == 125.0
+    arcs = {arc for pad in corner_set.pads for arc in corners.PADS[pad].arcs}
+    assert arcs == {"output", "enable", "disable", "input"}
+    assert {fault.name for fault in corner_set.faults} == {"hot-corner-temperature", "low-supply-iovdd"}

@@ -195,8 +195,8 @@ def test_measurement_names_are_unique_in_each_point(full_header, kit, typical):
     for point in plan.points:
         assert len(point.names) == len(set(point.names))
     # leakage states and passes of In, three Out, TriOut16mA and InOut30mA; the input
-    # arcs have the grid study's three added slews, and disable arcs one load
-    assert len(plan.points) == (2 + 10 * 6) + 3 * (2 + 7 * 6) + (4 + 7 * 6 + 1 + 7) + (6 + 7 * 6 + 7 + 10 * 6)
+    # arcs have the grid studies' four added slews, and disable arcs one load
+    assert len(plan.points) == (2 + 11 * 6) + 3 * (2 + 7 * 6) + (4 + 7 * 6 + 1 + 7) + (6 + 7 * 6 + 7 + 11 * 6)
 
 
 def test_slow_corner_windows_cover_its_slower_paths(full_header, kit, typical, slow):
@@ -233,3 +233,57 @@ def test_enable_grid_unlike_the_output_grid_fails_by_name(full_header, kit, typi
     plan = decks.Session(typical, [instance], full_header, "kit", "* netlist\n", "ngspice-45")
     with pytest.raises(ValueError, match="need one grid"):
         plan.text()
+
+
+def test_each_pass_is_announced_with_its_temperature_and_count(full_header, kit, slow):
+    plan = session(full_header, kit, slow)
+    marks = [line for line in plan.text().splitlines() if line.startswith(f"echo {spice.PASS_MARK}")]
+    assert len(marks) == 6
+    assert marks[0] == f"echo {spice.PASS_MARK} 1 6 -40 sg13g2_IOPadOut4mA pad"
+    assert marks[-1] == f"echo {spice.PASS_MARK} 6 6 125 sg13g2_IOPadOut30mA pad"
+    line = spice.progress(marks[3][len("echo "):], "slow_1p08V_3p0V", 0.0)
+    assert line.startswith("session slow_1p08V_3p0V: 25 C, pass 4 of 6 (sg13g2_IOPadOut30mA pad), ")
+    assert spice.progress("ilpc-point t0_p0_leak0", "x", 0.0) is None
+    assert spice.progress(f"{spice.PASS_MARK} 1 6", "x", 0.0) is None
+
+
+def test_levels_of_the_static_states_are_printed_only_when_asked(full_header, kit, typical):
+    plain = session(full_header, kit, typical, pads=("sg13g2_IOPadInOut30mA",))
+    asked = session(full_header, kit, typical, pads=("sg13g2_IOPadInOut30mA",), levels=True)
+    assert "_v_pad" not in plain.text()
+    text = block(asked.text(), "t0_p0_leak0")
+    assert "print p0_leak0_v_pad" in text and "print p0_leak0_v_p2c" in text
+    assert "p0_leak0_v_p2c" in asked.points[0].names
+
+
+def window(plan, point_id, edge="output_fall", end=False):
+    plan.text()
+    start, stop = next(p for p in plan.points if p.id == point_id).windows["p0"]["edges"][edge]
+    return stop if end else stop - start
+
+
+def test_hot_typical_and_fast_corners_and_low_io_supplies_get_longer_windows(full_header, kit):
+    """Out30mA at tt, 1.2 V and 3.3 V, 125 C fell at 2 pF with its settling plus two
+    transitions at 9.28 ns, 113 % of the window that the 25 C rule gave."""
+    pads = ["sg13g2_IOPadOut30mA"]
+    typical = session(full_header, kit, SupplyCorner("tt", 1.2, 3.3, [25.0, 125.0]), pads=pads)
+    assert window(typical, "t1_p0_l0_s0_pad") == pytest.approx(1.4 * window(typical, "t0_p0_l0_s0_pad"), rel=0.1)
+    assert window(typical, "t1_p0_l0_s0_pad", end=True) > 9.28
+    fast = session(full_header, kit, SupplyCorner("ff", 1.32, 3.6, [-40.0, 25.0]), pads=pads)
+    assert window(fast, "t0_p0_l0_s0_pad") == window(fast, "t1_p0_l0_s0_pad")
+    slow = session(full_header, kit, SupplyCorner("ss", 1.08, 3.0, [25.0, 125.0]), pads=pads)
+    assert window(slow, "t0_p0_l0_s0_pad") == window(slow, "t1_p0_l0_s0_pad")
+    low = session(full_header, kit, SupplyCorner("ss", 1.08, 2.25, [125.0]), pads=pads)
+    assert window(low, "t0_p0_l0_s0_pad") > 1.5 * window(slow, "t1_p0_l0_s0_pad")
+
+
+def test_the_core_group_steps_by_the_process_alone(full_header, kit):
+    pads = ["sg13g2_IOPadIn"]
+    nominal = session(full_header, kit, SupplyCorner("ss", 1.08, 3.0, [125.0]), pads=pads)
+    low = session(full_header, kit, SupplyCorner("ss", 1.08, 2.25, [125.0]), pads=pads)
+    nominal.text()
+    low.text()
+    point = "t0_p0_l3_s4_core"
+    step = {plan: next(p for p in plan.points if p.id == point).windows["p0"]["step"] for plan in (nominal, low)}
+    assert step[low] == step[nominal]
+    assert window(low, point, "input_rise") > 1.5 * window(nominal, point, "input_rise")

@@ -133,3 +133,16 @@ def test_the_slow_sample_is_slower_than_the_typical_one_in_every_arc_class():
     assert sorted(found) == ["disable", "enable", "input", "output"]
     for fastest, slowest, _ in found.values():
         assert (fastest, slowest) == ("typ_1p2V_3p3V_25C", "slow_1p08V_3p0V_125C")
+
+
+def test_arcs_that_a_study_did_not_reach_keep_their_points(tmp_path):
+    from ilpadcorner.grid import write
+
+    (tmp_path / "pad.toml").write_text("[output]\nslews = [0.4]\nloads = []\n[input]\nslews = [0.9]\nloads = []\n")
+    write("pad", {"input": (([0.9, 2.95], []), {"slow": 0.76}, 20)}, 2, "test", tmp_path, studied="inpad")
+    added = grids.added("pad", tmp_path)
+    assert added["output"] == {"slews": [0.4], "loads": []}
+    assert added["input"] == {"slews": [0.9, 2.95], "loads": []}
+    text = (tmp_path / "pad.toml").read_text()
+    assert "The study ran on inpad, whose receiver this pad shares" in text
+    assert "points of an earlier study, not studied in this one" in text

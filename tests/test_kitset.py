@@ -79,3 +79,19 @@ def test_shipped_corners_share_conventions_and_grids(kit):
         assert (header.thresholds, header.units, header.capacitive_load_unit) == (
             first.thresholds, first.units, first.capacitive_load_unit), name
         assert header.grids == first.grids, name
+
+
+def test_committed_release_set_is_the_generated_one(kit):
+    assert (ROOT / "corners" / "release.toml").read_text() == kitset.generate(kit, release=True)
+
+
+def test_the_release_set_sweeps_every_shipped_pair_and_the_low_io_pairs(kit):
+    corner_set = corners.load(ROOT / "corners" / "release.toml")
+    shipped = {kitset.parse(name)[:3] for name in kitset.shipped(kit)[0]}
+    pairs = {(supply.process, supply.vdd, supply.iovdd) for supply in corner_set.supplies}
+    assert pairs == shipped | set(kitset.LOW_IO_PAIRS)
+    assert len(pairs) == 9
+    for supply in corner_set.supplies:
+        assert supply.temperatures == [-40.0, 25.0, 85.0, 125.0] and supply.held_out == [55.0]
+    assert corner_set.pads == list(kitset.PADS + kitset.VARIANTS)
+    kit.confirm_pads(corner_set.pads)

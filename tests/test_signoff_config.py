@@ -1,3 +1,4 @@
+import subprocess
 import tomllib
 
 from conftest import ROOT
@@ -16,7 +17,7 @@ def test_each_corner_carries_the_io_supply_and_the_library_its_bias():
     corner_set.supplies = [SupplyCorner("tt", 1.2, 3.3, [25.0]), SupplyCorner("ss", 1.08, 3.0, [125.0], [85.0])]
     config = tomllib.loads(signoff_config.generate(corner_set, "test", every_sample=False))
     assert config["library"]["bias"] == {"iovdd": "vddio", "iovss": "0"}
-    assert config["library"]["netlist"] == signoff_config.NETLIST
+    assert config["library"]["netlist"] == "build/" + signoff_config.NETLIST
     typical, hot, held = config["corner"]
     assert typical["name"] == "typ_1p2V_3p3V_25C"
     assert typical["params"] == {"vddio": 3.3}
@@ -47,3 +48,39 @@ def test_a_corner_of_the_default_set_without_a_sample_fails():
         raise AssertionError("a corner without a sample was accepted")
     text = signoff_config.generate(corner_set, "test", every_sample=False)
     assert "no [[rebuilt]]: fast_1p65V_3p6V_m40C" in text
+
+
+def test_each_fault_rebuilds_one_pad_at_one_corner_and_must_fail_its_arcs(tmp_path):
+    corner_set = corners.load(ROOT / "corners" / "lowio.toml")
+    config = tomllib.loads(signoff_config.generate(corner_set, "corners/lowio.toml", root=ROOT, every_sample=False))
+    faults = {fault["name"]: fault for fault in config["fault"]}
+    hot = faults["hot-corner-temperature"]
+    assert hot["fails"] == "arcs:sg13g2_IOPadIn/slow_1p08V_2p25V_125C"
+    assert hot["build"].endswith("rebuild corners/lowio.toml slow_1p08V_2p25V_125C sg13g2_IOPadIn")
+    assert faults["low-supply-iovdd"]["fails"] == "arcs:sg13g2_IOPadIn/slow_1p08V_2p25V_25C"
+    corner_set.faults[0].patch = "tests/faults/nothing.patch"
+    try:
+        signoff_config.generate(corner_set, "corners/lowio.toml", root=ROOT, every_sample=False)
+    except signoff_config.ConfigError as error:
+        assert "nothing.patch is missing" in str(error)
+    else:
+        raise AssertionError("a missing patch was accepted")
+
+
+def test_every_fault_patch_says_it_is_a_deliberate_test_bug_and_applies():
+    corner_set = corners.load(ROOT / "corners" / "lowio.toml")
+    for fault in corner_set.faults:
+        patch = ROOT / fault.patch
+        assert "deliberate test bug" in "".join(patch.read_text().splitlines(True)[:3]).lower()
+        done = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "-i", str(patch)], cwd=ROOT, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout
+
+
+def test_a_release_configuration_takes_its_capacitances_from_the_build(tmp_path):
+    corner_set = corners.load(ROOT / "corners" / "lowio.toml")
+    try:
+        signoff_config.generate(corner_set, "corners/lowio.toml", root=tmp_path, build="build/release", from_build=True)
+    except signoff_config.ConfigError as error:
+        assert "build/release/liberty" in str(error)
+    else:
+        raise AssertionError("a missing built library was accepted")

@@ -1,0 +1,119 @@
+"""The release: every own check and signoff on the release set, and the release folder only if all pass."""
+
+import argparse
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import corners, pending
+
+# own checks that make runs on the release set, in this order
+CHECKS = (
+    "check-kit",
+    "check-disable",
+    "check-bidirectional",
+    "check-three-state",
+    "check-tools",
+    "check-power",
+)
+PASS = "SIGNOFF PASS"
+
+
+class ReleaseError(Exception):
+    pass
+
+
+def verdict(log_text, status=0):
+    """The verdict of a signoff run, such as SIGNOFF PASS, from its last line, which reads
+    "SIGNOFF PASS NAME: ..."; a pass with a failing exit status is no pass."""
+    lines = [line.strip() for line in log_text.splitlines() if line.strip()]
+    words = lines[-1].split() if lines else []
+    if len(words) < 2 or words[0] != "SIGNOFF":
+        raise ReleaseError("the signoff run printed no verdict as its last line")
+    found = f"SIGNOFF {words[1].rstrip(':')}"
+    if found == PASS and status != 0:
+        raise ReleaseError(f"signoff printed {PASS} but exited with {status}")
+    return found
+
+
+def decide(checks, signoff_verdict, pending_rows):
+    """What stops the release, from {check: exit status}, signoff's verdict and the pending rows."""
+    reasons = [f"{name} failed (exit {status})" for name, status in checks.items() if status != 0]
+    missing = [name for name in CHECKS if name not in checks]
+    reasons += [f"{name} was not run" for name in missing]
+    if signoff_verdict != PASS:
+        reasons.append(f"signoff ended {signoff_verdict}")
+    if pending_rows:
+        reasons.append(f"signoff/pending holds {len(pending_rows)} rows")
+    return reasons
+
+
+def publish(corner_set, build, out):
+    """Each library of the set, and the set itself, into a fresh release folder."""
+    out = Path(out)
+    libraries = []
+    for supply, temp in corner_set.every_corner():
+        corner = supply.operating(temp)
+        library = Path(build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
+        if not library.is_file():
+            raise ReleaseError(f"library {library} is missing")
+        libraries.append(library)
+    if out.exists():
+        shutil.rmtree(out)
+    (out / "liberty").mkdir(parents=True)
+    for library in libraries:
+        shutil.copy(library, out / "liberty" / library.name)
+    shutil.copy(corner_set.path, out / corner_set.path.name)
+    return out
+
+
+def run(command, log):
+    with open(log, "w") as out:
+        return subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, check=False).returncode
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ilpadcorner.release")
+    parser.add_argument("corner_set")
+    parser.add_argument("config", help="signoff's configuration of the set")
+    parser.add_argument("--build", required=True)
+    parser.add_argument("--out", default="release")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--jobs", type=int, default=1)
+    args = parser.parse_args(argv)
+    corner_set = corners.load(args.corner_set)
+    logs = Path(args.build) / "release"
+    logs.mkdir(parents=True, exist_ok=True)
+
+    statuses = {}
+    for check in CHECKS:
+        command = ["make", f"CORNERS={args.corner_set}", f"BUILD={args.build}", f"CHECK_JOBS={args.jobs}", check]
+        statuses[check] = run(command, logs / f"{check}.txt")
+        print(f"release: {check} {'passed' if statuses[check] == 0 else 'FAILED'}; see {logs / f'{check}.txt'}", flush=True)
+
+    status = run(["signoff", "run", args.config, "--release", "-j", str(args.jobs)], logs / "signoff.txt")
+    try:
+        signoff_verdict = verdict((logs / "signoff.txt").read_text(errors="replace"), status)
+    except ReleaseError as error:
+        signoff_verdict = f"without a verdict ({error})"
+    print(f"release: signoff ended {signoff_verdict}; see {logs / 'signoff.txt'}", flush=True)
+
+    try:
+        rows = pending.read(args.pending)
+        unread = []
+    except pending.PendingError as error:
+        rows, unread = [], [f"the pending list cannot be read: {error}"]
+    reasons = unread + decide(statuses, signoff_verdict, rows)
+    if reasons:
+        for reason in reasons:
+            print(f"release: {reason}")
+        print(f"release: stopped, and nothing was written to {args.out}")
+        return 1
+    out = publish(corner_set, args.build, args.out)
+    print(f"release: written to {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,129 @@
+import math
+
+import numpy as np
+import pytest
+
+from ilpadcorner import characterise
+from ilpadcorner.characterise import ArcData, PadData
+from ilpadcorner.tables import Table
+from ilpadcorner.temperature import InterpolationError, interpolate, nodes
+
+SWEEP = (-40.0, 25.0, 85.0, 125.0)
+
+
+def test_the_three_nearest_temperatures_are_the_nodes():
+    assert nodes(SWEEP, 55.0) == [25.0, 85.0, 125.0]
+    assert nodes(SWEEP, 0.0) == [-40.0, 25.0, 85.0]
+    assert nodes((-40.0, 25.0, 125.0), 55.0) == [-40.0, 25.0, 125.0]
+
+
+def test_a_quadratic_comes_back_exactly():
+    def quadratic(temp):
+        return 812.0 + 1.7 * temp + 0.0031 * temp**2
+
+    values = {temp: quadratic(temp) for temp in SWEEP}
+    for target in (55.0, 100.0, -10.0):
+        assert interpolate(values, target) == pytest.approx(quadratic(target), rel=1e-12)
+
+
+def test_an_exponential_comes_back_within_one_percent_in_its_logarithm():
+    # leakage that doubles every 15 C, which a quadratic in the value reads negative at 55 C
+    def leakage(temp):
+        return 204.0 * 2 ** ((temp - 25.0) / 15.0)
+
+    values = {temp: leakage(temp) for temp in SWEEP}
+    for target in (55.0, 100.0):
+        assert interpolate(values, target, logarithm=True) == pytest.approx(leakage(target), rel=0.01)
+    assert interpolate(values, 55.0) < 0
+    sparse = {temp: leakage(temp) for temp in (-40.0, 25.0, 125.0)}
+    assert interpolate(sparse, 85.0, logarithm=True) == pytest.approx(leakage(85.0), rel=0.01)
+
+
+def test_every_entry_of_a_table_follows_its_own_quadratic():
+    # a 2 x 2 table whose entries all differ, each with its own curve; 100 C lies in the last interval
+    base = np.array([[1.0, 2.5], [4.0, 7.5]])
+    slope = np.array([[0.01, -0.02], [0.03, 0.05]])
+    curve = np.array([[1e-4, 2e-4], [-3e-4, 4e-5]])
+    values = {temp: base + slope * temp + curve * temp**2 for temp in SWEEP}
+    for target in (55.0, 100.0):
+        expected = base + slope * target + curve * target**2
+        assert np.allclose(interpolate(values, target), expected, rtol=1e-12)
+
+
+@pytest.mark.parametrize("target", [125.5, -40.5, 125.0, -40.0])
+def test_a_temperature_at_or_just_outside_the_swept_range_fails(target):
+    values = {temp: 1.0 + temp for temp in SWEEP}
+    with pytest.raises(InterpolationError):
+        interpolate(values, target)
+
+
+def test_a_swept_temperature_is_not_interpolated():
+    with pytest.raises(InterpolationError, match="was swept"):
+        interpolate({temp: 1.0 for temp in SWEEP}, 25.0)
+
+
+def test_a_missing_temperature_fails():
+    # two nodes are not enough for a quadratic
+    with pytest.raises(InterpolationError, match="needs 3 swept temperatures"):
+        interpolate({25.0: 1.0, 125.0: 2.0}, 55.0)
+
+
+@pytest.mark.parametrize(
+    "values, logarithm, message",
+    [
+        ({-40.0: 1.0, 25.0: float("nan"), 85.0: 2.0, 125.0: 3.0}, False, "not finite"),
+        ({-40.0: 1.0, 25.0: 0.0, 85.0: 2.0, 125.0: 3.0}, True, "not positive"),
+        ({-40.0: [1.0], 25.0: [1.0, 2.0], 85.0: [2.0], 125.0: [3.0]}, False, "differ in shape"),
+    ],
+)
+def test_garbled_values_fail(values, logarithm, message):
+    with pytest.raises(InterpolationError, match=message):
+        interpolate(values, 100.0, logarithm)
+
+
+def fake_pad(temp):
+    """A pad whose every figure is a known function of temperature."""
+    data = PadData("sg13g2_IOPadIn", temp, 1.08, 2.25)
+    arc = ArcData("input", "p2c", "pad")
+    values = np.array([[0.1, 0.2, 0.35], [0.4, 0.55, 0.9]]) * (1 + 0.002 * temp + 1e-5 * temp**2)
+    arc.tables["cell_rise"] = Table([0.1, 1.0], [0.005, 0.05, 0.2], values)
+    arc.energy[("rise", "vdd")] = Table([0.1, 1.0], [0.005, 0.05, 0.2], values * 3.0 - 0.5)
+    data.arcs.append(arc)
+    data.capacitance["pad"] = (0.11 + 1e-4 * temp, 0.12 - 2e-5 * temp)
+    data.leakage[("pad", "iovdd")] = 204.0 * math.exp(temp / 20.0)
+    return data
+
+
+def test_a_pad_is_interpolated_entry_by_entry(monkeypatch):
+    record = {"supply": "slow_1p08V_2p25V", "temperatures": list(SWEEP)}
+    monkeypatch.setattr(characterise, "pad_data", lambda record, pad, temp, header: fake_pad(temp))
+    data = characterise.interpolated_pad_data(record, "sg13g2_IOPadIn", 55.0, None)
+    expected = fake_pad(55.0)
+    assert np.allclose(data.arc("input").tables["cell_rise"].values, expected.arc("input").tables["cell_rise"].values)
+    assert np.allclose(data.arc("input").energy[("rise", "vdd")].values, expected.arc("input").energy[("rise", "vdd")].values)
+    assert data.capacitance["pad"] == pytest.approx(expected.capacitance["pad"])
+    assert data.leakage[("pad", "iovdd")] == pytest.approx(expected.leakage[("pad", "iovdd")], rel=0.01)
+
+
+def test_a_held_out_temperature_that_was_simulated_fails(monkeypatch):
+    record = {"supply": "slow_1p08V_2p25V", "temperatures": list(SWEEP)}
+    monkeypatch.setattr(characterise, "pad_data", lambda record, pad, temp, header: fake_pad(temp))
+    with pytest.raises(characterise.CharacterisationError, match="not held out"):
+        characterise.interpolated_pad_data(record, "sg13g2_IOPadIn", 85.0, None)
+    with pytest.raises(characterise.CharacterisationError, match="outside the swept range"):
+        characterise.interpolated_pad_data(record, "sg13g2_IOPadIn", 126.0, None)
+
+
+def test_the_held_out_study_compares_every_entry():
+    from ilpadcorner.heldout import compare
+
+    interpolated, direct = fake_pad(55.0), fake_pad(55.0)
+    direct.arc("input").tables["cell_rise"].values[1, 2] *= 1.02
+    rows = {row[0]: row for row in compare(interpolated, direct)}
+    assert len(rows) == 6 + 6 + 2 + 1
+    name, ours, theirs, difference, share, unit = rows["input cell_rise [1, 2]"]
+    assert share == pytest.approx(0.02 / 1.02) and difference < 0 and unit == "ns"
+    assert rows["input cell_rise [0, 0]"][4] == 0.0
+    direct.capacitance["pad"] = (0.1, 0.2, 0.3)
+    with pytest.raises(characterise.CharacterisationError, match="shapes"):
+        compare(interpolated, direct)

@@ -13,6 +13,12 @@ Both commands create the Python environment in `.venv` on first use, from the pi
 
 Another set is chosen with `make CORNERS=corners/NAME.toml`. `corners/kit.toml` holds every corner that the kit's sg13g2_io Liberty ships, written from the kit's Liberty folder by `make kit-set`. `make -j6 signoff-kit` builds that set, compares it with the kit's tables and runs signoff on it whole (doc/kit_corners.rst).
 
+A supply corner's session sweeps every temperature that its set lists, on the same grids, and writes one library per operating corner. A temperature listed under `held_out` is never simulated for its tables: its library is interpolated from the sweep, quadratically through the three nearest temperatures and leakage in its logarithm (doc/temperature.rst). `corners/lowio.toml` is CI's second set: sg13g2_IOPadIn and sg13g2_IOPadInOut30mA at ss, 1.08 V and an I/O supply of 2.25 V, which the kit does not ship, swept over -40, 25, 85 and 125 C with 55 C held out. `make -j2 ci-libraries` builds both CI sets. A session prints a line as each pass starts (corner, temperature, pass of passes, elapsed time).
+
+`corners/release.toml` (written by `make kit-set` too) holds the six pads and the kit's other variants (sg13g2_IOPadTriOut4mA, sg13g2_IOPadTriOut30mA, sg13g2_IOPadInOut4mA, sg13g2_IOPadInOut16mA) at every supply pair that the kit ships and at an I/O supply of 2.5 V at each process, over -40, 25, 85 and 125 C with 55 C held out. `make release` builds it in `build/release`, runs every own check and `signoff run --release` on it, and writes `release/` only when all pass and `signoff/pending` holds no row; otherwise it names what failed (doc/release.rst). The 2.5 V supply is described in doc/low_supply.rst.
+
+`python -m ilpadcorner rebuild SET CORNER PAD` simulates one pad at one swept corner again, in a session of its own, and merges that corner's library. A planted deck fault is rebuilt this way.
+
 ## Loads on three-state and bidirectional pads
 
 A table's load is the capacitance placed outside the pad, as signoff places it when it simulates a table entry again. The pad's own capacitance is already inside the characterised netlist. OpenSTA adds the Liberty capacitance of a three-state or bidirectional pad pin to the net's load, so it looks the tables up at a slightly larger load than the board's. With our library of 2026-12-20, `make report-load` (`sta/pad_load.tcl`) gives a total of 1.236 pF on an sg13g2_IOPadInOut30mA net at `set_load 1.0`, the pad pin's 0.236 pF measured with the driver off added to the board's 1 pF, and a c2p to pad rise delay of 1.631 ns at 0.1 ns input slew against the table's 1.597 ns at 1 pF. Delays through these pads are therefore a little pessimistic in OpenSTA.
@@ -44,6 +50,7 @@ Our own checks cover what signoff does not judge:
 | `make check-bidirectional` | the bidirectional pad's enable and input tables, which signoff reports as not simulated, against direct runs in the same way |
 | `make check-three-state` | three-state and bidirectional pads settle within 10 % of a rail in every static state, as their function and `three_state` say |
 | `make check-tools` | Yosys maps a small design with each written library, with no error or warning |
+| `make check-power` | internal energy per arc and leakage per state against direct runs at seeded points off the grid, to the absolute bounds of doc/power.rst |
 | `make check-pending` | no accuracy check stands on the pending list |
 | `make study-step` | the convergence study of the transient step limit (doc/convergence.rst) |
 | `make grid-study` | midpoints where interpolation misses at the kit set's fastest and slowest corners, added to `grids/PAD.toml`, in passes until every midpoint meets the share (doc/method.rst) |
@@ -51,10 +58,12 @@ Our own checks cover what signoff does not judge:
 | `make disable-channel` | the disable delay found a second way, from the driver's channel current under a 1 kOhm pull (doc/disable.rst) |
 | `make bench` | session time four ways and before against after, written to doc/performance.rst |
 | `make substrate-study` | how much the node of the protection resistor's `sub!` moves the input delay (doc/input.rst) |
+| `python -m ilpadcorner.works SET SUPPLY` | whether every pad works at a supply corner: static levels and both edges of every arc at the grid's extremes (doc/low_supply.rst) |
+| `python -m ilpadcorner.heldout SET CORNER PAD` | a held-out corner's interpolated figures against a direct session of our deck at that temperature (doc/temperature.rst) |
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, runs `make test`, prints `signoff/pending`, builds the default corner set, runs our own checks and ends with `signoff run signoff/ilpadcorner.toml`, failing when any of them fails. Its check-kit and signoff runs gate the two corners of the default set on every landing; the other four shipped corners are built and signed off by `make signoff-kit` outside CI (doc/ci_time.rst, doc/kit_corners.rst). It picks its Python interpreter itself, because with an empty HOME `python3` can be another version.
+`.ci/run` installs the Python packages, runs `make test`, prints `signoff/pending`, builds both CI sets, runs our own checks on each and ends with `signoff run signoff/ilpadcorner.toml` and `signoff run signoff/ilpadcorner-lowio.toml`, failing when any of them fails. Its check-kit and signoff runs gate the two corners of the default set on every landing, and the second configuration gates the low-I/O corner at three swept temperatures and the held-out 55 C. It also plants the specification's two deck faults (temperature left at nominal in the hot corner's deck, and iovdd left at nominal in a low-supply corner): each is a `[[fault]]` entry whose patch in `tests/faults/` is applied to a copy, rebuilds sg13g2_IOPadIn at one corner and must fail signoff's arcs check there. The other four shipped corners are built and signed off by `make signoff-kit` outside CI (doc/ci_time.rst, doc/kit_corners.rst). It picks its Python interpreter itself, because with an empty HOME `python3` can be another version.
 
 ## Layout
 
@@ -63,11 +72,11 @@ Our own checks cover what signoff does not judge:
 | `ilpadcorner/` | the Python package: kit reading, corners, decks, sessions, measurement, tables, Liberty writer, checks |
 | `ilpadcorner/decks/` | SPICE deck templates |
 | `corners/` | corner sets |
-| `signoff/` | `ilpadcorner.toml` (generated) and `pending` |
+| `signoff/` | `ilpadcorner.toml`, `ilpadcorner-lowio.toml`, `ilpadcorner-kit.toml` and `ilpadcorner-release.toml` (generated) and `pending` |
 | `sta/` | Tcl for OpenSTA |
 | `liberty/` | committed Liberty samples, compared with a fresh build by signoff's `[[rebuilt]]` |
 | `grids/` | grid points that the grid study added to the kit's, per pad |
 | `doc/` | method, studies, measured reports and the design review table |
-| `tests/` | pytest, with our own inputs in `tests/cases/` |
+| `tests/` | pytest, with our own inputs in `tests/cases/` and the planted fault patches in `tests/faults/` |
 
 Waveforms, caches and full libraries stay in `build/`, which is never committed. The method is described in doc/method.rst, the disable arcs in doc/disable.rst, the input pads in doc/input.rst and the three-state pads against signoff in doc/three_state.rst.
