@@ -92,9 +92,21 @@ def run(corner_set, supply_name, build="build", kit=None, steps_per_transition=N
                     f"cache entry {cache.path(key)} lacks {missing[0]} at point {point.id}"
                 )
 
-    record = {
-        "corner_set": corner_set.name,
-        "supply": supply_name,
+    out = Path(build) / "sessions" / f"{name}.json"
+    record = make_record(plan, results, corner_set.name, key)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    text = json.dumps(record, indent=1, sort_keys=True)
+    # left untouched when unchanged, so make rebuilds no Liberty after a cache hit
+    if not out.is_file() or out.read_text() != text:
+        out.write_text(text)
+    return out
+
+
+def make_record(plan, results, corner_set_name, key):
+    """The session record that the Liberty writer and the checks read."""
+    return {
+        "corner_set": corner_set_name,
+        "supply": plan.supply.name,
         "process": plan.supply.process,
         "vdd": plan.supply.vdd,
         "iovdd": plan.supply.iovdd,
@@ -114,10 +126,3 @@ def run(corner_set, supply_name, build="build", kit=None, steps_per_transition=N
         "points": [asdict(point) for point in plan.points],
         "results": results,
     }
-    out = Path(build) / "sessions" / f"{name}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    text = json.dumps(record, indent=1, sort_keys=True)
-    # left untouched when unchanged, so make rebuilds no Liberty after a cache hit
-    if not out.is_file() or out.read_text() != text:
-        out.write_text(text)
-    return out

@@ -13,7 +13,7 @@ from pathlib import Path
 from . import characterise, corners, decks, measure, spice
 from .kit import Kit, supply_header
 from .pads import PADS
-from .session import instances, run_plan
+from .session import instances, make_record, run_plan
 
 # a static level must lie within this share of its rail
 RAIL_SHARE = 0.1
@@ -97,23 +97,7 @@ def study(corner_set, supply_name, temps, pads, build):
     )
     folder = Path(build) / "works" / supply_name
     results = run_plan(session, folder, kit)
-    record = {
-        "supply": supply_name,
-        "vdd": supply.vdd,
-        "iovdd": supply.iovdd,
-        "temperatures": narrowed.temperatures,
-        "instances": [
-            {
-                "id": pad.inst.id,
-                "pad": pad.pad.name,
-                "grids": {arc: {"slews": s, "loads": l} for arc, (s, l) in pad.inst.grids.items()},
-                "leakage_states": [when for when, _ in pad.leakage_states()],
-            }
-            for pad in session.pads
-        ],
-        "points": [dataclasses.asdict(point) for point in session.points],
-        "results": results,
-    }
+    record = make_record(session, results, corner_set.name, session.sha256())
     rows, failures = [], {pad: [] for pad in pads}
     for t_index, temp in enumerate(narrowed.temperatures):
         for pad in session.pads:

@@ -3,19 +3,12 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import ROOT
-from ilpadcorner import corners, liberty
+from ilpadcorner import corners, kitset, liberty
 from ilpadcorner.characterise import ArcData, PadData
 from ilpadcorner.tables import Table, from_group, numbers
 
 SAMPLE = ROOT / "liberty" / "typ_1p2V_3p3V_25C" / "ilpadcorner_typ_1p2V_3p3V_25C.lib"
-SIX = [
-    "sg13g2_IOPadIn",
-    "sg13g2_IOPadOut4mA",
-    "sg13g2_IOPadOut16mA",
-    "sg13g2_IOPadOut30mA",
-    "sg13g2_IOPadTriOut16mA",
-    "sg13g2_IOPadInOut30mA",
-]
+SIX = list(kitset.PADS)
 
 
 def synthetic(header, pad="sg13g2_IOPadOut16mA"):
