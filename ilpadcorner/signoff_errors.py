@@ -86,6 +86,23 @@ def rst_table(found):
     return "\n".join(lines)
 
 
+def csv_table(found):
+    """The same figures as a csv-table of one line a pad and corner, for a long report."""
+    lines = [
+        ".. csv-table::",
+        '   :header: "Pad", "Corner", "Delay, grid", "Delay, between", "Slew, grid", "Slew, between"',
+        "",
+    ]
+    for (pad, corner), entry in sorted(found.items(), key=lambda item: (item[0][1], item[0][0])):
+        cells = [pad.removeprefix("sg13g2_IOPad"), corner]
+        for kind in KINDS:
+            for place in ("grid", "between"):
+                value = entry.get((kind, place))
+                cells.append("-" if value is None else f"{value[0]:+.2f} % ({value[1] - value[2]:+.1f} ps)")
+        lines.append("   " + ", ".join(f'"{cell}"' for cell in cells))
+    return "\n".join(lines)
+
+
 def main(argv):
     try:
         verdict, items = read(argv[0])
@@ -94,7 +111,12 @@ def main(argv):
         print(f"FAIL {error}")
         return 1
     print(f"verdict {verdict}")
-    print(rst_table(found) if "--rst" in argv[1:] else table(found))
+    if "--rst" in argv[1:]:
+        print(rst_table(found))
+    elif "--csv" in argv[1:]:
+        print(csv_table(found))
+    else:
+        print(table(found))
     return 0
 
 

@@ -49,3 +49,13 @@ def test_the_doc_table_holds_every_pad_and_corner():
     text = rst_table(worst_errors(items))
     assert "   * - padA\n     - slow\n     - +0.00 (+0.0 ps)\n     - -" in text
     assert "     - -3.00 (-30.0 ps)\n     - +1.00 (+5.0 ps)" in text
+
+
+def test_the_long_table_holds_one_line_a_pad_and_corner():
+    from ilpadcorner.signoff_errors import csv_table
+
+    _, items = read(CASES / "signoff_report.json")
+    found = worst_errors(items)
+    lines = csv_table(found).splitlines()
+    assert len(lines) == 3 + len(found)
+    assert '   "padA", "slow", "+0.00 % (+0.0 ps)", "-"' in "\n".join(lines)
