@@ -17,8 +17,8 @@ side, writes ``signoff/ilpadcorner-release.toml`` from it (the three-state pads'
 logic step from the largest built pad capacitance, and no ``[[rebuilt]]``, because
 no release library is sampled), and then runs ``ilpadcorner.release``. That runs
 every own check on the set (check-kit, check-disable, check-bidirectional,
-check-three-state, check-tools, check-power) and ``signoff run --release``, each
-with its log in ``build/release/release/``. The release folder ``release/`` is
+check-three-state, check-tools, check-power) and ``signoff run --release`` side by
+side, each with its log in ``build/release/release/``. The release folder ``release/`` is
 written, with every library and the corner set, only when every check exits with
 0, signoff's verdict is ``SIGNOFF PASS`` with exit status 0, and
 ``signoff/pending`` holds no row. Otherwise the command names each reason and

@@ -68,9 +68,18 @@ def publish(corner_set, build, out):
     return out
 
 
-def run(command, log):
-    with open(log, "w") as out:
-        return subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, check=False).returncode
+def run_all(commands):
+    """Exit status of each command, {name: (argv, log)}, all started at once, because the
+    checks and signoff are independent and some of them use one core only."""
+    started = {}
+    for name, (command, log) in commands.items():
+        out = open(log, "w")
+        started[name] = (subprocess.Popen(command, stdout=out, stderr=subprocess.STDOUT), out)
+    statuses = {}
+    for name, (process, out) in started.items():
+        statuses[name] = process.wait()
+        out.close()
+    return statuses
 
 
 def main(argv=None):
@@ -86,13 +95,16 @@ def main(argv=None):
     logs = Path(args.build) / "release"
     logs.mkdir(parents=True, exist_ok=True)
 
-    statuses = {}
-    for check in CHECKS:
-        command = ["make", f"CORNERS={args.corner_set}", f"BUILD={args.build}", f"CHECK_JOBS={args.jobs}", check]
-        statuses[check] = run(command, logs / f"{check}.txt")
-        print(f"release: {check} {'passed' if statuses[check] == 0 else 'FAILED'}; see {logs / f'{check}.txt'}", flush=True)
-
-    status = run(["signoff", "run", args.config, "--release", "-j", str(args.jobs)], logs / "signoff.txt")
+    commands = {
+        check: (["make", f"CORNERS={args.corner_set}", f"BUILD={args.build}", f"CHECK_JOBS={args.jobs}", check], logs / f"{check}.txt")
+        for check in CHECKS
+    }
+    commands["signoff"] = (["signoff", "run", args.config, "--release", "-j", str(args.jobs)], logs / "signoff.txt")
+    print(f"release: {', '.join(commands)} started; logs in {logs}", flush=True)
+    statuses = run_all(commands)
+    status = statuses.pop("signoff")
+    for check, code in statuses.items():
+        print(f"release: {check} {'passed' if code == 0 else 'FAILED'}; see {logs / f'{check}.txt'}", flush=True)
     try:
         signoff_verdict = verdict((logs / "signoff.txt").read_text(errors="replace"), status)
     except ReleaseError as error:

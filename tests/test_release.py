@@ -56,3 +56,14 @@ def test_the_release_folder_holds_every_library(tmp_path):
     names = sorted(path.name for path in (out / "liberty").iterdir())
     assert len(names) == len(corner_set.every_corner()) and "ilpadcorner_slow_1p08V_2p25V_55C.lib" in names
     assert (out / "lowio.toml").is_file()
+
+
+def test_every_command_runs_and_each_keeps_its_status(tmp_path):
+    from ilpadcorner.release import run_all
+
+    commands = {
+        "good": (["sh", "-c", "echo fine"], tmp_path / "good.txt"),
+        "bad": (["sh", "-c", "echo broken; exit 3"], tmp_path / "bad.txt"),
+    }
+    assert run_all(commands) == {"good": 0, "bad": 3}
+    assert (tmp_path / "bad.txt").read_text() == "broken\n"
