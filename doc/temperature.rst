@@ -74,3 +74,9 @@ pad capacitance agreed within 0.03 %, and the largest leakage error was 11.5 %
 25 and 125 C, the same comparison gave 0.11 of the bound on the delays and slews,
 and leakage off by up to 47 % on InOut30mA (doc/power.rst), which is why the set
 now sweeps 85 C too.
+
+The release run of 2026-12-20 judged all nine held-out corners (doc/release.rst).
+signoff's delays and slews passed at each, within 0.59 of the bound. The
+interpolated leakage missed check-power's bound of 131 pW at eight of them, by up
+to 2980 pW, so the logarithm's quadratic through 25, 85 and 125 C is not good
+enough for leakage figures of tens of nW.
