@@ -29,9 +29,10 @@ The run of 2026-12-20
 
 ``make release`` was run once, on commit f8de83d, on all eight cores. Its sessions had
 been run before by make on the same decks and came from the cache; they took 100 to
-115 minutes each on six to eight cores shared by nine sessions. Writing the 450
-Liberty cells and 45 libraries took 3.5 minutes, and the checks and signoff ran from
-23:46 to 00:43.
+115 minutes each on six to eight cores shared by nine sessions. The libraries of
+the two slow 3.0 V supplies had been written by make as their sessions ended.
+Writing the other 35 libraries took 3.5 minutes, and the checks and signoff ran
+from 23:46 to 00:43.
 
 The release stopped and wrote nothing. The reasons it named:
 
@@ -82,7 +83,7 @@ Own checks
        (fast_1p65V_3p6V 59, fast_1p32V_3p6V 55, typ_1p5V_3p3V 41, fast_1p32V_2p75V
        38, typ_1p2V_3p3V 35, typ_1p2V_2p5V 24, slow_1p08V_3p0V 6, slow_1p35V_3p0V
        6), worst +2980 pW. slow_1p08V_2p25V_55C passed, as in CI. At swept
-       corners every leakage figure agreed within rounding.
+       corners every leakage figure agreed within 0.5 pW.
 
 signoff
 ~~~~~~~
@@ -127,9 +128,10 @@ with its measured error. None is left out of a library yet, because the release
 wrote nothing.
 
 - InOut30mA's input rise delay at slow_1p08V_2p25V_85C and _125C, 2.0 and 2.2 ps
-  off where 2 ps is allowed, at slews of 2.64 and 3.16 ns. The grid study at the
-  2.25 V corners met its share at every midpoint (doc/method.rst), but these points
-  lie off the midpoints of the same intervals. CI's low-I/O set holds the same
+  off where 2 ps is allowed, at slews of 2.64 and 3.16 ns. The grid study of
+  IOPadIn at the 2.25 V corners, whose input points InOut30mA shares, met its share
+  at every midpoint (doc/method.rst), but these points lie off the midpoints, on
+  another pad. CI's low-I/O set holds the same
   tables, and its own seeded points passed.
 - The held-out leakage of eight of the nine 55 C corners. Interpolating the
   logarithm through 25, 85 and 125 C reads up to 2980 pW off (fast_1p65V_3p6V),
