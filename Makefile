@@ -6,7 +6,7 @@ PYTHON_BASE ?= $(firstword $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 NETLIST := $(BUILD)/netlist/sg13g2_io_ilpadcorner.spi
-PACKAGE := $(wildcard ilpadcorner/*.py ilpadcorner/decks/*.sp grids/*.toml)
+PACKAGE := $(wildcard ilpadcorner/*.py ilpadcorner/*/*.py ilpadcorner/decks/*.sp grids/*.toml)
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -61,21 +61,21 @@ check-kit: $(LIBRARIES)
 	$(PY) -m ilpadcorner --build $(BUILD) check-kit $(CORNERS) --report $(BUILD)/check-kit.txt
 
 check-disable: $(LIBRARIES)
-	$(PY) -m ilpadcorner.check_disable $(CORNERS) --build $(BUILD) --arcs disable --jobs $(CHECK_JOBS)
+	$(PY) -m ilpadcorner.checks.disable $(CORNERS) --build $(BUILD) --arcs disable --jobs $(CHECK_JOBS)
 
 # the bidirectional pads' arcs that signoff does not simulate
 check-bidirectional: $(LIBRARIES)
-	$(PY) -m ilpadcorner.check_disable $(CORNERS) --build $(BUILD) --arcs enable,input --pads $(BIDIRECTIONAL) --jobs $(CHECK_JOBS)
+	$(PY) -m ilpadcorner.checks.disable $(CORNERS) --build $(BUILD) --arcs enable,input --pads $(BIDIRECTIONAL) --jobs $(CHECK_JOBS)
 
 # internal energy and leakage against direct runs at points off the grid, to our own bounds
 check-power: $(LIBRARIES)
-	$(PY) -m ilpadcorner.check_power $(CORNERS) --build $(BUILD) --jobs $(CHECK_JOBS)
+	$(PY) -m ilpadcorner.checks.power $(CORNERS) --build $(BUILD) --jobs $(CHECK_JOBS)
 
 check-three-state: $(LIBRARIES)
-	$(PY) -m ilpadcorner.check_three_state $(CORNERS) --build $(BUILD)
+	$(PY) -m ilpadcorner.checks.three_state $(CORNERS) --build $(BUILD)
 
 check-tools: $(LIBRARIES)
-	$(PY) -m ilpadcorner.check_tools $(CORNERS) $(BUILD)
+	$(PY) -m ilpadcorner.checks.tools $(CORNERS) $(BUILD)
 
 check-pending: $(VENV)/stamp
 	$(PY) -m ilpadcorner check-pending signoff/pending
@@ -98,7 +98,7 @@ signoff-kit: $(VENV)/stamp
 	$(MAKE) CORNERS=corners/kit.toml libraries
 	$(MAKE) CORNERS=corners/kit.toml check-kit check-disable check-bidirectional check-three-state check-tools
 	signoff run signoff/ilpadcorner-kit.toml; status=$$?; \
-	  $(PY) -m ilpadcorner.signoff_errors build/signoff/ilpadcorner-kit/report.json; exit $$status
+	  $(PY) -m ilpadcorner.checks.signoff_errors build/signoff/ilpadcorner-kit/report.json; exit $$status
 
 # corners/kit.toml and corners/release.toml, from the kit's own Liberty folder
 kit-set: $(VENV)/stamp
@@ -114,10 +114,10 @@ release: $(VENV)/stamp
 	$(PY) -m ilpadcorner --build $(RELEASE_BUILD) signoff-config corners/release.toml signoff/ilpadcorner-release.toml --from-build
 	$(PY) -m ilpadcorner.release corners/release.toml signoff/ilpadcorner-release.toml --build $(RELEASE_BUILD) \
 	  --jobs $(RELEASE_JOBS); status=$$?; \
-	  $(PY) -m ilpadcorner.signoff_errors build/signoff/ilpadcorner-release/report.json; exit $$status
+	  $(PY) -m ilpadcorner.checks.signoff_errors build/signoff/ilpadcorner-release/report.json; exit $$status
 
 study-step: $(NETLIST)
-	$(PY) -m ilpadcorner.study $(CORNERS) typ_1p2V_3p3V --build $(BUILD)
+	$(PY) -m ilpadcorner.studies.step $(CORNERS) typ_1p2V_3p3V --build $(BUILD)
 
 # the load OpenSTA sees on a bidirectional pad at a board load of 1 pF
 report-load: $(LIBRARIES)
@@ -136,23 +136,23 @@ GRID_JOBS ?= 2
 grid-study: $(NETLIST)
 	for pass in $$(seq 1 $(GRID_PASSES)); do \
 	  $(MAKE) CORNERS=$(GRID_SET) $(foreach c,$(GRID_CORNERS),$(BUILD)/liberty/$(c)/ilpadcorner_$(c).lib) || exit 1; \
-	  $(PY) -m ilpadcorner.grid $(GRID_SET) --corners $(GRID_CORNERS) --pass $$pass --build $(BUILD) --jobs $(GRID_JOBS); \
+	  $(PY) -m ilpadcorner.studies.grid $(GRID_SET) --corners $(GRID_CORNERS) --pass $$pass --build $(BUILD) --jobs $(GRID_JOBS); \
 	  status=$$?; [ $$status -eq 0 ] && exit 0; [ $$status -eq 3 ] || exit 1; \
 	done; \
 	echo "grid-study: pass $(GRID_PASSES) still added points"; exit 1
 
 # the disable delay found a second way, from the driver's channel current under a pull
 disable-channel: $(NETLIST)
-	$(PY) -m ilpadcorner.channel $(CORNERS) sg13g2_IOPadTriOut16mA --slew 0.3 --load 10
-	$(PY) -m ilpadcorner.channel $(CORNERS) sg13g2_IOPadInOut30mA --slew 0.3 --load 10
+	$(PY) -m ilpadcorner.studies.channel $(CORNERS) sg13g2_IOPadTriOut16mA --slew 0.3 --load 10
+	$(PY) -m ilpadcorner.studies.channel $(CORNERS) sg13g2_IOPadInOut30mA --slew 0.3 --load 10
 
 # session speed four ways, and before against after; writes doc/performance.rst
 BENCH_BEFORE ?= e99805c
 bench: $(NETLIST)
-	$(PY) -m ilpadcorner.bench $(CORNERS) --before $(BENCH_BEFORE) --build $(BUILD)/bench
+	$(PY) -m ilpadcorner.studies.bench $(CORNERS) --before $(BENCH_BEFORE) --build $(BUILD)/bench
 
 substrate-study: $(VENV)/stamp
-	$(PY) -m ilpadcorner.substrate $(CORNERS) typ_1p2V_3p3V
+	$(PY) -m ilpadcorner.studies.substrate $(CORNERS) typ_1p2V_3p3V
 
 clean:
 	rm -rf $(BUILD)

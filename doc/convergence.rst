@@ -8,7 +8,7 @@ transition ``0.03 ns + 1.4 ns/pF * C + 0.025 * slew``, and a disable edge takes
 0.5 ns, the driver's turn-off (doc/method.rst). We halved the step until no
 delay or slew moved by more than 0.2 % from one halving to the next.
 
-The run was ``make study-step`` (``python -m ilpadcorner.study corners/ci.toml
+The run was ``make study-step`` (``python -m ilpadcorner.studies.step corners/ci.toml
 typ_1p2V_3p3V --jobs 2``) on 2026-12-20, at typ_1p2V_3p3V_25C, with the
 generated netlist of that day and the sessions of one circuit per pad. Each
 case is a session of one pad at one index pair, run with factors of 12.5, 25,

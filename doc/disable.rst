@@ -115,7 +115,7 @@ Second simulation
 
 signoff simulates no ``three_state_disable`` table, so the delay was found a
 second way at one point. ``make disable-channel`` (``python -m
-ilpadcorner.channel``) leaves the pad free with a 1 kOhm pull to the other
+ilpadcorner.studies.channel``) leaves the pad free with a 1 kOhm pull to the other
 rail and a 10 pF load, senses the channel current of the driver's clamp
 transistor with a 0 V source between the clamp and the pad, and measures from
 the 50 % crossing of ``c2p_en`` to that current falling through half its value

@@ -79,7 +79,7 @@ so in the kit's text it floats, and the operating point does not converge (the
 deck stops after gmin and source stepping fail). The generated netlist ties
 ``sub!`` to ``iovss``, the substrate's potential.
 
-``make substrate-study`` (``python -m ilpadcorner.substrate``) runs IOPadIn at
+``make substrate-study`` (``python -m ilpadcorner.studies.substrate``) runs IOPadIn at
 four index pairs with ``sub!`` on ``iovss``, as the kit leaves it, and on
 ``iovdd``, the far rail, as a second simulation of how much the choice matters.
 The run of 2026-12-20 gave:

@@ -64,7 +64,7 @@ landing. ``make -j6 signoff-kit`` builds the whole kit set outside CI, runs
 ``check-three-state`` and ``check-tools`` on it, then ``signoff run
 signoff/ilpadcorner-kit.toml`` whole, and prints the worst error of each pad
 and corner against signoff's own ngspice runs
-(``python -m ilpadcorner.signoff_errors``). ``make signoff-config`` writes
+(``python -m ilpadcorner.checks.signoff_errors``). ``make signoff-config`` writes
 that configuration from ``corners/kit.toml``. Only the corners with a committed
 sample get a ``[[rebuilt]]`` entry, and the configuration names the others.
 

@@ -10,7 +10,7 @@ grids (doc/method.rst), so the choice does not matter.
 Before the set was characterised, a study showed that every pad works at the weakest
 of these corners, ss at 1.08 V and 2.25 V, at -40 and at 125 C::
 
-    python -m ilpadcorner.works corners/release.toml slow_1p08V_2p25V
+    python -m ilpadcorner.studies.works corners/release.toml slow_1p08V_2p25V
 
 A pad works when each static state settles within 10 % of its rail as its function
 says, and when both edges of every arc class can be measured at the smallest and the

@@ -210,13 +210,13 @@ Grid study
 ----------
 
 The kit's grids are not always fine enough for the bound between points. ``make
-grid-study`` (``python -m ilpadcorner.grid``) simulates, for every pad and arc
+grid-study`` (``python -m ilpadcorner.studies.grid``) simulates, for every pad and arc
 class, the midpoint of every slew interval at every load and of every load
 interval at every slew, and compares all four tables there with the written
 library. Where a midpoint misses by more than 0.9 of the bound of 5 % or 2 ps,
 the bound less the largest gap between our grid values and signoff's
 grid-point runs (0.4 %), the midpoint joins the grid. The study runs at the
-kit set's fastest and slowest corners, which ``python -m ilpadcorner.grid
+kit set's fastest and slowest corners, which ``python -m ilpadcorner.studies.grid
 corners/kit.toml --extremes`` picks per arc class from the mean delay of the
 built libraries. On 2026-12-20 fast_1p65V_3p6V_m40C was the fastest and
 slow_1p08V_3p0V_125C the slowest for all four classes (output: 1.461 and

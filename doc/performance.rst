@@ -1,7 +1,7 @@
 Session speed
 =============
 
-This file is written by ``make bench`` (``python -m ilpadcorner.bench``); do not edit.
+This file is written by ``make bench`` (``python -m ilpadcorner.studies.bench``); do not edit.
 
 The run of 2026-12-20 timed the session of ``corners/ci.toml`` at typ_1p2V_3p3V,
 6 pads and 48 passes (load and slew index pairs), on 2 cores in one

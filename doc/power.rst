@@ -141,7 +141,7 @@ the smallest states.
 Results
 -------
 
-``make check-power`` on the ci set (``python -m ilpadcorner.check_power
+``make check-power`` on the ci set (``python -m ilpadcorner.checks.power
 corners/ci.toml --build build``) first ran on 2026-12-20 against the libraries
 built earlier that day and took 178 s on one core. It ran again on the libraries
 rebuilt the same day with the input slew 2.95 ns added to the grid (doc/method.rst),

@@ -142,7 +142,7 @@ wrote nothing.
 Worst error per pad and corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Written by ``python -m ilpadcorner.signoff_errors
+Written by ``python -m ilpadcorner.checks.signoff_errors
 build/signoff/ilpadcorner-release/report.json --csv`` from the run above. Each cell
 is the error of largest magnitude, as a share of ngspice's figure and in ps, at a
 grid point and between points.

@@ -50,7 +50,7 @@ not positive (for the logarithm) all fail.
 Second simulation at the held-out temperature
 ---------------------------------------------
 
-``python -m ilpadcorner.heldout corners/lowio.toml slow_1p08V_2p25V_55C
+``python -m ilpadcorner.studies.heldout corners/lowio.toml slow_1p08V_2p25V_55C
 sg13g2_IOPadIn`` runs our own deck for one pad at the held-out temperature itself,
 through the same measurement code, and compares every entry with the interpolated
 library. On the build of 2026-12-20 (sweep -40, 25, 85 and 125 C, nodes 25, 85 and

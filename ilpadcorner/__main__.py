@@ -87,19 +87,19 @@ def main(argv=None):
         for name, text in plan.files().items():
             (out / name).write_text(text)
     elif args.command == "liberty":
-        from . import liberty
+        from .views import liberty
 
         liberty.write_cell(corners.load(args.corner_set), args.corner, args.pad, build, args.out)
     elif args.command == "rebuild":
-        from . import liberty
+        from .views import liberty
 
         liberty.rebuild(corners.load(args.corner_set), args.corner, args.pad, build)
     elif args.command == "merge":
-        from . import liberty
+        from .views import liberty
 
         liberty.merge(corners.load(args.corner_set), args.corner, args.cells, args.out)
     elif args.command == "signoff-config":
-        from . import signoff_config
+        from .views import signoff_config
 
         text = signoff_config.generate(
             corners.load(args.corner_set),
@@ -110,7 +110,7 @@ def main(argv=None):
         )
         Path(args.out).write_text(text)
     elif args.command == "check-kit":
-        from . import check_kit
+        from .checks import kit as check_kit
 
         return check_kit.main(corners.load(args.corner_set), build, args.report)
     elif args.command == "check-pending":

@@ -1,6 +1,6 @@
 import pytest
 
-from ilpadcorner.bench import BenchError, compare, figures, kind_of, same_rule
+from ilpadcorner.studies.bench import BenchError, compare, figures, kind_of, same_rule
 
 LIBRARY = """library (x) {{
   cell (c) {{

@@ -1,6 +1,6 @@
 import pytest
 
-from ilpadcorner.channel import ChannelError, sensed_subckt
+from ilpadcorner.studies.channel import ChannelError, sensed_subckt
 
 PAD = "sg13g2_IOPadTriOut16mA"
 

@@ -2,8 +2,10 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from ilpadcorner import channel, check_disable, corners
-from ilpadcorner.check_disable import CheckError, allowed_ps, arc_tables, draw, judge, rows
+from ilpadcorner import corners
+from ilpadcorner.studies import channel
+from ilpadcorner.checks import disable as check_disable
+from ilpadcorner.checks.disable import CheckError, allowed_ps, arc_tables, draw, judge, rows
 from ilpadcorner.tables import Table
 
 PAD = "sg13g2_IOPadTriOut16mA"

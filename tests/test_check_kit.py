@@ -1,8 +1,8 @@
 import pytest
 
 from conftest import ROOT
-from ilpadcorner import check_kit
-from ilpadcorner.check_kit import CheckError, compare, gate, worst
+from ilpadcorner.checks import kit as check_kit
+from ilpadcorner.checks.kit import CheckError, compare, gate, worst
 
 SAMPLE = ROOT / "liberty" / "typ_1p2V_3p3V_25C" / "ilpadcorner_typ_1p2V_3p3V_25C.lib"
 

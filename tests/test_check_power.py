@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from ilpadcorner import check_power, corners
-from ilpadcorner.check_disable import CheckError
-from ilpadcorner.check_power import (
+from ilpadcorner import corners
+from ilpadcorner.checks import power as check_power
+from ilpadcorner.checks.disable import CheckError
+from ilpadcorner.checks.power import (
     BOUND_PJ,
     BOUND_PW,
     draw_points,
@@ -200,7 +201,7 @@ def test_a_pad_outside_the_set_or_none_fails(tmp_path, capsys):
 @pytest.fixture(scope="module")
 def direct(tmp_path_factory, netlist_text):
     """Energies and leakage of direct runs at grid points of the typical sample."""
-    from ilpadcorner.check_power import direct_figures, direct_runs
+    from ilpadcorner.checks.power import direct_figures, direct_runs
     from ilpadcorner.kit import Kit, supply_header
 
     folder = tmp_path_factory.mktemp("direct")

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import ROOT
-from ilpadcorner.check_three_state import CheckError, evaluate, judge, states, views
+from ilpadcorner.checks.three_state import CheckError, evaluate, judge, states, views
 
 SAMPLE = ROOT / "liberty" / "typ_1p2V_3p3V_25C" / "ilpadcorner_typ_1p2V_3p3V_25C.lib"
 SWING = {"pad": 3.3, "p2c": 1.2}

@@ -1,6 +1,6 @@
 import pytest
 
-from ilpadcorner.check_tools import ToolCheckError, check, design, judge
+from ilpadcorner.checks.tools import ToolCheckError, check, design, judge
 
 PADS = ["sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA"]
 CLEAN = """

@@ -1,7 +1,7 @@
 import pytest
 
 from ilpadcorner import grids
-from ilpadcorner.grid import INTERPOLATION_SHARE, additions, midpoints, misses, study_points
+from ilpadcorner.studies.grid import INTERPOLATION_SHARE, additions, midpoints, misses, study_points
 from ilpadcorner.grids import GridError
 
 
@@ -66,7 +66,7 @@ def test_garbled_or_unknown_grid_file_fails(tmp_path):
 
 
 def test_points_added_before_stay(tmp_path):
-    from ilpadcorner.grid import write
+    from ilpadcorner.studies.grid import write
 
     (tmp_path / "pad.toml").write_text("[input]\nslews = [0.9]\nloads = []\n")
     write("pad", {"input": (([1.8], []), {"typ": 0.95}, 10)}, 1, "test", tmp_path)
@@ -74,7 +74,7 @@ def test_points_added_before_stay(tmp_path):
 
 
 def test_a_point_one_pad_side_arc_needs_joins_them_all(tmp_path):
-    from ilpadcorner.grid import write
+    from ilpadcorner.studies.grid import write
 
     result = {
         "output": (([], []), {"typ": 0.1}, 10),
@@ -89,7 +89,7 @@ def test_a_point_one_pad_side_arc_needs_joins_them_all(tmp_path):
 
 
 def test_corners_add_their_points_together_and_keep_their_own_worst():
-    from ilpadcorner.grid import merge
+    from ilpadcorner.studies.grid import merge
 
     fast = {"output": (([0.05], []), 0.95, 10), "input": (([], []), 0.2, 10)}
     slow = {"output": (([1.8], [1.5]), 1.4, 10), "input": (([], []), 0.3, 10)}
@@ -100,7 +100,7 @@ def test_corners_add_their_points_together_and_keep_their_own_worst():
 
 
 def test_the_grid_file_names_the_pass_and_each_corners_worst(tmp_path):
-    from ilpadcorner.grid import write
+    from ilpadcorner.studies.grid import write
 
     write("pad", {"input": (([], []), {"fast": 0.2, "slow": 0.31}, 20)}, 2, "test", tmp_path)
     text = (tmp_path / "pad.toml").read_text()
@@ -109,7 +109,7 @@ def test_the_grid_file_names_the_pass_and_each_corners_worst(tmp_path):
 
 
 def test_extreme_corners_in_either_order():
-    from ilpadcorner.grid import pick_extremes
+    from ilpadcorner.studies.grid import pick_extremes
 
     for means in ({"fast": 1.0, "typ": 2.0, "slow": 3.5}, {"slow": 3.5, "typ": 2.0, "fast": 1.0}):
         fastest, slowest, _ = pick_extremes({"output": means})["output"]
@@ -117,8 +117,8 @@ def test_extreme_corners_in_either_order():
 
 
 def test_extremes_of_a_missing_library_fail(tmp_path):
-    from ilpadcorner.check_kit import CheckError
-    from ilpadcorner.grid import extremes
+    from ilpadcorner.checks.kit import CheckError
+    from ilpadcorner.studies.grid import extremes
 
     with pytest.raises(CheckError, match="is missing"):
         extremes({"typ": tmp_path / "none.lib"})
@@ -126,7 +126,7 @@ def test_extremes_of_a_missing_library_fail(tmp_path):
 
 def test_the_slow_sample_is_slower_than_the_typical_one_in_every_arc_class():
     from conftest import ROOT
-    from ilpadcorner.grid import extremes
+    from ilpadcorner.studies.grid import extremes
 
     libraries = {corner: ROOT / "liberty" / corner / f"ilpadcorner_{corner}.lib" for corner in ("typ_1p2V_3p3V_25C", "slow_1p08V_3p0V_125C")}
     found = extremes(libraries)
@@ -136,7 +136,7 @@ def test_the_slow_sample_is_slower_than_the_typical_one_in_every_arc_class():
 
 
 def test_arcs_that_a_study_did_not_reach_keep_their_points(tmp_path):
-    from ilpadcorner.grid import write
+    from ilpadcorner.studies.grid import write
 
     (tmp_path / "pad.toml").write_text("[output]\nslews = [0.4]\nloads = []\n[input]\nslews = [0.9]\nloads = []\n")
     write("pad", {"input": (([0.9, 2.95], []), {"slow": 0.76}, 20)}, 2, "test", tmp_path, studied="inpad")

@@ -2,7 +2,8 @@ import subprocess
 import tomllib
 
 from conftest import ROOT
-from ilpadcorner import corners, signoff_config
+from ilpadcorner import corners
+from ilpadcorner.views import signoff_config
 from ilpadcorner.corners import SupplyCorner
 
 

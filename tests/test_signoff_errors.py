@@ -3,7 +3,7 @@ import json
 import pytest
 
 from conftest import CASES
-from ilpadcorner.signoff_errors import ReportError, main, read, worst_errors
+from ilpadcorner.checks.signoff_errors import ReportError, main, read, worst_errors
 
 
 def test_worst_error_per_pad_and_corner_keeps_its_sign():
@@ -43,7 +43,7 @@ def test_missing_or_garbled_reports_fail(tmp_path, capsys):
 
 
 def test_the_doc_table_holds_every_pad_and_corner():
-    from ilpadcorner.signoff_errors import rst_table
+    from ilpadcorner.checks.signoff_errors import rst_table
 
     _, items = read(CASES / "signoff_report.json")
     text = rst_table(worst_errors(items))
@@ -52,7 +52,7 @@ def test_the_doc_table_holds_every_pad_and_corner():
 
 
 def test_the_long_table_holds_one_line_a_pad_and_corner():
-    from ilpadcorner.signoff_errors import csv_table
+    from ilpadcorner.checks.signoff_errors import csv_table
 
     _, items = read(CASES / "signoff_report.json")
     found = worst_errors(items)

@@ -115,7 +115,7 @@ def test_a_held_out_temperature_that_was_simulated_fails(monkeypatch):
 
 
 def test_the_held_out_study_compares_every_entry():
-    from ilpadcorner.heldout import compare
+    from ilpadcorner.studies.heldout import compare
 
     interpolated, direct = fake_pad(55.0), fake_pad(55.0)
     direct.arc("input").tables["cell_rise"].values[1, 2] *= 1.02

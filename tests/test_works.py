@@ -1,6 +1,6 @@
 import pytest
 
-from ilpadcorner.works import StudyError, expected_levels, judge_levels, literals
+from ilpadcorner.studies.works import StudyError, expected_levels, judge_levels, literals
 
 
 def test_a_state_reads_as_its_literals():

@@ -5,9 +5,9 @@ import sys
 
 import numpy as np
 
-from . import characterise, corners, session
-from .kit import Kit, supply_header
-from .liberty import find_corner
+from .. import characterise, corners, session
+from ..kit import Kit, supply_header
+from ..views.liberty import find_corner
 
 
 UNITS = {"time": "ns", "energy": "pJ", "capacitance": "pF", "leakage": "pW"}
@@ -53,7 +53,7 @@ def _entries(name, ours, theirs, unit):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ilpadcorner.heldout")
+    parser = argparse.ArgumentParser(prog="ilpadcorner.studies.heldout")
     parser.add_argument("corner_set")
     parser.add_argument("corner", help="a held-out operating corner of the set")
     parser.add_argument("pad")

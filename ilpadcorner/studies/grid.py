@@ -6,11 +6,11 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import date
 from pathlib import Path
 
-from . import corners
-from .check_disable import GROUP, allowed_ps, arc_tables, direct_runs, simulated
-from .grids import FOLDER, added, grid
-from .kit import Kit, supply_header
-from .pads import PADS
+from .. import corners
+from ..checks.disable import GROUP, allowed_ps, arc_tables, direct_runs, simulated
+from ..grids import FOLDER, added, grid
+from ..kit import Kit, supply_header
+from ..pads import PADS
 
 PAD_SIDE = ("output", "enable", "disable")
 
@@ -72,7 +72,7 @@ def study_pad(corner_set, supply, temp, pad, header, library, build):
 def extremes(libraries):
     """Per arc class, the corners of least and greatest mean delay over every pad's
     cell_rise and cell_fall entries; libraries maps corner to its Liberty file."""
-    from .check_kit import ARC_CLASS, _read, _tables
+    from ..checks.kit import ARC_CLASS, _read, _tables
 
     means = {}
     for corner, path in libraries.items():
@@ -148,7 +148,7 @@ ADDED = 3
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ilpadcorner.grid")
+    parser = argparse.ArgumentParser(prog="ilpadcorner.studies.grid")
     parser.add_argument("corner_set")
     parser.add_argument("--corners", nargs="+", required=True, help="operating corners of the set to study")
     parser.add_argument("--pass", dest="pass_number", type=int, default=1)
@@ -181,7 +181,7 @@ def main(argv=None):
         for number, ((pad, corner), future) in enumerate(futures.items(), 1):
             results.setdefault(pad, {})[corner] = future.result()
             print(f"pass {args.pass_number}: {number} of {len(futures)} studied ({pad} at {corner})", flush=True)
-    source = f"python -m ilpadcorner.grid {args.corner_set} --corners {' '.join(args.corners)}"
+    source = f"python -m ilpadcorner.studies.grid {args.corner_set} --corners {' '.join(args.corners)}"
     grew = False
     if args.receiver_pads:
         source += " --receiver-pads " + " ".join(args.receiver_pads)

@@ -8,10 +8,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import corners, spice
-from .decks import Thresholds, pwl
-from .kit import Kit, supply_header
-from .netlist import generate
+from .. import corners, spice
+from ..decks import Thresholds, pwl
+from ..kit import Kit, supply_header
+from ..netlist import generate
 
 PULL_OHM = 1e3
 EDGE_START_NS = 0.1
@@ -136,7 +136,7 @@ def run(pad, supply, temp, slew, load, corner_set):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ilpadcorner.channel")
+    parser = argparse.ArgumentParser(prog="ilpadcorner.studies.channel")
     parser.add_argument("corner_set")
     parser.add_argument("pad")
     parser.add_argument("--slew", type=float, default=0.3)

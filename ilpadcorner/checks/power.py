@@ -8,12 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, corners, measure, spice
-from .check_disable import GROUP, SEED, CheckError, direct_runs, draw
-from .grids import grid
-from .kit import Kit, read_library, supply_header
-from .pads import ARC_PINS, PADS
-from .tables import TableError, from_group
+from .. import characterise, corners, measure, spice
+from ..checks.disable import GROUP, SEED, CheckError, direct_runs, draw
+from ..grids import grid
+from ..kit import Kit, read_library, supply_header
+from ..pads import ARC_PINS, PADS
+from ..tables import TableError, from_group
 
 # one bound for every energy entry and one for every leakage figure; doc/power.rst gives
 # the measurements that set them
@@ -249,7 +249,7 @@ def check_corner(corner_set, supply, temp, points, build):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ilpadcorner.check_power")
+    parser = argparse.ArgumentParser(prog="ilpadcorner.checks.power")
     parser.add_argument("corner_set")
     parser.add_argument("--build", default="build")
     parser.add_argument("--pads", default=None, help="pads, separated by commas; default every pad of the set")

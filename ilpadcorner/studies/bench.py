@@ -14,12 +14,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, decks, spice
-from .kit import Kit, read_library, supply_header
-from .session import instances, run_plan
-from .tables import from_group
+from .. import corners, decks, spice
+from ..kit import Kit, read_library, supply_header
+from ..session import instances, run_plan
+from ..tables import from_group
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 DOC = ROOT / "doc" / "performance.rst"
 # arcs whose definition changed with the per-pad circuits, so before and after are not
 # compared: the disable arcs, and the c2p_en fall capacitance, taken on their edges
@@ -215,7 +215,7 @@ def write_doc(result, ref, corner_set, supply, cores):
         "Session speed",
         "=============",
         "",
-        "This file is written by ``make bench`` (``python -m ilpadcorner.bench``); do not edit.",
+        "This file is written by ``make bench`` (``python -m ilpadcorner.studies.bench``); do not edit.",
         "",
         f"The run of {date.today().isoformat()} timed the session of ``{corner_set.path}`` at {supply.name},",
         f"{len(corner_set.pads)} pads and {count} passes (load and slew index pairs), on {cores} cores in one",
@@ -262,7 +262,7 @@ def write_doc(result, ref, corner_set, supply, cores):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ilpadcorner.bench")
+    parser = argparse.ArgumentParser(prog="ilpadcorner.studies.bench")
     parser.add_argument("corner_set")
     parser.add_argument("--before", required=True, help="the commit whose session is (b)")
     parser.add_argument("--build", default="build/bench")
@@ -314,7 +314,7 @@ def main(argv=None):
 
 
 def generate_netlist(folder):
-    from .netlist import generate
+    from ..netlist import generate
 
     path = folder / "sg13g2_io_ilpadcorner.spi"
     path.write_text(generate(Kit()))

@@ -10,10 +10,10 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import characterise, corners, decks, measure, spice
-from .kit import Kit, supply_header
-from .pads import PADS
-from .session import instances, make_record, run_plan
+from .. import characterise, corners, decks, measure, spice
+from ..kit import Kit, supply_header
+from ..pads import PADS
+from ..session import instances, make_record, run_plan
 
 # a static level must lie within this share of its rail
 RAIL_SHARE = 0.1
@@ -128,7 +128,7 @@ def study(corner_set, supply_name, temps, pads, build):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ilpadcorner.works")
+    parser = argparse.ArgumentParser(prog="ilpadcorner.studies.works")
     parser.add_argument("corner_set")
     parser.add_argument("supply")
     parser.add_argument("--temperatures", default="-40,125", help="separated by commas")

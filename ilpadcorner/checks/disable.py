@@ -12,12 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, decks, measure, spice
-from .grids import grid
-from .kit import Kit, read_library, supply_header
-from .pads import ARC_PINS, PADS
-from .session import instances, run_plan
-from .tables import TableError, from_group
+from .. import corners, decks, measure, spice
+from ..grids import grid
+from ..kit import Kit, read_library, supply_header
+from ..pads import ARC_PINS, PADS
+from ..session import instances, run_plan
+from ..tables import TableError, from_group
 
 # the specification's bound for unseen points
 BOUND_PCT = 5.0
@@ -169,7 +169,7 @@ def direct_runs(corner_set, supply, temp, points, build, steps_per_transition=No
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ilpadcorner.check_disable")
+    parser = argparse.ArgumentParser(prog="ilpadcorner.checks.disable")
     parser.add_argument("corner_set")
     parser.add_argument("--build", default="build")
     parser.add_argument("--arcs", default="disable", help="arc classes, separated by commas")

@@ -2,10 +2,10 @@
 
 from pathlib import Path
 
-from . import characterise, grids
-from .corners import CornerError
-from .kit import HEADER_KEYS, Kit, supply_header
-from .pads import PADS
+from .. import characterise, grids
+from ..corners import CornerError
+from ..kit import HEADER_KEYS, Kit, supply_header
+from ..pads import PADS
 
 TIMING_TYPE = {
     "output": "combinational",
@@ -20,7 +20,7 @@ TIMING_SENSE = {
     "input": "positive_unate",
 }
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-GENERATOR = "ilpadcorner.liberty"
+GENERATOR = "ilpadcorner.views.liberty"
 
 
 def number(value):
@@ -267,7 +267,7 @@ def merge(corner_set, corner, cells, out):
 def rebuild(corner_set, corner, pad, build):
     """One pad at one swept corner, from a session of that pad and temperature alone, and
     the corner's library merged again from its cells."""
-    from . import session
+    from .. import session
 
     supply, temp = find_corner(corner_set, corner)
     if temp in supply.held_out:

@@ -5,9 +5,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import corners, decks, measure, netlist, spice
-from .kit import Kit, supply_header
-from .session import instances, run_plan
+from .. import corners, decks, measure, netlist, spice
+from ..kit import Kit, supply_header
+from ..session import instances, run_plan
 
 PAD = "sg13g2_IOPadIn"
 # our choice, the kit's own text (a node of its own in each resistor), and the far rail
@@ -40,7 +40,7 @@ def run(corner_set, supply_name, substrate, points=POINTS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ilpadcorner.substrate")
+    parser = argparse.ArgumentParser(prog="ilpadcorner.studies.substrate")
     parser.add_argument("corner_set")
     parser.add_argument("supply")
     args = parser.parse_args(argv)

@@ -6,10 +6,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import corners, decks, spice
-from .kit import Kit, supply_header
-from .pads import PADS
-from .session import instances, run_plan
+from .. import corners, decks, spice
+from ..kit import Kit, supply_header
+from ..pads import PADS
+from ..session import instances, run_plan
 
 FACTORS = (None, 12.5, 25, 50, 100, 200)
 # (pad, load index, slew index), -1 for the last: lightest and heaviest loads, fastest and slowest input
@@ -61,7 +61,7 @@ def run_one(corner_set, supply, pad, point, factor, build):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ilpadcorner.study")
+    parser = argparse.ArgumentParser(prog="ilpadcorner.studies.step")
     parser.add_argument("corner_set")
     parser.add_argument("supply")
     parser.add_argument("--build", default="build")

@@ -7,9 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import corners
-from .kit import Kit
-from .pads import PADS
+from .. import corners
+from ..kit import Kit
+from ..pads import PADS
 
 STDCELL = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 GATES = ("&", "|", "^", "~&", "~|", "~^")

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .kit import Kit, KitError, read_library
-from .tables import from_group
+from ..kit import Kit, KitError, read_library
+from ..tables import from_group
 
 # the specification's bound for plain (not extracted) netlists
 MEDIAN_BOUND_PCT = 25.0

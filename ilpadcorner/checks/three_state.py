@@ -15,9 +15,9 @@ from pathlib import Path
 import sympy
 from liberty.types import parse_boolean_function
 
-from . import corners, spice
-from .kit import Kit, read_library
-from .pads import PADS
+from .. import corners, spice
+from ..kit import Kit, read_library
+from ..pads import PADS
 
 # outputs must settle within this share of their swing from a rail
 RAIL_SHARE = 0.1
@@ -121,7 +121,7 @@ def simulate(pad, supply, temp, pull_ohm):
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         shutil.copy(kit.spiceinit, folder / ".spiceinit")
-        from .netlist import generate
+        from ..netlist import generate
 
         (folder / "pads.spi").write_text(generate(kit))
         (folder / "states.sp").write_text("\n".join(lines + control) + "\n")
@@ -156,7 +156,7 @@ def check(pad, library, supply, temp):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ilpadcorner.check_three_state")
+    parser = argparse.ArgumentParser(prog="ilpadcorner.checks.three_state")
     parser.add_argument("corner_set")
     parser.add_argument("--build", default="build")
     args = parser.parse_args(argv)

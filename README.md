@@ -58,8 +58,8 @@ Our own checks cover what signoff does not judge:
 | `make disable-channel` | the disable delay found a second way, from the driver's channel current under a 1 kOhm pull (doc/disable.rst) |
 | `make bench` | session time four ways and before against after, written to doc/performance.rst |
 | `make substrate-study` | how much the node of the protection resistor's `sub!` moves the input delay (doc/input.rst) |
-| `python -m ilpadcorner.works SET SUPPLY` | whether every pad works at a supply corner: static levels and both edges of every arc at the grid's extremes (doc/low_supply.rst) |
-| `python -m ilpadcorner.heldout SET CORNER PAD` | a held-out corner's interpolated figures against a direct session of our deck at that temperature (doc/temperature.rst) |
+| `python -m ilpadcorner.studies.works SET SUPPLY` | whether every pad works at a supply corner: static levels and both edges of every arc at the grid's extremes (doc/low_supply.rst) |
+| `python -m ilpadcorner.studies.heldout SET CORNER PAD` | a held-out corner's interpolated figures against a direct session of our deck at that temperature (doc/temperature.rst) |
 
 ## Continuous integration
 
@@ -69,7 +69,10 @@ Our own checks cover what signoff does not judge:
 
 | path | contents |
 |---|---|
-| `ilpadcorner/` | the Python package: kit reading, corners, decks, sessions, measurement, tables, Liberty writer, checks |
+| `ilpadcorner/` | the characterisation core: kit reading, corners, decks, sessions, measurement, tables, temperature interpolation, the pending list |
+| `ilpadcorner/views/` | writers of what the integrators and signoff read: Liberty, signoff's configuration |
+| `ilpadcorner/checks/` | our own checks against direct ngspice runs, the kit's tables and the tools |
+| `ilpadcorner/studies/` | studies that set the method: step, grid, substrate, works, held-out corners, bench, channel |
 | `ilpadcorner/decks/` | SPICE deck templates |
 | `corners/` | corner sets |
 | `signoff/` | `ilpadcorner.toml`, `ilpadcorner-lowio.toml`, `ilpadcorner-kit.toml` and `ilpadcorner-release.toml` (generated) and `pending` |
