@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .pads import PADS
+from .pads import ARC_PINS, PADS
 from .temperature import InterpolationError, check_held_out
 
 # kit sections selected by each process
@@ -67,6 +67,17 @@ class Fault:
 
 
 @dataclass
+class Views:
+    """The triad set of the Verilog and SDF views, and the reference point of each arc class:
+    input slew in ns and pad-side load in pF (None for the disable arc, whose held pad
+    never charges its load)."""
+
+    triad: list
+    typical: str
+    reference: dict
+
+
+@dataclass
 class CornerSet:
     path: Path
     name: str
@@ -74,6 +85,7 @@ class CornerSet:
     supplies: list
     kit_header: str
     faults: list = field(default_factory=list)
+    views: Views = None
 
     def supply(self, name):
         for supply in self.supplies:
@@ -141,6 +153,8 @@ def load(path):
     corner_set = CornerSet(path, path.stem, list(pads), supplies, header)
 
     swept = [supply.operating(temp) for supply, temp in corner_set.operating_corners()]
+    if "views" in data:
+        corner_set.views = load_views(path, data["views"], [supply.operating(temp) for supply, temp in corner_set.every_corner()])
     for entry in data.get("fault", []):
         keys = {"name", "patch", "corner", "pad"}
         if set(entry) != keys:
@@ -155,3 +169,32 @@ def load(path):
     if len(set(names)) != len(names):
         raise CornerError(f"corner set {path}: fault names repeat: {names}")
     return corner_set
+
+
+def load_views(path, data, corners):
+    if set(data) != {"triad", "typical", "reference"}:
+        raise CornerError(f"corner set {path}: [views] needs exactly triad, typical and reference, and has {sorted(data)}")
+    triad, typical = list(data["triad"]), data["typical"]
+    if len(triad) != 3 or len(set(triad)) != 3:
+        raise CornerError(f"corner set {path}: the triad set needs three different corners, and has {triad}")
+    for corner in triad:
+        if corner not in corners:
+            raise CornerError(f"corner set {path}: triad corner {corner} is not a corner of the set")
+    if typical not in triad:
+        raise CornerError(f"corner set {path}: the typical corner {typical} is not in the triad set")
+    reference = {}
+    for arc in ARC_PINS:
+        point = data["reference"].get(arc)
+        if point is None:
+            raise CornerError(f"corner set {path}: [views.reference] has no {arc} point")
+        keys = {"slew"} if arc == "disable" else {"slew", "load"}
+        if set(point) != keys:
+            raise CornerError(f"corner set {path}: the {arc} reference point needs exactly {sorted(keys)}, and has {sorted(point)}")
+        slew, load = float(point["slew"]), (float(point["load"]) if "load" in point else None)
+        if slew <= 0 or (load is not None and load <= 0):
+            raise CornerError(f"corner set {path}: the {arc} reference point is not positive")
+        reference[arc] = (slew, load)
+    extra = set(data["reference"]) - set(ARC_PINS)
+    if extra:
+        raise CornerError(f"corner set {path}: [views.reference] names {sorted(extra)}, which are no arc classes")
+    return Views(triad, typical, reference)

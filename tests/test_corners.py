@@ -14,7 +14,13 @@ def test_corner_names_follow_the_kit():
 def test_default_set_reads():
     corner_set = corners.load(ROOT / "corners" / "ci.toml")
     assert corner_set.kit_header == "typ_1p2V_3p3V_25C"
-    assert [s.operating(t) for s, t in corner_set.operating_corners()] == ["typ_1p2V_3p3V_25C", "slow_1p08V_3p0V_125C"]
+    assert [s.operating(t) for s, t in corner_set.operating_corners()] == [
+        "typ_1p2V_3p3V_25C",
+        "slow_1p08V_3p0V_125C",
+        "fast_1p32V_3p6V_m40C",
+    ]
+    assert corner_set.views.typical == "typ_1p2V_3p3V_25C"
+    assert corner_set.views.reference["disable"][1] is None
 
 
 @pytest.mark.parametrize(
@@ -98,3 +104,59 @@ def test_the_second_ci_set_is_hot_and_low_in_io_supply():
     arcs = {arc for pad in corner_set.pads for arc in corners.PADS[pad].arcs}
     assert arcs == {"output", "enable", "disable", "input"}
     assert {fault.name for fault in corner_set.faults} == {"hot-corner-temperature", "low-supply-iovdd"}
+
+
+VIEWS_SET = """pads = ["sg13g2_IOPadOut4mA"]
+kit_header = "typ_1p2V_3p3V_25C"
+[[supply]]
+process = "tt"
+vdd = 1.2
+iovdd = 3.3
+temperatures = [-40, 25, 125]
+[views]
+triad = TRIAD
+typical = "typ_1p2V_3p3V_25C"
+[views.reference]
+output = {slew = 0.1, load = 4.0}
+enable = {slew = 0.1, load = 4.0}
+disable = DISABLE
+input = {slew = 0.24, load = 0.048}
+"""
+TRIAD = '["typ_1p2V_3p3V_m40C", "typ_1p2V_3p3V_25C", "typ_1p2V_3p3V_125C"]'
+
+
+def test_a_views_section_reads(tmp_path):
+    path = tmp_path / "set.toml"
+    path.write_text(VIEWS_SET.replace("TRIAD", TRIAD).replace("DISABLE", "{slew = 0.1}"))
+    views = corners.load(path).views
+    assert views.triad == ["typ_1p2V_3p3V_m40C", "typ_1p2V_3p3V_25C", "typ_1p2V_3p3V_125C"]
+    assert views.reference == {"output": (0.1, 4.0), "enable": (0.1, 4.0), "disable": (0.1, None), "input": (0.24, 0.048)}
+
+
+@pytest.mark.parametrize(
+    "triad, disable, message",
+    [
+        ('["typ_1p2V_3p3V_m40C", "typ_1p2V_3p3V_25C"]', "{slew = 0.1}", "three different corners"),
+        ('["typ_1p2V_3p3V_25C", "typ_1p2V_3p3V_25C", "typ_1p2V_3p3V_125C"]', "{slew = 0.1}", "three different corners"),
+        ('["typ_1p2V_3p3V_m40C", "typ_1p2V_3p3V_25C", "typ_1p2V_3p3V_85C"]', "{slew = 0.1}", "not a corner of the set"),
+        ('["typ_1p2V_3p3V_m40C", "typ_1p2V_3p3V_125C", "nokit_1p2V_3p3V_25C"]', "{slew = 0.1}", "not a corner of the set"),
+        (TRIAD, "{slew = 0.1, load = 1.0}", "disable reference point needs exactly"),
+        (TRIAD, "{slew = 0.0}", "not positive"),
+    ],
+)
+def test_bad_views_fail(tmp_path, triad, disable, message):
+    path = tmp_path / "set.toml"
+    path.write_text(VIEWS_SET.replace("TRIAD", triad).replace("DISABLE", disable))
+    with pytest.raises(CornerError, match=message):
+        corners.load(path)
+
+
+def test_views_without_a_reference_point_or_the_typical_corner_fail(tmp_path):
+    path = tmp_path / "set.toml"
+    text = VIEWS_SET.replace("TRIAD", TRIAD).replace("DISABLE", "{slew = 0.1}")
+    path.write_text(text.replace("input = {slew = 0.24, load = 0.048}\n", ""))
+    with pytest.raises(CornerError, match="has no input point"):
+        corners.load(path)
+    path.write_text(text.replace('typical = "typ_1p2V_3p3V_25C"', 'typical = "typ_1p2V_3p3V_85C"'))
+    with pytest.raises(CornerError, match="not in the triad set"):
+        corners.load(path)
