@@ -6,7 +6,10 @@ PYTHON_BASE ?= $(firstword $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 NETLIST := $(BUILD)/netlist/sg13g2_io_ilpadcorner.spi
-PACKAGE := $(wildcard ilpadcorner/*.py ilpadcorner/*/*.py ilpadcorner/decks/*.sp grids/*.toml)
+# what the sessions and the Liberty writer read; the other views and the checks have their own
+PACKAGE := $(wildcard ilpadcorner/*.py ilpadcorner/decks/*.sp grids/*.toml) ilpadcorner/views/liberty.py
+FITTER := ilpadcorner/views/fit.py $(wildcard ilpadcorner/decks/outcap*.sp)
+WRITER := ilpadcorner/views/verilog.py ilpadcorner/views/triads.py
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -21,7 +24,7 @@ BIDIRECTIONAL = $(subst $(space),$(comma),$(filter sg13g2_IOPadInOut%,$(PADS)))
 SET := $(basename $(notdir $(CORNERS)))
 SETMK := $(BUILD)/$(SET).mk
 
-.PHONY: all ci-libraries test kit-set release signoff-kit check-kit check-tools check-disable check-bidirectional check-three-state check-power check-pending report-load grid-study report-disable-slew disable-channel bench substrate-study sample signoff-config signoff study-step clean FORCE
+.PHONY: all ci-libraries test kit-set release signoff-kit check-kit check-tools check-disable check-bidirectional check-three-state check-power check-pending check-views check-playback fit fit-report verilog sample verilog-sample report-load grid-study report-disable-slew disable-channel bench substrate-study signoff-config signoff study-step clean FORCE
 .DELETE_ON_ERROR:
 
 all: libraries
@@ -80,10 +83,32 @@ check-tools: $(LIBRARIES)
 check-pending: $(VENV)/stamp
 	$(PY) -m ilpadcorner check-pending signoff/pending
 
+# views of the set's triad corners: the prop-ramp fit of each corner, then one Verilog
+# model per pad with min:typ:max specify delays
+fit: $(FITS)
+	@test -n "$(FITS)" || { echo "$(CORNERS) has no [views] section, so nothing is fitted"; exit 1; }
+
+fit-report: $(FITS)
+	$(PY) -m ilpadcorner.views.fit $(CORNERS) --report --build $(BUILD)
+
+verilog: $(VERILOG)
+	@test -n "$(VERILOG)" || { echo "$(CORNERS) has no [views] section, so no Verilog is written"; exit 1; }
+
+# reads the models that make verilog wrote, and rebuilds nothing, so that a planted
+# fault's copy checks exactly what its build step wrote
+check-views: $(VENV)/stamp
+	$(PY) -m ilpadcorner.checks.views $(CORNERS) --build $(BUILD)
+
+check-playback: $(VERILOG)
+	$(PY) -m ilpadcorner.checks.playback $(CORNERS) --build $(BUILD) --jobs $(CHECK_JOBS)
+
 # committed samples that signoff's [[rebuilt]] compares with a fresh build
 sample: $(LIBRARIES)
 	for lib in $(LIBRARIES); do corner=$$(basename $$(dirname $$lib)); \
 	  mkdir -p liberty/$$corner && cp $$lib liberty/$$corner/; done
+
+verilog-sample: $(VERILOG)
+	mkdir -p verilog && cp $(VERILOG) verilog/
 
 signoff-config: $(VENV)/stamp
 	$(PY) -m ilpadcorner signoff-config corners/ci.toml signoff/ilpadcorner.toml

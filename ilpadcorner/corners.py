@@ -67,6 +67,16 @@ class Fault:
 
 
 @dataclass
+class ViewFault:
+    """A planted fault of the Verilog writer: its patch, and what make check-views prints
+    when it catches it."""
+
+    name: str
+    patch: str
+    says: str
+
+
+@dataclass
 class Views:
     """The triad set of the Verilog and SDF views, and the reference point of each arc class:
     input slew in ns and pad-side load in pF (None for the disable arc, whose held pad
@@ -75,6 +85,7 @@ class Views:
     triad: list
     typical: str
     reference: dict
+    faults: list = field(default_factory=list)
 
 
 @dataclass
@@ -165,7 +176,15 @@ def load(path):
         if fault.pad not in corner_set.pads:
             raise CornerError(f"corner set {path}: fault {fault.name} names pad {fault.pad}, which the set lacks")
         corner_set.faults.append(fault)
-    names = [fault.name for fault in corner_set.faults]
+    for entry in data.get("view_fault", []):
+        keys = {"name", "patch", "says"}
+        if set(entry) != keys:
+            raise CornerError(f"corner set {path}: a view fault needs exactly {sorted(keys)}, and has {sorted(entry)}")
+        if corner_set.views is None:
+            raise CornerError(f"corner set {path}: view fault {entry['name']} needs a [views] section")
+        corner_set.views.faults.append(ViewFault(**entry))
+    view_faults = corner_set.views.faults if corner_set.views else []
+    names = [fault.name for fault in corner_set.faults + view_faults]
     if len(set(names)) != len(names):
         raise CornerError(f"corner set {path}: fault names repeat: {names}")
     return corner_set

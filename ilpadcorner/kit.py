@@ -104,7 +104,8 @@ class Kit:
         self.spice = self.io / "spice" / f"{IO_LIBRARY}.spi"
         self.celllist = self.io / "doc" / f"{IO_LIBRARY}.celllist"
         self.lef = self.io / "lef" / f"{IO_LIBRARY}.lef"
-        for path in (self.spice, self.celllist, self.lef, self.models, self.spiceinit):
+        self.verilog = self.io / "verilog" / f"{IO_LIBRARY}.v"
+        for path in (self.spice, self.celllist, self.lef, self.verilog, self.models, self.spiceinit):
             if not path.exists():
                 raise KitError(f"kit {name} is incomplete: {path} is missing")
         self._ports = None
@@ -140,6 +141,21 @@ class Kit:
     def ports(self, pad):
         self.confirm_pads([pad])
         return list(self.subckt_ports()[pad])
+
+    def verilog_ports(self, pad):
+        """(name, direction) of each port of the kit's Verilog module, in its order."""
+        text = self.verilog.read_text()
+        match = re.search(rf"^module\s+{re.escape(pad)}\s*\(([^)]*)\);(.*?)^endmodule", text, re.M | re.S)
+        if not match:
+            raise KitError(f"pad {pad} has no module in {self.verilog}")
+        names = [name.strip() for name in match.group(1).split(",")]
+        directions = dict(
+            (name, direction) for direction, name in re.findall(r"^\s*(input|output|inout)\s+(\w+)\s*;", match.group(2), re.M)
+        )
+        missing = [name for name in names if name not in directions]
+        if missing:
+            raise KitError(f"{self.verilog}: {pad} declares no direction for {', '.join(missing)}")
+        return [(name, directions[name]) for name in names]
 
     def area(self, pad):
         text = self.lef.read_text()

@@ -25,7 +25,24 @@ def main(argv):
             f"{library}: {' '.join(cells)} $(PACKAGE)",
             f"\t$(PY) -m ilpadcorner merge $(CORNERS) {corner} $@ {' '.join(cells)}",
         ]
+    fits, verilog = [], []
+    if corner_set.views is not None:
+        for corner in corner_set.views.triad:
+            fit = f"{build}/fit/{corner}.json"
+            fits.append(fit)
+            rules += [
+                f"{fit}: {build}/liberty/{corner}/ilpadcorner_{corner}.lib $(NETLIST) $(FITTER)",
+                f"\t$(PY) -m ilpadcorner.views.fit $(CORNERS) {corner} --build $(BUILD)",
+            ]
+        verilog = [f"{build}/verilog/{pad}.v" for pad in corner_set.pads]
+        triad_libraries = " ".join(f"{build}/liberty/{corner}/ilpadcorner_{corner}.lib" for corner in corner_set.views.triad)
+        rules += [
+            f"{' '.join(verilog)} &: {' '.join(fits)} {triad_libraries} $(WRITER)",
+            "\t$(PY) -m ilpadcorner.views.verilog $(CORNERS) --build $(BUILD)",
+        ]
     print(f"PADS := {' '.join(corner_set.pads)}")
+    print(f"FITS := {' '.join(fits)}")
+    print(f"VERILOG := {' '.join(verilog)}")
     print(f"SUPPLIES := {' '.join(supply.name for supply in corner_set.supplies)}")
     print(f"LIBRARIES := {' '.join(libraries)}")
     print("\n".join(rules))

@@ -12,12 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import corners, decks, measure, spice
+from .. import corners, decks, library, measure, spice
 from ..grids import grid
-from ..kit import Kit, read_library, supply_header
-from ..pads import ARC_PINS, PADS
+from ..kit import Kit, supply_header
+from ..pads import PADS
 from ..session import instances, run_plan
-from ..tables import TableError, from_group
 
 # the specification's bound for unseen points
 BOUND_PCT = 5.0
@@ -91,25 +90,7 @@ def rows(points, tables, figures, corner):
 
 
 def arc_tables(library_path, pad, arc):
-    path = Path(library_path)
-    library = read_library(path, CheckError)
-    cells = [cell for cell in library.get_groups("cell") if str(cell.args[0]) == pad]
-    if not cells:
-        raise CheckError(f"{path} has no cell {pad}")
-    pin, related, timing_type = ARC_PINS[arc]
-    for timing in cells[0].get_groups("pin", pin)[0].get_groups("timing"):
-        if str(timing.get("timing_type")) == timing_type and str(timing.get("related_pin")).strip('"') == related:
-            tables = {}
-            for kind in TABLES:
-                groups = timing.get_groups(kind)
-                if not groups:
-                    raise CheckError(f"{path}: {pad} has no {kind} on its {arc} arc")
-                try:
-                    tables[kind] = from_group(groups[0])
-                except (TableError, KeyError, ValueError) as error:
-                    raise CheckError(f"{path}: {pad} {kind} on its {arc} arc is not a table: {error}") from None
-            return tables
-    raise CheckError(f"{path}: {pad} has no {timing_type} arc from {related} to {pin}")
+    return library.arc_tables(library_path, pad, arc, CheckError)
 
 
 def direct_runs(corner_set, supply, temp, points, build, steps_per_transition=None, raw=False, under="check-direct"):
@@ -204,14 +185,14 @@ def main(argv=None):
     def one(plan):
         supply, temp, points = plan
         corner = supply.operating(temp)
-        library = Path(args.build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
+        library_path = Path(args.build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
         lines = []
         try:
             figures = {}
             for group in sorted({GROUP[arc] for _, arc in targets}):
                 subset = {key: value for key, value in points.items() if GROUP[key[1]] == group}
                 figures.update(direct_runs(corner_set, supply, temp, subset, args.build))
-            tables = {(pad, arc): arc_tables(library, pad, arc) for pad, arc in points}
+            tables = {(pad, arc): arc_tables(library_path, pad, arc) for pad, arc in points}
             compared = rows(points, tables, figures, corner)
             failures, worst = judge(compared)
         except (CheckError, measure.MeasurementError, spice.SpiceError) as error:

@@ -12,6 +12,9 @@ from ..pads import PADS
 NETLIST = "netlist/sg13g2_io_ilpadcorner.spi"
 # how a fault's copy rebuilds the one pad and corner that the fault names
 REBUILD = ".venv/bin/python -m ilpadcorner --build {build} rebuild {source} {corner} {pad}"
+# how a view fault's copy writes the Verilog models again, and the check that must fail
+REWRITE = ".venv/bin/python -m ilpadcorner.views.verilog {source} --build {build}"
+VIEW_CHECK = "make check-views"
 # signoff's logic check pulls a floating pad through 4.6521317e-05 S at its default
 # step of 6.81 ns (its logic deck, models/CELL/CORNER/logic.sp, signoff 1.6c). It scales
 # that pull down as the step grows, so a longer step does not settle the pad either
@@ -84,6 +87,8 @@ def generate(corner_set, source, root=".", every_sample=True, build="build", fro
         f'netlist = "{build}/{NETLIST}"',
         'bias = {iovdd = "vddio", iovss = "0"}',
     ]
+    if corner_set.views is not None and not from_build:
+        lines.append(f'verilog = "{build}/verilog/{{cell}}.v"')
     for supply in corner_set.supplies:
         for temp in supply.temperatures + supply.held_out:
             corner = supply.operating(temp)
@@ -143,6 +148,10 @@ def generate(corner_set, source, root=".", every_sample=True, build="build", fro
             ]
     if unsampled:
         lines += ["", "# no committed sample, so no [[rebuilt]]: " + ", ".join(unsampled)]
+    if corner_set.views is not None and not from_build:
+        if not (Path(root) / "verilog").is_dir():
+            raise ConfigError("the Verilog models have no committed sample under verilog/; make verilog-sample writes it")
+        lines += ["", "[[rebuilt]]", 'committed = "verilog/*.v"', f'built = "{build}/verilog/*.v"']
     for fault in corner_set.faults:
         if not (Path(root) / fault.patch).is_file():
             raise ConfigError(f"fault {fault.name}: patch {fault.patch} is missing")
@@ -154,5 +163,18 @@ def generate(corner_set, source, root=".", every_sample=True, build="build", fro
             f'patch = "{fault.patch}"',
             f'build = "{REBUILD.format(build=build, source=source, corner=fault.corner, pad=fault.pad)}"',
             f'fails = "arcs:{fault.pad}/{fault.corner}"',
+        ]
+    for fault in corner_set.views.faults if corner_set.views is not None else []:
+        if not (Path(root) / fault.patch).is_file():
+            raise ConfigError(f"fault {fault.name}: patch {fault.patch} is missing")
+        lines += [
+            "",
+            "# planted in the Verilog writer; our own view check must catch it",
+            "[[fault]]",
+            f'name = "{fault.name}"',
+            f'patch = "{fault.patch}"',
+            f'build = "{REWRITE.format(build=build, source=source)}"',
+            f'command = "{VIEW_CHECK}"',
+            f'says = "{fault.says}"',
         ]
     return "\n".join(lines) + "\n"
