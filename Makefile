@@ -99,7 +99,8 @@ verilog: $(VERILOG)
 check-views: $(VENV)/stamp
 	$(PY) -m ilpadcorner.checks.views $(CORNERS) --build $(BUILD)
 
-check-playback: $(VERILOG)
+# the Verilog models played in Icarus against direct ngspice runs at the reference points
+check-playback: $(VERILOG) $(NETLIST)
 	$(PY) -m ilpadcorner.checks.playback $(CORNERS) --build $(BUILD) --jobs $(CHECK_JOBS)
 
 # committed samples that signoff's [[rebuilt]] compares with a fresh build

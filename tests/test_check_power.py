@@ -183,7 +183,7 @@ def test_arcs_of_one_transient_share_their_points_with_a_fixed_seed():
 def test_missing_libraries_fail_the_check(tmp_path, capsys):
     assert check_power.main([str(ROOT / "corners" / "ci.toml"), "--build", str(tmp_path), "--pads", "sg13g2_IOPadIn"]) == 1
     out = capsys.readouterr().out
-    assert out.count("is missing") == 2
+    assert out.count("is missing") == len(corners.load(ROOT / "corners" / "ci.toml").every_corner())
     assert out.strip().endswith("FAIL check of energy and leakage")
 
 

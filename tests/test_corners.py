@@ -160,3 +160,16 @@ def test_views_without_a_reference_point_or_the_typical_corner_fail(tmp_path):
     path.write_text(text.replace('typical = "typ_1p2V_3p3V_25C"', 'typical = "typ_1p2V_3p3V_85C"'))
     with pytest.raises(CornerError, match="not in the triad set"):
         corners.load(path)
+
+
+def test_a_view_fault_needs_its_keys_and_a_views_section(tmp_path):
+    path = tmp_path / "set.toml"
+    text = VIEWS_SET.replace("TRIAD", TRIAD).replace("DISABLE", "{slew = 0.1}")
+    path.write_text(text + '[[view_fault]]\nname = "slot"\npatch = "tests/faults/x.patch"\nsays = "holds"\n')
+    assert corners.load(path).views.faults[0].says == "holds"
+    path.write_text(text + '[[view_fault]]\nname = "slot"\npatch = "tests/faults/x.patch"\n')
+    with pytest.raises(CornerError, match="a view fault needs exactly"):
+        corners.load(path)
+    path.write_text(text[: text.index("[views]")] + '[[view_fault]]\nname = "slot"\npatch = "x"\nsays = "holds"\n')
+    with pytest.raises(CornerError, match="needs a \\[views\\] section"):
+        corners.load(path)

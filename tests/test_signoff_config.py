@@ -68,9 +68,23 @@ def test_each_fault_rebuilds_one_pad_at_one_corner_and_must_fail_its_arcs(tmp_pa
         raise AssertionError("a missing patch was accepted")
 
 
+def test_the_view_faults_rewrite_the_models_and_must_fail_the_view_check():
+    corner_set = corners.load(ROOT / "corners" / "ci.toml")
+    config = tomllib.loads(signoff_config.generate(corner_set, "corners/ci.toml", root=ROOT))
+    assert config["library"]["verilog"] == "build/verilog/{cell}.v"
+    assert {"committed": "verilog/*.v", "built": "build/verilog/*.v"} in config["rebuilt"]
+    faults = {fault["name"]: fault for fault in config["fault"]}
+    assert set(faults) == {"turn-off-in-fall-slot", "triad-min-max-swap"}
+    for fault in faults.values():
+        assert fault["build"] == ".venv/bin/python -m ilpadcorner.views.verilog corners/ci.toml --build build"
+        assert fault["command"] == "make check-views"
+        assert "fails" not in fault
+    assert faults["triad-min-max-swap"]["says"] == "is not ordered"
+
+
 def test_every_fault_patch_says_it_is_a_deliberate_test_bug_and_applies():
-    corner_set = corners.load(ROOT / "corners" / "lowio.toml")
-    for fault in corner_set.faults:
+    faults = corners.load(ROOT / "corners" / "lowio.toml").faults + corners.load(ROOT / "corners" / "ci.toml").views.faults
+    for fault in faults:
         patch = ROOT / fault.patch
         assert "deliberate test bug" in "".join(patch.read_text().splitlines(True)[:3]).lower()
         done = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "-i", str(patch)], cwd=ROOT, capture_output=True, text=True)

@@ -1,0 +1,151 @@
+Verilog views
+=============
+
+Each pad of the default set gets a Verilog model, ``build/verilog/PAD.v``, for
+integrators who simulate the pad ring. The module has the kit's port list and
+the pad's function, and a specify block whose path delays are min:typ:max triads
+over the triad set of ``corners/ci.toml``: fast_1p32V_3p6V_m40C,
+typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C. ``make verilog`` writes the models
+(``python -m ilpadcorner.views.verilog``) from the three corners' Liberty and
+from the prop-ramp fit of each corner (doc/fit.rst), so the Verilog cannot drift
+from the Liberty. A copy of the models of the CI build is committed under
+``verilog/``, and signoff's ``[[rebuilt]]`` compares it with the models just
+built.
+
+The ports follow the kit's own Verilog in order and name. The kit declares
+``pad`` as ``inout`` on every pad, while our Liberty gives it as ``output`` on
+the output and three-state pads and ``input`` on sg13g2_IOPadIn, and signoff's
+liberty check compares the two views' directions. Our models therefore declare
+``pad`` as the Liberty does: ``output``, ``input``, or ``inout`` on the
+bidirectional pad.
+
+Triads and positions
+--------------------
+
+Each delay is the Liberty value at its arc class's reference point. typ is the
+typical corner's value, min the least and max the greatest of the three corners'
+values, so a triad is ordered even where the fast corner is not the fastest. A
+path whose output never goes to Z carries two triads, in the positions 0-1 and
+1-0. The path from ``c2p_en`` carries all six positions of the six-transition
+form (0-1, 1-0, 0-z, z-1, 1-z, z-0), filled as the table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty timing_type
+     - Table
+     - Positions
+   * - combinational
+     - cell_rise
+     - 0-1
+   * - combinational
+     - cell_fall
+     - 1-0
+   * - three_state_enable
+     - cell_rise
+     - z-1, and 0-1
+   * - three_state_enable
+     - cell_fall
+     - z-0, and 1-0
+   * - three_state_disable
+     - cell_rise
+     - 0-z
+   * - three_state_disable
+     - cell_fall
+     - 1-z
+
+No enable edge can cause 0-1 or 1-0, so the enable path repeats z-1 and z-0
+there. The writers share one slot map (``ilpadcorner/views/triads.py``), so a slot
+error is one error in one place. ``make check-views`` does not use it (below).
+
+The data path of a three-state pad holds only while the pad drives, so it is
+written ``if (c2p_en == 1'b1) (c2p => pad)``. On the bidirectional pad, the input
+path holds only with the driver off, as the Liberty's ``when : "!c2p_en"`` says,
+and is written ``if (c2p_en == 1'b0) (pad => p2c)``. The path from a driven pad
+through the receiver is not characterised (pending row
+``project:arc:bidirectional-loopback``), so the model gives it no delay.
+
+Delays are written in ns with three decimals, under ```timescale 1ns/1ps``. The
+specparams are triads ordered in the same way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Specparam
+     - Meaning
+     - Unit
+   * - ``InCap$PIN``
+     - the Liberty ``capacitance`` of an input pin (c2p, c2p_en, and pad on the
+       input and bidirectional pads)
+     - pF
+   * - ``OutCap$PIN``
+     - the measured capacitance of an output pin (pad, p2c), doc/fit.rst
+     - pF
+   * - ``R_Ramp$FROM$TO``, ``F_Ramp$FROM$TO``
+     - the prop-ramp slope of the rise and fall transition over load at the
+       reference slew, doc/fit.rst
+     - ns/pF
+
+Reference points
+----------------
+
+A specify delay is taken at one input slew and one load for each arc class. The
+points are stated in ``corners/ci.toml`` under ``[views.reference]``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc class
+     - Input slew (ns)
+     - Load (pF)
+   * - output (c2p to pad)
+     - 0.1
+     - 3
+   * - enable (c2p_en to pad)
+     - 0.1
+     - 3
+   * - disable (c2p_en to pad)
+     - 0.1
+     - none
+   * - input (pad to p2c)
+     - 0.24
+     - 0.048
+
+The output pads' load grids differ (sg13g2_IOPadOut16mA has 1, 3, 7, 9, 12 and
+15 pF, sg13g2_IOPadOut30mA 2, 6, 14, 18, 24 and 30 pF), so no load lies on every
+grid. At 3 pF the value of sg13g2_IOPadOut30mA is read between its 2 and 6 pF
+points by the bilinear rule that OpenSTA follows. The disable arc's held pad
+never charges its load, so its tables have a slew axis alone.
+
+The input delay is negative at slow pad slews, because the receiver switches near
+half of vdd, well below half of iovdd. A Verilog path delay cannot be negative,
+and the writer fails on one, so the input point is a slew at which the input rise
+is positive at all three corners. In the CI build of 2026-12-21 (``make -j4
+ci-libraries``) the input rise at 0.048 pF read 35.5, 80.4 and 148.4 ps at
+0.24 ns (fast, typical, slow), and already -21.0 ps at 0.48 ns at the fast corner.
+The Liberty keeps the signed values at every slew.
+
+Checks
+------
+
+``make check-views`` (``ilpadcorner/checks/views.py``) reads the three Liberty
+files and the models, and checks that each path position holds the triad that
+the Liberty gives at the reference point, that every triad is ordered, and that
+each ``InCap`` equals the Liberty pin capacitance. It has its own literal table
+from (timing_type, table) to the six positions and imports nothing from the
+writers, so that the planted fault in the writers' slot map cannot hide from it
+(finding 7 of doc/design_review.rst).
+
+``make check-playback`` (``ilpadcorner/checks/playback.py``) plays every path of
+every model in Icarus (``iverilog -gspecify`` with each of ``-Tmin``, ``-Ttyp``
+and ``-Tmax``) and compares the delays with our own ngspice runs of the
+transistor netlist at the reference point: ``-Ttyp`` with the typical corner,
+``-Tmin`` with the least and ``-Tmax`` with the greatest of the three corners'
+delays, within 5 % or 2 ps, whichever is larger. The enable path's 0-1 and 1-0
+positions cannot be played, because no enable edge causes them, and check-views
+covers them.
+
+Two faults are planted in copies by signoff's faults check, each a patch in
+``tests/faults/`` that ``make check-views`` must catch: the turn-off delay written
+into the fall slot (1-z into 1-0 of the enable path), and min and max exchanged
+in every triad.

@@ -1,0 +1,569 @@
+"""The Verilog views' specify blocks against the Liberty of the triad set."""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import sympy
+from liberty.types import parse_boolean_function
+
+from .. import corners
+from ..kit import read_library
+from ..pads import ARC_PINS, PADS
+from ..tables import TableError, from_group
+
+
+class CheckError(Exception):
+    pass
+
+
+# Our own map from Liberty table to specify position, written from the format and not
+# taken from the writers. This module imports nothing from ilpadcorner.views, because a
+# slot error in the one slot function that the writers share would pass here as well.
+SLOTS = {
+    ("combinational", "cell_rise"): ("0-1",),
+    ("combinational", "cell_fall"): ("1-0",),
+    ("three_state_enable", "cell_rise"): ("z-1", "0-1"),
+    ("three_state_enable", "cell_fall"): ("z-0", "1-0"),
+    ("three_state_disable", "cell_rise"): ("0-z",),
+    ("three_state_disable", "cell_fall"): ("1-z",),
+}
+POSITIONS = {
+    2: ("0-1", "1-0"),
+    6: ("0-1", "1-0", "0-z", "z-1", "1-z", "z-0"),
+}
+TABLES = ("cell_rise", "cell_fall")
+ARC_CLASS = {(related, pin, timing_type): arc for arc, (pin, related, timing_type) in ARC_PINS.items()}
+
+# decimals as written, of delays in ns and capacitances in pF
+DELAY_DECIMALS = 3
+CAPACITANCE_DECIMALS = 6
+
+# Verilog lines of the views
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+TRIAD = re.compile(rf"({NUMBER}):({NUMBER}):({NUMBER})")
+MODULE = re.compile(r"module\s+(\w+)\s*\(([^()]*)\)\s*;")
+DECLARATION = re.compile(r"(?:input|output|inout)\s+\w+\s*;")
+ASSIGN = re.compile(r"assign\s+\w+\s*=[^;]+;")
+TIMESCALE = re.compile(r"`timescale\s+(1|10|100)\s*(s|ms|us|ns|ps|fs)\s*/\s*(1|10|100)\s*(s|ms|us|ns|ps|fs)")
+SECONDS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+SPECPARAM = re.compile(r"specparam\s+([\w$]+)\s*=\s*([^;]*);")
+PATH = re.compile(r"(?:if\s*\(([^()]*)\)\s*)?\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(([^()]*)\)\s*;")
+LITERAL = re.compile(r"(\w+)\s*==\s*1'b([01])")
+KEYWORDS = {"`celldefine", "`endcelldefine", "specify", "endspecify", "endmodule"}
+FAMILIES = re.compile(r"(InCap|OutCap)\$(\w+)|(R_Ramp|F_Ramp)\$(\w+)\$(\w+)")
+
+
+@dataclass
+class Triad:
+    text: str
+    values: tuple
+
+    @property
+    def ordered(self):
+        return self.values[0] <= self.values[1] <= self.values[2]
+
+
+@dataclass
+class SpecifyPath:
+    source: str
+    sink: str
+    condition: object
+    condition_text: str
+    delays: list
+    line: int
+
+    @property
+    def name(self):
+        return f"({self.source} => {self.sink})"
+
+
+@dataclass
+class Module:
+    path: Path
+    name: str = None
+    paths: dict = field(default_factory=dict)
+    specparams: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
+
+
+@dataclass
+class Arc:
+    condition: object
+    tables: dict
+
+
+@dataclass
+class Position:
+    triad: tuple
+    source: str
+
+
+def parse_triad(text):
+    match = TRIAD.fullmatch(text.strip())
+    if not match:
+        return None
+    return Triad(text.strip(), tuple(float(value) for value in match.groups()))
+
+
+def verilog_condition(text):
+    """A specify condition as a sympy expression, None where it is not a conjunction of
+    pin == 1'b0 or 1'b1 terms."""
+    if text is None:
+        return sympy.true
+    terms = []
+    for term in text.split("&&"):
+        match = LITERAL.fullmatch(term.strip())
+        if not match:
+            return None
+        symbol = sympy.Symbol(match[1])
+        terms.append(symbol if match[2] == "1" else sympy.Not(symbol))
+    return sympy.And(*terms)
+
+
+def same_condition(first, second):
+    return not sympy.satisfiable(sympy.Xor(first, second))
+
+
+def condition_text(expression):
+    if expression == sympy.true:
+        return "none"
+    terms = expression.args if isinstance(expression, sympy.And) else (expression,)
+    words = []
+    for term in sorted(terms, key=str):
+        if isinstance(term, sympy.Symbol):
+            words.append(f"{term} == 1'b1")
+        elif isinstance(term, sympy.Not) and isinstance(term.args[0], sympy.Symbol):
+            words.append(f"{term.args[0]} == 1'b0")
+        else:
+            return str(expression)
+    return " && ".join(words)
+
+
+def read_module(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"Verilog file {path} is missing")
+    module = Module(path)
+    timescale = None
+    ended = False
+
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        text = raw.split("//", 1)[0].strip()
+        where = f"{path} line {number}"
+        if not text or text in KEYWORDS or DECLARATION.fullmatch(text) or ASSIGN.fullmatch(text):
+            ended = ended or text == "endmodule"
+            continue
+
+        if text.startswith("`timescale"):
+            match = TIMESCALE.fullmatch(text)
+            if not match:
+                module.misses.append(f"{where} cannot be parsed as a timescale: {raw.strip()}")
+            timescale = match.groups() if match else ()
+            continue
+
+        if text.startswith("module"):
+            match = MODULE.fullmatch(text)
+            if not match:
+                module.misses.append(f"{where} cannot be parsed as a module line: {raw.strip()}")
+            elif module.name is not None:
+                module.misses.append(f"{where} starts a second module {match[1]}")
+            else:
+                module.name = match[1]
+            continue
+
+        if text.startswith("specparam"):
+            match = SPECPARAM.fullmatch(text)
+            value = match and parse_triad(match[2])
+            if not match:
+                module.misses.append(f"{where} cannot be parsed as a specparam line: {raw.strip()}")
+            elif value is None:
+                module.misses.append(f"{where} holds no min:typ:max triad for specparam {match[1]}: {raw.strip()}")
+            elif match[1] in module.specparams:
+                module.misses.append(f"{where} repeats specparam {match[1]}")
+            else:
+                module.specparams[match[1]] = (value, number)
+            continue
+
+        if "=>" in text or text.startswith(("if", "(")):
+            match = PATH.fullmatch(text)
+            if not match:
+                module.misses.append(f"{where} cannot be parsed as a path line: {raw.strip()}")
+                continue
+            condition = verilog_condition(match[1])
+            delays = [parse_triad(word) for word in match[4].split(",")]
+            if condition is None:
+                module.misses.append(f"{where} holds a condition that cannot be parsed: {match[1]}")
+            elif None in delays:
+                module.misses.append(f"{where} holds a delay that is no min:typ:max triad: {raw.strip()}")
+            elif (match[2], match[3]) in module.paths:
+                module.misses.append(f"{where} repeats path ({match[2]} => {match[3]})")
+            else:
+                module.paths[(match[2], match[3])] = SpecifyPath(match[2], match[3], condition, match[1], delays, number)
+            continue
+
+        module.misses.append(f"{where} cannot be parsed: {raw.strip()}")
+
+    if module.name is None:
+        module.misses.append(f"{path} holds no module")
+    if not ended:
+        module.misses.append(f"{path} has no endmodule")
+    if timescale is None:
+        module.misses.append(f"{path} has no `timescale, so its delays are not in ns")
+    elif timescale:
+        unit, precision = timescale[0] + timescale[1], timescale[2] + timescale[3]
+        if float(timescale[0]) * SECONDS[timescale[1]] != 1e-9:
+            module.misses.append(f"{path} has a time unit of {unit} where the delays are in ns")
+        # A simulator rounds every delay to the precision, and the kit's own 10ps would
+        # take the last written decimal away.
+        if float(timescale[2]) * SECONDS[timescale[3]] > 1.000001e-12:
+            module.misses.append(f"{path} has a time precision of {precision}, coarser than the 0.001 ns of its delays")
+    return module
+
+
+def liberty_function(path, pad, text):
+    try:
+        return parse_boolean_function(str(text).strip('"'))
+    except Exception:
+        raise CheckError(f"{path}: {pad} holds a function that cannot be parsed: {text}") from None
+
+
+def read_libraries(triad_corners, build):
+    """The parsed Liberty of each triad corner, with its path."""
+    libraries = {}
+    for corner in triad_corners:
+        path = Path(build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
+        library = read_library(path, CheckError)
+        time_unit = str(library.get("time_unit", "")).strip('"').lower()
+        load_unit = library.get("capacitive_load_unit")
+        if time_unit != "1ns":
+            raise CheckError(f"{path} has a time_unit of {time_unit or 'none'} where the views are in ns")
+        if [str(word).lower() for word in load_unit or []] not in (["1", "pf"], ["1.0", "pf"]):
+            raise CheckError(f"{path} has a capacitive_load_unit of {load_unit} where the views are in pF")
+        libraries[corner] = (path, library)
+    return libraries
+
+
+def read_cell(path, library, pad):
+    """Timing arcs by (related pin, pin, timing_type) and input pin capacitances of one pad."""
+    cells = [cell for cell in library.get_groups("cell") if str(cell.args[0]) == pad]
+    if not cells:
+        raise CheckError(f"{path} has no cell {pad}")
+    arcs, capacitance = {}, {}
+
+    for pin in cells[0].get_groups("pin"):
+        name = str(pin.args[0])
+        if str(pin.get("direction", "")) in ("input", "inout"):
+            if pin.get("capacitance") is None:
+                raise CheckError(f"{path}: input pin {name} of {pad} has no capacitance")
+            try:
+                capacitance[name] = float(pin["capacitance"])
+            except (TypeError, ValueError):
+                raise CheckError(f"{path}: the capacitance of pin {name} of {pad} is not a number") from None
+        three_state = pin.get("three_state")
+
+        for timing in pin.get_groups("timing"):
+            timing_type = str(timing.get("timing_type", "combinational"))
+            related = str(timing.get("related_pin", "")).strip('"').split()
+            if not related:
+                raise CheckError(f"{path}: a {timing_type} arc to pin {name} of {pad} has no related_pin")
+
+            # A path into a three-state pin holds only while the pin is driven, so its
+            # combinational arc takes the negated three_state as a condition.
+            condition = sympy.true
+            if timing.get("when") is not None:
+                condition = liberty_function(path, pad, timing["when"])
+            if timing_type == "combinational" and three_state is not None:
+                condition = sympy.And(condition, sympy.Not(liberty_function(path, pad, three_state)))
+
+            tables = {}
+            for kind in TABLES:
+                groups = timing.get_groups(kind)
+                if len(groups) != 1:
+                    raise CheckError(f"{path}: the {timing_type} arc to pin {name} of {pad} has {len(groups)} {kind} tables")
+                try:
+                    tables[kind] = from_group(groups[0])
+                except (TableError, KeyError, ValueError, TypeError) as error:
+                    raise CheckError(f"{path}: {kind} of the {timing_type} arc to pin {name} of {pad} is not a table: {error}") from None
+            for source in related:
+                if (source, name, timing_type) in arcs:
+                    raise CheckError(f"{path}: {pad} has two {timing_type} arcs from {source} to {name}")
+                arcs[(source, name, timing_type)] = Arc(condition, tables)
+    return arcs, capacitance
+
+
+def bracket(index, value, what):
+    """The interval of a grid that holds value, and value's share of it. The bilinear rule
+    is written here again, apart from ilpadcorner.tables, so that an interpolation error
+    that the writer makes cannot pass here too."""
+    if len(index) < 2:
+        raise CheckError(f"the reference {what} needs a grid of two points or more, and has {len(index)}")
+    tolerance = 1e-9 * max(1.0, abs(value))
+    if not index[0] - tolerance <= value <= index[-1] + tolerance:
+        raise CheckError(f"the reference {what} lies outside the grid {', '.join(f'{point:g}' for point in index)}")
+    for i in range(len(index) - 1):
+        if value <= index[i + 1] + tolerance:
+            return i, min(1.0, max(0.0, (value - index[i]) / (index[i + 1] - index[i])))
+    raise CheckError(f"the reference {what} lies in no interval of {index}")
+
+
+def at_reference(table, slew, load):
+    i, u = bracket(table.index_1, slew, f"slew {slew:g} ns")
+    values = table.values
+    if table.index_2 is None:
+        if load is not None:
+            raise CheckError(f"the table has no load index, but the reference point gives {load:g} pF")
+        return float((1 - u) * values[i] + u * values[i + 1])
+    if load is None:
+        raise CheckError("the table has a load index, but the reference point gives no load")
+    j, v = bracket(table.index_2, load, f"load {load:g} pF")
+    return float(
+        (1 - u) * (1 - v) * values[i, j]
+        + u * (1 - v) * values[i + 1, j]
+        + (1 - u) * v * values[i, j + 1]
+        + u * v * values[i + 1, j + 1]
+    )
+
+
+def rounded(value, decimals):
+    return float(f"{value:.{decimals}f}")
+
+
+def matches(written, liberty, decimals):
+    """Each written value equals the Liberty value rounded to the written precision, within
+    a millionth of its step."""
+    return all(abs(w - rounded(l, decimals)) <= 10.0 ** -(decimals + 6) for w, l in zip(written.values, liberty))
+
+
+def triad_text(values, decimals):
+    return ":".join(f"{value:.{decimals}f}" for value in values)
+
+
+def liberty_triad(values, typical):
+    return (min(values.values()), values[typical], max(values.values()))
+
+
+def point_text(slew, load):
+    return f"{slew:g} ns" if load is None else f"{slew:g} ns, {load:g} pF"
+
+
+def arc_order(key):
+    arc = ARC_CLASS.get(key)
+    return (list(ARC_PINS).index(arc) if arc else len(ARC_PINS), key)
+
+
+def expected_paths(pad, views, cells):
+    """Liberty triads by path and position, the condition of each path, and the misses."""
+    misses = []
+    paths, conditions = {}, {}
+    keys = set().union(*(arcs for arcs, _ in cells.values()))
+
+    for arc in PADS[pad].arcs:
+        pin, related, timing_type = ARC_PINS[arc]
+        if (related, pin, timing_type) not in keys:
+            misses.append(f"{pad}: the Liberty has no {arc} arc ({timing_type} from {related} to {pin})")
+
+    for key in sorted(keys, key=arc_order):
+        source, sink, timing_type = key
+        absent = [corner for corner in views.triad if key not in cells[corner][0]]
+        if absent:
+            misses.append(f"{pad}: the Liberty of {', '.join(absent)} has no {timing_type} arc from {source} to {sink}")
+            continue
+        arc = ARC_CLASS.get(key)
+        if arc is None:
+            misses.append(f"{pad}: the {timing_type} arc from {source} to {sink} is of no arc class, so it has no reference point")
+            continue
+        arcs = [cells[corner][0][key] for corner in views.triad]
+        if any(not same_condition(arcs[0].condition, other.condition) for other in arcs[1:]):
+            misses.append(f"{pad}: the condition of the {arc} arc differs between the corners of the triad set")
+            continue
+        conditions.setdefault((source, sink), []).append((arc, arcs[0].condition))
+
+        slew, load = views.reference[arc]
+        off_grid = {}
+        for kind in TABLES:
+            values = {}
+            for corner, timing in zip(views.triad, arcs):
+                try:
+                    values[corner] = at_reference(timing.tables[kind], slew, load)
+                except CheckError as error:
+                    off_grid.setdefault(str(error), []).append((kind, corner))
+
+            # A table that cannot be read at the reference point leaves its positions without
+            # a triad, so that the off-grid miss stands alone rather than as a value miss.
+            triad = liberty_triad(values, views.typical) if len(values) == len(views.triad) else None
+            source_text = f"{timing_type} {kind} at {point_text(slew, load)}"
+            for position in SLOTS[(timing_type, kind)]:
+                slots = paths.setdefault((source, sink), {})
+                if position in slots:
+                    misses.append(f"{pad}: position {position} of ({source} => {sink}) is given by both {slots[position].source} and {source_text}")
+                    continue
+                slots[position] = Position(triad, source_text)
+
+        for error, tables in off_grid.items():
+            kinds = " and ".join(dict.fromkeys(kind for kind, _ in tables))
+            where = ", ".join(dict.fromkeys(corner for _, corner in tables))
+            misses.append(f"{pad} {arc} arc: {error} ({kinds} at {where})")
+
+    merged = {}
+    for key, found in conditions.items():
+        if any(not same_condition(found[0][1], other) for _, other in found[1:]):
+            misses.append(f"{pad}: the Liberty arcs of ({key[0]} => {key[1]}) hold different conditions")
+        merged[key] = ([arc for arc, _ in found], found[0][1])
+    return paths, merged, misses
+
+
+def compare(pad, module, paths, conditions):
+    rows, misses = [], []
+
+    for key, slots in paths.items():
+        name = f"({key[0]} => {key[1]})"
+        arcs, expected = conditions[key]
+        written = module.paths.get(key)
+        if written is None:
+            misses.append(f"{pad} has no Verilog path {name} for its {' and '.join(arcs)} arc{'s' if len(arcs) > 1 else ''}")
+            continue
+
+        if not same_condition(expected, written.condition):
+            misses.append(
+                f"{pad} path {name} has the condition {written.condition_text or 'none'} "
+                f"where the Liberty gives {condition_text(sympy.simplify_logic(expected))}"
+            )
+
+        count = 2 if set(slots) <= set(POSITIONS[2]) else 6
+        if len(written.delays) != count:
+            misses.append(f"{pad} path {name} holds {len(written.delays)} delays where its Liberty arcs give {count}")
+        names = POSITIONS.get(len(written.delays), ())
+        for position, delay in zip(names, written.delays):
+            if position not in slots:
+                misses.append(f"{pad} path {name} position {position} holds {delay.text}, which no Liberty arc gives")
+                continue
+            if slots[position].triad is None:
+                continue
+            liberty = triad_text(slots[position].triad, DELAY_DECIMALS)
+            rows.append(f"{pad} {name} {position}: {delay.text}, Liberty {liberty}")
+            if not matches(delay, slots[position].triad, DELAY_DECIMALS):
+                misses.append(
+                    f"{pad} path {name} position {position} holds {delay.text} where the Liberty gives "
+                    f"{liberty} ({slots[position].source})"
+                )
+        for position in slots:
+            if names and position not in names:
+                misses.append(f"{pad} path {name} has no position {position} for the Liberty's {slots[position].source}")
+
+    for key, written in module.paths.items():
+        if key not in conditions:
+            misses.append(f"{module.path} line {written.line}: path {written.name} of {pad} has no Liberty arc")
+    return rows, misses
+
+
+def compare_capacitance(pad, module, cells, views):
+    rows, misses = [], []
+    pins = {corner: capacitance for corner, (_, capacitance) in cells.items()}
+    typical = pins[views.typical]
+    for corner, found in pins.items():
+        if set(found) != set(typical):
+            misses.append(f"{pad}: the input pins at {corner} are {sorted(found)} and at {views.typical} {sorted(typical)}")
+            return rows, misses
+
+    for pin in typical:
+        name = f"InCap${pin}"
+        if name not in module.specparams:
+            misses.append(f"{pad} has no specparam {name} for its input pin {pin}")
+            continue
+        written = module.specparams[name][0]
+        liberty = liberty_triad({corner: pins[corner][pin] for corner in views.triad}, views.typical)
+        rows.append(f"{pad} {name}: {written.text}, Liberty {triad_text(liberty, CAPACITANCE_DECIMALS)}")
+        if not matches(written, liberty, CAPACITANCE_DECIMALS):
+            misses.append(
+                f"{pad} specparam {name} holds {written.text} where the Liberty capacitance gives "
+                f"{triad_text(liberty, CAPACITANCE_DECIMALS)}"
+            )
+
+    for name, (_, line) in module.specparams.items():
+        family = FAMILIES.fullmatch(name)
+        if family is None:
+            misses.append(f"{module.path} line {line}: specparam {name} is none of InCap, OutCap, R_Ramp and F_Ramp")
+        elif family[1] == "InCap" and family[2] not in typical:
+            misses.append(f"{module.path} line {line}: specparam {name} names {family[2]}, which is no input pin of {pad} in the Liberty")
+    return rows, misses
+
+
+def order(pad, module):
+    misses = []
+    for name, (value, _) in module.specparams.items():
+        if not value.ordered:
+            misses.append(f"{pad} specparam {name} triad {value.text} is not ordered")
+    for path in module.paths.values():
+        names = POSITIONS.get(len(path.delays)) or [f"delay {k + 1}" for k in range(len(path.delays))]
+        for position, delay in zip(names, path.delays):
+            if not delay.ordered:
+                misses.append(f"{pad} path {path.name} position {position} triad {delay.text} is not ordered")
+    return misses
+
+
+def check_pad(pad, views, libraries, verilog):
+    """Compared rows and misses of one pad."""
+    misses = []
+    cells = {}
+    for corner in views.triad:
+        path, library = libraries[corner]
+        try:
+            cells[corner] = read_cell(path, library, pad)
+        except CheckError as error:
+            misses.append(f"{pad}: {error}")
+    try:
+        module = read_module(verilog)
+    except CheckError as error:
+        return [], misses + [f"{pad}: {error}"]
+    misses += module.misses
+    if module.name is not None and module.name != pad:
+        misses.append(f"{verilog} holds module {module.name} where {pad} was expected")
+    misses += order(pad, module)
+    if len(cells) < len(views.triad):
+        return [], misses
+
+    paths, conditions, found = expected_paths(pad, views, cells)
+    rows, compared = compare(pad, module, paths, conditions)
+    capacitance_rows, capacitance_misses = compare_capacitance(pad, module, cells, views)
+    return rows + capacitance_rows, misses + found + compared + capacitance_misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ilpadcorner.checks.views")
+    parser.add_argument("corner_set")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--verilog", help="folder of the PAD.v files, BUILD/verilog if not given")
+    args = parser.parse_args(argv)
+    folder = Path(args.verilog) if args.verilog else Path(args.build) / "verilog"
+
+    try:
+        corner_set = corners.load(args.corner_set)
+        if corner_set.views is None:
+            raise CheckError(f"corner set {args.corner_set} has no [views] section")
+        libraries = read_libraries(corner_set.views.triad, args.build)
+    except (corners.CornerError, CheckError) as error:
+        print(f"FAIL check-views: {error}")
+        return 1
+
+    total = 0
+    for pad in corner_set.pads:
+        rows, misses = check_pad(pad, corner_set.views, libraries, folder / f"{pad}.v")
+        for row in rows:
+            print(row)
+        for miss in misses:
+            print(f"FAIL {miss}")
+        total += len(misses)
+
+    if total:
+        print(f"FAIL check-views: {total} {'miss' if total == 1 else 'misses'}")
+        return 1
+    print("PASS check-views")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

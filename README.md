@@ -9,7 +9,9 @@ On a fresh machine, from the project's root:
     make          # characterise the default corner set and write its Liberty
     make test     # run the tests
 
-Both commands create the Python environment in `.venv` on first use, from the pinned `requirements.txt` (numpy, scipy, matplotlib, liberty-parser, pytest). The default corner set is `corners/ci.toml`: sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C and at slow_1p08V_3p0V_125C, the slowest corner that the kit ships. Each supply corner is one ngspice session on one core, so `make -j2` runs the two side by side. The libraries are written to `build/liberty/CORNER/ilpadcorner_CORNER.lib`. One session of the six pads took about 9 minutes on one core in `make bench` of 2026-12-20 (doc/performance.rst).
+Both commands create the Python environment in `.venv` on first use, from the pinned `requirements.txt` (numpy, scipy, matplotlib, liberty-parser, pytest). The default corner set is `corners/ci.toml`: sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C, at slow_1p08V_3p0V_125C (the slowest corner that the kit ships) and at fast_1p32V_3p6V_m40C, the three corners of the Verilog models' triads. Each supply corner is one ngspice session on one core, so `make -j3` runs the three side by side. The libraries are written to `build/liberty/CORNER/ilpadcorner_CORNER.lib`. One session of the six pads took about 9 minutes on one core in `make bench` of 2026-12-20 (doc/performance.rst).
+
+The default set also gets a Verilog model per pad, `build/verilog/PAD.v`, whose specify block gives each path's delay as a min:typ:max triad over fast_1p32V_3p6V_m40C, typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C at one reference point per arc class, with the specparams InCap, OutCap, R_Ramp and F_Ramp of the prop-ramp model. `make verilog` writes them after fitting each of the three corners (`make fit`, doc/fit.rst); doc/views.rst describes the models.
 
 Another set is chosen with `make CORNERS=corners/NAME.toml`. `corners/kit.toml` holds every corner that the kit's sg13g2_io Liberty ships, written from the kit's Liberty folder by `make kit-set`. `make -j6 signoff-kit` builds that set, compares it with the kit's tables and runs signoff on it whole (doc/kit_corners.rst).
 
@@ -32,7 +34,7 @@ The project needs these tools on PATH, and `.ci/run` fails if one is missing:
 | ngspice (45) | every characterisation run, with `PDK=ihp-sg13g2` so that the kit's `.spiceinit` finds its models |
 | OpenSTA (`sta`) | reading the libraries, and the interpolation test |
 | Yosys | mapping a small design with each written library (`make check-tools`) |
-| Icarus Verilog (`iverilog`) | playing back the Verilog model, once it is written |
+| Icarus Verilog (`iverilog`) | playing the Verilog models back with their specify delays (`make check-playback`) |
 | signoff | the project's sign-off |
 
 The kit is read where it lies, under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
@@ -52,6 +54,9 @@ Our own checks cover what signoff does not judge:
 | `make check-tools` | Yosys maps a small design with each written library, with no error or warning |
 | `make check-power` | internal energy per arc and leakage per state against direct runs at seeded points off the grid, to the absolute bounds of doc/power.rst |
 | `make check-pending` | no accuracy check stands on the pending list |
+| `make check-views` | each specify triad of the Verilog models equals the Liberty's at the reference point, is ordered and sits in its position (doc/views.rst) |
+| `make check-playback` | Icarus plays every path of every Verilog model at `-Tmin`, `-Ttyp` and `-Tmax`, against our own ngspice runs at the reference point, within 5 % or 2 ps |
+| `make fit-report` | the prop-ramp fit error against every table entry, per pad, arc and corner, with a histogram per arc class in `build/fit/` (doc/fit.rst) |
 | `make study-step` | the convergence study of the transient step limit (doc/convergence.rst) |
 | `make grid-study` | midpoints where interpolation misses at the kit set's fastest and slowest corners, added to `grids/PAD.toml`, in passes until every midpoint meets the share (doc/method.rst) |
 | `make report-disable-slew` | OpenSTA's slew of the three-state pads at their largest load, which no disable arc may set (doc/disable.rst) |
@@ -63,14 +68,14 @@ Our own checks cover what signoff does not judge:
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, runs `make test`, prints `signoff/pending`, builds both CI sets, runs our own checks on each and ends with `signoff run signoff/ilpadcorner.toml` and `signoff run signoff/ilpadcorner-lowio.toml`, failing when any of them fails. Its check-kit and signoff runs gate the two corners of the default set on every landing, and the second configuration gates the low-I/O corner at four swept temperatures and the held-out 55 C. It also plants the specification's two deck faults (temperature left at nominal in the hot corner's deck, and iovdd left at nominal in a low-supply corner): each is a `[[fault]]` entry whose patch in `tests/faults/` is applied to a copy, rebuilds sg13g2_IOPadIn at one corner and must fail signoff's arcs check there. The other four shipped corners are built and signed off by `make signoff-kit` outside CI (doc/ci_time.rst, doc/kit_corners.rst). It picks its Python interpreter itself, because with an empty HOME `python3` can be another version.
+`.ci/run` installs the Python packages, runs `make test`, prints `signoff/pending`, builds both CI sets, fits the default set's triad corners and writes its Verilog models, runs check-views and check-playback on them and our own checks on each set, and ends with `signoff run signoff/ilpadcorner.toml` and `signoff run signoff/ilpadcorner-lowio.toml`, failing when any of them fails. Its check-kit and signoff runs gate the three corners of the default set on every landing, and the second configuration gates the low-I/O corner at four swept temperatures and the held-out 55 C. It also plants the specification's two deck faults (temperature left at nominal in the hot corner's deck, and iovdd left at nominal in a low-supply corner): each is a `[[fault]]` entry whose patch in `tests/faults/` is applied to a copy, rebuilds sg13g2_IOPadIn at one corner and must fail signoff's arcs check there. The specification's two view faults (turn-off delay written into the fall slot, and triad min and max exchanged) are patches of the Verilog writer's slot map and triad builder, and each must fail `make check-views`. The other three shipped corners are built and signed off by `make signoff-kit` outside CI (doc/ci_time.rst, doc/kit_corners.rst). It picks its Python interpreter itself, because with an empty HOME `python3` can be another version.
 
 ## Layout
 
 | path | contents |
 |---|---|
 | `ilpadcorner/` | the characterisation core: kit reading, corners, decks, sessions, measurement, tables, temperature interpolation, the pending list |
-| `ilpadcorner/views/` | writers of what the integrators and signoff read: Liberty, signoff's configuration |
+| `ilpadcorner/views/` | writers of what the integrators and signoff read: Liberty, the prop-ramp fit, the Verilog models and their triads, signoff's configuration |
 | `ilpadcorner/checks/` | our own checks against direct ngspice runs, the kit's tables and the tools |
 | `ilpadcorner/studies/` | studies that set the method: step, grid, substrate, works, held-out corners, bench, channel |
 | `ilpadcorner/decks/` | SPICE deck templates |
@@ -78,6 +83,7 @@ Our own checks cover what signoff does not judge:
 | `signoff/` | `ilpadcorner.toml`, `ilpadcorner-lowio.toml`, `ilpadcorner-kit.toml` and `ilpadcorner-release.toml` (generated) and `pending` |
 | `sta/` | Tcl for OpenSTA |
 | `liberty/` | committed Liberty samples, compared with a fresh build by signoff's `[[rebuilt]]` |
+| `verilog/` | the committed Verilog models of the default set, compared with a fresh build by signoff's `[[rebuilt]]` |
 | `grids/` | grid points that the grid study added to the kit's, per pad |
 | `doc/` | method, studies, measured reports and the design review table |
 | `tests/` | pytest, with our own inputs in `tests/cases/` and the planted fault patches in `tests/faults/` |
