@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 NETLIST := $(BUILD)/netlist/sg13g2_io_ilpadcorner.spi
 # what the sessions and the Liberty writer read; the other views and the checks have their own
 PACKAGE := $(wildcard ilpadcorner/*.py ilpadcorner/decks/*.sp grids/*.toml) ilpadcorner/views/liberty.py
-FITTER := ilpadcorner/views/fit.py $(wildcard ilpadcorner/decks/outcap*.sp)
+FITTER := ilpadcorner/views/fit.py ilpadcorner/outcap.py ilpadcorner/library.py ilpadcorner/decks/header.sp ilpadcorner/decks/supplies.sp $(CORNERS)
 WRITER := ilpadcorner/views/verilog.py ilpadcorner/views/triads.py
 
 export PDK := ihp-sg13g2

@@ -1,3 +1,4 @@
+import json
 import subprocess
 import sys
 
@@ -28,6 +29,10 @@ def lay_out(tmp_path, liberty=None, verilog=(), corner_set=()):
         folder.mkdir(parents=True)
         text = (CASES / f"views_{corner}.lib").read_text()
         (folder / f"ilpadcorner_{corner}.lib").write_text(edited(text, (liberty or {}).get(corner, ())))
+    fits = json.loads((CASES / "views_fit.json").read_text())
+    (tmp_path / "build" / "fit").mkdir()
+    for corner, record in fits.items():
+        (tmp_path / "build" / "fit" / f"{corner}.json").write_text(json.dumps(record))
     (tmp_path / "verilog").mkdir()
     (tmp_path / "verilog" / f"{PAD}.v").write_text(edited((CASES / f"views_{PAD}.v").read_text(), verilog))
     (tmp_path / "set.toml").write_text(edited((CASES / "views_set.toml").read_text(), corner_set))
@@ -51,7 +56,7 @@ def run(tmp_path, capsys, **edits):
 def test_right_views_pass(tmp_path, capsys):
     status, lines, misses = run(tmp_path, capsys)
     assert (status, misses, lines[-1]) == (0, [], "PASS check-views")
-    assert len(lines) == 2 + 6 + 2 + 3 + 1
+    assert len(lines) == 2 + 6 + 2 + 3 + 8 + 1
     assert f"{PAD} (c2p_en => pad) 1-z: 0.281:0.588:0.911, Liberty 0.281:0.588:0.911" in lines
 
 
@@ -92,18 +97,43 @@ def test_input_capacitance_with_min_and_max_exchanged_fails_on_order_and_value(t
 def test_fitted_specparam_out_of_order_fails(tmp_path, capsys, name, written):
     right = {"OutCap$p2c": "0.004012:0.004137:0.004298", "F_Ramp$pad$p2c": "0.8804:0.9317:1.0052"}[name]
     status, _, misses = run(tmp_path, capsys, verilog=[(f"{name} = {right}", f"{name} = {written}")])
-    assert (status, misses) == (1, [f"FAIL {PAD} specparam {name} triad {written} is not ordered"])
+    assert (status, misses) == (
+        1,
+        [
+            f"FAIL {PAD} specparam {name} triad {written} is not ordered",
+            f"FAIL {PAD} specparam {name} holds {written} where the fit gives {right}",
+        ],
+    )
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="OutCap, R_Ramp and F_Ramp are checked for order alone, and on the build of 2026-12-21 "
-    "the stand-in OutCap$pad = 1.000000:2.000000:3.000000 of sg13g2_IOPadInOut30mA passed",
-)
 def test_fitted_specparam_with_a_stand_in_value_fails(tmp_path, capsys):
     stand_in = [("OutCap$pad = 0.229511:0.235987:0.241602", "OutCap$pad = 1.000000:2.000000:3.000000")]
-    status, _, _ = run(tmp_path, capsys, verilog=stand_in)
+    status, _, misses = run(tmp_path, capsys, verilog=stand_in)
     assert status == 1
+    assert misses == [f"FAIL {PAD} specparam OutCap$pad holds 1.000000:2.000000:3.000000 where the fit gives 0.229511:0.235987:0.241602"]
+
+
+def test_a_ramp_slope_just_past_its_written_precision_fails(tmp_path, capsys):
+    status, _, _ = run(tmp_path, capsys, verilog=[("R_Ramp$pad$p2c = 1.3712:1.4420:1.5538", "R_Ramp$pad$p2c = 1.3712:1.4420:1.5537")])
+    assert status == 1
+
+
+def test_a_missing_fit_record_fails(tmp_path, capsys):
+    lay_out(tmp_path)
+    (tmp_path / "build" / "fit" / f"{SLOW}.json").unlink()
+    status, lines, _ = check(tmp_path, capsys)
+    assert status == 1
+    assert lines[-1].startswith("FAIL check-views: fit record") and lines[-1].endswith("is missing")
+
+
+def test_a_fit_without_the_figure_fails(tmp_path, capsys):
+    lay_out(tmp_path)
+    path = tmp_path / "build" / "fit" / f"{TYPICAL}.json"
+    record = json.loads(path.read_text())
+    del record["pads"][PAD]["out_cap"]["p2c"]
+    path.write_text(json.dumps(record))
+    status, _, misses = check(tmp_path, capsys)
+    assert (status, misses) == (1, [f"FAIL {PAD} specparam OutCap$p2c: the fit of {TYPICAL} has no out_cap p2c"])
 
 
 # written precision

@@ -1,6 +1,7 @@
 """The Verilog views' specify blocks against the Liberty of the triad set."""
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -41,6 +42,7 @@ ARC_CLASS = {(related, pin, timing_type): arc for arc, (pin, related, timing_typ
 # decimals as written, of delays in ns and capacitances in pF
 DELAY_DECIMALS = 3
 CAPACITANCE_DECIMALS = 6
+SLOPE_DECIMALS = 4
 
 # Verilog lines of the views
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
@@ -492,6 +494,57 @@ def compare_capacitance(pad, module, cells, views):
     return rows, misses
 
 
+def read_fits(triad_corners, build):
+    """The fit record of each triad corner, read as data: the check imports no writer."""
+    fits = {}
+    for corner in triad_corners:
+        path = Path(build) / "fit" / f"{corner}.json"
+        if not path.is_file():
+            raise CheckError(f"fit record {path} is missing")
+        try:
+            fits[corner] = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise CheckError(f"fit record {path} does not parse: {error}") from None
+    return fits
+
+
+def fitted(record, pad, keys):
+    value = record.get("pads", {}).get(pad)
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            return None
+        value = value[key]
+    return float(value) if isinstance(value, (int, float)) else None
+
+
+def compare_fit(pad, module, fits, views):
+    """OutCap, R_Ramp and F_Ramp against the fit records, where the writer takes them from."""
+    rows, misses = [], []
+    arcs = {(related, pin): arc for arc, (pin, related, _) in ARC_PINS.items() if arc != "disable"}
+    for name, (written, line) in module.specparams.items():
+        family = FAMILIES.fullmatch(name)
+        if family is None or family[1] == "InCap":
+            continue
+        if family[1] == "OutCap":
+            keys, decimals = ("out_cap", family[2]), CAPACITANCE_DECIMALS
+        else:
+            arc = arcs.get((family[4], family[5]))
+            if arc is None:
+                misses.append(f"{module.path} line {line}: specparam {name} names no fitted path of {pad}")
+                continue
+            keys, decimals = ("arcs", arc, "ramp", "rise" if family[3] == "R_Ramp" else "fall", "resistance"), SLOPE_DECIMALS
+        values = {corner: fitted(fits[corner], pad, keys) for corner in views.triad}
+        missing = [corner for corner, value in values.items() if value is None]
+        if missing:
+            misses.append(f"{pad} specparam {name}: the fit of {', '.join(missing)} has no {' '.join(keys)}")
+            continue
+        expected = liberty_triad(values, views.typical)
+        rows.append(f"{pad} {name}: {written.text}, fit {triad_text(expected, decimals)}")
+        if not matches(written, expected, decimals):
+            misses.append(f"{pad} specparam {name} holds {written.text} where the fit gives {triad_text(expected, decimals)}")
+    return rows, misses
+
+
 def order(pad, module):
     misses = []
     for name, (value, _) in module.specparams.items():
@@ -505,7 +558,7 @@ def order(pad, module):
     return misses
 
 
-def check_pad(pad, views, libraries, verilog):
+def check_pad(pad, views, libraries, verilog, fits):
     """Compared rows and misses of one pad."""
     misses = []
     cells = {}
@@ -529,7 +582,8 @@ def check_pad(pad, views, libraries, verilog):
     paths, conditions, found = expected_paths(pad, views, cells)
     rows, compared = compare(pad, module, paths, conditions)
     capacitance_rows, capacitance_misses = compare_capacitance(pad, module, cells, views)
-    return rows + capacitance_rows, misses + found + compared + capacitance_misses
+    fit_rows, fit_misses = compare_fit(pad, module, fits, views)
+    return rows + capacitance_rows + fit_rows, misses + found + compared + capacitance_misses + fit_misses
 
 
 def main(argv=None):
@@ -545,13 +599,14 @@ def main(argv=None):
         if corner_set.views is None:
             raise CheckError(f"corner set {args.corner_set} has no [views] section")
         libraries = read_libraries(corner_set.views.triad, args.build)
+        fits = read_fits(corner_set.views.triad, args.build)
     except (corners.CornerError, CheckError) as error:
         print(f"FAIL check-views: {error}")
         return 1
 
     total = 0
     for pad in corner_set.pads:
-        rows, misses = check_pad(pad, corner_set.views, libraries, folder / f"{pad}.v")
+        rows, misses = check_pad(pad, corner_set.views, libraries, folder / f"{pad}.v", fits)
         for row in rows:
             print(row)
         for miss in misses:
