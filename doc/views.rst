@@ -12,6 +12,12 @@ from the Liberty. A copy of the models of the CI build is committed under
 ``verilog/``, and signoff's ``[[rebuilt]]`` compares it with the models just
 built.
 
+The function is written with gate primitives (``buf``, and ``bufif1`` on the
+three-state pads) rather than with the kit's continuous assignments. A floating
+pad then reaches ``p2c`` as x, as it does at a CMOS receiver, where an assignment
+would pass z on. signoff's logic check leaves a step that the model gives as x
+uncompared.
+
 The ports follow the kit's own Verilog in order and name. The kit declares
 ``pad`` as ``inout`` on every pad, while our Liberty gives it as ``output`` on
 the output and three-state pads and ``input`` on sg13g2_IOPadIn, and signoff's

@@ -339,3 +339,12 @@ def test_the_check_imports_no_writer(module, loads_writers):
     probe = f"import sys, {module}; print(sorted(name for name in sys.modules if name.startswith('ilpadcorner.views')))"
     result = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True, text=True, check=True)
     assert (result.stdout.strip() != "[]") == loads_writers, result.stdout
+
+
+def test_the_function_may_be_written_with_gate_primitives(tmp_path, capsys):
+    primitives = [("assign pad = c2p_en ? c2p : 1'bz;", "bufif1 (pad, c2p, c2p_en);"), ("assign p2c = pad;", "buf (p2c, pad);")]
+    status, _, misses = run(tmp_path, capsys, verilog=primitives)
+    assert (status, misses) == (0, [])
+    status, _, misses = run(tmp_path / "garbled", capsys, verilog=[("assign p2c = pad;", "buf p2c pad;")])
+    assert status == 1
+    assert any("cannot be parsed" in miss for miss in misses)

@@ -11,7 +11,7 @@ module sg13g2_IOPadIn (iovdd, iovss, vdd, vss, pad, p2c);
     input pad;
     output p2c;
 
-    assign p2c = pad;
+    buf (p2c, pad);
 
     specify
         specparam InCap$pad = 0.107559:0.111477:0.115524;

@@ -13,8 +13,8 @@ module sg13g2_IOPadInOut30mA (iovdd, iovss, vdd, vss, pad, c2p, c2p_en, p2c);
     input c2p_en;
     output p2c;
 
-    assign pad = c2p_en ? c2p : 1'bz;
-    assign p2c = pad;
+    bufif1 (pad, c2p, c2p_en);
+    buf (p2c, pad);
 
     specify
         specparam InCap$c2p = 0.031486:0.033162:0.035080;

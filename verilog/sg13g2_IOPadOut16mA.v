@@ -11,7 +11,7 @@ module sg13g2_IOPadOut16mA (iovdd, iovss, vdd, vss, pad, c2p);
     output pad;
     input c2p;
 
-    assign pad = c2p;
+    buf (pad, c2p);
 
     specify
         specparam InCap$c2p = 0.038171:0.040266:0.042557;

@@ -11,7 +11,7 @@ module sg13g2_IOPadOut30mA (iovdd, iovss, vdd, vss, pad, c2p);
     output pad;
     input c2p;
 
-    assign pad = c2p;
+    buf (pad, c2p);
 
     specify
         specparam InCap$c2p = 0.038199:0.040303:0.042544;

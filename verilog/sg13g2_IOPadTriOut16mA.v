@@ -12,7 +12,7 @@ module sg13g2_IOPadTriOut16mA (iovdd, iovss, vdd, vss, pad, c2p, c2p_en);
     input c2p;
     input c2p_en;
 
-    assign pad = c2p_en ? c2p : 1'bz;
+    bufif1 (pad, c2p, c2p_en);
 
     specify
         specparam InCap$c2p = 0.031461:0.033174:0.035079;

@@ -49,7 +49,7 @@ NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 TRIAD = re.compile(rf"({NUMBER}):({NUMBER}):({NUMBER})")
 MODULE = re.compile(r"module\s+(\w+)\s*\(([^()]*)\)\s*;")
 DECLARATION = re.compile(r"(?:input|output|inout)\s+\w+\s*;")
-ASSIGN = re.compile(r"assign\s+\w+\s*=[^;]+;")
+ASSIGN = re.compile(r"assign\s+\w+\s*=[^;]+;|(?:buf|bufif0|bufif1|not|notif0|notif1)\s*\(\s*\w+(?:\s*,\s*\w+)+\s*\);")
 TIMESCALE = re.compile(r"`timescale\s+(1|10|100)\s*(s|ms|us|ns|ps|fs)\s*/\s*(1|10|100)\s*(s|ms|us|ns|ps|fs)")
 SECONDS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 SPECPARAM = re.compile(r"specparam\s+([\w$]+)\s*=\s*([^;]*);")

@@ -22,11 +22,13 @@ class VerilogError(Exception):
 
 
 def function(pad):
+    """Gate primitives rather than assignments, so that a floating pad gives the receiver's
+    output as x, as a CMOS input does, where an assignment would pass z on."""
     lines = []
     if "output" in pad.arcs:
-        lines.append("assign pad = c2p_en ? c2p : 1'bz;" if pad.three_state else "assign pad = c2p;")
+        lines.append("bufif1 (pad, c2p, c2p_en);" if pad.three_state else "buf (pad, c2p);")
     if "input" in pad.arcs:
-        lines.append("assign p2c = pad;")
+        lines.append("buf (p2c, pad);")
     return lines
 
 
