@@ -89,7 +89,12 @@ that no test or run covers yet names the part that will cover it.
      - medium
      - ``make check-views`` has its own literal slot table, tested on a Liberty
        file whose six values all differ, and imports nothing from the writers.
-     - Not yet covered. Comes with the Verilog and SDF writers.
+     - ``tests/test_check_views.py``: three Liberty files whose enable and
+       disable values all differ, with the 1-z delay put into 1-0
+       (``test_turn_off_delay_in_the_fall_slot_fails``), and the check's imports
+       (``test_the_check_imports_no_writer``). The fault turn-off-in-fall-slot
+       in signoff's faults item of CI patches the writers' slot map and must
+       fail ``make check-views``. The SDF part comes with the SDF writer.
    * - 8
      - With ``set_load 1.0`` on InOut30mA, OpenSTA adds the pad pin's own
        capacitance and looks the tables up at 1.37 pF.
