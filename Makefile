@@ -6,8 +6,10 @@ PYTHON_BASE ?= $(firstword $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 NETLIST := $(BUILD)/netlist/sg13g2_io_ilpadcorner.spi
-# what the sessions and the Liberty writer read; the other views and the checks have their own
-PACKAGE := $(wildcard ilpadcorner/*.py ilpadcorner/decks/*.sp grids/*.toml) ilpadcorner/views/liberty.py
+# what the session, liberty and merge commands import (tests/test_makefile.py compares it with
+# the modules they load), so that a change to a check or another view rebuilds no library
+SESSION_MODULES := __main__ cache characterise corners decks grids kit measure pads session spice tables temperature views/liberty
+PACKAGE := $(SESSION_MODULES:%=ilpadcorner/%.py) $(wildcard ilpadcorner/decks/*.sp grids/*.toml)
 FITTER := ilpadcorner/views/fit.py ilpadcorner/outcap.py ilpadcorner/library.py ilpadcorner/decks/header.sp ilpadcorner/decks/supplies.sp $(CORNERS)
 WRITER := ilpadcorner/views/verilog.py ilpadcorner/views/triads.py
 

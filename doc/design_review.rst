@@ -504,3 +504,102 @@ temperature and reproduce its values, that both deck faults move 60 of 60 entrie
 of IOPadIn's tables past the bound, that a fault's rebuild in signoff's copy finds
 the copy's code and cells, that decks at 3.0 V and above are unchanged apart from
 the progress lines, and the windows at the 2.5 V corners at 125 C (94 % at most).
+
+Review of the Verilog views and the package layout
+--------------------------------------------------
+
+The Verilog models with their triads, slot map and reference points, the prop-ramp
+fit with the measured output capacitance, check-views, check-playback, the two view
+faults and the package's arrangement by data flow changed the plan. A reviewer who
+had no part in them was given the specification, the plan and the change. It ran
+signoff's liberty, logic and faults checks, check-views on edited copies of the
+models, the fit's ramp comparison with a swapped drive state, and the Makefile's
+dependencies in a copy of the build, and reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - With the Verilog key, signoff's logic check judged the models too, and
+       nine new items failed with no pending row: the disabled pad under
+       signoff's weak pull (``verilog/pad``), and ``p2c`` of InOut30mA, where
+       the transistors gave 1.200 and 1.196 V and ``assign p2c = pad`` gave z.
+     - high
+     - The function is written with gate primitives, so a floating pad reaches
+       ``p2c`` as x, which signoff does not compare. The two tool rows of the
+       weak pull cover the Verilog items as well.
+     - ``tests/test_verilog.py`` (``test_a_floating_pad_gives_p2c_as_x``) and
+       the signoff run in CI.
+   * - 37
+     - check-views passed a model from which ``OutCap$pad`` and the ramps of
+       c2p and c2p_en had been deleted, because it walked the written
+       specparams only.
+     - medium
+     - Each Liberty arc other than a disable arc needs its ``OutCap``,
+       ``R_Ramp`` and ``F_Ramp``, and a missing one is a miss.
+     - ``tests/test_check_views.py``
+       (``test_a_missing_fitted_specparam_fails``).
+   * - 38
+     - The release set has no ``[views]`` section, so ``make release`` writes
+       no Verilog models, and the pending row of the Verilog view had gone.
+     - medium
+     - A pending row names the release's missing models.
+     - ``signoff/pending`` (``project:view:verilog-release``).
+   * - 39
+     - The CI time with a third corner, the fits, the views' checks and the
+       view faults was not measured, and doc/views.rst lacked the worst
+       playback error.
+     - medium
+     - Both are measured and written down.
+     - doc/ci_time.rst, doc/views.rst.
+   * - 40
+     - The fit's own files sat in the core, so ``PACKAGE`` made a change to
+       ``outcap.py`` rebuild every library of every set.
+     - low
+     - ``PACKAGE`` lists the modules that the session, liberty and merge
+       commands load, and nothing else.
+     - ``tests/test_makefile.py``.
+   * - 41
+     - The fit's ramp comparison set the driver's state through the same
+       function as the AC runs, so swapping the rise and fall states in it
+       moved both and the two still agreed (-1.67 %).
+     - low
+     - The ramp deck sets the pulling driver itself.
+     - ``tests/test_outcap.py``
+       (``test_the_ramps_set_the_pulling_driver_apart_from_the_ac_states``).
+   * - 42
+     - The layout test gave an import of a layer package itself (``from .
+       import checks`` in the core) the core's layer, so it passed.
+     - low
+     - A name's layer is that of its first part.
+     - ``tests/test_layout.py`` (``test_an_import_of_a_layer_itself_is_seen``).
+   * - 43
+     - A reference slew between grid points passed the corner set, the writer
+       and check-views, and only the fit refused it, after the libraries were
+       built.
+     - low
+     - None in the code: the fit's message names the slew. The corner set and
+       doc/views.rst say that the slew must be a slew index of every pad.
+     - ``tests/test_fit.py`` (``test_the_reference_slew_must_be_an_index``).
+   * - 44
+     - The fitter had no test of scattered points with a known answer.
+     - low
+     - Added for the plain and the bounded fit.
+     - ``tests/test_fit.py``
+       (``test_scattered_points_give_the_least_squares_line``,
+       ``test_noisy_points_come_back_near_their_line``).
+
+The reviewer found sound: both view faults as signoff plants them (2 of 2
+caught, the clean copy passing), the triad order and positions in check-views and
+its independence from the writers, the turn-off positions in the deck, the
+writer, check-views and playback alike, the reference points (the input rise at
+0.24 ns positive at all three corners), check-playback (43 s on two cores, worst
+23 % of the allowed error), the fit report and its driver-off comparison, the
+rebuilds after a change to the writer, the fit or the corner set, and the kit and
+release sets, on which the view targets fail with a plain message.

@@ -96,7 +96,9 @@ Reference points
 ----------------
 
 A specify delay is taken at one input slew and one load for each arc class. The
-points are stated in ``corners/ci.toml`` under ``[views.reference]``.
+points are stated in ``corners/ci.toml`` under ``[views.reference]``. The slew must
+be a slew index of every pad's grid, because the fit takes the table row at that
+slew, while the load may lie between grid points.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +152,49 @@ transistor netlist at the reference point: ``-Ttyp`` with the typical corner,
 delays, within 5 % or 2 ps, whichever is larger. The enable path's 0-1 and 1-0
 positions cannot be played, because no enable edge causes them, and check-views
 covers them.
+
+The worst playback error per pad and corner, in ``make check-playback`` of
+2026-12-21 on the CI build (66 delays, every one within the bound):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pad
+     - fast_1p32V_3p6V_m40C
+     - typ_1p2V_3p3V_25C
+     - slow_1p08V_3p0V_125C
+   * - sg13g2_IOPadIn
+     - -0.5 ps (23 %), 0-1
+     - -0.4 ps (9 %), 0-1
+     - -0.4 ps (5 %), 0-1
+   * - sg13g2_IOPadOut4mA
+     - -0.4 ps (1 %), 1-0
+     - +0.2 ps (0 %), 1-0
+     - -0.5 ps (0 %), 1-0
+   * - sg13g2_IOPadOut16mA
+     - -0.2 ps (0 %), 0-1
+     - -0.4 ps (1 %), 1-0
+     - +0.3 ps (0 %), 0-1
+   * - sg13g2_IOPadOut30mA
+     - -14.8 ps (23 %), 0-1
+     - -19.1 ps (21 %), 0-1
+     - -27.4 ps (18 %), 0-1
+   * - sg13g2_IOPadTriOut16mA
+     - +0.3 ps (1 %), z-0
+     - -0.5 ps (1 %), 1-0
+     - +0.5 ps (0 %), 0-1
+   * - sg13g2_IOPadInOut30mA
+     - -0.5 ps (23 %), input 0-1
+     - -0.4 ps (9 %), input 0-1
+     - -0.4 ps (5 %), input 0-1
+
+The share in parentheses is of the allowed error (5 % or 2 ps). Where the
+reference point is a grid point, the model holds the table value rounded to
+1 ps, and the error is that rounding and the direct run's own scatter. The
+15 to 27 ps of sg13g2_IOPadOut30mA is the bilinear reading between its 2 and
+6 pF points, because the delay is not linear in load there. The input pads' 0-1
+delay at the fast corner is 35.5 ps, so the 2 ps floor applies and the rounding
+takes a quarter of it.
 
 Two faults are planted in copies by signoff's faults check, each a patch in
 ``tests/faults/`` that ``make check-views`` must catch: the turn-off delay written

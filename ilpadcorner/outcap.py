@@ -307,8 +307,11 @@ def ramp_deck(probe, supply, temp, ports, kit_version, netlist_text, ngspice_ver
     lines = [f"* ilpadcorner output capacitance of {probe.key} by ramps at {supply.operating(temp)}", head.rstrip("\n")]
     lines.append(netlist(probe, ports, supply.vdd, supply.iovdd, force).rstrip("\n"))
     lines += [".control", "set num_threads=1", "option noinit", f"option temp={_num(temp)}"]
-    for source, level in controls(probe, "fall", supply.vdd, supply.iovdd, ports).items():
-        lines.append(f"alter v{probe.id}_{source} dc = {_num(level)}")
+    # the driver's state is set here again rather than through controls(), so that a swapped
+    # state in the AC runs shows up as a miss
+    lines.append(f"alter v{probe.id}_c2p dc = 0")
+    if "c2p_en" in ports:
+        lines.append(f"alter v{probe.id}_c2p_en dc = {_num(supply.vdd)}")
     lines.append(f"echo ilpc-point {point.id}")
     lines += decks.transient(end, RAMP_STEP_NS)
     for name, (start, stop) in (("q_up", up), ("q_down", down)):

@@ -348,3 +348,10 @@ def test_the_function_may_be_written_with_gate_primitives(tmp_path, capsys):
     status, _, misses = run(tmp_path / "garbled", capsys, verilog=[("assign p2c = pad;", "buf p2c pad;")])
     assert status == 1
     assert any("cannot be parsed" in miss for miss in misses)
+
+
+@pytest.mark.parametrize("line", ["OutCap$pad = 0.229511:0.235987:0.241602", "R_Ramp$c2p$pad = 0.2101:0.2840:0.3922", "F_Ramp$pad$p2c = 0.8804:0.9317:1.0052"])
+def test_a_missing_fitted_specparam_fails(tmp_path, capsys, line):
+    name = line.split(" = ")[0]
+    status, _, misses = run(tmp_path, capsys, verilog=[(f"        specparam {line};\n", "")])
+    assert (status, misses) == (1, [f"FAIL {PAD} has no specparam {name} for its Liberty arcs"])

@@ -63,6 +63,23 @@ def test_plain_weighted_and_bounded_fits_agree_on_a_straight_line():
         assert slope == pytest.approx(0.3) and intercept == pytest.approx(1.2)
 
 
+@pytest.mark.parametrize("least_slope", [None, 0.0])
+def test_scattered_points_give_the_least_squares_line(least_slope):
+    # mean load 2 and mean value 2: slope ((-1)(-1) + 0 + (1)(0)) / 2 = 0.5, intercept 2 - 0.5 * 2
+    assert fit_line([1.0, 2.0, 3.0], [1.0, 3.0, 2.0], least_slope=least_slope) == pytest.approx((0.5, 1.0))
+
+
+@pytest.mark.parametrize("least_slope", [None, 0.0])
+def test_noisy_points_come_back_near_their_line(least_slope):
+    generator = np.random.default_rng(20261221)
+    loads = np.linspace(1.0, 10.0, 40)
+    noise = generator.normal(0.0, 0.01, loads.size)
+    slope, intercept = fit_line(loads, 0.3 * loads + 0.7 + noise, least_slope=least_slope)
+    # the slope's standard error is 0.01 / sqrt(sum((x - mean)^2)), about 0.0006 here
+    assert slope == pytest.approx(0.3, abs=0.002)
+    assert intercept == pytest.approx(0.7, abs=0.01)
+
+
 def test_weights_pull_the_line_towards_the_weighted_points():
     loads, values = [1.0, 2.0, 3.0], [1.0, 3.0, 2.0]
     weights = [1.0, 1.0, 10.0]

@@ -11,7 +11,8 @@ ENTRY = "__main__"
 
 
 def layer(parts):
-    return LAYERS.get(parts[0], 0) if len(parts) > 1 else 0
+    """A name's layer by its first part; no core module bears a layer's name."""
+    return LAYERS.get(parts[0], 0)
 
 
 def imported(text, own):
@@ -56,3 +57,21 @@ def test_an_import_back_up_is_seen():
     text = "from .checks import disable\nfrom ilpadcorner.studies.grid import merge\nfrom ..kit import Kit\n"
     assert [layer(target) for target in imported(text, ["session"])][:2] == [2, 3]
     assert [layer(target) for target in imported(text, ["views", "verilog"])][2] == 0
+
+
+@pytest.mark.parametrize(
+    "text, own, expected",
+    [
+        ("from . import checks\n", ["session"], 2),
+        ("from ilpadcorner import studies\n", ["kit"], 3),
+        ("import ilpadcorner.checks\n", ["kit"], 2),
+        ("from .. import checks\n", ["views", "verilog"], 2),
+        ("from . import corners\n", ["session"], 0),
+    ],
+)
+def test_an_import_of_a_layer_itself_is_seen(text, own, expected):
+    assert [layer(target) for target in imported(text, own)] == [expected]
+
+
+def test_no_core_module_bears_a_layer_name():
+    assert not {path.stem for path in PACKAGE.glob("*.py")} & set(LAYERS)

@@ -169,6 +169,18 @@ def test_the_ramps_run_up_and_down_over_the_first_levels(kit):
     assert point.end_ns == 35.0
 
 
+def test_the_ramps_set_the_pulling_driver_apart_from_the_ac_states(kit, monkeypatch):
+    """A swapped state in controls() must not reach the ramps, or the two methods would
+    agree on the wrong edge."""
+    swapped = {"rise": "fall", "fall": "rise"}
+    original = outcap.controls
+    monkeypatch.setattr(outcap, "controls", lambda probe, state, *rest: original(probe, swapped.get(state, state), *rest))
+    probe = Probe("q0", "sg13g2_IOPadTriOut16mA", "pad")
+    text, _, _ = outcap.ramp_deck(probe, TYPICAL, 25.0, kit.ports("sg13g2_IOPadTriOut16mA"), "kit", "* pads\n", "ngspice-45")
+    assert "alter vq0_c2p dc = 0" in text
+    assert "alter vq0_c2p_en dc = 1.2" in text
+
+
 def test_a_short_run_gives_plausible_capacitances(tmp_path, monkeypatch, netlist_text):
     """Four levels of two pads at the typical corner in ngspice: the deck runs, the figures
     are positive and of the size that the pads' Liberty gives with the driver off."""

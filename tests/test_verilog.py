@@ -145,3 +145,27 @@ def test_a_fit_without_a_pad_fails(built, tmp_path):
     (bare / "fit" / "typ_1p2V_3p3V_25C.json").write_text(json.dumps(record))
     with pytest.raises(VerilogError, match="has no out_cap pad for sg13g2_IOPadOut16mA"):
         write(corner_set, bare)
+
+
+def test_a_floating_pad_gives_p2c_as_x(built, tmp_path):
+    """A CMOS receiver with a floating input gives no level, so the model must not pass z."""
+    build, _ = built
+    bench = tmp_path / "bench.v"
+    bench.write_text(
+        "`timescale 1ns/1ps\n"
+        "module bench;\n"
+        "    reg c2p = 1'b0, c2p_en = 1'b1;\n"
+        "    wire pad, p2c;\n"
+        "    sg13g2_IOPadInOut30mA dut (.iovdd(), .iovss(), .vdd(), .vss(), .pad(pad), .c2p(c2p), .c2p_en(c2p_en), .p2c(p2c));\n"
+        "    initial begin\n"
+        "        #20 c2p_en = 1'b0;\n"
+        "        #20 $display(\"pad=%b p2c=%b\", pad, p2c);\n"
+        "        $finish;\n"
+        "    end\n"
+        "endmodule\n"
+    )
+    model = build / "verilog" / "sg13g2_IOPadInOut30mA.v"
+    compiled = subprocess.run(["iverilog", "-gspecify", "-Ttyp", "-o", str(tmp_path / "bench"), str(model), str(bench)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    played = subprocess.run(["vvp", "-n", str(tmp_path / "bench")], capture_output=True, text=True)
+    assert "pad=z p2c=x" in played.stdout

@@ -517,10 +517,17 @@ def fitted(record, pad, keys):
     return float(value) if isinstance(value, (int, float)) else None
 
 
-def compare_fit(pad, module, fits, views):
-    """OutCap, R_Ramp and F_Ramp against the fit records, where the writer takes them from."""
+def compare_fit(pad, module, fits, views, liberty_arcs):
+    """OutCap, R_Ramp and F_Ramp against the fit records, where the writer takes them from;
+    liberty_arcs are the typical corner's arcs, each of which needs its specparams."""
     rows, misses = [], []
     arcs = {(related, pin): arc for arc, (pin, related, _) in ARC_PINS.items() if arc != "disable"}
+    expected = set()
+    for source, pin, timing_type in liberty_arcs:
+        if timing_type != "three_state_disable":
+            expected |= {f"OutCap${pin}", f"R_Ramp${source}${pin}", f"F_Ramp${source}${pin}"}
+    for name in sorted(expected - set(module.specparams)):
+        misses.append(f"{pad} has no specparam {name} for its Liberty arcs")
     for name, (written, line) in module.specparams.items():
         family = FAMILIES.fullmatch(name)
         if family is None or family[1] == "InCap":
@@ -582,7 +589,7 @@ def check_pad(pad, views, libraries, verilog, fits):
     paths, conditions, found = expected_paths(pad, views, cells)
     rows, compared = compare(pad, module, paths, conditions)
     capacitance_rows, capacitance_misses = compare_capacitance(pad, module, cells, views)
-    fit_rows, fit_misses = compare_fit(pad, module, fits, views)
+    fit_rows, fit_misses = compare_fit(pad, module, fits, views, cells[views.typical][0])
     return rows + capacitance_rows + fit_rows, misses + found + compared + capacitance_misses + fit_misses
 
 
