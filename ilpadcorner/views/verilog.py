@@ -52,16 +52,12 @@ def condition(pad, arc):
     return ""
 
 
-def text_of(values, form):
-    return ":".join(form.format(value) for value in values)
-
-
 def triad_text(by_corner, typical, form, name):
     try:
         result = triad(by_corner, typical)
     except TriadError as error:
         raise VerilogError(f"{name}: {error}") from None
-    return text_of((result.minimum, result.typical, result.maximum), form)
+    return ":".join(form.format(value) for value in (result.minimum, result.typical, result.maximum))
 
 
 def pad_module(pad_name, ports, views, libraries, fits):
