@@ -29,7 +29,7 @@ SETMK := $(BUILD)/$(SET).mk
 .PHONY: all ci-libraries test kit-set release signoff-kit check-kit check-tools check-disable check-bidirectional check-three-state check-power check-pending check-views check-playback fit fit-report verilog sample verilog-sample report-load grid-study report-disable-slew disable-channel bench substrate-study signoff-config signoff study-step clean FORCE
 .DELETE_ON_ERROR:
 
-all: libraries
+all: libraries $(VERILOG)
 
 # CI's sample: the default set, and the hot set at a low I/O supply with its held-out
 # temperature; make -j2 ci-libraries builds their sessions side by side
