@@ -9,9 +9,11 @@ NETLIST := $(BUILD)/netlist/sg13g2_io_ilpadcorner.spi
 # what the session, liberty and merge commands import (tests/test_makefile.py compares it with
 # the modules they load), so that a change to a check or another view rebuilds no library
 SESSION_MODULES := __main__ cache characterise corners decks grids kit measure pads session spice tables temperature views/liberty
-PACKAGE := $(SESSION_MODULES:%=ilpadcorner/%.py) $(wildcard ilpadcorner/decks/*.sp grids/*.toml)
+# the path decks of check-paths are no part of a session
+PACKAGE := $(SESSION_MODULES:%=ilpadcorner/%.py) $(filter-out ilpadcorner/decks/path.sp,$(wildcard ilpadcorner/decks/*.sp)) $(wildcard grids/*.toml)
 FITTER := ilpadcorner/views/fit.py ilpadcorner/outcap.py ilpadcorner/library.py ilpadcorner/decks/header.sp ilpadcorner/decks/supplies.sp $(CORNERS)
 WRITER := ilpadcorner/views/verilog.py ilpadcorner/views/triads.py
+SDF_WRITER := ilpadcorner/views/sdf.py ilpadcorner/views/triads.py ilpadcorner/ring.py sta/sdf_corner.tcl
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -26,10 +28,10 @@ BIDIRECTIONAL = $(subst $(space),$(comma),$(filter sg13g2_IOPadInOut%,$(PADS)))
 SET := $(basename $(notdir $(CORNERS)))
 SETMK := $(BUILD)/$(SET).mk
 
-.PHONY: all ci-libraries test kit-set release signoff-kit check-kit check-tools check-disable check-bidirectional check-three-state check-power check-pending check-views check-playback fit fit-report verilog sample verilog-sample report-load grid-study report-disable-slew disable-channel bench substrate-study signoff-config signoff study-step clean FORCE
+.PHONY: all ci-libraries test kit-set release signoff-kit check-kit check-tools check-disable check-bidirectional check-three-state check-power check-pending check-views check-playback check-paths fit fit-report verilog sdf sample verilog-sample sdf-sample report-load grid-study report-disable-slew disable-channel bench substrate-study signoff-config signoff study-step clean FORCE
 .DELETE_ON_ERROR:
 
-all: libraries $(VERILOG)
+all: libraries $(VERILOG) $(SDF)
 
 # CI's sample: the default set, and the hot set at a low I/O supply with its held-out
 # temperature; make -j2 ci-libraries builds their sessions side by side
@@ -39,7 +41,7 @@ libraries-%: FORCE
 	+$(MAKE) CORNERS=corners/$*.toml libraries
 
 # corner set as make variables
-$(SETMK): $(CORNERS) ilpadcorner/corners.py ilpadcorner/makevars.py
+$(SETMK): $(CORNERS) ilpadcorner/corners.py ilpadcorner/makevars.py ilpadcorner/ring.py $(wildcard rings/*.toml)
 	@mkdir -p $(@D)
 	$(PYTHON_BASE) -m ilpadcorner.makevars $(CORNERS) $(BUILD) > $@
 
@@ -79,11 +81,13 @@ check-power: $(LIBRARIES)
 check-three-state: $(LIBRARIES)
 	$(PY) -m ilpadcorner.checks.three_state $(CORNERS) --build $(BUILD)
 
-check-tools: $(LIBRARIES)
-	$(PY) -m ilpadcorner.checks.tools $(CORNERS) $(BUILD)
+# Yosys maps each library; OpenSTA reads the set's pad ring with its SDF
+check-tools: $(LIBRARIES) $(SDF)
+	$(PY) -m ilpadcorner.checks.tools $(CORNERS) $(BUILD) $(RINGS)
 
+# no accuracy check on the list, and no row that leaves a ring pad out of a triad corner
 check-pending: $(VENV)/stamp
-	$(PY) -m ilpadcorner check-pending signoff/pending
+	$(PY) -m ilpadcorner check-pending signoff/pending --ring rings/ring.toml --name ilpadcorner
 
 # views of the set's triad corners: the prop-ramp fit of each corner, then one Verilog
 # model per pad with min:typ:max specify delays
@@ -96,14 +100,24 @@ fit-report: $(FITS)
 verilog: $(VERILOG)
 	@test -n "$(VERILOG)" || { echo "$(CORNERS) has no [views] section, so no Verilog is written"; exit 1; }
 
+# the SDF of each pad ring whose triad set is this set's
+sdf: $(SDF)
+	@test -n "$(SDF)" || { echo "no ring under rings/ names $(CORNERS), so no SDF is written"; exit 1; }
+
 # reads the models that make verilog wrote, and rebuilds nothing, so that a planted
 # fault's copy checks exactly what its build step wrote
 check-views: $(VENV)/stamp
-	$(PY) -m ilpadcorner.checks.views $(CORNERS) --build $(BUILD)
+	$(PY) -m ilpadcorner.checks.views $(CORNERS) --build $(BUILD) $(RINGS:%=--ring %)
 
 # the Verilog models played in Icarus against direct ngspice runs at the reference points
 check-playback: $(VERILOG) $(NETLIST)
 	$(PY) -m ilpadcorner.checks.playback $(CORNERS) --build $(BUILD) --jobs $(CHECK_JOBS)
+
+# whole paths through each pad ring: OpenSTA with our Liberty and with the SDF against one
+# ngspice transient of the path at transistor level
+check-paths: $(SDF) $(NETLIST)
+	@test -n "$(RINGS)" || { echo "no ring under rings/ names $(CORNERS), so no path is timed"; exit 1; }
+	for ring in $(RINGS); do $(PY) -m ilpadcorner.checks.paths $$ring --build $(BUILD) --jobs $(CHECK_JOBS) || exit 1; done
 
 # committed samples that signoff's [[rebuilt]] compares with a fresh build
 sample: $(LIBRARIES)
@@ -112,6 +126,9 @@ sample: $(LIBRARIES)
 
 verilog-sample: $(VERILOG)
 	mkdir -p verilog && cp $(VERILOG) verilog/
+
+sdf-sample: $(SDF)
+	mkdir -p sdf && cp $(SDF) sdf/
 
 signoff-config: $(VENV)/stamp
 	$(PY) -m ilpadcorner signoff-config corners/ci.toml signoff/ilpadcorner.toml

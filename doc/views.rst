@@ -200,3 +200,59 @@ Two faults are planted in copies by signoff's faults check, each a patch in
 ``tests/faults/`` that ``make check-views`` must catch: the turn-off delay written
 into the fall slot (1-z into 1-0 of the enable path), and min and max exchanged
 in every triad.
+
+SDF of the pad ring
+-------------------
+
+Given ``--ring rings/ring.toml``, check-views (``python -m
+ilpadcorner.checks.views``) also reads the SDF that ``python -m
+ilpadcorner.views.sdf`` writes for the pad ring (``build/sdf/ring.sdf``), together
+with the writer's ``build/sdf/points.json``. The check parses the SDF itself and
+keeps its own slot table, as it does for the Verilog.
+
+For every pad instance of the ring, each IOPATH value must be the triad of the
+Liberty tables of the three corners, each read at the input slew and total load
+that the points file gives for that corner, instance, arc and edge. The tables are
+read by the bilinear rule inside the grid and linearly from the last interval
+outside it, which is how OpenSTA reads them. A pin tied to the tie cell has a slew
+of 0 ns, below every grid, so the enable arcs of the bidirectional pad and the
+data arc of the three-state pad are read outside the grid. The triad is ordered
+by value with typ from the typical corner and is compared to the written four
+decimals. The value that the points file records for each point must equal the
+check's own reading within 1e-9 ns. A path's COND must be the Liberty's ``when``,
+so only the bidirectional pad's input path carries one (``c2p_en == 1'b0``). A
+Liberty arc without an IOPATH, an IOPATH without a Liberty arc, and an unordered
+triad anywhere in the file each fail.
+
+Second method
+~~~~~~~~~~~~~
+
+The check runs OpenSTA's ``write_sdf -digits 6`` on the ring at each corner of
+the triad set (``sta/write_sdf.tcl``, in ``build/check-views/sdf/CORNER/``) with
+the kit's standard-cell Liberty of the corner, our library, ``rings/ring.v`` and
+``rings/ring.sdc``. Of each value OpenSTA writes ``early::late``, and the late
+values of the three corners are ordered by value as ours are. Every IOPATH of ours
+must then be OpenSTA's value rounded to four decimals, with 1e-6 ns allowed for
+OpenSTA's own rounding. This holds for the pads, whose values we look up
+ourselves, and for the flip-flops and buffers, whose values the writer takes from
+OpenSTA. OpenSTA writes two values on an enable path, the enable rise and fall,
+which are compared with our z-1 and z-0 (and with 0-1 and 1-0, which repeat
+them). A missing ``sta``, any OpenSTA warning or error, and any SDF line that
+cannot be parsed fail the check.
+
+Result on the CI build
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make check-views`` of 2026-12-21 compared 26 pad values of ``build/sdf/ring.sdf``
+with the Liberty and 51 values with OpenSTA, and every value agreed.
+
+The first run failed on the input path of the bidirectional pad. For a
+bidirectional pin, ``report_dcalc`` prints the receiver's arc twice: first at the
+slew of the board's port ``pad_bidir``, the one that OpenSTA times and ``write_sdf``
+writes, then at the pad's own output slew (0.522514 ns rise at the typical corner).
+The writer took the second, 0.7870 ns for the typical fall where OpenSTA wrote
+0.359434 ns. The arc holds only while ``c2p_en`` is low, so the board drives the
+pad, and the writer now keeps the first block. ``rings/ring.sdc`` also gives the
+port an input transition of 0.5 ns, so that the receiver is no longer read at a
+slew of 0. ``tests/test_check_views_sdf.py`` keeps the writer's old points as a
+case that must fail the second method.

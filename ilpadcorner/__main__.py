@@ -56,6 +56,8 @@ def main(argv=None):
 
     command = commands.add_parser("check-pending", help="no accuracy check on the pending list")
     command.add_argument("pending")
+    command.add_argument("--ring", default=None, help="a pad ring whose pads no row may leave out of its triad corners")
+    command.add_argument("--name", default="ilpadcorner", help="configuration name of the ring's libraries")
 
     args = parser.parse_args(argv)
     build = Path(args.build)
@@ -116,7 +118,7 @@ def main(argv=None):
     elif args.command == "check-pending":
         from . import pending
 
-        return pending.main(args.pending)
+        return pending.main(args.pending, args.ring, args.name)
     return 0
 
 

@@ -2,7 +2,7 @@
 
 import sys
 
-from . import corners
+from . import corners, ring
 
 
 def main(argv):
@@ -40,7 +40,21 @@ def main(argv):
             f"{' '.join(verilog)} &: {' '.join(fits)} {triad_libraries} $(WRITER)",
             "\t$(PY) -m ilpadcorner.views.verilog $(CORNERS) --build $(BUILD)",
         ]
+    # the pad rings of the set, each with its SDF over the triad corners
+    rings, sdf = [], []
+    if corner_set.views is not None:
+        for path in ring.rings_of(argv[0]):
+            pad_ring = ring.load(path)
+            written = f"{build}/sdf/{pad_ring.top}.sdf"
+            rings.append(str(path))
+            sdf.append(written)
+            rules += [
+                f"{written}: {triad_libraries} {path} {pad_ring.design} {pad_ring.constraints} $(SDF_WRITER)",
+                f"\t$(PY) -m ilpadcorner.views.sdf {path} --build $(BUILD)",
+            ]
     print(f"PADS := {' '.join(corner_set.pads)}")
+    print(f"RINGS := {' '.join(rings)}")
+    print(f"SDF := {' '.join(sdf)}")
     print(f"FITS := {' '.join(fits)}")
     print(f"VERILOG := {' '.join(verilog)}")
     print(f"SUPPLIES := {' '.join(supply.name for supply in corner_set.supplies)}")

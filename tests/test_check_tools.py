@@ -1,6 +1,6 @@
 import pytest
 
-from ilpadcorner.checks.tools import ToolCheckError, check, design, judge
+from ilpadcorner.checks.tools import ToolCheckError, check, check_sdf, design, judge, judge_sdf
 
 PADS = ["sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA"]
 CLEAN = """
@@ -59,3 +59,38 @@ def test_design_reads_the_input_pads_and_enables_the_three_state_ones():
     assert "sg13g2_IOPadTriOut16mA pad1 (.pad(pad_1), .c2p(core_1), .c2p_en(b));" in text
     assert "  inout pad_2;" in text and "  input pad_0;" in text
     assert "assign y = read_0 ^ read_2;" in text
+
+
+# OpenSTA's read_sdf of the ring
+READ_SDF = """                                                          Not
+Delay type                        Total    Annotated   Annotated
+----------------------------------------------------------------
+cell arcs                            30          30           0
+----------------------------------------------------------------
+                                     30          30           0
+ilpc-end
+"""
+
+
+def test_clean_read_sdf_log_passes():
+    assert judge_sdf(READ_SDF) == []
+
+
+@pytest.mark.parametrize(
+    "old, new, words",
+    [
+        ("ilpc-end", "Warning 194: ring.sdf line 14, instance bidir port padx not found.\nilpc-end", "Warning 194"),
+        ("30          30           0\n---", "30          29           1\n---", "annotates 29 of 30"),
+        ("cell arcs                            30", "cell arcs", "no count"),
+        ("ilpc-end\n", "", "stopped before the end"),
+        ("30          30           0\n---", "0           0           0\n---", "annotates 0 of 0"),
+    ],
+)
+def test_read_sdf_warning_unannotated_arc_or_short_log_fails(old, new, words):
+    failures = judge_sdf(READ_SDF.replace(old, new, 1))
+    assert any(words in failure for failure in failures), failures
+
+
+def test_read_sdf_of_a_missing_sdf_fails(tmp_path):
+    with pytest.raises(ToolCheckError, match="is missing"):
+        check_sdf("rings/ring.toml", tmp_path, tmp_path / "ring.sdf", tmp_path / "out")

@@ -68,15 +68,19 @@ def test_each_fault_rebuilds_one_pad_at_one_corner_and_must_fail_its_arcs(tmp_pa
         raise AssertionError("a missing patch was accepted")
 
 
-def test_the_view_faults_rewrite_the_models_and_must_fail_the_view_check():
+def test_the_view_faults_rewrite_the_models_and_the_sdf_and_must_fail_the_view_check():
     corner_set = corners.load(ROOT / "corners" / "ci.toml")
     config = tomllib.loads(signoff_config.generate(corner_set, "corners/ci.toml", root=ROOT))
     assert config["library"]["verilog"] == "build/verilog/{cell}.v"
     assert {"committed": "verilog/*.v", "built": "build/verilog/*.v"} in config["rebuilt"]
+    assert {"committed": "sdf/ring.sdf", "built": "build/sdf/ring.sdf"} in config["rebuilt"]
     faults = {fault["name"]: fault for fault in config["fault"]}
     assert set(faults) == {"turn-off-in-fall-slot", "triad-min-max-swap"}
     for fault in faults.values():
-        assert fault["build"] == ".venv/bin/python -m ilpadcorner.views.verilog corners/ci.toml --build build"
+        assert fault["build"] == (
+            ".venv/bin/python -m ilpadcorner.views.verilog corners/ci.toml --build build"
+            " && .venv/bin/python -m ilpadcorner.views.sdf rings/ring.toml --build build"
+        )
         assert fault["command"] == "make check-views"
         assert "fails" not in fault
     assert faults["triad-min-max-swap"]["says"] == "is not ordered"

@@ -1,4 +1,5 @@
-"""Yosys maps a small design with each written library, with no error or warning."""
+"""Yosys maps a small design with each written library, and OpenSTA reads the pad ring's SDF,
+with no error or warning."""
 
 import os
 import re
@@ -7,8 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .. import corners
-from ..kit import Kit
+from .. import corners, library, ring
+from ..kit import Kit, KitError
 from ..pads import PADS
 
 STDCELL = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -103,7 +104,68 @@ def check(library, pads, folder):
     return failures
 
 
-def main(corner_set_path, build):
+READ_SDF = Path(__file__).resolve().parents[2] / "sta" / "read_sdf.tcl"
+ANNOTATED = re.compile(r"^cell arcs\s+(\d+)\s+(\d+)\s+(\d+)\s*$", re.M)
+
+
+def judge_sdf(log_text):
+    """Failures read from OpenSTA's log of read_sdf: any warning or error, a cell arc that
+    the SDF left unannotated, a missing count or end."""
+    failures = [line.strip() for line in log_text.splitlines() if re.match(r"^(Warning|Error)\b", line.strip())]
+    counts = ANNOTATED.findall(log_text)
+    if not counts:
+        failures.append("the log holds no count of annotated cell arcs")
+    for total, annotated, missing in counts:
+        if int(total) == 0 or int(missing) != 0 or int(annotated) != int(total):
+            failures.append(f"the SDF annotates {annotated} of {total} cell arcs")
+    if "ilpc-end" not in log_text:
+        failures.append("OpenSTA stopped before the end of its script")
+    return failures
+
+
+def check_sdf(ring_path, build, sdf, folder):
+    """OpenSTA reads the ring with our library and the kit's standard cells at each triad
+    corner, and then the ring's SDF."""
+    if shutil.which("sta") is None:
+        raise ToolCheckError("sta (OpenSTA) is not on PATH")
+    sdf = Path(sdf)
+    if not sdf.is_file():
+        raise ToolCheckError(f"SDF {sdf} is missing")
+    try:
+        pad_ring = ring.load(ring_path)
+        corner_set = ring.triad_set(pad_ring)
+    except (ring.RingError, corners.CornerError) as error:
+        raise ToolCheckError(str(error)) from None
+    results = {}
+    for corner in corner_set.views.triad:
+        ours = library.library_path(build, corner)
+        if not ours.is_file():
+            raise ToolCheckError(f"Liberty file {ours} is missing")
+        try:
+            stdcell = ring.stdcell_liberty(Kit(), corner_set, corner)
+        except (KitError, ring.RingError) as error:
+            raise ToolCheckError(str(error)) from None
+        environment = {
+            **os.environ,
+            "STDCELL": str(stdcell),
+            "LIBERTY": str(ours.resolve()),
+            "DESIGN": str(pad_ring.design.resolve()),
+            "TOP": pad_ring.top,
+            "SDC": str(pad_ring.constraints.resolve()),
+            "SDF": str(sdf.resolve()),
+        }
+        result = subprocess.run(["sta", "-no_splash", "-exit", str(READ_SDF)], capture_output=True, text=True, env=environment)
+        log = result.stdout + result.stderr
+        (Path(folder) / corner).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / corner / "read_sdf.log").write_text(log)
+        failures = judge_sdf(log)
+        if result.returncode != 0:
+            failures.append(f"sta exited with {result.returncode}")
+        results[corner] = failures
+    return results
+
+
+def main(corner_set_path, build, ring_path=None):
     corner_set = corners.load(corner_set_path)
     failed = False
     for supply, temp in corner_set.every_corner():
@@ -115,8 +177,22 @@ def main(corner_set_path, build):
         if not failures:
             print(f"PASS {corner}: Yosys mapped a design with {len(corner_set.pads)} pads and no warning")
         failed = failed or bool(failures)
+    if ring_path is not None:
+        sdf = Path(build) / "sdf" / "ring.sdf"
+        try:
+            results = check_sdf(ring_path, build, sdf, Path(build) / "check-tools" / "sdf")
+        except ToolCheckError as error:
+            print(f"FAIL {ring_path}: {error}")
+            return 1
+        for corner, failures in results.items():
+            for failure in failures:
+                print(f"FAIL {corner}: read_sdf {sdf}: {failure}")
+            if not failures:
+                print(f"PASS {corner}: OpenSTA read {ring_path} and {sdf} with every cell arc annotated and no warning")
+            failed = failed or bool(failures)
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else "build"))
+    arguments = sys.argv[1:] + [None] * (3 - len(sys.argv[1:]))
+    sys.exit(main(arguments[0], arguments[1] or "build", arguments[2]))

@@ -1,9 +1,12 @@
-"""The Verilog views' specify blocks against the Liberty of the triad set."""
+"""The Verilog views' specify blocks, and a pad ring's SDF, against the Liberty of the triad set."""
 
 import argparse
 import json
 import math
+import os
 import re
+import shutil
+import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,8 +14,8 @@ from pathlib import Path
 import sympy
 from liberty.types import parse_boolean_function
 
-from .. import corners
-from ..kit import read_library
+from .. import corners, ring
+from ..kit import Kit, KitError, read_library
 from ..pads import ARC_PINS, PADS
 from ..tables import TableError, from_group
 
@@ -96,6 +99,7 @@ class Module:
 class Arc:
     condition: object
     tables: dict
+    when: object = sympy.true
 
 
 @dataclass
@@ -275,11 +279,12 @@ def read_cell(path, library, pad):
 
             # A path into a three-state pin holds only while the pin is driven, so its
             # combinational arc takes the negated three_state as a condition.
-            condition = sympy.true
+            when = sympy.true
             if timing.get("when") is not None:
-                condition = liberty_function(path, pad, timing["when"])
+                when = liberty_function(path, pad, timing["when"])
+            condition = when
             if timing_type == "combinational" and three_state is not None:
-                condition = sympy.And(condition, sympy.Not(liberty_function(path, pad, three_state)))
+                condition = sympy.And(when, sympy.Not(liberty_function(path, pad, three_state)))
 
             tables = {}
             for kind in TABLES:
@@ -293,7 +298,7 @@ def read_cell(path, library, pad):
             for source in related:
                 if (source, name, timing_type) in arcs:
                     raise CheckError(f"{path}: {pad} has two {timing_type} arcs from {source} to {name}")
-                arcs[(source, name, timing_type)] = Arc(condition, tables)
+                arcs[(source, name, timing_type)] = Arc(condition, tables, when)
     return arcs, capacitance
 
 
@@ -312,6 +317,15 @@ def bracket(index, value, what):
     raise CheckError(f"the reference {what} lies in no interval of {index}")
 
 
+def bilinear(values, i, u, j, v):
+    return float(
+        (1 - u) * (1 - v) * values[i, j]
+        + u * (1 - v) * values[i + 1, j]
+        + (1 - u) * v * values[i, j + 1]
+        + u * v * values[i + 1, j + 1]
+    )
+
+
 def at_reference(table, slew, load):
     i, u = bracket(table.index_1, slew, f"slew {slew:g} ns")
     values = table.values
@@ -322,12 +336,31 @@ def at_reference(table, slew, load):
     if load is None:
         raise CheckError("the table has a load index, but the reference point gives no load")
     j, v = bracket(table.index_2, load, f"load {load:g} pF")
-    return float(
-        (1 - u) * (1 - v) * values[i, j]
-        + u * (1 - v) * values[i + 1, j]
-        + (1 - u) * v * values[i, j + 1]
-        + u * v * values[i + 1, j + 1]
-    )
+    return bilinear(values, i, u, j, v)
+
+
+def interval(index, value):
+    """The grid interval that holds value, or the first or last one where value lies outside
+    the grid, and value's share of it, below 0 or above 1 outside."""
+    if len(index) < 2:
+        raise CheckError(f"a grid of {len(index)} point cannot be read between points")
+    i = 0
+    while i < len(index) - 2 and value > index[i + 1]:
+        i += 1
+    return i, (value - index[i]) / (index[i + 1] - index[i])
+
+
+def at_point(table, slew, load):
+    """A table read where OpenSTA put an arc: bilinear inside the grid, linear from the last
+    interval outside it, as OpenSTA reads it. A table over slew alone takes no load."""
+    i, u = interval(table.index_1, slew)
+    values = table.values
+    if table.index_2 is None:
+        return float((1 - u) * values[i] + u * values[i + 1])
+    if load is None:
+        raise CheckError("the table has a load index, but the point gives no load")
+    j, v = interval(table.index_2, load)
+    return bilinear(values, i, u, j, v)
 
 
 def rounded(value, decimals):
@@ -593,12 +626,586 @@ def check_pad(pad, views, libraries, verilog, fits):
     return rows + capacitance_rows + fit_rows, misses + found + compared + capacitance_misses + fit_misses
 
 
+# SDF of a pad ring
+SDF_DECIMALS = 4
+OPENSTA_DIGITS = 6
+# OpenSTA writes six digits from its own float arithmetic, so its figure may lie 1e-6 ns
+# past the rounding bound of our fourth decimal.
+OPENSTA_ROUNDING = 1e-6
+# points.json carries the writer's lookup in full, so only float noise may part it from ours
+POINT_TOLERANCE = 1e-9
+STA_SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "write_sdf.tcl"
+SDF_TOKEN = re.compile(r'\s*(?:(\()|(\))|("[^"\n]*")|([^\s()"]+))')
+SDF_HEADER = {"SDFVERSION", "DESIGN", "DATE", "VENDOR", "PROGRAM", "VERSION", "DIVIDER", "VOLTAGE", "PROCESS", "TEMPERATURE", "TIMESCALE"}
+SDF_TIMESCALE = re.compile(r"(1|10|100)(?:\.0*)?\s*(s|ms|us|ns|ps|fs)")
+STA_PROBLEM = re.compile(r"^(Warning|Error)\b")
+STA_END = "check-views-sdf-written"
+
+
+@dataclass
+class Expression:
+    line: int
+    items: list
+
+    @property
+    def keyword(self):
+        return self.items[0] if self.items and isinstance(self.items[0], str) else None
+
+
+@dataclass
+class SdfPath:
+    source: str
+    sink: str
+    condition: object
+    condition_text: str
+    values: list
+    line: int
+
+    @property
+    def name(self):
+        return f"(IOPATH {self.source} {self.sink})"
+
+
+@dataclass
+class SdfCell:
+    cell: str
+    line: int
+    paths: list = field(default_factory=list)
+
+
+@dataclass
+class Sdf:
+    path: Path
+    design: str = None
+    cells: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
+
+
+@dataclass
+class Point:
+    slew: float
+    load: float
+    value: float
+
+
+def sdf_expressions(path, lines):
+    """The file as nested expressions, each with the line that opens it."""
+    stack = [Expression(0, [])]
+    closed = None
+    for number, raw in enumerate(lines, 1):
+        text = raw.split("//", 1)[0]
+        position = 0
+        while text[position:].strip():
+            match = SDF_TOKEN.match(text, position)
+            if not match:
+                raise CheckError(f"{path} line {number} cannot be parsed: {raw.strip()}")
+            if closed is not None:
+                raise CheckError(f"{path} line {number} follows the DELAYFILE, which line {closed} closes")
+            position = match.end()
+            opening, closing, string, atom = match.groups()
+            if opening:
+                stack.append(Expression(number, []))
+            elif closing:
+                if len(stack) < 2:
+                    raise CheckError(f"{path} line {number} closes a parenthesis that no line opened: {raw.strip()}")
+                done = stack.pop()
+                stack[-1].items.append(done)
+                closed = number if len(stack) == 1 else None
+            else:
+                stack[-1].items.append(string or atom)
+    if len(stack) > 1:
+        raise CheckError(f"{path} leaves the parenthesis of line {stack[-1].line} open")
+    top = stack[0].items
+    if len(top) != 1 or not isinstance(top[0], Expression) or top[0].keyword != "DELAYFILE":
+        raise CheckError(f"{path} holds no single DELAYFILE")
+    return top[0]
+
+
+def sdf_value(expression, opensta):
+    """A triad of ours, or the late value of OpenSTA's early::late; None where the value is
+    empty."""
+    if not isinstance(expression, Expression) or len(expression.items) > 1:
+        raise ValueError
+    if not expression.items:
+        return None
+    word = expression.items[0]
+    if not isinstance(word, str):
+        raise ValueError
+    if not opensta:
+        triad = parse_triad(word)
+        if triad is None:
+            raise ValueError
+        return triad
+    parts = word.split(":")
+    if len(parts) != 3 or not parts[2] or not all(re.fullmatch(NUMBER, part) for part in parts if part):
+        raise ValueError
+    return float(parts[2])
+
+
+def port_text(item):
+    if isinstance(item, str):
+        return item
+    if all(isinstance(word, str) for word in item.items):
+        return f"({' '.join(item.items)})"
+    raise ValueError
+
+
+def read_delays(sdf, record, block, opensta, quote):
+    for entry in block.items[1:]:
+        where = f"{sdf.path} line {getattr(entry, 'line', block.line)}"
+        if not isinstance(entry, Expression) or entry.keyword not in ("IOPATH", "COND", "INTERCONNECT"):
+            sdf.misses.append(f"{where} cannot be parsed as an IOPATH: {quote(entry)}")
+            continue
+
+        condition_text = None
+        if entry.keyword == "COND":
+            words, inner = entry.items[1:-1], entry.items[-1]
+            if not words or not all(isinstance(word, str) for word in words) or not isinstance(inner, Expression) or inner.keyword != "IOPATH":
+                sdf.misses.append(f"{where} cannot be parsed as a COND of an IOPATH: {quote(entry)}")
+                continue
+            condition_text, entry = " ".join(words), inner
+
+        if entry.keyword == "INTERCONNECT":
+            try:
+                values = [sdf_value(value, opensta) for value in entry.items[3:]]
+            except ValueError:
+                sdf.misses.append(f"{where} holds an INTERCONNECT value that cannot be parsed: {quote(entry)}")
+                continue
+            late = [value if opensta else value.values[2] for value in values if value is not None]
+            if len(entry.items) < 4 or any(value != 0 for value in late):
+                sdf.misses.append(f"{where} gives a wire delay, which the ring's SDF does not carry: {quote(entry)}")
+            continue
+
+        try:
+            source, sink = port_text(entry.items[1]), port_text(entry.items[2])
+            values = [sdf_value(value, opensta) for value in entry.items[3:]]
+        except (ValueError, IndexError):
+            form = "early::late values" if opensta else "min:typ:max triads"
+            sdf.misses.append(f"{where} holds an IOPATH without two pins and {form}: {quote(entry)}")
+            continue
+        condition = verilog_condition(condition_text)
+        if condition is None:
+            sdf.misses.append(f"{where} holds a COND that cannot be parsed: {condition_text}")
+            continue
+        if not values:
+            sdf.misses.append(f"{where} holds an IOPATH without values: {quote(entry)}")
+            continue
+        record.paths.append(SdfPath(source, sink, condition, condition_text, values, entry.line))
+
+
+def read_sdf_cell(sdf, entry, opensta, quote):
+    cell, instance, delays = None, None, []
+    for item in entry.items[1:]:
+        key = item.keyword if isinstance(item, Expression) else None
+        if key == "CELLTYPE" and len(item.items) == 2 and isinstance(item.items[1], str):
+            cell = item.items[1].strip('"')
+        elif key == "INSTANCE" and len(item.items) <= 2 and all(isinstance(word, str) for word in item.items):
+            instance = item.items[1] if len(item.items) == 2 else ""
+        elif key == "DELAY":
+            delays.append(item)
+        elif key == "TIMINGCHECK" and opensta:
+            continue
+        else:
+            sdf.misses.append(f"{sdf.path} line {getattr(item, 'line', entry.line)} cannot be parsed as part of a CELL: {quote(item)}")
+    if cell is None or instance is None:
+        sdf.misses.append(f"{sdf.path} line {entry.line} holds a CELL without CELLTYPE or INSTANCE")
+        return
+    if instance in sdf.cells:
+        sdf.misses.append(f"{sdf.path} line {entry.line} repeats instance {instance or 'of the top'}")
+        return
+    record = sdf.cells[instance] = SdfCell(cell, entry.line)
+    for delay in delays:
+        for block in delay.items[1:]:
+            if not isinstance(block, Expression) or block.keyword != "ABSOLUTE":
+                sdf.misses.append(f"{sdf.path} line {getattr(block, 'line', delay.line)} holds delays other than ABSOLUTE: {quote(block)}")
+                continue
+            read_delays(sdf, record, block, opensta, quote)
+
+
+def read_sdf(path, opensta=False):
+    """An SDF file: ours with min:typ:max triads, or OpenSTA's with early::late values."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"SDF {path} is missing")
+    lines = path.read_text().splitlines()
+    root = sdf_expressions(path, lines)
+    sdf = Sdf(path)
+
+    def quote(item):
+        return lines[item.line - 1].strip() if isinstance(item, Expression) else str(item)
+
+    timescale_given = False
+    for item in root.items[1:]:
+        key = item.keyword if isinstance(item, Expression) else None
+        if key == "CELL":
+            read_sdf_cell(sdf, item, opensta, quote)
+        elif key == "TIMESCALE":
+            timescale_given = True
+            timescale = SDF_TIMESCALE.fullmatch(" ".join(word for word in item.items[1:] if isinstance(word, str)))
+            if timescale is None or abs(float(timescale[1]) * SECONDS[timescale[2]] - 1e-9) > 1e-18:
+                sdf.misses.append(f"{path} line {item.line} gives a TIMESCALE other than 1ns: {quote(item)}")
+        elif key == "DESIGN" and len(item.items) == 2 and isinstance(item.items[1], str):
+            sdf.design = item.items[1].strip('"')
+        elif key in SDF_HEADER and key != "DESIGN":
+            continue
+        else:
+            line = getattr(item, "line", root.line)
+            sdf.misses.append(f"{path} line {line} cannot be parsed as an entry of the DELAYFILE: {quote(item)}")
+    if not timescale_given:
+        sdf.misses.append(f"{path} has no TIMESCALE, so its delays are not known to be in ns")
+    return sdf
+
+
+def read_points(path, views):
+    """The writer's point and value of every pad arc edge, by (corner, instance, related pin,
+    pin, timing_type, table), with the cell of each instance."""
+    if not path.is_file():
+        raise CheckError(f"points file {path} is missing")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CheckError(f"points file {path} does not parse: {error}") from None
+    if not isinstance(record, dict) or not isinstance(record.get("corners"), dict):
+        raise CheckError(f"points file {path} has no corners")
+    misses = []
+    if record.get("triad") != list(views.triad) or record.get("typical") != views.typical:
+        misses.append(
+            f"{path} holds points over {record.get('triad')} with typical {record.get('typical')}, "
+            f"where the triad set is {list(views.triad)} with typical {views.typical}"
+        )
+
+    points, cells = {}, {}
+    for corner, instances in record["corners"].items():
+        for name, entry in (instances or {}).items():
+            cells.setdefault(name, set()).add(entry.get("cell") if isinstance(entry, dict) else None)
+            for arc in entry.get("arcs", []) if isinstance(entry, dict) else [None]:
+                try:
+                    key = (corner, name, arc["related_pin"], arc["pin"], arc["timing_type"], arc["table"])
+                    load = None if arc["load"] is None else float(arc["load"])
+                    point = Point(float(arc["slew"]), load, float(arc["value"]))
+                except (KeyError, TypeError, ValueError):
+                    raise CheckError(f"points file {path}: an arc of {name} at {corner} lacks a pin, table, slew, load or value, or holds one that is not a number: {arc}") from None
+                if key in points:
+                    misses.append(f"{path} gives two points for {key[4]} {key[5]} of {name} {key[2]} to {key[3]} at {corner}")
+                points[key] = point
+    return points, cells, misses
+
+
+def run_opensta(ring_, corner_set, corner, build):
+    """OpenSTA's own SDF of the ring at one corner, written in BUILD/check-views/sdf/CORNER."""
+    if shutil.which("sta") is None:
+        raise CheckError("sta (OpenSTA) is not on PATH")
+    ours = Path(build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
+    try:
+        stdcell = ring.stdcell_liberty(Kit(), corner_set, corner)
+    except (KitError, ring.RingError) as error:
+        raise CheckError(str(error)) from None
+    folder = Path(build) / "check-views" / "sdf" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    sdf = folder / "opensta.sdf"
+    sdf.unlink(missing_ok=True)
+    environment = {
+        **os.environ,
+        "STDCELL": str(stdcell),
+        "LIBERTY": str(ours.resolve()),
+        "DESIGN": str(ring_.design.resolve()),
+        "TOP": ring_.top,
+        "SDC": str(ring_.constraints.resolve()),
+        "SDF": str(sdf.resolve()),
+    }
+    result = subprocess.run(["sta", "-no_splash", "-exit", str(STA_SCRIPT)], capture_output=True, text=True, env=environment)
+    log = result.stdout + result.stderr
+    (folder / "sta.log").write_text(log)
+    problems = [line for line in log.splitlines() if STA_PROBLEM.match(line.strip())]
+    if result.returncode != 0 or problems or STA_END not in log:
+        first = problems[0].strip() if problems else f"exit code {result.returncode} without {STA_END}"
+        raise CheckError(f"OpenSTA's write_sdf on {ring_.top} at {corner}: {first}; see {folder / 'sta.log'}")
+    if not sdf.is_file():
+        raise CheckError(f"OpenSTA's write_sdf on {ring_.top} at {corner} wrote no {sdf}")
+    return sdf
+
+
+def sdf_expected(instance, views, cells, points, points_path):
+    """Liberty triads of one pad instance by path and position, read at the points of each
+    corner, the when of each path, and the misses."""
+    misses, paths, whens = [], {}, {}
+    keys = set().union(*(arcs for arcs, _ in cells.values()))
+
+    for key in sorted(keys, key=arc_order):
+        source, sink, timing_type = key
+        absent = [corner for corner in views.triad if key not in cells[corner][0]]
+        if absent:
+            misses.append(f"{instance.name}: the Liberty of {', '.join(absent)} has no {timing_type} arc of {instance.cell} from {source} to {sink}")
+            continue
+        arcs = [cells[corner][0][key] for corner in views.triad]
+        if any(not same_condition(arcs[0].when, other.when) for other in arcs[1:]):
+            misses.append(f"{instance.name}: the when of the {timing_type} arc from {source} to {sink} differs between the corners of the triad set")
+            continue
+        whens.setdefault((source, sink), []).append(arcs[0].when)
+
+        for kind in TABLES:
+            values = {}
+            for corner, timing in zip(views.triad, arcs):
+                where = f"{timing_type} {kind} of {instance.name} {source} to {sink} at {corner}"
+                point = points.get((corner, instance.name, source, sink, timing_type, kind))
+                if point is None:
+                    misses.append(f"{points_path.name} has no point for {where}")
+                    continue
+                try:
+                    value = at_point(timing.tables[kind], point.slew, point.load)
+                except CheckError as error:
+                    misses.append(f"{where}: {error}")
+                    continue
+                if abs(point.value - value) > POINT_TOLERANCE:
+                    misses.append(
+                        f"{points_path.name} gives {point.value:.9f} ns for {where}, where the Liberty read at "
+                        f"{point_text(point.slew, point.load)} gives {value:.9f} ns"
+                    )
+                values[corner] = value
+
+            typical = points.get((views.typical, instance.name, source, sink, timing_type, kind))
+            source_text = f"{timing_type} {kind}" + (f", typ at {point_text(typical.slew, typical.load)}" if typical else "")
+            triad = liberty_triad(values, views.typical) if len(values) == len(views.triad) else None
+            for position in SLOTS[(timing_type, kind)]:
+                slots = paths.setdefault((source, sink), {})
+                if position in slots:
+                    misses.append(f"{instance.name}: position {position} of ({source} => {sink}) is given by both {slots[position].source} and {source_text}")
+                    continue
+                slots[position] = Position(triad, source_text)
+
+    conditions = {}
+    for key, found in whens.items():
+        if any(not same_condition(found[0], other) for other in found[1:]):
+            misses.append(f"{instance.name}: the Liberty arcs of ({key[0]} => {key[1]}) hold different whens")
+        conditions[key] = found[0]
+    return paths, conditions, misses
+
+
+def compare_pad_sdf(sdf, instance, paths, conditions):
+    rows, misses = [], []
+    label = f"{sdf.path.name} {instance.name}"
+    written = {}
+    for path in sdf.cells[instance.name].paths:
+        if (path.source, path.sink) in written:
+            misses.append(f"{sdf.path} line {path.line}: {instance.name} repeats {path.name}")
+            continue
+        written[(path.source, path.sink)] = path
+
+    for key, slots in paths.items():
+        name = f"(IOPATH {key[0]} {key[1]})"
+        path = written.get(key)
+        if path is None:
+            misses.append(f"{label} has no {name} for its Liberty arcs")
+            continue
+        if not same_condition(conditions[key], path.condition):
+            misses.append(
+                f"{label} {name} has the condition {path.condition_text or 'none'} "
+                f"where the Liberty's when gives {condition_text(sympy.simplify_logic(conditions[key]))}"
+            )
+
+        count = 2 if set(slots) <= set(POSITIONS[2]) else 6
+        if len(path.values) != count:
+            misses.append(f"{label} {name} holds {len(path.values)} values where its Liberty arcs give {count}")
+        names = POSITIONS.get(len(path.values), ())
+        for position, value in zip(names, path.values):
+            if position not in slots:
+                misses.append(f"{label} {name} position {position} holds {value.text if value else '()'}, which no Liberty arc gives")
+                continue
+            if slots[position].triad is None:
+                continue
+            liberty = triad_text(slots[position].triad, SDF_DECIMALS)
+            if value is None:
+                misses.append(f"{label} {name} position {position} is empty where the Liberty gives {liberty} ({slots[position].source})")
+                continue
+            rows.append(f"{label} {name} {position}: {value.text}, Liberty {liberty}")
+            if not matches(value, slots[position].triad, SDF_DECIMALS):
+                misses.append(f"{label} {name} position {position} holds {value.text} where the Liberty gives {liberty} ({slots[position].source})")
+        for position in slots:
+            if names and position not in names:
+                misses.append(f"{label} {name} has no position {position} for the Liberty's {slots[position].source}")
+
+    for key, path in written.items():
+        if key not in paths:
+            misses.append(f"{sdf.path} line {path.line}: {path.name} of {instance.name} has no Liberty arc")
+    return rows, misses
+
+
+def position_name(count, index):
+    names = POSITIONS.get(count)
+    return names[index] if names else f"value {index + 1}"
+
+
+def opensta_pairs(theirs, ours):
+    """(OpenSTA's value, our value) index pairs of one path. OpenSTA writes an enable path
+    with two values, the enable rise and fall, which our six give as z-1 and z-0 and again
+    as 0-1 and 1-0."""
+    if theirs == ours:
+        return [(k, k) for k in range(ours)]
+    if (theirs, ours) == (2, 6):
+        six = POSITIONS[6]
+        return [(0, six.index("0-1")), (1, six.index("1-0")), (0, six.index("z-1")), (1, six.index("z-0"))]
+    return None
+
+
+def rounds_to(written, expected):
+    """Each written value is the OpenSTA figure rounded to four decimals, within OpenSTA's own
+    rounding."""
+    step = 10.0**-SDF_DECIMALS
+    return all(
+        abs(w - rounded(w, SDF_DECIMALS)) <= step * 1e-6 and abs(w - e) <= step / 2 + OPENSTA_ROUNDING + 1e-12
+        for w, e in zip(written.values, expected)
+    )
+
+
+def find_path(cell, source, sink, condition):
+    found = [path for path in cell.paths if (path.source, path.sink) == (source, sink) and same_condition(path.condition, condition)]
+    return found[0] if found else None
+
+
+def compare_opensta(sdf, opensta, views):
+    """Every IOPATH of ours against OpenSTA's own write_sdf of the three corners: its late
+    values, ordered by value with typ from the typical corner."""
+    rows, misses = [], []
+    label = sdf.path.name
+    typical = opensta[views.typical]
+
+    def keys(other):
+        return {(name, path.source, path.sink, path.condition_text or "") for name, cell in other.cells.items() for path in cell.paths}
+
+    for corner, other in opensta.items():
+        if keys(other) != keys(typical):
+            misses.append(f"OpenSTA's write_sdf gives other IOPATHs at {corner} than at {views.typical}")
+            return rows, misses
+
+    for name, cell in typical.cells.items():
+        if not cell.paths:
+            continue
+        ours = sdf.cells.get(name)
+        if ours is None:
+            misses.append(f"{label} has no cell for instance {name}, where OpenSTA's write_sdf gives {len(cell.paths)} IOPATHs")
+            continue
+        for path in cell.paths:
+            where = path.name if path.condition_text is None else f"(COND {path.condition_text} {path.name})"
+            mine = find_path(ours, path.source, path.sink, path.condition)
+            if mine is None:
+                misses.append(f"{label} {name} has no {where}, which OpenSTA's write_sdf gives")
+                continue
+            columns = {corner: find_path(opensta[corner].cells[name], path.source, path.sink, path.condition).values for corner in views.triad}
+            pairs = opensta_pairs(len(path.values), len(mine.values))
+            if pairs is None:
+                misses.append(f"{label} {name} {mine.name} holds {len(mine.values)} values where OpenSTA's write_sdf gives {len(path.values)}")
+                continue
+            for theirs, index in pairs:
+                position = position_name(len(mine.values), index)
+                value = mine.values[index]
+                column = {corner: values[theirs] for corner, values in columns.items()}
+                if all(late is None for late in column.values()):
+                    if value is not None:
+                        misses.append(f"{label} {name} {mine.name} position {position} holds {value.text} where OpenSTA's write_sdf gives ()")
+                    continue
+                if any(late is None for late in column.values()):
+                    misses.append(f"OpenSTA's write_sdf gives {name} {mine.name} value {theirs + 1} at some corners only")
+                    continue
+                expected = liberty_triad(column, views.typical)
+                text = triad_text(expected, OPENSTA_DIGITS)
+                if value is None:
+                    misses.append(f"{label} {name} {mine.name} position {position} is empty where OpenSTA's write_sdf gives {text}")
+                    continue
+                rows.append(f"{label} {name} {mine.name} {position}: {value.text}, OpenSTA {text}")
+                if not rounds_to(value, expected):
+                    misses.append(f"{label} {name} {mine.name} position {position} holds {value.text} where OpenSTA's write_sdf gives {text}")
+
+    for name, cell in sdf.cells.items():
+        theirs = typical.cells.get(name)
+        for path in cell.paths:
+            if theirs is None or find_path(theirs, path.source, path.sink, path.condition) is None:
+                misses.append(f"{sdf.path} line {path.line}: {name} {path.name} is no path of OpenSTA's write_sdf")
+    return rows, misses
+
+
+def sdf_order(sdf):
+    misses = []
+    for name, cell in sdf.cells.items():
+        for path in cell.paths:
+            for index, value in enumerate(path.values):
+                if value is not None and not value.ordered:
+                    misses.append(f"{sdf.path.name} {name} {path.name} position {position_name(len(path.values), index)} triad {value.text} is not ordered")
+    return misses
+
+
+def check_ring(ring_, views, libraries, sdf, points_path, points, point_cells, opensta):
+    """Rows and misses of the ring's SDF: the Liberty at the writer's points, and OpenSTA's
+    own SDF of each corner."""
+    misses = list(sdf.misses) + sdf_order(sdf)
+    rows = []
+    label = sdf.path.name
+    if sdf.design != ring_.top:
+        misses.append(f"{label} is written for design {sdf.design or 'none'} where the ring's top is {ring_.top}")
+
+    for name, cell in sdf.cells.items():
+        if name == "" and not cell.paths:
+            continue
+        instance = ring_.instances.get(name)
+        if instance is None:
+            misses.append(f"{sdf.path} line {cell.line}: instance {name or 'of the top'} is no instance of {ring_.top}")
+        elif instance.cell != cell.cell:
+            misses.append(f"{sdf.path} line {cell.line}: instance {name} is a {cell.cell} where {ring_.top} places a {instance.cell}")
+    pads = {instance.name: instance for instance in ring_.pads()}
+    for name, found in point_cells.items():
+        if name not in pads or found != {pads[name].cell}:
+            misses.append(f"{points_path.name} gives points for {name} as {', '.join(sorted(map(str, found)))}, which is no such pad instance of {ring_.top}")
+
+    cells = {}
+    for instance in pads.values():
+        if instance.cell not in cells:
+            cells[instance.cell] = {}
+            for corner in views.triad:
+                path, library = libraries[corner]
+                try:
+                    cells[instance.cell][corner] = read_cell(path, library, instance.cell)
+                except CheckError as error:
+                    misses.append(f"{instance.name}: {error}")
+        if len(cells[instance.cell]) < len(views.triad):
+            continue
+        paths, conditions, found = sdf_expected(instance, views, cells[instance.cell], points, points_path)
+        misses += found
+        if instance.name not in sdf.cells:
+            misses.append(f"{label} has no cell for pad instance {instance.name} ({instance.cell})")
+            continue
+        pad_rows, pad_misses = compare_pad_sdf(sdf, instance, paths, conditions)
+        rows += pad_rows
+        misses += pad_misses
+
+    for corner in views.triad:
+        misses += [f"{miss} (OpenSTA at {corner})" for miss in opensta[corner].misses]
+    opensta_rows, opensta_misses = compare_opensta(sdf, opensta, views)
+    return rows + opensta_rows, misses + opensta_misses
+
+
+def read_ring(args, corner_set):
+    """The ring, its SDF and points, and OpenSTA's own SDF at each triad corner."""
+    ring_ = ring.load(args.ring)
+    if ring_.corner_set.resolve() != Path(args.corner_set).resolve():
+        raise CheckError(f"ring {args.ring} takes its corners from {ring_.corner_set}, not from {args.corner_set}")
+    sdf_path = Path(args.sdf) if args.sdf else Path(args.build) / "sdf" / f"{ring_.top}.sdf"
+    points_path = Path(args.points) if args.points else Path(args.build) / "sdf" / "points.json"
+    sdf = read_sdf(sdf_path)
+    points, point_cells, point_misses = read_points(points_path, corner_set.views)
+    opensta = {corner: read_sdf(run_opensta(ring_, corner_set, corner, args.build), opensta=True) for corner in corner_set.views.triad}
+    return ring_, sdf, points_path, points, point_cells, point_misses, opensta
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ilpadcorner.checks.views")
     parser.add_argument("corner_set")
     parser.add_argument("--build", default="build")
     parser.add_argument("--verilog", help="folder of the PAD.v files, BUILD/verilog if not given")
+    parser.add_argument("--ring", help="a pad ring whose SDF is checked as well, such as rings/ring.toml")
+    parser.add_argument("--sdf", help="the ring's SDF, BUILD/sdf/TOP.sdf if not given")
+    parser.add_argument("--points", help="the SDF writer's points, BUILD/sdf/points.json if not given")
     args = parser.parse_args(argv)
+    if (args.sdf or args.points) and not args.ring:
+        parser.error("--sdf and --points need --ring")
     folder = Path(args.verilog) if args.verilog else Path(args.build) / "verilog"
 
     try:
@@ -607,13 +1214,24 @@ def main(argv=None):
             raise CheckError(f"corner set {args.corner_set} has no [views] section")
         libraries = read_libraries(corner_set.views.triad, args.build)
         fits = read_fits(corner_set.views.triad, args.build)
-    except (corners.CornerError, CheckError) as error:
+        ring_inputs = read_ring(args, corner_set) if args.ring else None
+    except (corners.CornerError, ring.RingError, CheckError) as error:
         print(f"FAIL check-views: {error}")
         return 1
 
     total = 0
     for pad in corner_set.pads:
         rows, misses = check_pad(pad, corner_set.views, libraries, folder / f"{pad}.v", fits)
+        for row in rows:
+            print(row)
+        for miss in misses:
+            print(f"FAIL {miss}")
+        total += len(misses)
+
+    if ring_inputs:
+        ring_, sdf, points_path, points, point_cells, point_misses, opensta = ring_inputs
+        rows, misses = check_ring(ring_, corner_set.views, libraries, sdf, points_path, points, point_cells, opensta)
+        misses = point_misses + misses
         for row in rows:
             print(row)
         for miss in misses:

@@ -5,15 +5,17 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .. import spice
+from .. import ring, spice
 from ..corners import SIGNOFF_CORNER
 from ..pads import PADS
 
 NETLIST = "netlist/sg13g2_io_ilpadcorner.spi"
 # how a fault's copy rebuilds the one pad and corner that the fault names
 REBUILD = ".venv/bin/python -m ilpadcorner --build {build} rebuild {source} {corner} {pad}"
-# how a view fault's copy writes the Verilog models again, and the check that must fail
+# how a view fault's copy writes the Verilog models and each ring's SDF again, and the
+# check that must fail
 REWRITE = ".venv/bin/python -m ilpadcorner.views.verilog {source} --build {build}"
+SDF_REWRITE = ".venv/bin/python -m ilpadcorner.views.sdf {ring} --build {build}"
 VIEW_CHECK = "make check-views"
 # signoff's logic check pulls a floating pad through 4.6521317e-05 S at its default
 # step of 6.81 ns (its logic deck, models/CELL/CORNER/logic.sp, signoff 1.6c). It scales
@@ -152,6 +154,16 @@ def generate(corner_set, source, root=".", every_sample=True, build="build", fro
         if not (Path(root) / "verilog").is_dir():
             raise ConfigError("the Verilog models have no committed sample under verilog/; make verilog-sample writes it")
         lines += ["", "[[rebuilt]]", 'committed = "verilog/*.v"', f'built = "{build}/verilog/*.v"']
+    rings = ring.rings_of(Path(root) / source, Path(root) / "rings") if corner_set.views is not None else []
+    for path in rings if not from_build else []:
+        top = ring.read_netlist_top(path)
+        if not (Path(root) / "sdf" / f"{top}.sdf").is_file():
+            raise ConfigError(f"the SDF of {path.name} has no committed sample under sdf/; make sdf-sample writes it")
+        lines += ["", "[[rebuilt]]", f'committed = "sdf/{top}.sdf"', f'built = "{build}/sdf/{top}.sdf"']
+    rewrite = " && ".join(
+        [REWRITE.format(build=build, source=source)]
+        + [SDF_REWRITE.format(ring=path.relative_to(Path(root)).as_posix(), build=build) for path in rings]
+    )
     for fault in corner_set.faults:
         if not (Path(root) / fault.patch).is_file():
             raise ConfigError(f"fault {fault.name}: patch {fault.patch} is missing")
@@ -169,11 +181,11 @@ def generate(corner_set, source, root=".", every_sample=True, build="build", fro
             raise ConfigError(f"fault {fault.name}: patch {fault.patch} is missing")
         lines += [
             "",
-            "# planted in the Verilog writer; our own view check must catch it",
+            "# planted in the triad builder of the Verilog and SDF writers; our own view check must catch it",
             "[[fault]]",
             f'name = "{fault.name}"',
             f'patch = "{fault.patch}"',
-            f'build = "{REWRITE.format(build=build, source=source)}"',
+            f'build = "{rewrite}"',
             f'command = "{VIEW_CHECK}"',
             f'says = "{fault.says}"',
         ]

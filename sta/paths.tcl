@@ -1,0 +1,29 @@
+# Timed paths of a pad ring, one report per path and endpoint edge. ilpadcorner.checks.paths
+# sets the environment and writes the list of paths, one a line:
+#   name edge launch_pin through_pin through_edge endpoint
+foreach library $::env(LIBERTIES) {
+  read_liberty $library
+}
+read_verilog $::env(DESIGN)
+link_design $::env(TOP)
+read_sdc $::env(CONSTRAINTS)
+# an instance that the SDF misses would keep its Liberty delays, so the count is checked
+if {$::env(SDF) ne ""} {
+  read_sdf $::env(SDF)
+  report_annotated_delay -cell -report_unannotated
+}
+
+set paths [open $::env(PATHS)]
+while {[gets $paths line] >= 0} {
+  if {[llength $line] != 6} {
+    puts "Error: cannot read path line {$line}"
+    exit 1
+  }
+  lassign $line name edge launch through through_edge endpoint
+  puts "ilpc-path $name $edge"
+  report_checks -path_delay $::env(PATH_DELAY) -from $launch -${through_edge}_through $through \
+    -${edge}_to $endpoint -fields {slew} -digits 4
+  puts "ilpc-path-end $name $edge"
+}
+close $paths
+exit

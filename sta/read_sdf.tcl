@@ -1,0 +1,9 @@
+# The ring read with our library and its SDF, as an integrator would read them.
+read_liberty $::env(STDCELL)
+read_liberty $::env(LIBERTY)
+read_verilog $::env(DESIGN)
+link_design $::env(TOP)
+read_sdc $::env(SDC)
+read_sdf $::env(SDF)
+report_annotated_delay -cell
+puts "ilpc-end"

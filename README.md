@@ -6,12 +6,14 @@ ilpadcorner re-characterises the IHP SG13G2 I/O pads (`sg13g2_io`) with ngspice 
 
 On a fresh machine, from the project's root:
 
-    make          # characterise the default corner set and write its Liberty and Verilog views
+    make          # characterise the default corner set and write its Liberty, Verilog and ring SDF
     make test     # run the tests
 
 Both commands create the Python environment in `.venv` on first use, from the pinned `requirements.txt` (numpy, scipy, matplotlib, liberty-parser, pytest). The default corner set is `corners/ci.toml`: sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C, at slow_1p08V_3p0V_125C (the slowest corner that the kit ships) and at fast_1p32V_3p6V_m40C, the three corners of the Verilog models' triads. Each supply corner is one ngspice session on one core, so `make -j3` runs the three side by side. The libraries are written to `build/liberty/CORNER/ilpadcorner_CORNER.lib`. One session of the six pads took about 9 minutes on one core in `make bench` of 2026-12-20 (doc/performance.rst).
 
 The default set also gets a Verilog model per pad, `build/verilog/PAD.v`, whose specify block gives each path's delay as a min:typ:max triad over fast_1p32V_3p6V_m40C, typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C at one reference point per arc class, with the specparams InCap, OutCap, R_Ramp and F_Ramp of the prop-ramp model. `make verilog` writes them after fitting each of the three corners (`make fit`, doc/fit.rst); doc/views.rst describes the models.
+
+`rings/ring.v` is a small pad ring: the kit's sg13g2_stdcell flip-flops and buffers between one pad of each of the six kinds, with board loads and input slews in `rings/ring.sdc`. `make sdf` writes its SDF, `build/sdf/ring.sdf`, with IOPATH triads over the same three corners for every instance. Each pad value is our table looked up at the input slew and load that OpenSTA finds for that instance at that corner, and the standard cells' values come from OpenSTA's own SDF at each corner (doc/sdf.rst). `make check-paths` times the ring's paths with our Liberty and with the SDF against ngspice runs of the same paths at transistor level (doc/paths.rst).
 
 Another set is chosen with `make CORNERS=corners/NAME.toml`. `corners/kit.toml` holds every corner that the kit's sg13g2_io Liberty ships, written from the kit's Liberty folder by `make kit-set`. `make -j6 signoff-kit` builds that set, compares it with the kit's tables and runs signoff on it whole (doc/kit_corners.rst).
 
@@ -23,7 +25,7 @@ A supply corner's session sweeps every temperature that its set lists, on the sa
 
 ## Loads on three-state and bidirectional pads
 
-A table's load is the capacitance placed outside the pad, as signoff places it when it simulates a table entry again. The pad's own capacitance is already inside the characterised netlist. OpenSTA adds the Liberty capacitance of a three-state or bidirectional pad pin to the net's load, so it looks the tables up at a slightly larger load than the board's. With our library of 2026-12-20, `make report-load` (`sta/pad_load.tcl`) gives a total of 1.236 pF on an sg13g2_IOPadInOut30mA net at `set_load 1.0`, the pad pin's 0.236 pF measured with the driver off added to the board's 1 pF, and a c2p to pad rise delay of 1.631 ns at 0.1 ns input slew against the table's 1.597 ns at 1 pF. Delays through these pads are therefore a little pessimistic in OpenSTA.
+A table's load is the capacitance placed outside the pad, as signoff places it when it simulates a table entry again. The pad's own capacitance is already inside the characterised netlist. OpenSTA adds the Liberty capacitance of a three-state or bidirectional pad pin to the net's load, so it looks the tables up at a slightly larger load than the board's. With our library of 2026-12-20, `make report-load` (`sta/pad_load.tcl`) gives a total of 1.236 pF on an sg13g2_IOPadInOut30mA net at `set_load 1.0`, the pad pin's 0.236 pF measured with the driver off added to the board's 1 pF, and a c2p to pad rise delay of 1.631 ns at 0.1 ns input slew against the table's 1.597 ns at 1 pF. Delays through these pads are therefore a little pessimistic in OpenSTA. The ring's bidirectional path at 1 pF is timed against ngspice by `make check-paths`, with the pad slew beside the delay (doc/paths.rst).
 
 ## Tools
 
@@ -32,7 +34,7 @@ The project needs these tools on PATH, and `.ci/run` fails if one is missing:
 | tool | used for |
 |---|---|
 | ngspice (45) | every characterisation run, with `PDK=ihp-sg13g2` so that the kit's `.spiceinit` finds its models |
-| OpenSTA (`sta`) | reading the libraries, and the interpolation test |
+| OpenSTA (`sta`) | reading the libraries, the ring's loads and slews for the SDF, `read_sdf`, and timing the ring's paths |
 | Yosys | mapping a small design with each written library (`make check-tools`) |
 | Icarus Verilog (`iverilog`) | playing the Verilog models back with their specify delays (`make check-playback`) |
 | signoff | the project's sign-off |
@@ -51,10 +53,11 @@ Our own checks cover what signoff does not judge:
 | `make check-disable` | disable delays, which signoff does not simulate, against direct ngspice runs at a point off the grid in every slew interval, within 5 % or 2 ps |
 | `make check-bidirectional` | the bidirectional pad's enable and input tables, which signoff reports as not simulated, against direct runs in the same way |
 | `make check-three-state` | three-state and bidirectional pads settle within 10 % of a rail in every static state, as their function and `three_state` say |
-| `make check-tools` | Yosys maps a small design with each written library, with no error or warning |
+| `make check-tools` | Yosys maps a small design with each written library, and OpenSTA reads the pad ring with our libraries and its SDF with every cell arc annotated, each with no error or warning |
 | `make check-power` | internal energy per arc and leakage per state against direct runs at seeded points off the grid, to the absolute bounds of doc/power.rst |
-| `make check-pending` | no accuracy check stands on the pending list |
-| `make check-views` | each specify triad of the Verilog models equals the Liberty's at the reference point, is ordered and sits in its position (doc/views.rst) |
+| `make check-pending` | no accuracy check stands on the pending list, and no row leaves a pad of the ring out of a triad corner's library |
+| `make check-views` | each specify triad of the Verilog models equals the Liberty's at the reference point, and each IOPATH triad of the ring's SDF the Liberty's at OpenSTA's slew and load, is ordered and sits in its position; OpenSTA's own SDF of the ring gives the same values (doc/views.rst) |
+| `make check-paths` | every path of the pad ring timed by OpenSTA with our Liberty at each triad corner and with the SDF, against one ngspice transient of the path, within 10 % (doc/paths.rst) |
 | `make check-playback` | Icarus plays every path of every Verilog model at `-Tmin`, `-Ttyp` and `-Tmax`, against our own ngspice runs at the reference point, within 5 % or 2 ps |
 | `make fit-report` | the prop-ramp fit error against every table entry, per pad, arc and corner, with a histogram per arc class in `build/fit/` (doc/fit.rst) |
 | `make study-step` | the convergence study of the transient step limit (doc/convergence.rst) |
@@ -68,22 +71,24 @@ Our own checks cover what signoff does not judge:
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, runs `make test`, prints `signoff/pending`, builds both CI sets, fits the default set's triad corners and writes its Verilog models, runs check-views and check-playback on them and our own checks on each set, and ends with `signoff run signoff/ilpadcorner.toml` and `signoff run signoff/ilpadcorner-lowio.toml`, failing when any of them fails. Its check-kit and signoff runs gate the three corners of the default set on every landing, and the second configuration gates the low-I/O corner at four swept temperatures and the held-out 55 C. It also plants the specification's two deck faults (temperature left at nominal in the hot corner's deck, and iovdd left at nominal in a low-supply corner): each is a `[[fault]]` entry whose patch in `tests/faults/` is applied to a copy, rebuilds sg13g2_IOPadIn at one corner and must fail signoff's arcs check there. The specification's two view faults (turn-off delay written into the fall slot, and triad min and max exchanged) are patches of the Verilog writer's slot map and triad builder, and each must fail `make check-views`. The other three shipped corners are built and signed off by `make signoff-kit` outside CI (doc/ci_time.rst, doc/kit_corners.rst). It picks its Python interpreter itself, because with an empty HOME `python3` can be another version.
+`.ci/run` installs the Python packages, runs `make test`, prints `signoff/pending`, builds both CI sets, fits the default set's triad corners and writes its Verilog models and the ring's SDF, runs check-views, check-playback and check-paths on them and our own checks on each set, and ends with `signoff run signoff/ilpadcorner.toml` and `signoff run signoff/ilpadcorner-lowio.toml`, failing when any of them fails. Its check-kit and signoff runs gate the three corners of the default set on every landing, and the second configuration gates the low-I/O corner at four swept temperatures and the held-out 55 C. It also plants the specification's two deck faults (temperature left at nominal in the hot corner's deck, and iovdd left at nominal in a low-supply corner): each is a `[[fault]]` entry whose patch in `tests/faults/` is applied to a copy, rebuilds sg13g2_IOPadIn at one corner and must fail signoff's arcs check there. The specification's two view faults (turn-off delay written into the fall slot, and triad min and max exchanged) are patches of the slot map and triad builder that the Verilog and SDF writers share, and each must fail `make check-views`. The other three shipped corners are built and signed off by `make signoff-kit` outside CI (doc/ci_time.rst, doc/kit_corners.rst). It picks its Python interpreter itself, because with an empty HOME `python3` can be another version.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| `ilpadcorner/` | the characterisation core: kit reading, corners, decks, sessions, measurement, tables, temperature interpolation, the pending list |
-| `ilpadcorner/views/` | writers of what the integrators and signoff read: Liberty, the prop-ramp fit, the Verilog models and their triads, signoff's configuration |
+| `ilpadcorner/` | the characterisation core: kit reading, corners, decks, sessions, measurement, tables, temperature interpolation, pad rings, the pending list |
+| `ilpadcorner/views/` | writers of what the integrators and signoff read: Liberty, the prop-ramp fit, the Verilog models and their triads, the ring's SDF, signoff's configuration |
 | `ilpadcorner/checks/` | our own checks against direct ngspice runs, the kit's tables and the tools |
 | `ilpadcorner/studies/` | studies that set the method: step, grid, substrate, works, held-out corners, bench, channel |
 | `ilpadcorner/decks/` | SPICE deck templates |
 | `corners/` | corner sets |
+| `rings/` | pad-ring netlists with their loads, slews and timed paths |
 | `signoff/` | `ilpadcorner.toml`, `ilpadcorner-lowio.toml`, `ilpadcorner-kit.toml` and `ilpadcorner-release.toml` (generated) and `pending` |
 | `sta/` | Tcl for OpenSTA |
 | `liberty/` | committed Liberty samples, compared with a fresh build by signoff's `[[rebuilt]]` |
 | `verilog/` | the committed Verilog models of the default set, compared with a fresh build by signoff's `[[rebuilt]]` |
+| `sdf/` | the committed SDF of the ring, compared with a fresh build by signoff's `[[rebuilt]]` |
 | `grids/` | grid points that the grid study added to the kit's, per pad |
 | `doc/` | method, studies, measured reports and the design review table |
 | `tests/` | pytest, with our own inputs in `tests/cases/` and the planted fault patches in `tests/faults/` |
