@@ -102,10 +102,13 @@ that no test or run covers yet names the part that will cover it.
      - The table load is placed outside the pad, as signoff's decks place it,
        the README states the OpenSTA effect, and a timed path at 1 pF measures
        it.
-     - Partly covered. Our decks and signoff's both place the load outside the
-       pad (doc/signoff_deck.rst), and the README gives the figure from
-       ``sta/pad_load.tcl`` on our library. The timed path comes with the SDF
-       writer.
+     - Our decks and signoff's both place the load outside the pad
+       (doc/signoff_deck.rst), and the README gives the figure from
+       ``sta/pad_load.tcl`` on our library. ``make check-paths`` times the
+       ring's path out through InOut30mA at 1 pF: its delay is within 2.9 % of
+       ngspice at the three corners, and the pad's rise slew reads 12.3 to
+       17.5 % high, which doc/paths.rst splits into the added pin capacitance
+       and the enable arc's slew kept at the pin.
    * - 9
      - The kit header's ``default_max_capacitance`` (0.3 pF) and
        ``default_max_transition`` (1.2 ns) lie below the pad grids, so every pad
@@ -130,6 +133,64 @@ that no test or run covers yet names the part that will cover it.
 The same review also reports that triad ordering over the fast, typical and
 slow kit tables of five pads held for every entry, so it raised no finding
 there.
+
+Second round of the review
+--------------------------
+
+The second round of the review (Design review of the architecture, its second
+table) keeps its own numbers. Its findings 12 to 15 concern the pad ring, its SDF
+and the timed paths. Finding 11 (leakage at held-out temperatures) and finding 16
+(temperature inversion) belong to parts that are not built yet, and their rows
+stand on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The ring's three-state path timed through ``c2p_en`` falling into the
+       disable arc: a disabled pad on a capacitor holds its level, so ngspice
+       has no edge to time.
+     - high
+     - The three-state path is timed through the enable arc only
+       (``-rise_through three/c2p_en``), with the pad held at iovss by an
+       ``.ic`` until the edge; the disable arc stays with check-disable.
+     - ``make check-paths`` (the enable path within 2.2 % at the three
+       corners, doc/paths.rst), ``tests/test_check_paths.py`` (the enable
+       deck's precharge).
+   * - 13
+     - An SDF of the pad instances alone, read while another corner's
+       standard-cell Liberty is loaded, mixes corners on every path.
+     - high
+     - The ring's SDF holds every instance, the standard cells' values taken
+       from OpenSTA's ``write_sdf`` at each triad corner and put into triads
+       by the same builder.
+     - ``tests/test_sdf.py``
+       (``test_every_instance_with_a_delay_arc_has_its_cell``), check-views'
+       comparison of every core triad with OpenSTA's SDF at each corner, and
+       ``make check-paths`` (SDF at min and at max within 6 % of ngspice).
+   * - 14
+     - The pad's input slew read at the driving standard cell's output, at 20
+       to 80 %, where the pad's tables are indexed at 10 to 90 %.
+     - medium
+     - The writer takes slew and load from ``report_dcalc`` for the pad's own
+       arc, with six digits.
+     - ``tests/test_sdf.py``
+       (``test_a_pad_driven_by_a_standard_cell_is_looked_up_at_the_pad_threshold_slew``),
+       and check-views' second method against OpenSTA's ``write_sdf``.
+   * - 15
+     - A pending row leaves a ring pad out of a triad corner's library, so
+       the ring links it as a black box and no path through it can be timed.
+     - medium
+     - ``make check-pending`` fails, naming the pad, when a row covers a ring
+       pad at a triad corner.
+     - ``tests/test_pending.py``
+       (``test_row_leaving_a_ring_pad_out_of_a_triad_corner_fails_naming_it``).
 
 Review of the three-state and input pads
 ----------------------------------------
