@@ -28,7 +28,7 @@ BIDIRECTIONAL = $(subst $(space),$(comma),$(filter sg13g2_IOPadInOut%,$(PADS)))
 SET := $(basename $(notdir $(CORNERS)))
 SETMK := $(BUILD)/$(SET).mk
 
-.PHONY: all ci-libraries test kit-set release signoff-kit check-kit check-tools check-disable check-bidirectional check-three-state check-power check-pending check-views check-playback check-paths fit fit-report verilog sdf sample verilog-sample sdf-sample report-load grid-study report-disable-slew disable-channel bench substrate-study signoff-config signoff study-step clean FORCE
+.PHONY: all ci-libraries test kit-set release signoff-kit check-kit check-tools check-disable check-bidirectional check-three-state check-power check-pending check-views check-playback check-paths fit fit-report verilog sdf sample verilog-sample sdf-sample report-load grid-study report-disable-slew disable-channel bench substrate-study study-receiver-load signoff-config signoff study-step clean FORCE
 .DELETE_ON_ERROR:
 
 all: libraries $(VERILOG) $(SDF)
@@ -195,6 +195,10 @@ disable-channel: $(NETLIST)
 BENCH_BEFORE ?= e99805c
 bench: $(NETLIST)
 	$(PY) -m ilpadcorner.studies.bench $(CORNERS) --before $(BENCH_BEFORE) --build $(BUILD)/bench
+
+# the input arc below its first load index, where a core gate loads p2c (doc/sdf.rst)
+study-receiver-load: $(LIBRARIES) $(NETLIST)
+	$(PY) -m ilpadcorner.studies.receiver_load $(CORNERS) --build $(BUILD)
 
 substrate-study: $(VENV)/stamp
 	$(PY) -m ilpadcorner.studies.substrate $(CORNERS) typ_1p2V_3p3V

@@ -71,12 +71,28 @@ Setup and hold stay with the standard cells' Liberty.
 Values outside the grid
 -----------------------
 
-Two kinds of pad value are read outside the characterised grid. The p2c pins drive one
-gate, 1.5 to 2.7 fF, while the input tables start at 0.024 pF, so the input delays come
-from the first load interval extended linearly. The pins tied high (``bidir/c2p_en`` and
-``three/c2p``) have a slew of 0, below the first slew index of 0.02 ns, but those arcs
-never switch. ``make check-paths`` times the loop-back through the receiver against
-ngspice (doc/paths.rst).
+Two kinds of pad value are read outside the characterised grid. The pins tied high
+(``bidir/c2p_en`` and ``three/c2p``) have a slew of 0, below the first slew index of
+0.02 ns, but those arcs never switch. The p2c pins drive one gate, 1.5 to 2.7 fF, while
+the input tables start at the kit's first load, 0.024 pF, so the input delays come from
+the first load interval extended. ``make study-receiver-load`` runs IOPadIn's input arc
+directly at 2.4 fF and at the first index, at 0.9 and 1.2 ns, and reads the table at both.
+At the first index the two agree to 0.01 ps. At 2.4 fF the table is high by:
+
+========================= ============== ============== ==============
+corner                    rise (ps)      fall (ps)      rise allowed
+========================= ============== ============== ==============
+fast_1p32V_3p6V_m40C      5.63, 6.16     6.47, 6.48     8.44, 13.04
+typ_1p2V_3p3V_25C         7.45, 8.53     12.01, 12.02   4.71, 8.44
+slow_1p08V_3p0V_125C      9.87, 11.27    20.63, 20.64   2.00, 2.90
+========================= ============== ============== ==============
+
+The falls stay within 5 %, but the rise misses the bound of 5 % or 2 ps at typ and slow,
+because it is a small or negative number (run of 2026-12-21). The ring's SDF carries
+such values for ``receiver`` and for ``bidir``'s input path, and the row
+``project:grid:receiver-load`` of signoff/pending stands until the input grids gain a load
+below the kit's first. The loop-back path, which passes through the receiver, agrees with
+ngspice within 6.6 % (doc/paths.rst).
 
 Checks
 ------

@@ -65,6 +65,7 @@ Our own checks cover what signoff does not judge:
 | `make report-disable-slew` | OpenSTA's slew of the three-state pads at their largest load, which no disable arc may set (doc/disable.rst) |
 | `make disable-channel` | the disable delay found a second way, from the driver's channel current under a 1 kOhm pull (doc/disable.rst) |
 | `make bench` | session time four ways and before against after, written to doc/performance.rst |
+| `make study-receiver-load` | IOPadIn's input arc at a one-gate p2c load, below the first load index, against the table read there (doc/sdf.rst) |
 | `make substrate-study` | how much the node of the protection resistor's `sub!` moves the input delay (doc/input.rst) |
 | `python -m ilpadcorner.studies.works SET SUPPLY` | whether every pad works at a supply corner: static levels and both edges of every arc at the grid's extremes (doc/low_supply.rst) |
 | `python -m ilpadcorner.studies.heldout SET CORNER PAD` | a held-out corner's interpolated figures against a direct session of our deck at that temperature (doc/temperature.rst) |
@@ -80,7 +81,7 @@ Our own checks cover what signoff does not judge:
 | `ilpadcorner/` | the characterisation core: kit reading, corners, decks, sessions, measurement, tables, temperature interpolation, pad rings, the pending list |
 | `ilpadcorner/views/` | writers of what the integrators and signoff read: Liberty, the prop-ramp fit, the Verilog models and their triads, the ring's SDF, signoff's configuration |
 | `ilpadcorner/checks/` | our own checks against direct ngspice runs, the kit's tables and the tools |
-| `ilpadcorner/studies/` | studies that set the method: step, grid, substrate, works, held-out corners, bench, channel |
+| `ilpadcorner/studies/` | studies that set the method: step, grid, substrate, works, held-out corners, bench, channel, receiver load |
 | `ilpadcorner/decks/` | SPICE deck templates |
 | `corners/` | corner sets |
 | `rings/` | pad-ring netlists with their loads, slews and timed paths |
