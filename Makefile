@@ -13,7 +13,9 @@ SESSION_MODULES := __main__ cache characterise corners decks grids kit measure p
 PACKAGE := $(SESSION_MODULES:%=ilpadcorner/%.py) $(filter-out ilpadcorner/decks/path.sp,$(wildcard ilpadcorner/decks/*.sp)) $(wildcard grids/*.toml)
 FITTER := ilpadcorner/views/fit.py ilpadcorner/outcap.py ilpadcorner/library.py ilpadcorner/decks/header.sp ilpadcorner/decks/supplies.sp $(CORNERS)
 WRITER := ilpadcorner/views/verilog.py ilpadcorner/views/triads.py
-SDF_WRITER := ilpadcorner/views/sdf.py ilpadcorner/views/triads.py ilpadcorner/ring.py sta/sdf_corner.tcl
+# what the SDF writer imports (tests/test_makefile.py), and its Tcl
+SDF_MODULES := corners kit library pads ring tables temperature views/sdf views/triads
+SDF_WRITER := $(SDF_MODULES:%=ilpadcorner/%.py) sta/sdf_corner.tcl
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk

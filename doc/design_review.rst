@@ -664,3 +664,147 @@ writer, check-views and playback alike, the reference points (the input rise at
 23 % of the allowed error), the fit report and its driver-off comparison, the
 rebuilds after a change to the writer, the fit or the corner set, and the kit and
 release sets, on which the view targets fail with a plain message.
+
+Review of the pad ring, its SDF and the timed paths
+---------------------------------------------------
+
+The pad ring, the SDF writer, the SDF part of check-views and check-tools,
+check-paths and the ring rule of check-pending changed the plan. A reviewer who had
+no part in them was given the specification, the plan and the change. It ran the new
+tests, the writer, check-views, check-tools and check-paths on copies, OpenSTA with
+and without the SDF and with planted writer faults, variants of the ring, and direct
+ngspice runs of the input arc below its grid, and reported the faults below. Rows 45
+and 46 were found while the change was built, before the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - ``report_dcalc`` prints the bidirectional pad's receiver arc twice, at the
+       board port's slew and at the pad's own output slew, and the writer kept the
+       second: 0.7870 ns for the typical fall where OpenSTA wrote 0.359434 ns.
+     - high
+     - The writer keeps the first block, the one that OpenSTA times, and the ring
+       gives ``pad_bidir`` an input transition of 0.5 ns.
+     - check-views' second method on the real build, and
+       ``tests/test_check_views_sdf.py``
+       (``test_a_receiver_point_at_the_pads_own_driver_fails_the_second_method``),
+       ``tests/test_sdf.py``
+       (``test_the_receiver_of_a_bidirectional_pad_is_read_at_the_boards_driver``).
+   * - 46
+     - The ring's clock is ideal, so OpenSTA timed the launching flops at a clock
+       slew of 0 while the path decks ramp the clock over 0.1 ns. The loop-back
+       read -8.4 % at typ, and its rise with the SDF at min -9.2 %.
+     - high
+     - ``ring.sdc`` sets the clock transition to the port's, and the ring reader
+       refuses a ring where the two differ.
+     - ``make check-paths`` (worst -6.55 %), ``tests/test_ring.py``
+       (``test_a_garbled_ring_fails``).
+   * - 47
+     - Every flop's ``RESET_B`` to ``Q`` IOPATH was written as zero, because
+       OpenSTA leaves preset and clear arcs out of its timing by default and its
+       ``write_sdf`` writes them as zero (``report_dcalc`` gives 0.2696 ns at
+       typ). check-views passed, since its second method is the same
+       ``write_sdf``.
+     - high
+     - Every Tcl of the ring sets ``sta_preset_clear_arcs_enabled``, and the
+       writer fails on an IOPATH that is zero at every corner.
+     - ``tests/test_sdf.py``
+       (``test_an_arc_that_opensta_writes_as_zero_at_every_corner_fails``), and
+       the committed sample (0.1851:0.2637:0.3891 ns on the launching flops).
+   * - 48
+     - The input arcs are read below their first load index at every p2c load of
+       the ring (1.5 to 2.7 fF against 0.024 pF). At 2.4 fF the table reads
+       IOPadIn's input rise 7.45 to 11.27 ps above direct runs at typ and slow,
+       past the bound of 5 % or 2 ps, and the reviewer's run found InOut30mA's
+       rise at slow 8.5 ps off at 1.7 fF. The falls stay within 5 %.
+     - medium
+     - Not fixed: the grids take added points only between the kit's. The miss
+       stands on signoff/pending (``project:grid:receiver-load``) with its
+       figures, the writer notes every value that it reads outside its grid,
+       and doc/sdf.rst gives the table.
+     - ``make study-receiver-load`` (doc/sdf.rst), and ``make check-paths``,
+       whose loop-back passes through the receiver.
+   * - 49
+     - A second ring naming the same corner set was not checked: the two shared
+       ``build/sdf/points.json``, check-tools read the second ring with the
+       first ring's SDF and passed, and check-views read only one.
+     - medium
+     - A set holds one ring, and make stops when two name it. check-tools reads
+       the SDF named by the ring's top and fails when its DESIGN is another.
+     - ``tests/test_ring.py`` (``test_a_second_ring_of_one_set_fails``),
+       ``tests/test_check_tools.py``
+       (``test_read_sdf_of_another_design_fails``).
+   * - 50
+     - make's variables parsed ``ring.v`` and ``ring.sdc``, so one line of the
+       constraints that the reader could not take stopped every target, ``make
+       test`` included.
+     - medium
+     - make's variables read only the ring file's top, design and constraints.
+     - ``tests/test_ring.py``
+       (``test_make_variables_do_not_read_the_netlist_or_constraints``).
+   * - 51
+     - A precharged path timed on a fall was launched at the second clock edge,
+       where the enable falls and the pad does not move.
+     - low
+     - A precharged path has the one edge away from its precharge, launched by
+       the first clock edge, and the ring reader refuses any other.
+     - ``tests/test_check_paths.py``
+       (``test_a_pad_precharged_to_iovdd_falls_at_the_first_clock_edge``),
+       ``tests/test_ring.py``.
+   * - 52
+     - The standard-cell helpers in the kit reader and the check-pending options
+       are in session modules, so the change rebuilt every library, and the SDF
+       did not depend on the lookup it uses.
+     - low
+     - The standard-cell helpers moved to the ring reader. The SDF depends on
+       every module that its writer imports. The check-pending options stay in
+       the command module, which rebuilt the libraries once.
+     - ``tests/test_makefile.py``
+       (``test_the_sdf_depends_on_every_module_that_writes_it``).
+   * - 53
+     - No time limit on an ngspice or OpenSTA run of the new checks, so a run
+       that hangs holds CI until the runner's own limit.
+     - low
+     - Not changed: the project limits runs by count, not by seconds, as every
+       other check does, and CI's 60 minutes bound the whole.
+     - None.
+   * - 54
+     - signoff's entry for the turn-off fault says only the Verilog message, so
+       it proved the Verilog side alone.
+     - low
+     - Each view fault has a second entry whose message names ``ring.sdf``.
+     - signoff's faults check (4 of 4 caught on 2026-12-21).
+   * - 55
+     - check-pending's ring rule guards a merge that does not read the pending
+       list yet, and a library without IOPadIn passed it.
+     - low
+     - The merge rule stands on signoff/pending
+       (``project:view:left-out-merge``). Meanwhile a pad missing from a
+       library stops the SDF writer and check-paths on OpenSTA's warning, which
+       names the pad.
+     - ``tests/test_check_views_sdf.py``
+       (``test_a_cell_missing_from_our_library_fails_in_opensta``).
+   * - 56
+     - check-paths took the first triad corner as fast and the last as slow
+       without checking, so a set listed slow first would fail with large
+       errors instead of a reason.
+     - low
+     - check-paths refuses a triad set that does not run from ff to ss.
+     - ``tests/test_check_paths.py``
+       (``test_a_triad_set_that_does_not_run_from_fast_to_slow_fails``).
+
+The reviewer found sound: the six-value form as OpenSTA reads it (0Z, Z1, 1Z and Z0
+from positions 3 to 6, min paths on the triad's min and max paths on its max), the
+COND on the bidirectional receiver, the slew conversion and the pad pin capacitance
+in the loads, the pad values against OpenSTA's own ``write_sdf`` at the three
+corners, check-views catching a slew scaled by 0.75, a load 0.1 pF short, an
+inverted COND and the triad swap, check-paths failing all 18 SDF rows under the
+swap, and the path decks against what OpenSTA times (clock ramp, thresholds,
+board loads, precharge and the settle checks).

@@ -64,9 +64,19 @@ input delays are written as measured. IOPadIn's input rise is -0.1305, -0.1435 a
 -0.1624 ns at fast, typ and slow, so its triad's min comes from the slow corner and its
 max from the fast one.
 
+OpenSTA leaves the flops' reset to Q arcs out of its timing by default and writes them
+as zero. Our Tcl sets ``sta_preset_clear_arcs_enabled``, so those IOPATHs carry their
+delays (0.1851:0.2637:0.3891 ns on the launching flops), and the writer fails on any
+IOPATH that is zero at every corner.
+
 The file has no INTERCONNECT and no TIMINGCHECK entries. The ring has no parasitics, so
 every wire delay is zero, and the writer fails if OpenSTA's SDF holds a non-zero one.
-Setup and hold stay with the standard cells' Liberty.
+Setup and hold stay with the standard cells' Liberty. A set has one ring at most,
+because the writer and the checks keep one ring's files under ``build/sdf`` and
+``build/check-paths``, and make stops when two rings name the same corner set.
+
+The writer prints a note for each pad value that it reads outside the table's index
+range, and ``points.json`` keeps it beside the point.
 
 Values outside the grid
 -----------------------
@@ -102,10 +112,10 @@ command             what it checks on the SDF
 =================== ==============================================================
 make check-views    each pad triad equals our Liberty at OpenSTA's slew and load,
                     is ordered and sits in its position, and OpenSTA's own SDF at
-                    typ gives the same values (doc/views.rst)
+                    each triad corner gives the same values (doc/views.rst)
 make check-tools    OpenSTA reads the ring with our library and the SDF with
                     ``read_sdf`` at each triad corner with no warning, and every
-                    cell arc is annotated (30 of 30 on 2026-12-21)
+                    cell arc is annotated
 make check-paths    whole paths timed with the SDF against ngspice (doc/paths.rst)
 make check-pending  no pending row leaves a ring pad out of a triad corner's
                     library, where it would link as a black box

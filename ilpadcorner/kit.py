@@ -14,7 +14,6 @@ class KitError(Exception):
 
 
 IO_LIBRARY = "sg13g2_io"
-STDCELL_LIBRARY = "sg13g2_stdcell"
 
 # thresholds and derate that every measurement follows
 HEADER_KEYS = (
@@ -115,22 +114,6 @@ class Kit:
         path = self.io / "lib" / f"{IO_LIBRARY}_{corner}.lib"
         if not path.is_file():
             raise KitError(f"kit {self.name} ships no Liberty for {corner}: {path} is missing")
-        return path
-
-    def stdcell_liberty(self, process, vdd, temp):
-        """The standard-cell library of a kit corner: process word (typ, slow, fast), core
-        supply and temperature, as in sg13g2_stdcell_slow_1p08V_125C.lib."""
-        volts = f"{vdd:.2f}".replace(".", "p")
-        celsius = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
-        path = self.root / "libs.ref" / STDCELL_LIBRARY / "lib" / f"{STDCELL_LIBRARY}_{process}_{volts}V_{celsius}C.lib"
-        if not path.is_file():
-            raise KitError(f"kit {self.name} ships no standard-cell Liberty for {process} {vdd} V {temp} C: {path} is missing")
-        return path
-
-    def stdcell_spice(self):
-        path = self.root / "libs.ref" / STDCELL_LIBRARY / "spice" / f"{STDCELL_LIBRARY}.spice"
-        if not path.is_file():
-            raise KitError(f"kit {self.name} is incomplete: {path} is missing")
         return path
 
     def subckt_ports(self):

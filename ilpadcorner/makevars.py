@@ -44,12 +44,12 @@ def main(argv):
     rings, sdf = [], []
     if corner_set.views is not None:
         for path in ring.rings_of(argv[0]):
-            pad_ring = ring.load(path)
-            written = f"{build}/sdf/{pad_ring.top}.sdf"
+            top, design, constraints = ring.files(path)
+            written = f"{build}/sdf/{top}.sdf"
             rings.append(str(path))
             sdf.append(written)
             rules += [
-                f"{written}: {triad_libraries} {path} {pad_ring.design} {pad_ring.constraints} $(SDF_WRITER)",
+                f"{written}: {triad_libraries} {path} {design} {constraints} $(SDF_WRITER)",
                 f"\t$(PY) -m ilpadcorner.views.sdf {path} --build $(BUILD)",
             ]
     print(f"PADS := {' '.join(corner_set.pads)}")
@@ -64,4 +64,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (corners.CornerError, ring.RingError) as error:
+        print(f"makevars: {error}", file=sys.stderr)
+        sys.exit(1)

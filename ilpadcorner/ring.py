@@ -179,20 +179,27 @@ def load(path):
             raise RingError(f"ring {path}: path {item.name} has edges {item.edges}, not rise and fall")
         if item.precharge not in (None, "iovss", "iovdd"):
             raise RingError(f"ring {path}: path {item.name} precharges to {item.precharge}, not iovss or iovdd")
+        # the enable moves a precharged pad once, away from its precharge
+        if item.precharge and item.edges != ["rise" if item.precharge == "iovss" else "fall"]:
+            raise RingError(f"ring {path}: path {item.name} precharged to {item.precharge} cannot time {' and '.join(item.edges)}")
         ring.paths.append(item)
     return ring
 
 
-def read_netlist_top(path):
-    """The top module that a ring file names."""
+def files(path):
+    """top, design and constraints that a ring file names, read without the netlist, so
+    that make's variables do not hang on a netlist or constraint that cannot be read."""
     try:
-        return tomllib.loads(Path(path).read_text())["top"]
+        data = tomllib.loads(Path(path).read_text())
+        return data["top"], data["design"], data["constraints"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise RingError(f"ring {path}: no top ({error})") from None
+        raise RingError(f"ring {path}: {error}") from None
 
 
 def rings_of(corner_set_path, folder="rings"):
-    """The rings whose triad set comes from a corner set, by the path of its file."""
+    """The ring whose triad set comes from a corner set, by the path of its file, as a list
+    of one or none. The views of a set hold one ring, because the SDF writer and the checks
+    keep one ring's files under build/sdf and build/check-paths."""
     found = []
     for path in sorted(Path(folder).glob("*.toml")):
         try:
@@ -201,16 +208,34 @@ def rings_of(corner_set_path, folder="rings"):
             raise RingError(f"ring {path}: {error}") from None
         if named is not None and Path(named).resolve() == Path(corner_set_path).resolve():
             found.append(path)
+    if len(found) > 1:
+        raise RingError(f"{', '.join(map(str, found))} all name {corner_set_path}, and a set holds one ring")
     return found
+
+
+STDCELL = "sg13g2_stdcell"
 
 
 def stdcell_liberty(kit, corner_set, corner):
     """The kit's standard-cell Liberty at one operating corner of a set: same process, core
-    supply and temperature."""
+    supply and temperature, as in sg13g2_stdcell_slow_1p08V_125C.lib."""
     for supply, temp in corner_set.every_corner():
         if supply.operating(temp) == corner:
-            return kit.stdcell_liberty(KIT_PROCESS[supply.process], supply.vdd, temp)
+            volts = f"{supply.vdd:.2f}".replace(".", "p")
+            celsius = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+            name = f"{STDCELL}_{KIT_PROCESS[supply.process]}_{volts}V_{celsius}C.lib"
+            path = kit.root / "libs.ref" / STDCELL / "lib" / name
+            if not path.is_file():
+                raise RingError(f"kit {kit.name} ships no standard-cell Liberty for {corner}: {path} is missing")
+            return path
     raise RingError(f"{corner_set.path} has no corner {corner}")
+
+
+def stdcell_spice(kit):
+    path = kit.root / "libs.ref" / STDCELL / "spice" / f"{STDCELL}.spice"
+    if not path.is_file():
+        raise RingError(f"kit {kit.name} is incomplete: {path} is missing")
+    return path
 
 
 def triad_set(ring):

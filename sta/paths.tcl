@@ -1,6 +1,9 @@
 # Timed paths of a pad ring, one report per path and endpoint edge. ilpadcorner.checks.paths
 # sets the environment and writes the list of paths, one a line:
 #   name edge launch_pin through_pin through_edge endpoint
+# the flops' reset to Q arcs are timed and written, where OpenSTA leaves them out and
+# writes them as zero by default
+set sta_preset_clear_arcs_enabled 1
 foreach library $::env(LIBERTIES) {
   read_liberty $library
 }

@@ -7,6 +7,7 @@ from ilpadcorner import decks, measure, ring
 from ilpadcorner.checks import paths
 from ilpadcorner.checks.paths import PathError, Report, Row
 from ilpadcorner.corners import SupplyCorner
+from ilpadcorner.kit import Kit
 
 FAST, TYPICAL, SLOW = "fast_1p32V_3p6V_m40C", "typ_1p2V_3p3V_25C", "slow_1p08V_3p0V_125C"
 CORE = {
@@ -348,3 +349,17 @@ def test_a_missing_netlist_fails_the_check(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(paths.shutil, "which", lambda tool: f"/usr/bin/{tool}")
     assert paths.main(["rings/ring.toml", "--build", str(tmp_path)]) == 1
     assert "sg13g2_io_ilpadcorner.spi is missing" in capsys.readouterr().out
+
+
+def test_a_triad_set_that_does_not_run_from_fast_to_slow_fails(the_ring):
+    corner_set = ring.triad_set(the_ring)
+    corner_set.views.triad = [SLOW, TYPICAL, FAST]
+    with pytest.raises(paths.PathError, match="from the fast corner to the slow one"):
+        paths.triad_corners(the_ring, corner_set, Kit(), "build")
+
+
+def test_a_pad_precharged_to_iovdd_falls_at_the_first_clock_edge(the_ring):
+    enable = by_name(the_ring, "enable")
+    enable.precharge, enable.edges = "iovdd", ["fall"]
+    assert paths.launches(enable) == ["fall"]
+    assert paths.edge_times(the_ring, enable) == {"fall": (paths.FIRST_EDGE_NS, paths.FIRST_EDGE_NS + 0.5 * the_ring.period)}

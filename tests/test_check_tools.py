@@ -94,3 +94,10 @@ def test_read_sdf_warning_unannotated_arc_or_short_log_fails(old, new, words):
 def test_read_sdf_of_a_missing_sdf_fails(tmp_path):
     with pytest.raises(ToolCheckError, match="is missing"):
         check_sdf("rings/ring.toml", tmp_path, tmp_path / "ring.sdf", tmp_path / "out")
+
+
+def test_read_sdf_of_another_design_fails(tmp_path):
+    sdf = tmp_path / "ring.sdf"
+    sdf.write_text('(DELAYFILE (SDFVERSION "3.0") (DESIGN "chip") (TIMESCALE 1ns))\n')
+    with pytest.raises(ToolCheckError, match="its DESIGN is chip"):
+        check_sdf("rings/ring.toml", tmp_path, sdf, tmp_path / "out")

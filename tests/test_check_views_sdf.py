@@ -421,7 +421,7 @@ def test_garbled_opensta_line_fails(run, tmp_path):
     assert status == 1
     assert misses[0] == (
         f"FAIL {tmp_path / 'opensta' / TYPICAL}.sdf line 86 holds an IOPATH without two pins and early::late values: "
-        f"(IOPATH A X (0.102824;0.103527) (0.101003::0.101506)) (OpenSTA at {TYPICAL})"
+        f"(IOPATH A X (0.102824;0.103527) (0.100967::0.101506)) (OpenSTA at {TYPICAL})"
     )
 
 

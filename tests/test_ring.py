@@ -52,6 +52,7 @@ def test_the_committed_ring_reads_with_its_loads_and_paths(copy):
         ("ring.toml", 'through = "receiver/p2c"', 'through = "receiver/p2x"', "no pin"),
         ("ring.toml", 'edges = ["rise"]', 'edges = ["up"]', "not rise and fall"),
         ("ring.toml", 'precharge = "iovss"', 'precharge = "vss"', "not iovss or iovdd"),
+        ("ring.toml", 'precharge = "iovss"', 'precharge = "iovdd"', "cannot time rise"),
         ("ring.toml", 'top = "ring"', 'top = "rung"', "no module rung"),
         ("ring.toml", 'design = "rings/ring.v"', 'design = "rings/rung.v"', "is missing"),
     ],
@@ -77,3 +78,17 @@ def test_a_corner_set_finds_its_rings_and_make_writes_their_sdf(copy, capsys):
     out = capsys.readouterr().out
     assert "RINGS := rings/ring.toml" in out and "SDF := build/sdf/ring.sdf" in out
     assert "\t$(PY) -m ilpadcorner.views.sdf rings/ring.toml --build $(BUILD)" in out
+
+
+def test_a_second_ring_of_one_set_fails(copy):
+    (copy / "rings" / "chip.toml").write_text((copy / "rings" / "ring.toml").read_text().replace('top = "ring"', 'top = "chip"'))
+    with pytest.raises(RingError, match="a set holds one ring"):
+        ring.rings_of("corners/ci.toml")
+
+
+def test_make_variables_do_not_read_the_netlist_or_constraints(copy, capsys):
+    edit(copy / "rings" / "ring.sdc", "set_load 3.0 [get_ports pad_out16]", "set_load 3.0 [get_port pad_out16]")
+    makevars(["corners/ci.toml", "build"])
+    assert "SDF := build/sdf/ring.sdf" in capsys.readouterr().out
+    with pytest.raises(RingError, match="line 14"):
+        ring.load("rings/ring.toml")

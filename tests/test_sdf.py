@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 from conftest import CASES, ROOT
-from ilpadcorner import library
+from ilpadcorner import corners, library, ring
 from ilpadcorner.kit import Kit, read_library
 from ilpadcorner.views import sdf
 from ilpadcorner.views.sdf import SdfError
@@ -112,6 +112,19 @@ def test_a_garbled_or_wired_opensta_sdf_fails(old, new, words):
         sdf.core_paths(sdf.parse_sdf(OPENSTA.replace(old, new, 1)), {"sg13g2_IOPadOut4mA"})
 
 
+def test_an_arc_that_opensta_writes_as_zero_at_every_corner_fails():
+    trees = {corner: sdf.parse_sdf(OPENSTA) for corner in TRIAD}
+
+    class Views:
+        triad, typical = TRIAD, TRIAD[1]
+
+    with pytest.raises(SdfError, match="RESET_B Q is zero at every corner"):
+        sdf.core_records(None, Views, trees)
+    reset = OPENSTA.replace("(IOPATH RESET_B Q () (0.0000::0.0000))", "(IOPATH RESET_B Q () (0.2630::0.2637))")
+    records = sdf.core_records(None, Views, {corner: sdf.parse_sdf(reset) for corner in TRIAD})
+    assert "(IOPATH RESET_B Q () (0.2637:0.2637:0.2637))" in records["launch"][1]
+
+
 @pytest.mark.parametrize(
     "when, condition",
     [("!c2p_en", "c2p_en == 1'b0"), ("c2p_en&!c2p", "c2p_en == 1'b1 && c2p == 1'b0")],
@@ -204,7 +217,7 @@ def test_a_pad_driven_by_a_standard_cell_is_looked_up_at_the_pad_threshold_slew(
         )
         + "\n"
     )
-    stdcell = Kit().stdcell_liberty("typ", 1.2, 25)
+    stdcell = ring.stdcell_liberty(Kit(), corners.load(ROOT / "corners" / "ci.toml"), corner)
     result = subprocess.run(
         ["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True, env={**os.environ, "STDCELL": stdcell}
     )

@@ -75,7 +75,8 @@ def test_the_view_faults_rewrite_the_models_and_the_sdf_and_must_fail_the_view_c
     assert {"committed": "verilog/*.v", "built": "build/verilog/*.v"} in config["rebuilt"]
     assert {"committed": "sdf/ring.sdf", "built": "build/sdf/ring.sdf"} in config["rebuilt"]
     faults = {fault["name"]: fault for fault in config["fault"]}
-    assert set(faults) == {"turn-off-in-fall-slot", "triad-min-max-swap"}
+    assert set(faults) == {"turn-off-in-fall-slot", "triad-min-max-swap", "turn-off-in-fall-slot-sdf", "triad-min-max-swap-sdf"}
+    assert faults["turn-off-in-fall-slot-sdf"]["says"].startswith("ring.sdf ")
     for fault in faults.values():
         assert fault["build"] == (
             ".venv/bin/python -m ilpadcorner.views.verilog corners/ci.toml --build build"

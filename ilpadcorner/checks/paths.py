@@ -62,6 +62,12 @@ def triad_corners(ring, corner_set, kit, build):
     """The triad set's corners in min, typ, max order, each with our library and the kit's
     standard-cell library."""
     found = {supply.operating(temp): (supply, temp) for supply, temp in corner_set.every_corner()}
+    processes = [found[name][0].process for name in corner_set.views.triad]
+    if processes[0] != "ff" or processes[-1] != "ss":
+        raise PathError(
+            f"the triad set {', '.join(corner_set.views.triad)} must run from the fast corner to the slow one, "
+            "because the SDF's min paths are set against its first corner and its max paths against its last"
+        )
     result = []
     for name in corner_set.views.triad:
         supply, temp = found[name]
@@ -142,7 +148,10 @@ def source(net, points):
 
 def launches(path):
     """Endpoint edges in the order the clock launches them. The flops leave reset low, so a
-    fall needs a rise ahead of it."""
+    fall needs a rise ahead of it. A precharged path has one edge, which the first clock
+    edge launches by enabling the pad, whichever way the pad then goes."""
+    if path.precharge:
+        return list(path.edges)
     return ["rise", "fall"] if "fall" in path.edges else ["rise"]
 
 
@@ -337,7 +346,7 @@ def run_path(ring, path, corner, folder, kit, netlist_text, versions, core, pad,
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    library = kit.stdcell_spice()
+    library = rings.stdcell_spice(kit)
     stdcell_text = library.read_text()
     pad_ports = subckt_ports(netlist_text)
     cells = sorted({ring.instances[name].cell for name in [path.launch] + path.cells})
@@ -543,7 +552,7 @@ def spice_runs(ring, corners, build, jobs, netlist_text, kit, step_ps=STEP_PS, u
         try:
             core, pad = liberty_header(corner.stdcell), liberty_header(corner.library)
             result = run_path(ring, path, corner, folder, kit, netlist_text, versions, core, pad, step_ps=step_ps)
-        except (PathError, KitError, measure.MeasurementError, spice.SpiceError, OSError) as error:
+        except (PathError, KitError, rings.RingError, measure.MeasurementError, spice.SpiceError, OSError) as error:
             return item, None, f"ngspice {path.name} at {corner.name}: {error}"
         print(f"ngspice {path.name} at {corner.name}: {time.monotonic() - start:.0f} s", file=sys.stderr, flush=True)
         return item, result, None
@@ -653,7 +662,7 @@ def main(argv=None):
         corner_set = rings.triad_set(ring)
         kit = Kit()
         corners = triad_corners(ring, corner_set, kit, build)
-    except (rings.RingError, CornerError, KitError) as error:
+    except (rings.RingError, CornerError, KitError, PathError) as error:
         return fail(error)
     netlist_path = build / "netlist" / "sg13g2_io_ilpadcorner.spi"
     if not netlist_path.is_file():

@@ -136,6 +136,10 @@ def check_sdf(ring_path, build, sdf, folder):
         corner_set = ring.triad_set(pad_ring)
     except (ring.RingError, corners.CornerError) as error:
         raise ToolCheckError(str(error)) from None
+    # OpenSTA reads an SDF of another design without a word
+    design = re.search(r'\(DESIGN\s+"([^"]*)"\)', sdf.read_text())
+    if not design or design.group(1) != pad_ring.top:
+        raise ToolCheckError(f"SDF {sdf} is not the SDF of {pad_ring.top}: its DESIGN is {design.group(1) if design else 'missing'}")
     results = {}
     for corner in corner_set.views.triad:
         ours = library.library_path(build, corner)
@@ -178,7 +182,11 @@ def main(corner_set_path, build, ring_path=None):
             print(f"PASS {corner}: Yosys mapped a design with {len(corner_set.pads)} pads and no warning")
         failed = failed or bool(failures)
     if ring_path is not None:
-        sdf = Path(build) / "sdf" / "ring.sdf"
+        try:
+            sdf = Path(build) / "sdf" / f"{ring.files(ring_path)[0]}.sdf"
+        except ring.RingError as error:
+            print(f"FAIL {error}")
+            return 1
         try:
             results = check_sdf(ring_path, build, sdf, Path(build) / "check-tools" / "sdf")
         except ToolCheckError as error:

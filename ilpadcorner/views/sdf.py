@@ -13,7 +13,6 @@ from pathlib import Path
 from .. import library, ring
 from ..kit import Kit, KitError, read_library
 from ..pads import ARC_PINS, PADS
-from .liberty import TIMING_TYPE
 from .triads import TriadError, positions, triad
 
 GENERATOR = "ilpadcorner.views.sdf"
@@ -256,6 +255,16 @@ def triad_text(by_corner, typical, where):
     return ":".join(DELAY.format(value) for value in (result.minimum, result.typical, result.maximum))
 
 
+def outside_grid(table, point):
+    """Where a point lies outside its table's index range, in words, or None."""
+    words = []
+    if not table.index_1[0] <= point.slew <= table.index_1[-1]:
+        words.append(f"slew {point.slew:g} ns against {table.index_1[0]:g} to {table.index_1[-1]:g}")
+    if table.index_2 is not None and not table.index_2[0] <= point.load <= table.index_2[-1]:
+        words.append(f"load {point.load:g} pF against {table.index_2[0]:g} to {table.index_2[-1]:g}")
+    return ", ".join(words) or None
+
+
 def pad_records(ring_, views, found, libraries):
     """The IOPATH lines of each pad instance, and the point of every value."""
     records, points = {}, {}
@@ -278,6 +287,9 @@ def pad_records(ring_, views, found, libraries):
                     if lookup.index_2 is not None and point.load is None:
                         raise SdfError(f"OpenSTA at {corner} gives no load for {instance.name} {arc} {table}")
                     by_corner[corner] = lookup.lookup(point.slew, point.load)
+                    outside = outside_grid(lookup, point)
+                    if outside:
+                        print(f"sdf: note: {instance.name} {related} to {pin} {table} at {corner} is read outside its grid, {outside}")
                     points.setdefault(corner, {}).setdefault(instance.name, {"cell": instance.cell, "arcs": []})["arcs"].append(
                         {
                             "related_pin": related,
@@ -287,6 +299,7 @@ def pad_records(ring_, views, found, libraries):
                             "slew": point.slew,
                             "load": point.load,
                             "value": by_corner[corner],
+                            "outside_grid": outside,
                         }
                     )
                 entry["tables"][(timing_type, table)] = by_corner
@@ -313,6 +326,9 @@ def core_records(ring_, views, trees):
     for key in sorted(keys, key=lambda item: (item[0], item[3], item[4], item[2] or "")):
         instance, cell, condition, source, sink = key
         values = {corner: paths[key] for corner, paths in by_corner.items()}
+        # OpenSTA writes an arc that it does not time as zero, so a zero is no delay
+        if all(not value for value in sum(values.values(), [])):
+            raise SdfError(f"{instance} IOPATH {source} {sink} is zero at every corner, which OpenSTA writes for an arc it does not time")
         if len({len(value) for value in values.values()}) != 1:
             raise SdfError(f"{instance} IOPATH {source} {sink} has a different number of values at each corner")
         texts = []

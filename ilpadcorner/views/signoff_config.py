@@ -156,7 +156,7 @@ def generate(corner_set, source, root=".", every_sample=True, build="build", fro
         lines += ["", "[[rebuilt]]", 'committed = "verilog/*.v"', f'built = "{build}/verilog/*.v"']
     rings = ring.rings_of(Path(root) / source, Path(root) / "rings") if corner_set.views is not None else []
     for path in rings if not from_build else []:
-        top = ring.read_netlist_top(path)
+        top = ring.files(path)[0]
         if not (Path(root) / "sdf" / f"{top}.sdf").is_file():
             raise ConfigError(f"the SDF of {path.name} has no committed sample under sdf/; make sdf-sample writes it")
         lines += ["", "[[rebuilt]]", f'committed = "sdf/{top}.sdf"', f'built = "{build}/sdf/{top}.sdf"']

@@ -24,7 +24,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH CLK Q (0.1342:0.1920:0.2825) (0.1342:0.1905:0.2822))
-    (IOPATH RESET_B Q () (0.0000:0.0000:0.0000))
+    (IOPATH RESET_B Q () (0.1851:0.2637:0.3891))
    )
   )
  )
@@ -52,7 +52,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH CLK Q (0.1400:0.2003:0.2946) (0.1392:0.1972:0.2925))
-    (IOPATH RESET_B Q () (0.0000:0.0000:0.0000))
+    (IOPATH RESET_B Q () (0.1901:0.2705:0.3994))
    )
   )
  )
@@ -62,7 +62,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH CLK Q (0.1400:0.2003:0.2946) (0.1392:0.1972:0.2925))
-    (IOPATH RESET_B Q () (0.0000:0.0000:0.0000))
+    (IOPATH RESET_B Q () (0.1901:0.2705:0.3994))
    )
   )
  )

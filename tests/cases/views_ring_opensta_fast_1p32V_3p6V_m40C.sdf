@@ -1,7 +1,7 @@
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "ring")
- (DATE "Mon Dec 21 07:59:41 2026")
+ (DATE "Mon Dec 21 08:17:17 2026")
  (VENDOR "Parallax")
  (PROGRAM "STA")
  (VERSION "3.1.0")
@@ -54,7 +54,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH CLK Q (0.134191::0.134191) (0.134156::0.134156))
-    (IOPATH RESET_B Q () (0.000000::0.000000))
+    (IOPATH RESET_B Q () (0.185113::0.185113))
    )
   )
   (TIMINGCHECK
@@ -74,7 +74,7 @@
   (INSTANCE drive_bidir)
   (DELAY
    (ABSOLUTE
-    (IOPATH A X (0.073568::0.073994) (0.071406::0.071764))
+    (IOPATH A X (0.073568::0.073994) (0.071379::0.071764))
    )
   )
  )
@@ -83,7 +83,7 @@
   (INSTANCE drive_enable)
   (DELAY
    (ABSOLUTE
-    (IOPATH A X (0.070183::0.070607) (0.069085::0.069442))
+    (IOPATH A X (0.070183::0.070607) (0.069058::0.069442))
    )
   )
  )
@@ -93,7 +93,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH CLK Q (0.139095::0.139957) (0.138357::0.139163))
-    (IOPATH RESET_B Q () (0.000000::0.000000))
+    (IOPATH RESET_B Q () (0.189306::0.190110))
    )
   )
   (TIMINGCHECK
@@ -114,7 +114,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH CLK Q (0.139095::0.139957) (0.138357::0.139163))
-    (IOPATH RESET_B Q () (0.000000::0.000000))
+    (IOPATH RESET_B Q () (0.189306::0.190110))
    )
   )
   (TIMINGCHECK

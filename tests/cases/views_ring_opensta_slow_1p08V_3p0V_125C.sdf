@@ -1,7 +1,7 @@
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "ring")
- (DATE "Mon Dec 21 07:59:41 2026")
+ (DATE "Mon Dec 21 08:17:18 2026")
  (VENDOR "Parallax")
  (PROGRAM "STA")
  (VERSION "3.1.0")
@@ -41,7 +41,7 @@
   (INSTANCE bidir)
   (DELAY
    (ABSOLUTE
-    (IOPATH c2p pad (2.735917::2.735925) (2.835422::2.835427))
+    (IOPATH c2p pad (2.735917::2.735925) (2.835421::2.835427))
     (IOPATH c2p_en pad (2.675133::2.675133) (2.301654::2.301654))
     (COND c2p_en == 1'b0
      (IOPATH pad p2c (0.092156::0.092390) (0.574658::0.575263)))
@@ -54,7 +54,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH CLK Q (0.282508::0.282508) (0.282189::0.282189))
-    (IOPATH RESET_B Q () (0.000000::0.000000))
+    (IOPATH RESET_B Q () (0.389110::0.389110))
    )
   )
   (TIMINGCHECK
@@ -74,7 +74,7 @@
   (INSTANCE drive_bidir)
   (DELAY
    (ABSOLUTE
-    (IOPATH A X (0.166095::0.167180) (0.162137::0.162914))
+    (IOPATH A X (0.166095::0.167180) (0.161969::0.162914))
    )
   )
  )
@@ -83,7 +83,7 @@
   (INSTANCE drive_enable)
   (DELAY
    (ABSOLUTE
-    (IOPATH A X (0.159239::0.160324) (0.157479::0.158256))
+    (IOPATH A X (0.159239::0.160324) (0.157312::0.158256))
    )
   )
  )
@@ -93,7 +93,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH CLK Q (0.293130::0.294597) (0.291241::0.292478))
-    (IOPATH RESET_B Q () (0.000000::0.000000))
+    (IOPATH RESET_B Q () (0.398129::0.399361))
    )
   )
   (TIMINGCHECK
@@ -114,7 +114,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH CLK Q (0.293130::0.294597) (0.291241::0.292478))
-    (IOPATH RESET_B Q () (0.000000::0.000000))
+    (IOPATH RESET_B Q () (0.398129::0.399361))
    )
   )
   (TIMINGCHECK

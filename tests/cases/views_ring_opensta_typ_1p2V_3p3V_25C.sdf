@@ -1,7 +1,7 @@
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "ring")
- (DATE "Mon Dec 21 07:59:41 2026")
+ (DATE "Mon Dec 21 08:17:17 2026")
  (VENDOR "Parallax")
  (PROGRAM "STA")
  (VERSION "3.1.0")
@@ -54,7 +54,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH CLK Q (0.192026::0.192026) (0.190465::0.190465))
-    (IOPATH RESET_B Q () (0.000000::0.000000))
+    (IOPATH RESET_B Q () (0.263723::0.263723))
    )
   )
   (TIMINGCHECK
@@ -74,7 +74,7 @@
   (INSTANCE drive_bidir)
   (DELAY
    (ABSOLUTE
-    (IOPATH A X (0.107547::0.108252) (0.104044::0.104549))
+    (IOPATH A X (0.107547::0.108252) (0.104009::0.104549))
    )
   )
  )
@@ -83,7 +83,7 @@
   (INSTANCE drive_enable)
   (DELAY
    (ABSOLUTE
-    (IOPATH A X (0.102824::0.103527) (0.101003::0.101506))
+    (IOPATH A X (0.102824::0.103527) (0.100967::0.101506))
    )
   )
  )
@@ -93,7 +93,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH CLK Q (0.199235::0.200336) (0.196321::0.197228))
-    (IOPATH RESET_B Q () (0.000000::0.000000))
+    (IOPATH RESET_B Q () (0.269562::0.270467))
    )
   )
   (TIMINGCHECK
@@ -114,7 +114,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH CLK Q (0.199235::0.200336) (0.196321::0.197228))
-    (IOPATH RESET_B Q () (0.000000::0.000000))
+    (IOPATH RESET_B Q () (0.269562::0.270467))
    )
   )
   (TIMINGCHECK
