@@ -15,7 +15,7 @@ FITTER := ilpadcorner/views/fit.py ilpadcorner/outcap.py ilpadcorner/library.py 
 WRITER := ilpadcorner/views/verilog.py ilpadcorner/views/triads.py
 # what the SDF writer imports (tests/test_makefile.py), and its Tcl
 SDF_MODULES := corners kit library pads ring tables temperature views/sdf views/triads
-SDF_WRITER := $(SDF_MODULES:%=ilpadcorner/%.py) sta/sdf_corner.tcl
+SDF_WRITER := $(SDF_MODULES:%=ilpadcorner/%.py) sta/sdf_corner.tcl sta/ring.tcl
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk

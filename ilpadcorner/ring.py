@@ -1,6 +1,9 @@
 """A pad ring: its structural netlist, its board loads and slews, and the paths through it."""
 
+import os
 import re
+import shutil
+import subprocess
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -236,6 +239,38 @@ def stdcell_spice(kit):
     if not path.is_file():
         raise RingError(f"kit {kit.name} is incomplete: {path} is missing")
     return path
+
+
+def run_sta(ring, corner_set, corner, liberty, script, log, **variables):
+    """OpenSTA on the ring at one corner, with the kit's standard cells of that corner beside
+    our library: the script reads STDCELL, LIBERTY, DESIGN, TOP and SDC, and the variables
+    given. The log goes to log; returns the exit code and the log's text."""
+    if shutil.which("sta") is None:
+        raise RingError("sta (OpenSTA) is not on PATH")
+    liberty = Path(liberty)
+    if not liberty.is_file():
+        raise RingError(f"Liberty file {liberty} is missing")
+    # imported here, because make's own Python reads rings without the venv's packages
+    from .kit import Kit, KitError
+
+    try:
+        stdcell = stdcell_liberty(Kit(), corner_set, corner)
+    except KitError as error:
+        raise RingError(str(error)) from None
+    environment = {
+        **os.environ,
+        "STDCELL": str(stdcell),
+        "LIBERTY": str(liberty.resolve()),
+        "DESIGN": str(ring.design.resolve()),
+        "TOP": ring.top,
+        "SDC": str(ring.constraints.resolve()),
+        **{name: str(value) for name, value in variables.items()},
+    }
+    Path(log).parent.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True, env=environment)
+    text = result.stdout + result.stderr
+    Path(log).write_text(text)
+    return result.returncode, text
 
 
 def triad_set(ring):

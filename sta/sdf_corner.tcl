@@ -1,13 +1,6 @@
 # One corner of the ring for the SDF writer: the load and input slew that OpenSTA finds
 # for each pad arc, and its own SDF of the ring at that corner.
-# the flops' reset to Q arcs are timed and written, where OpenSTA leaves them out and
-# writes them as zero by default
-set sta_preset_clear_arcs_enabled 1
-read_liberty $::env(STDCELL)
-read_liberty $::env(LIBERTY)
-read_verilog $::env(DESIGN)
-link_design $::env(TOP)
-read_sdc $::env(SDC)
+source [file join [file dirname [info script]] ring.tcl]
 
 foreach arc $::env(ARCS) {
     lassign [split $arc ,] from to

@@ -92,3 +92,13 @@ def test_make_variables_do_not_read_the_netlist_or_constraints(copy, capsys):
     assert "SDF := build/sdf/ring.sdf" in capsys.readouterr().out
     with pytest.raises(RingError, match="line 14"):
         ring.load("rings/ring.toml")
+
+
+def test_opensta_on_the_ring_needs_sta_and_our_library(copy, monkeypatch):
+    pad_ring = ring.load("rings/ring.toml")
+    corner_set = ring.triad_set(pad_ring)
+    with pytest.raises(RingError, match="is missing"):
+        ring.run_sta(pad_ring, corner_set, "typ_1p2V_3p3V_25C", copy / "none.lib", "script.tcl", copy / "out" / "sta.log")
+    monkeypatch.setenv("PATH", str(copy))
+    with pytest.raises(RingError, match="not on PATH"):
+        ring.run_sta(pad_ring, corner_set, "typ_1p2V_3p3V_25C", copy / "none.lib", "script.tcl", copy / "out" / "sta.log")

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from .. import corners, library, ring
-from ..kit import Kit, KitError
+from ..kit import Kit
 from ..pads import PADS
 
 STDCELL = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -142,29 +142,16 @@ def check_sdf(ring_path, build, sdf, folder):
         raise ToolCheckError(f"SDF {sdf} is not the SDF of {pad_ring.top}: its DESIGN is {design.group(1) if design else 'missing'}")
     results = {}
     for corner in corner_set.views.triad:
-        ours = library.library_path(build, corner)
-        if not ours.is_file():
-            raise ToolCheckError(f"Liberty file {ours} is missing")
         try:
-            stdcell = ring.stdcell_liberty(Kit(), corner_set, corner)
-        except (KitError, ring.RingError) as error:
+            code, log = ring.run_sta(
+                pad_ring, corner_set, corner, library.library_path(build, corner), READ_SDF,
+                Path(folder) / corner / "read_sdf.log", SDF=sdf.resolve(),
+            )
+        except ring.RingError as error:
             raise ToolCheckError(str(error)) from None
-        environment = {
-            **os.environ,
-            "STDCELL": str(stdcell),
-            "LIBERTY": str(ours.resolve()),
-            "DESIGN": str(pad_ring.design.resolve()),
-            "TOP": pad_ring.top,
-            "SDC": str(pad_ring.constraints.resolve()),
-            "SDF": str(sdf.resolve()),
-        }
-        result = subprocess.run(["sta", "-no_splash", "-exit", str(READ_SDF)], capture_output=True, text=True, env=environment)
-        log = result.stdout + result.stderr
-        (Path(folder) / corner).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / corner / "read_sdf.log").write_text(log)
         failures = judge_sdf(log)
-        if result.returncode != 0:
-            failures.append(f"sta exited with {result.returncode}")
+        if code != 0:
+            failures.append(f"sta exited with {code}")
         results[corner] = failures
     return results
 

@@ -3,10 +3,7 @@
 import argparse
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,7 +12,7 @@ import sympy
 from liberty.types import parse_boolean_function
 
 from .. import corners, ring
-from ..kit import Kit, KitError, read_library
+from ..kit import read_library
 from ..pads import ARC_PINS, PADS
 from ..tables import TableError, from_group
 
@@ -893,32 +890,17 @@ def read_points(path, views):
 
 def run_opensta(ring_, corner_set, corner, build):
     """OpenSTA's own SDF of the ring at one corner, written in BUILD/check-views/sdf/CORNER."""
-    if shutil.which("sta") is None:
-        raise CheckError("sta (OpenSTA) is not on PATH")
-    ours = Path(build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
-    try:
-        stdcell = ring.stdcell_liberty(Kit(), corner_set, corner)
-    except (KitError, ring.RingError) as error:
-        raise CheckError(str(error)) from None
     folder = Path(build) / "check-views" / "sdf" / corner
-    folder.mkdir(parents=True, exist_ok=True)
     sdf = folder / "opensta.sdf"
     sdf.unlink(missing_ok=True)
-    environment = {
-        **os.environ,
-        "STDCELL": str(stdcell),
-        "LIBERTY": str(ours.resolve()),
-        "DESIGN": str(ring_.design.resolve()),
-        "TOP": ring_.top,
-        "SDC": str(ring_.constraints.resolve()),
-        "SDF": str(sdf.resolve()),
-    }
-    result = subprocess.run(["sta", "-no_splash", "-exit", str(STA_SCRIPT)], capture_output=True, text=True, env=environment)
-    log = result.stdout + result.stderr
-    (folder / "sta.log").write_text(log)
+    ours = Path(build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
+    try:
+        code, log = ring.run_sta(ring_, corner_set, corner, ours, STA_SCRIPT, folder / "sta.log", SDF=sdf.resolve())
+    except ring.RingError as error:
+        raise CheckError(str(error)) from None
     problems = [line for line in log.splitlines() if STA_PROBLEM.match(line.strip())]
-    if result.returncode != 0 or problems or STA_END not in log:
-        first = problems[0].strip() if problems else f"exit code {result.returncode} without {STA_END}"
+    if code != 0 or problems or STA_END not in log:
+        first = problems[0].strip() if problems else f"exit code {code} without {STA_END}"
         raise CheckError(f"OpenSTA's write_sdf on {ring_.top} at {corner}: {first}; see {folder / 'sta.log'}")
     if not sdf.is_file():
         raise CheckError(f"OpenSTA's write_sdf on {ring_.top} at {corner} wrote no {sdf}")

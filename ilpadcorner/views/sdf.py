@@ -2,16 +2,13 @@
 
 import argparse
 import json
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import library, ring
-from ..kit import Kit, KitError, read_library
+from ..kit import read_library
 from ..pads import ARC_PINS, PADS
 from .triads import TriadError, positions, triad
 
@@ -207,40 +204,23 @@ def arc_condition(parsed, cell, arc, path):
 
 def run_corner(ring_, corner_set, corner, build, folder):
     """OpenSTA on the ring at one corner: its report_dcalc of every pad arc, and its SDF."""
-    if shutil.which("sta") is None:
-        raise SdfError("sta (OpenSTA) is not on PATH")
-    ours = library.library_path(build, corner)
-    if not ours.is_file():
-        raise SdfError(f"library {ours} is missing")
-    try:
-        stdcell = ring.stdcell_liberty(Kit(), corner_set, corner)
-    except (KitError, ring.RingError) as error:
-        raise SdfError(str(error)) from None
     arcs = sorted({
         (f"{instance.name}/{ARC_PINS[arc][1]}", f"{instance.name}/{ARC_PINS[arc][0]}")
         for instance in ring_.pads()
         for arc in PADS[instance.cell].arcs
     })
-    folder.mkdir(parents=True, exist_ok=True)
     sdf = folder / "opensta.sdf"
-    environment = {
-        **os.environ,
-        "STDCELL": str(stdcell),
-        "LIBERTY": str(ours.resolve()),
-        "DESIGN": str(ring_.design.resolve()),
-        "TOP": ring_.top,
-        "SDC": str(ring_.constraints.resolve()),
-        "ARCS": " ".join(f"{source},{sink}" for source, sink in arcs),
-        "SDF": str(sdf.resolve()),
-    }
-    result = subprocess.run(
-        ["sta", "-no_splash", "-exit", str(STA_SCRIPT)], capture_output=True, text=True, env=environment
-    )
-    log = result.stdout + result.stderr
-    (folder / "sta.log").write_text(log)
+    sdf.unlink(missing_ok=True)
+    try:
+        code, log = ring.run_sta(
+            ring_, corner_set, corner, library.library_path(build, corner), STA_SCRIPT, folder / "sta.log",
+            ARCS=" ".join(f"{source},{sink}" for source, sink in arcs), SDF=sdf.resolve(),
+        )
+    except ring.RingError as error:
+        raise SdfError(str(error)) from None
     problems = [line for line in log.splitlines() if re.match(r"^(Warning|Error)\b", line)]
-    if result.returncode != 0 or problems or "ilpc-end" not in log:
-        first = problems[0] if problems else f"exit code {result.returncode}"
+    if code != 0 or problems or "ilpc-end" not in log:
+        first = problems[0] if problems else f"exit code {code}"
         raise SdfError(f"OpenSTA on the ring at {corner}: {first}; see {folder / 'sta.log'}")
     if not sdf.is_file():
         raise SdfError(f"OpenSTA wrote no {sdf}")
