@@ -173,7 +173,7 @@ stand on signoff/pending.
      - ``tests/test_sdf.py``
        (``test_every_instance_with_a_delay_arc_has_its_cell``), check-views'
        comparison of every core triad with OpenSTA's SDF at each corner, and
-       ``make check-paths`` (SDF at min and at max within 6 % of ngspice).
+       ``make check-paths`` (SDF at min and at max within 6.1 % of ngspice).
    * - 14
      - The pad's input slew read at the driving standard cell's output, at 20
        to 80 %, where the pad's tables are indexed at 10 to 90 %.

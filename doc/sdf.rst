@@ -48,7 +48,7 @@ checks the conversion.
 The same OpenSTA run writes its own SDF of the ring at that corner. The standard cells'
 IOPATH values come from there, and the pad instances in it serve check-views as the
 second method. OpenSTA writes each value as ``early::late``, which differ by up to
-1.1 ps on the launching flops (0.1516 against 0.1527 ns at typ). We take the late value
+1.1 ps at typ (0.1992 against 0.2003 ns on the launching flops' clock to Q). We take the late value
 at every corner, for the pads as for the standard cells.
 
 Format
