@@ -73,8 +73,8 @@ is in the last column.
 The low-I/O session sets the characterisation's length. Its progress lines put
 its last pass at 1113 s after it started, while the typical, slow and fast
 sessions of the default set ran one after another on the second core. The ring
-added 61 s of its own (``make sdf``, the SDF part of check-views and check-tools,
-and check-paths). The four view faults took 51 s of the first signoff run, because
+added about 60 s of its own (``make sdf``, the SDF part of check-views and
+check-tools, and check-paths). The four view faults took 51 s of the first signoff run, because
 each writes the six models and the ring's SDF again and runs ``make check-views``,
 which now also runs OpenSTA three times.
 
