@@ -78,5 +78,10 @@ check-tools, and check-paths). The four view faults took 51 s of the first signo
 each writes the six models and the ring's SDF again and runs ``make check-views``,
 which now also runs OpenSTA three times.
 
-The run ended within 42 minutes of the 60 allowed. doc/performance.rst compares
-the session's time with other ways of running it.
+The run ended within 42 minutes of the 60 allowed. A second run, of commit d6e74a2
+(the same code with this page's first version), took 3211 s in the same way, with
+the machine otherwise idle (load average about 1.5). Every step was slower: the
+tests 152 s, the characterisation 1873 s, check-paths 67 s and the two signoff runs
+170 and 117 s. So the host's speed moves CI's time by about a quarter, and the margin
+to the 60 minutes was 6.5 minutes in the slower run. doc/performance.rst compares the
+session's time with other ways of running it.
