@@ -104,8 +104,8 @@ that no test or run covers yet names the part that will cover it.
        it.
      - Our decks and signoff's both place the load outside the pad
        (doc/signoff_deck.rst), and the README gives the figure from
-       ``sta/pad_load.tcl`` on our library. ``make check-paths`` times the
-       ring's path out through InOut30mA at 1 pF: its delay is within 2.9 % of
+       ``sta/pad_load.tcl`` on our library. ``make check-paths`` of 2026-12-21
+       times the ring's path out through InOut30mA at 1 pF: its delay is within 2.9 % of
        ngspice at the three corners, and the pad's rise slew reads 12.3 to
        17.5 % high, which doc/paths.rst splits into the added pin capacitance
        and the enable arc's slew kept at the pin.
@@ -160,8 +160,8 @@ stand on signoff/pending.
      - The three-state path is timed through the enable arc only
        (``-rise_through three/c2p_en``), with the pad held at iovss by an
        ``.ic`` until the edge; the disable arc stays with check-disable.
-     - ``make check-paths`` (the enable path within 2.2 % at the three
-       corners, doc/paths.rst), ``tests/test_check_paths.py`` (the enable
+     - ``make check-paths`` of 2026-12-21 (the enable path within 2.2 % at the
+       three corners, doc/paths.rst), ``tests/test_check_paths.py`` (the enable
        deck's precharge).
    * - 13
      - An SDF of the pad instances alone, read while another corner's
@@ -173,7 +173,8 @@ stand on signoff/pending.
      - ``tests/test_sdf.py``
        (``test_every_instance_with_a_delay_arc_has_its_cell``), check-views'
        comparison of every core triad with OpenSTA's SDF at each corner, and
-       ``make check-paths`` (SDF at min and at max within 6.1 % of ngspice).
+       ``make check-paths`` of 2026-12-21 (SDF at min and at max within 6.1 % of
+       ngspice).
    * - 14
      - The pad's input slew read at the driving standard cell's output, at 20
        to 80 %, where the pad's tables are indexed at 10 to 90 %.
@@ -704,7 +705,7 @@ and 46 were found while the change was built, before the review.
      - high
      - ``ring.sdc`` sets the clock transition to the port's, and the ring reader
        refuses a ring where the two differ.
-     - ``make check-paths`` (worst -6.55 %), ``tests/test_ring.py``
+     - ``make check-paths`` of 2026-12-21 (worst -6.55 %), ``tests/test_ring.py``
        (``test_a_garbled_ring_fails``).
    * - 47
      - Every flop's ``RESET_B`` to ``Q`` IOPATH was written as zero, because

@@ -22,7 +22,7 @@ out30      sg13g2_IOPadOut30mA   flop                                       4 pF
 ========== ===================== ========================================== ===========
 
 ``make sdf`` runs ``python -m ilpadcorner.views.sdf rings/ring.toml`` and writes
-``build/sdf/ring.sdf``. It takes about 2 s. The committed sample is ``sdf/ring.sdf``,
+``build/sdf/ring.sdf``. It took about 2 s on 2026-12-21. The committed sample is ``sdf/ring.sdf``,
 and signoff's ``[[rebuilt]]`` compares it with the fresh one.
 
 How the values are found
@@ -39,7 +39,7 @@ standard-cell Liberty of that corner beside ours. For each pad instance and arc,
 look our table of that corner up there by the bilinear rule, with linear extrapolation
 outside the grid. The slew must be taken at the pad pin, not at the driving cell's
 output. The standard cells measure slew at 20 to 80 % and the pads at 10 to 90 %, and
-OpenSTA converts between them. At typ, the buffer ``drive_loop`` rises with a slew of
+OpenSTA converts between them. In ``make sdf`` of 2026-12-21, at typ, the buffer ``drive_loop`` rises with a slew of
 0.0913 ns, which reaches ``out4/c2p`` as 0.1217 ns (0.8 / 0.6 of it). At slow the
 buffer's 0.1343 ns becomes 0.1790 ns, and the pad's rise delay there is 2.4402 ns where
 the unconverted slew would give 2.4213 ns. A test drives ``out4`` from the buffer and

@@ -363,3 +363,18 @@ def test_a_pad_precharged_to_iovdd_falls_at_the_first_clock_edge(the_ring):
     enable.precharge, enable.edges = "iovdd", ["fall"]
     assert paths.launches(enable) == ["fall"]
     assert paths.edge_times(the_ring, enable) == {"fall": (paths.FIRST_EDGE_NS, paths.FIRST_EDGE_NS + 0.5 * the_ring.period)}
+
+
+def test_a_row_missing_without_an_error_fails_the_check(monkeypatch, capsys, tmp_path):
+    """Every OpenSTA report, but ngspice figures of two corners only, and no error line."""
+    monkeypatch.chdir(ROOT)
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist" / "sg13g2_io_ilpadcorner.spi").write_text("* netlist\n")
+    the_ring = ring.load("rings/ring.toml")
+    keys = [("liberty", FAST), ("liberty", TYPICAL), ("liberty", SLOW), ("sdf", "min"), ("sdf", "max")]
+    reports = {key: {(path.name, edge): Report(1.0, 0.5) for path in the_ring.paths for edge in path.edges} for key in keys}
+    figures = {(path.name, corner): {edge: paths.Edge(1.0, 0.5) for edge in path.edges} for path in the_ring.paths for corner in (FAST, TYPICAL)}
+    monkeypatch.setattr(paths, "sta_runs", lambda *args, **kwargs: (reports, []))
+    monkeypatch.setattr(paths, "spice_runs", lambda *args, **kwargs: (figures, []))
+    assert paths.main(["rings/ring.toml", "--build", str(tmp_path)]) == 1
+    assert "were not compared" in capsys.readouterr().out

@@ -570,7 +570,7 @@ def spice_runs(ring, corners, build, jobs, netlist_text, kit, step_ps=STEP_PS, u
 def sta_runs(ring, corners, build, script=SCRIPT):
     """OpenSTA reports by run, and an error line for each run that failed."""
     out = Path(build) / "check-paths" / "sta"
-    sdf = Path(build) / "sdf" / "ring.sdf"
+    sdf = Path(build) / "sdf" / f"{ring.top}.sdf"
     runs = [(("liberty", corner.name), [corner.stdcell, corner.library], "max", None) for corner in corners]
     runs += [
         (("sdf", "min"), [corners[0].stdcell, corners[0].library], "min", sdf),
@@ -683,6 +683,8 @@ def main(argv=None):
     except PathError as error:
         errors.append(str(error))
     expected = sum(len(path.edges) for path in ring.paths) * (len(corners) + 2)
+    if len(rows) != expected and not errors:
+        errors.append(f"{expected - len(rows)} of {expected} rows were not compared")
     if errors or misses:
         parts = []
         if misses:

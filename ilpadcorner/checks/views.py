@@ -448,6 +448,39 @@ def expected_paths(pad, views, cells):
     return paths, merged, misses
 
 
+def compare_positions(label, row_label, slots, expected, written, values, decimals, noun, when):
+    """Rows and misses of one written path against its Liberty slots: its condition, its
+    number of values, and each value in its position. The Verilog and SDF parts share it."""
+    rows, misses = [], []
+    if not same_condition(expected, written.condition):
+        misses.append(
+            f"{label} has the condition {written.condition_text or 'none'} "
+            f"where {when} {condition_text(sympy.simplify_logic(expected))}"
+        )
+
+    count = 2 if set(slots) <= set(POSITIONS[2]) else 6
+    if len(values) != count:
+        misses.append(f"{label} holds {len(values)} {noun} where its Liberty arcs give {count}")
+    names = POSITIONS.get(len(values), ())
+    for position, value in zip(names, values):
+        if position not in slots:
+            misses.append(f"{label} position {position} holds {value.text if value else '()'}, which no Liberty arc gives")
+            continue
+        if slots[position].triad is None:
+            continue
+        liberty = triad_text(slots[position].triad, decimals)
+        if value is None:
+            misses.append(f"{label} position {position} is empty where the Liberty gives {liberty} ({slots[position].source})")
+            continue
+        rows.append(f"{row_label} {position}: {value.text}, Liberty {liberty}")
+        if not matches(value, slots[position].triad, decimals):
+            misses.append(f"{label} position {position} holds {value.text} where the Liberty gives {liberty} ({slots[position].source})")
+    for position in slots:
+        if names and position not in names:
+            misses.append(f"{label} has no position {position} for the Liberty's {slots[position].source}")
+    return rows, misses
+
+
 def compare(pad, module, paths, conditions):
     rows, misses = [], []
 
@@ -459,32 +492,12 @@ def compare(pad, module, paths, conditions):
             misses.append(f"{pad} has no Verilog path {name} for its {' and '.join(arcs)} arc{'s' if len(arcs) > 1 else ''}")
             continue
 
-        if not same_condition(expected, written.condition):
-            misses.append(
-                f"{pad} path {name} has the condition {written.condition_text or 'none'} "
-                f"where the Liberty gives {condition_text(sympy.simplify_logic(expected))}"
-            )
-
-        count = 2 if set(slots) <= set(POSITIONS[2]) else 6
-        if len(written.delays) != count:
-            misses.append(f"{pad} path {name} holds {len(written.delays)} delays where its Liberty arcs give {count}")
-        names = POSITIONS.get(len(written.delays), ())
-        for position, delay in zip(names, written.delays):
-            if position not in slots:
-                misses.append(f"{pad} path {name} position {position} holds {delay.text}, which no Liberty arc gives")
-                continue
-            if slots[position].triad is None:
-                continue
-            liberty = triad_text(slots[position].triad, DELAY_DECIMALS)
-            rows.append(f"{pad} {name} {position}: {delay.text}, Liberty {liberty}")
-            if not matches(delay, slots[position].triad, DELAY_DECIMALS):
-                misses.append(
-                    f"{pad} path {name} position {position} holds {delay.text} where the Liberty gives "
-                    f"{liberty} ({slots[position].source})"
-                )
-        for position in slots:
-            if names and position not in names:
-                misses.append(f"{pad} path {name} has no position {position} for the Liberty's {slots[position].source}")
+        found_rows, found_misses = compare_positions(
+            f"{pad} path {name}", f"{pad} {name}", slots, expected, written, written.delays,
+            DELAY_DECIMALS, "delays", "the Liberty gives",
+        )
+        rows += found_rows
+        misses += found_misses
 
     for key, written in module.paths.items():
         if key not in conditions:
@@ -979,32 +992,12 @@ def compare_pad_sdf(sdf, instance, paths, conditions):
         if path is None:
             misses.append(f"{label} has no {name} for its Liberty arcs")
             continue
-        if not same_condition(conditions[key], path.condition):
-            misses.append(
-                f"{label} {name} has the condition {path.condition_text or 'none'} "
-                f"where the Liberty's when gives {condition_text(sympy.simplify_logic(conditions[key]))}"
-            )
-
-        count = 2 if set(slots) <= set(POSITIONS[2]) else 6
-        if len(path.values) != count:
-            misses.append(f"{label} {name} holds {len(path.values)} values where its Liberty arcs give {count}")
-        names = POSITIONS.get(len(path.values), ())
-        for position, value in zip(names, path.values):
-            if position not in slots:
-                misses.append(f"{label} {name} position {position} holds {value.text if value else '()'}, which no Liberty arc gives")
-                continue
-            if slots[position].triad is None:
-                continue
-            liberty = triad_text(slots[position].triad, SDF_DECIMALS)
-            if value is None:
-                misses.append(f"{label} {name} position {position} is empty where the Liberty gives {liberty} ({slots[position].source})")
-                continue
-            rows.append(f"{label} {name} {position}: {value.text}, Liberty {liberty}")
-            if not matches(value, slots[position].triad, SDF_DECIMALS):
-                misses.append(f"{label} {name} position {position} holds {value.text} where the Liberty gives {liberty} ({slots[position].source})")
-        for position in slots:
-            if names and position not in names:
-                misses.append(f"{label} {name} has no position {position} for the Liberty's {slots[position].source}")
+        found_rows, found_misses = compare_positions(
+            f"{label} {name}", f"{label} {name}", slots, conditions[key], path, path.values,
+            SDF_DECIMALS, "values", "the Liberty's when gives",
+        )
+        rows += found_rows
+        misses += found_misses
 
     for key, path in written.items():
         if key not in paths:
