@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 NETLIST := $(BUILD)/netlist/sg13g2_io_ilpadcorner.spi
 # what the session, liberty and merge commands import (tests/test_makefile.py compares it with
 # the modules they load), so that a change to a check or another view rebuilds no library
-SESSION_MODULES := __main__ cache characterise corners decks grids kit measure pads session spice tables temperature views/liberty
+SESSION_MODULES := __main__ cache characterise corners decks grids kit leftout measure pads session spice tables temperature views/liberty
 # the path decks of check-paths are no part of a session
 PACKAGE := $(SESSION_MODULES:%=ilpadcorner/%.py) $(filter-out ilpadcorner/decks/path.sp,$(wildcard ilpadcorner/decks/*.sp)) $(wildcard grids/*.toml)
 FITTER := ilpadcorner/views/fit.py ilpadcorner/outcap.py ilpadcorner/library.py ilpadcorner/decks/header.sp ilpadcorner/decks/supplies.sp $(CORNERS)
@@ -30,7 +30,7 @@ BIDIRECTIONAL = $(subst $(space),$(comma),$(filter sg13g2_IOPadInOut%,$(PADS)))
 SET := $(basename $(notdir $(CORNERS)))
 SETMK := $(BUILD)/$(SET).mk
 
-.PHONY: all ci-libraries test kit-set release signoff-kit check-kit check-tools check-disable check-bidirectional check-three-state check-power check-pending check-views check-playback check-paths fit fit-report verilog sdf sample verilog-sample sdf-sample report-load grid-study report-disable-slew disable-channel bench substrate-study study-receiver-load signoff-config signoff study-step clean FORCE
+.PHONY: all ci-libraries test kit-set release signoff-kit check-kit check-tools check-disable check-bidirectional check-three-state check-power check-gmin check-pending check-views check-playback check-paths fit fit-report verilog sdf sample verilog-sample sdf-sample report-load grid-study report-disable-slew disable-channel bench substrate-study study-receiver-load signoff-config signoff study-step clean FORCE
 .DELETE_ON_ERROR:
 
 all: libraries $(VERILOG) $(SDF)
@@ -79,6 +79,10 @@ check-bidirectional: $(LIBRARIES)
 # internal energy and leakage against direct runs at points off the grid, to our own bounds
 check-power: $(LIBRARIES)
 	$(PY) -m ilpadcorner.checks.power $(CORNERS) --build $(BUILD) --jobs $(CHECK_JOBS)
+
+# IOPadIn's iovdd leakage with the pad low, and a second run at a tenth of the leakage gmin
+check-gmin: $(LIBRARIES)
+	$(PY) -m ilpadcorner.checks.gmin $(CORNERS) --build $(BUILD)
 
 check-three-state: $(LIBRARIES)
 	$(PY) -m ilpadcorner.checks.three_state $(CORNERS) --build $(BUILD)
@@ -180,10 +184,12 @@ GRID_SET ?= corners/kit.toml
 GRID_CORNERS ?= fast_1p65V_3p6V_m40C slow_1p08V_3p0V_125C
 GRID_PASSES ?= 4
 GRID_JOBS ?= 2
+# more options of the study, such as --arcs, --fractions, --extra, --energy and --receiver-pads
+GRID_ARGS ?=
 grid-study: $(NETLIST)
 	for pass in $$(seq 1 $(GRID_PASSES)); do \
 	  $(MAKE) CORNERS=$(GRID_SET) $(foreach c,$(GRID_CORNERS),$(BUILD)/liberty/$(c)/ilpadcorner_$(c).lib) || exit 1; \
-	  $(PY) -m ilpadcorner.studies.grid $(GRID_SET) --corners $(GRID_CORNERS) --pass $$pass --build $(BUILD) --jobs $(GRID_JOBS); \
+	  $(PY) -m ilpadcorner.studies.grid $(GRID_SET) --corners $(GRID_CORNERS) --pass $$pass --build $(BUILD) --jobs $(GRID_JOBS) $(GRID_ARGS); \
 	  status=$$?; [ $$status -eq 0 ] && exit 0; [ $$status -eq 3 ] || exit 1; \
 	done; \
 	echo "grid-study: pass $(GRID_PASSES) still added points"; exit 1

@@ -138,10 +138,10 @@ Second round of the review
 --------------------------
 
 The second round of the review (Design review of the architecture, its second
-table) keeps its own numbers. Its findings 12 to 15 concern the pad ring, its SDF
-and the timed paths. Finding 11 (leakage at held-out temperatures) and finding 16
-(temperature inversion) belong to parts that are not built yet, and their rows
-stand on signoff/pending.
+table) keeps its own numbers. Finding 11 concerns leakage at held-out
+temperatures, and findings 12 to 15 the pad ring, its SDF and the timed paths.
+Finding 16 (temperature inversion) belongs to a part that is not built yet, and
+its row stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,25 @@ stand on signoff/pending.
      - Severity
      - Fix
      - Covered by
+   * - 11
+     - Leakage at 55 C interpolated in its logarithm, quadratically through 25,
+       85 and 125 C, missed the direct runs by up to +2980 pW at
+       fast_1p65V_3p6V, because the slope of ln(leakage) changes over 30 to 65
+       C. At ngspice's default gmin, IOPadIn's iovdd figure with the pad low
+       (98.01 pW) was gmin alone.
+     - high
+     - Each session runs its leakage states on a grid of its own, every gap of
+       the sweep split into parts of at most 20 C, held-out temperatures left
+       out, and a held-out figure is the logarithm's cubic through the four
+       nearest nodes. The leakage states run at gmin 1e-15. The bound stays
+       131 pW.
+     - ``tests/test_temperature.py`` (a sum of two exponentials between nodes
+       and in the last interval, four nodes, a held-out node, a figure that is
+       not positive), ``tests/test_decks.py`` (gmin and grid passes),
+       ``python -m ilpadcorner.studies.leakage`` of 2026-12-21 (23.3 pW at
+       worst at 55 C over the nine supply pairs, doc/temperature.rst),
+       ``make check-gmin`` in CI, and ``make check-power`` on the release set
+       (doc/release.rst).
    * - 12
      - The ring's three-state path timed through ``c2p_en`` falling into the
        disable arc: a disabled pad on a capacitor holds its level, so ngspice

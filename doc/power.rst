@@ -59,9 +59,11 @@ Bounds
        temperature (0.077 pJ at most, section "Held-out temperature")
    * - leakage, every state and supply
      - 131 pW
-     - the most that ngspice's gmin adds to a leakage figure of the ci set
-       (section "gmin in the leakage figures"), below which the decks do not
-       resolve leakage
+     - set on 2026-12-20 from the largest share of ngspice's default gmin in a
+       leakage figure of the ci set; the figures no longer carry that share
+       (section "gmin in the leakage figures"), and the bound now holds the
+       interpolation over temperature, 23.3 pW at worst at 55 C on the leakage
+       grid (doc/temperature.rst)
 
 The energy figures themselves are good to about 0.042 pJ. The session records of
 the typical corner at 50 and at 100 steps per transition (``build/sessions_f50``
@@ -130,13 +132,17 @@ check therefore compares the writer and the units, not the physics.
 
 A first bound of 1 pW, taken from that rounding, failed at the held-out 55 C of
 CI's low-I/O set, where leakage is interpolated (section "Held-out temperature"
-below). The leakage figures themselves are not good to 1 pW. ngspice puts gmin
-across every pn junction, and signoff's runs at gmin 1e-12 and 1e-15 differ by 97
-to 131 pW in every state of the ci set, so each figure carries a floor of that
-size that is not leakage of the pad. The bound is therefore 131 pW, the largest
-such share. A factor of 2 fails on every figure above 262 pW, such as the
-three-state pads' states with the driver on at 125 C (10 to 20 nW), but not on
-the smallest states.
+below). At the time the decks ran their leakage states at ngspice's default gmin,
+and signoff's runs at gmin 1e-12 and 1e-15 differed by 97 to 131 pW in every
+state of the ci set, so the bound was set to 131 pW, the largest such share. That
+reason no longer holds: the leakage states now run at a gmin of 1e-15, and the
+share is below 0.15 pW (section "gmin in the leakage figures"). The bound was
+kept as set before the release run that tests it. What it covers now is the
+interpolation of leakage over temperature at a held-out corner, 23.3 pW at worst
+at 55 C on the leakage grid in the study of 2026-12-21 (doc/temperature.rst), 0.18
+of it; at a swept corner the figures are direct. A factor of 2 fails on every
+figure above 262 pW, such as the three-state pads' states with the driver on at
+125 C (10 to 20 nW), but not on the smallest states.
 
 Results
 -------
@@ -310,14 +316,44 @@ Vt)) = 0.453 nA at 3.3 V and 25 C, which ngspice does not scale with the area.
 gmin in the leakage figures
 ---------------------------
 
-ngspice puts gmin, 1e-12 S by default, across every pn junction, and our decks
-keep the default. With the pad low, the pad reverse-biases the p+ to n-well
-junctions to iovdd instead, whose breakdown term is negligible, and the
-library's ``!pad`` iovdd figure of IOPadIn, 98.01 pW, is exactly nine diode
-elements times 1e-12 S times (3.3 V)^2. It is gmin alone. In signoff's report
-every state that it lists for the ci set loses 97 to 131 pW at a gmin of 1e-15,
-so each state's leakage carries a floor of that size. The decks were not changed
-here, because a change of the deck text runs every session again.
+ngspice puts gmin, 1e-12 S by default, across every pn junction. With the pad low,
+the pad reverse-biases the p+ to n-well junctions to iovdd, whose breakdown term is
+negligible, and at the default gmin the library's ``!pad`` iovdd figure of IOPadIn
+at typ_1p2V_3p3V_25C, 98.01 pW, was exactly nine diode elements times 1e-12 S times
+(3.3 V)^2: gmin alone. The study behind design review finding 11 found the same
+share, 6, 9 or 12 times gmin times iovdd squared, on every iovdd figure with a
+reverse-biased pad junction (zero on vdd figures), constant within 0.03 pW from
+-40 to 125 C. So it did not limit the interpolation over temperature, which is the
+same on both sides of the check, but it set what a figure said about the pad:
+IOPadIn's cell_leakage_power of 301 pW was about a quarter solver artifact.
+
+The leakage states now run at ``option gmin=1e-15`` (``decks.LEAKAGE_GMIN``), set
+before each block of operating points and set back to the default before the
+transients, which keep it. The energies take the end state's leakage off over
+their window from the same figures. At 1e-15 the share is at most 12 x 1e-15 x
+(3.6 V)^2 = 0.16 pW.
+
+The runs that show it:
+
+* ``python -m ilpadcorner.studies.leakage corners/release.toml --jobs 8 --grid-steps
+  20,12`` (2026-12-21) ran every state of the ten release pads at the nine supply
+  pairs every 5 C at gmin 1e-15, and at -40, 25, 55, 85 and 125 C at 1e-16. Every
+  operating point converged at both. The largest change between the two gmins was
+  0.144 pW (InOut30mA ``c2p_en&!c2p`` on iovdd, fast_1p65V_3p6V at 125 C, 71129.4
+  against 71129.3 pW). IOPadIn's ``!pad`` iovdd figure at typ_1p2V_3p3V_25C read
+  0.0980 pW at 1e-15 and 0.0098 pW at 1e-16, still nine times gmin times iovdd
+  squared, so the pad's own current there lies below 0.01 pW. With the pad high,
+  the iovdd figure is 4e-9 pW; the smallest figure of the study was 1e-10 pW, all
+  positive, so every figure has a logarithm.
+* ``make check-gmin`` (``ilpadcorner/checks/gmin.py``) runs in CI on the ci set.
+  It reads that figure from the written library, which must lie below 1 pW, and
+  runs IOPadIn's states again at 1e-16: every figure must agree with the library
+  within this check's bound of 131 pW. Its run is in doc/release.rst and the
+  closing figures below.
+
+signoff's own leakage runs report each state at the configured gmin and at 1e-15
+(section "Leakage of IOPadIn with the pad high"); its comparison within a factor
+of 1.35 is its own.
 
 Not run
 -------

@@ -43,6 +43,7 @@ def main(argv=None):
     command.add_argument("corner")
     command.add_argument("out")
     command.add_argument("cells", nargs="+")
+    command.add_argument("--pending", default=None, help="the pending list, whose liberty presence rows leave pads out")
 
     command = commands.add_parser("signoff-config", help="write signoff's configuration")
     command.add_argument("corner_set")
@@ -99,7 +100,9 @@ def main(argv=None):
     elif args.command == "merge":
         from .views import liberty
 
-        liberty.merge(corners.load(args.corner_set), args.corner, args.cells, args.out)
+        left = liberty.merge(corners.load(args.corner_set), args.corner, args.cells, args.out, args.pending)
+        for pad in left:
+            print(f"merge: {pad} is left out of {args.out} by {args.pending}; {liberty.all_pads_path(args.out)} holds it")
     elif args.command == "signoff-config":
         from .views import signoff_config
 

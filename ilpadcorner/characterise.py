@@ -8,7 +8,7 @@ import numpy as np
 
 from .pads import ARC_PINS, PADS
 from .tables import Table
-from .temperature import InterpolationError, interpolate
+from .temperature import InterpolationError, interpolate, interpolate_leakage
 
 
 class CharacterisationError(Exception):
@@ -74,6 +74,42 @@ def load_session(path):
         raise CharacterisationError(f"session record {path} does not parse: {error}") from None
 
 
+def leakage(record, inst, prefix, header):
+    """One figure per static state and supply, {(when, supply): figure in the library's unit},
+    from the operating points named by prefix: t and an index of the swept temperatures, or g
+    and an index of the leakage grid."""
+    i = inst["id"]
+    voltage = {"vdd": record["vdd"], "iovdd": record["iovdd"]}
+    figures = {}
+    for state, when in enumerate(inst["leakage_states"]):
+        point = f"{prefix}_{i}_leak{state}"
+        if point not in record["results"]:
+            raise CharacterisationError(f"session {record['supply']} has no leakage point {point}")
+        values = record["results"][point]
+        for supply in ("vdd", "iovdd"):
+            watts = values[f"{i}_leak{state}_{supply}"] * voltage[supply]
+            figures[(when, supply)] = watts / header.leakage_scale
+    return figures
+
+
+def leakage_nodes(record, pad_name, header, swept):
+    """{temperature: leakage figures} at the swept temperatures (swept maps each to its
+    PadData) and at every node of the session's leakage grid."""
+    if "leakage_temperatures" not in record:
+        raise CharacterisationError(f"session {record['supply']} has no leakage grid in its record")
+    result = {temp: data.leakage for temp, data in swept.items()}
+    grid = record["leakage_temperatures"]
+    if grid:
+        members = [inst for inst in record["instances"] if inst["pad"] == pad_name]
+        if not members:
+            raise CharacterisationError(f"session {record['supply']} has no instance of {pad_name}")
+        for g_index, temp in enumerate(grid):
+            if float(temp) in result:
+                raise CharacterisationError(f"session {record['supply']}: {temp} C is both swept and on the leakage grid")
+            result[float(temp)] = leakage(record, members[0], f"g{g_index}", header)
+    return result
+
+
 def end_state(pad, arc, edge):
     """The static state that an edge ends in, whose leakage is taken off its energy."""
     high = edge == "rise"
@@ -104,13 +140,8 @@ def pad_data(record, pad_name, temp, header, capacitance=True):
     points = {point["id"]: point for point in record["points"]}
     data = PadData(pad_name, temp, vdd, iovdd)
 
-    # leakage, one figure per state and supply
     voltage = {"vdd": vdd, "iovdd": iovdd}
-    for state, when in enumerate(inst["leakage_states"]):
-        values = results[f"t{t_index}_{i}_leak{state}"]
-        for supply in ("vdd", "iovdd"):
-            watts = values[f"{i}_leak{state}_{supply}"] * voltage[supply]
-            data.leakage[(when, supply)] = watts / header.leakage_scale
+    data.leakage = leakage(record, inst, f"t{t_index}", header)
 
     group_of = {"output": "pad", "enable": "pad", "disable": "disable", "input": "core"}
     charges = {}
@@ -204,7 +235,8 @@ def _check_disable(values, tag, edge, stop, pad_name, point_id):
 
 def interpolated_pad_data(record, pad_name, temp, header):
     """A pad at a held-out temperature, interpolated entry by entry from the session's sweep:
-    quadratically through the three nearest temperatures, and leakage in its logarithm."""
+    quadratically through the three nearest temperatures, and leakage in its logarithm,
+    cubically through the four nearest nodes of the sweep and the leakage grid."""
     swept = record["temperatures"]
     if temp in swept:
         raise CharacterisationError(f"session {record['supply']} simulated {temp} C, so it is not held out")
@@ -232,6 +264,12 @@ def interpolated_pad_data(record, pad_name, temp, header):
         data.arcs.append(result)
     for pin in first.capacitance:
         data.capacitance[pin] = tuple(float(v) for v in through(lambda data: data.capacitance[pin]))
+    # leakage through its own grid: the logarithm, cubically through the four nearest nodes
+    by_node = leakage_nodes(record, pad_name, header, at)
     for key in first.leakage:
-        data.leakage[key] = through(lambda data: data.leakage[key], logarithm=True)
+        values = {node: figures[key] for node, figures in by_node.items()}
+        try:
+            data.leakage[key] = interpolate_leakage(values, temp)
+        except InterpolationError as error:
+            raise CharacterisationError(f"{pad_name} leakage {key[0]} on {key[1]} at {temp} C: {error}") from None
     return data

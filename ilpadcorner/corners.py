@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .pads import ARC_PINS, PADS
-from .temperature import InterpolationError, check_held_out
+from .temperature import InterpolationError, check_held_out, leakage_grid
 
 # kit sections selected by each process
 SECTIONS = {
@@ -51,6 +51,11 @@ class SupplyCorner:
     @property
     def sections(self):
         return SECTIONS[self.process]
+
+    @property
+    def leakage_temperatures(self):
+        """Temperatures of the leakage grid besides the swept ones (temperature.leakage_grid)."""
+        return leakage_grid(self.temperatures, self.held_out)
 
     def signed_off(self):
         return [self.operating(temp) for temp in self.temperatures + self.held_out]
@@ -111,6 +116,11 @@ class CornerSet:
     def every_corner(self):
         """Swept and held-out corners: every library that the set writes."""
         return [(supply, temp) for supply in self.supplies for temp in supply.temperatures + supply.held_out]
+
+
+def config_name(corner_set):
+    """signoff's configuration name of a set: the default set's is the project's, another set's carries its own."""
+    return "ilpadcorner" if corner_set.name == "ci" else f"ilpadcorner-{corner_set.name}"
 
 
 def load(path):

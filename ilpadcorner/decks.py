@@ -56,6 +56,12 @@ FAR_NS = 1.0e6
 P2C_REST_PF = 0.001
 # load that stands for none, because ngspice keeps a capacitor in the matrix
 NO_LOAD_PF = 1e-6
+# ngspice's gmin while the leakage states run, and its own default, which the transients
+# keep. At the default every iovdd figure with a reverse-biased pad junction carries 6, 9
+# or 12 times gmin times iovdd squared (98 pW on IOPadIn with the pad low at
+# typ_1p2V_3p3V_25C, the whole figure); at 1e-15 that share is below 0.13 pW (doc/power.rst)
+LEAKAGE_GMIN = 1e-15
+DEFAULT_GMIN = 1e-12
 
 # transient groups, with the arc classes that each measures
 GROUPS = {"pad": ("output", "enable"), "disable": ("disable",), "core": ("input", "capacitance")}
@@ -588,10 +594,17 @@ class Session:
         only=None,
         groups=None,
         levels=False,
+        leakage_temperatures=None,
+        leakage_gmin=LEAKAGE_GMIN,
     ):
         """levels: each static state also prints its pin voltages, for a study of whether
-        the pads work at a corner."""
+        the pads work at a corner. leakage_temperatures replaces the supply's leakage grid
+        and leakage_gmin the gmin of the leakage states, for a study."""
         self.supply = supply
+        self.leakage_temperatures = list(
+            supply.leakage_temperatures if leakage_temperatures is None else leakage_temperatures
+        )
+        self.leakage_gmin = leakage_gmin
         self.levels = levels
         self.groups = list(groups or GROUPS)
         self.thresholds = Thresholds(header)
@@ -662,7 +675,8 @@ class Session:
         # each circuit reads the models once, when it is loaded
         for pad, kind, _ in circuits:
             lines += [f"source {pad.circuit_file(kind)}", "save " + " ".join(pad.saves(kind))]
-        passes = len(self.supply.temperatures) * len(circuits)
+        leaking = [(number, pad) for number, (pad, kind, _) in enumerate(circuits) if kind == "pad"]
+        passes = len(self.supply.temperatures) * len(circuits) + len(self.leakage_temperatures) * len(leaking)
         for t_index, temp in enumerate(self.supply.temperatures):
             for number, (pad, kind, groups) in enumerate(circuits):
                 done = t_index * len(circuits) + number + 1
@@ -679,13 +693,23 @@ class Session:
                         for group in groups:
                             if pad.takes_part(group, load_index, slew_index):
                                 lines += self._transient(pad, group, t_index, temp, load_index, slew_index)
+        # the leakage grid: operating points alone, at temperatures that no table is taken at
+        done = len(self.supply.temperatures) * len(circuits)
+        for g_index, temp in enumerate(self.leakage_temperatures):
+            for number, pad in leaking:
+                done += 1
+                lines.append(f"echo {spice.PASS_MARK} {done} {passes} {_num(temp)} {pad.pad.name} leakage")
+                lines += [f"setcirc {len(circuits) - number}", "option noinit", f"option temp={_num(temp)}"]
+                lines += self._leakage(pad, g_index, temp, prefix="g")
         lines += ["echo ilpc-session-end", ".endc"]
         return "\n".join(lines) + "\n"
 
-    def _leakage(self, pad, t_index, temp):
-        lines = []
+    def _leakage(self, pad, t_index, temp, prefix="t"):
+        """The static states as operating points at the leakage gmin, which is set back to
+        ngspice's default for the transients that follow."""
+        lines = [f"option gmin={_num(self.leakage_gmin)}"]
         for state_index, (_, levels) in enumerate(pad.leakage_states()):
-            point = Point(f"t{t_index}_{pad.i}_leak{state_index}", temp, -1, -1, "leakage")
+            point = Point(f"{prefix}{t_index}_{pad.i}_leak{state_index}", temp, -1, -1, "leakage")
             more, point.names = pad.leakage_lines(state_index)
             if self.levels:
                 for node in pad.level_nodes():
@@ -695,7 +719,7 @@ class Session:
             lines += [f"echo ilpc-point {point.id}"] + pad.level_lines(levels) + ["op"] + more
             lines += ["destroy all", f"echo ilpc-end {point.id}"]
             self.points.append(point)
-        return lines
+        return lines + [f"option gmin={_num(DEFAULT_GMIN)}"]
 
     def _transient(self, pad, group, t_index, temp, load_index, slew_index):
         point = Point(f"t{t_index}_{pad.i}_l{load_index}_s{slew_index}_{group}", temp, load_index, slew_index, group)

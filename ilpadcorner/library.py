@@ -18,6 +18,12 @@ def library_path(build, corner):
     return Path(build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
 
 
+def checked_path(build, corner):
+    """The corner's library of every pad, which our own checks read: the merge writes it beside
+    the library proper, which leaves out the pads that the pending list names."""
+    return Path(build) / "liberty" / corner / "all" / f"ilpadcorner_{corner}.lib"
+
+
 def cell(library, pad, path, error=LibraryError):
     cells = [group for group in library.get_groups("cell") if str(group.args[0]) == pad]
     if not cells:

@@ -22,8 +22,8 @@ def main(argv):
                 f"\t$(PY) -m ilpadcorner --build $(BUILD) liberty $(CORNERS) {corner} {pad} $@",
             ]
         rules += [
-            f"{library}: {' '.join(cells)} $(PACKAGE)",
-            f"\t$(PY) -m ilpadcorner merge $(CORNERS) {corner} $@ {' '.join(cells)}",
+            f"{library}: {' '.join(cells)} $(PACKAGE) signoff/pending",
+            f"\t$(PY) -m ilpadcorner merge $(CORNERS) {corner} $@ {' '.join(cells)} --pending signoff/pending",
         ]
     fits, verilog = [], []
     if corner_set.views is not None:

@@ -6,37 +6,13 @@ from fnmatch import fnmatchcase
 from pathlib import Path
 
 from . import ring
+from .leftout import PendingError, read  # noqa: F401 (the list's reader lives beside the merge)
 from .corners import CornerError
-
-ROW = re.compile(r"^(\S+:\S+)\s+(\S.*)$")
 
 # accuracy checks fail CI when missed, so none of them may stand on the list
 ACCURACY = re.compile(
     r"(^|:)(arcs|reference)(:|$)|check-kit|kit-median|check-paths|timed-path|check-disable|unseen|check-playback"
 )
-
-
-class PendingError(Exception):
-    pass
-
-
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PendingError(f"pending list {path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            raise PendingError(f"{path}:{number}: empty line")
-        match = ROW.match(line)
-        if not match:
-            raise PendingError(f"{path}:{number}: not a row of key and reason: {line!r}")
-        rows.append((match.group(1), match.group(2)))
-    keys = [key for key, _ in rows]
-    for key in keys:
-        if keys.count(key) > 1:
-            raise PendingError(f"{path}: key {key} stands twice")
-    return rows
 
 
 def accuracy_rows(rows):

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import corners, pending
+from . import corners, leftout, pending
 
 # own checks that make runs on the release set, in this order
 CHECKS = (
@@ -16,6 +16,7 @@ CHECKS = (
     "check-three-state",
     "check-tools",
     "check-power",
+    "check-gmin",
 )
 PASS = "SIGNOFF PASS"
 
@@ -68,6 +69,21 @@ def publish(corner_set, build, out):
     return out
 
 
+def removable(corner_set, rows, logs):
+    """Lines that name each liberty presence row of the set whose pads passed every own check
+    at its corners, so that the row can go; logs maps a check to its log file. A log that
+    cannot be read, or that ends without its verdict, leaves nothing to say."""
+    covered = leftout.covered(rows, corners.config_name(corner_set), [s.operating(t) for s, t in corner_set.every_corner()], corner_set.pads)
+    if not covered:
+        return []
+    try:
+        texts = {check: Path(path).read_text(errors="replace") for check, path in logs.items()}
+        keys = leftout.passing(covered, texts)
+    except (OSError, leftout.PendingError) as error:
+        return [f"no pending row can be judged for removal: {error}"]
+    return [f"pending row {key} can go: {', '.join(f'{pad} at {corner}' for pad, corner in covered[key])} passed every own check" for key in keys]
+
+
 def run_all(commands):
     """Exit status of each command, {name: (argv, log)}, all started at once, because the
     checks and signoff are independent and some of them use one core only."""
@@ -116,6 +132,8 @@ def main(argv=None):
         unread = []
     except pending.PendingError as error:
         rows, unread = [], [f"the pending list cannot be read: {error}"]
+    for line in removable(corner_set, rows, {check: (logs / f"{check}.txt") for check in statuses}):
+        print(f"release: {line}", flush=True)
     reasons = unread + decide(statuses, signoff_verdict, rows)
     if reasons:
         for reason in reasons:

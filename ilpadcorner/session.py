@@ -111,6 +111,7 @@ def make_record(plan, results, corner_set_name, key):
         "vdd": plan.supply.vdd,
         "iovdd": plan.supply.iovdd,
         "temperatures": plan.supply.temperatures,
+        "leakage_temperatures": plan.leakage_temperatures,
         "deck_sha256": key,
         "kit_version": plan.kit_version,
         "ngspice_version": plan.ngspice_version,

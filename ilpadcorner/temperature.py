@@ -1,32 +1,45 @@
-"""Interpolation over temperature, for a held-out operating corner of a session's sweep."""
+"""Interpolation over temperature, for a held-out operating corner of a session's sweep.
+
+Tables and capacitances are interpolated quadratically through the three nearest swept
+temperatures. Leakage has a temperature grid of its own (leakage_grid): its logarithm is
+interpolated cubically through the four nearest nodes, because its slope over temperature
+changes too much for nodes 30 to 65 C apart (../shared/architecture.md, Corners).
+"""
+
+import math
 
 import numpy as np
 
 # nodes of each interpolation: a quadratic through the three nearest swept temperatures
 NODES = 3
+# leakage: a cubic in the logarithm through the four nearest nodes of the leakage grid
+LEAKAGE_NODES = 4
+# the leakage grid's largest gap between nodes, in C; the plan's 20 C gave 23 pW at worst
+# at 55 C in the study of 2026-12-21 (doc/power.rst)
+LEAKAGE_STEP_C = 20.0
 
 
 class InterpolationError(Exception):
     pass
 
 
-def nodes(swept, target):
-    """The three swept temperatures nearest the target, in order; a tie goes to the colder one."""
+def nodes(swept, target, count=NODES):
+    """The count swept temperatures nearest the target, in order; a tie goes to the colder one."""
     swept = sorted(float(temp) for temp in swept)
     if len(set(swept)) != len(swept):
         raise InterpolationError(f"swept temperatures repeat: {swept}")
-    if len(swept) < NODES:
-        raise InterpolationError(f"{target} C needs {NODES} swept temperatures, and the sweep has {swept}")
+    if len(swept) < count:
+        raise InterpolationError(f"{target} C needs {count} swept temperatures, and the sweep has {swept}")
     if not swept[0] < target < swept[-1]:
         raise InterpolationError(f"{target} C lies outside the swept range {swept[0]} to {swept[-1]} C")
     if target in swept:
         raise InterpolationError(f"{target} C was swept, so it is not interpolated")
-    chosen = sorted(swept, key=lambda temp: (abs(temp - target), temp))[:NODES]
+    chosen = sorted(swept, key=lambda temp: (abs(temp - target), temp))[:count]
     return sorted(chosen)
 
 
 def weights(temps, target):
-    """Lagrange weights of the nodes at the target: a quadratic through three nodes."""
+    """Lagrange weights of the nodes at the target: a polynomial through every node."""
     result = []
     for i, ti in enumerate(temps):
         weight = 1.0
@@ -37,11 +50,11 @@ def weights(temps, target):
     return result
 
 
-def interpolate(values, target, logarithm=False):
+def interpolate(values, target, logarithm=False, count=NODES):
     """values: {temperature: number or array} over the whole sweep. Each entry is interpolated
-    through the three nearest temperatures, in its logarithm where asked (leakage, which grows
-    roughly exponentially with temperature and reads far too high from a quadratic)."""
-    temps = nodes(values, target)
+    through the count nearest temperatures, in its logarithm where asked (leakage, which grows
+    roughly exponentially with temperature and reads far too high from a polynomial in the value)."""
+    temps = nodes(values, target, count)
     arrays = []
     for temp in temps:
         value = np.asarray(values[temp], dtype=float)
@@ -58,9 +71,35 @@ def interpolate(values, target, logarithm=False):
     return float(result) if result.ndim == 0 else result
 
 
+def interpolate_leakage(values, target):
+    """A leakage figure at a held-out temperature from {node: figure} over the leakage grid
+    and the swept temperatures: its logarithm, cubically through the four nearest nodes."""
+    return interpolate(values, target, logarithm=True, count=LEAKAGE_NODES)
+
+
+def leakage_grid(swept, held_out, step=LEAKAGE_STEP_C):
+    """Temperatures, besides the swept ones, at which a session runs its leakage states: each
+    gap between neighbouring swept temperatures split into equal parts of at most step C.
+    A held-out temperature that falls on a node fails, because it would not be held out."""
+    if step <= 0:
+        raise InterpolationError(f"the leakage grid's step is {step} C, and must be positive")
+    swept = sorted(float(temp) for temp in swept)
+    grid = []
+    for low, high in zip(swept, swept[1:]):
+        parts = math.ceil((high - low) / step - 1e-9)
+        grid += [round(low + (high - low) * k / parts, 2) for k in range(1, parts)]
+    for temp in held_out:
+        if float(temp) in grid:
+            raise InterpolationError(
+                f"held-out {temp:g} C lies on the leakage grid {grid}, so it would not be held out"
+            )
+    return grid
+
+
 def check_held_out(swept, held_out):
-    """Each held-out temperature can be interpolated from the sweep; raises otherwise."""
+    """Each held-out temperature can be interpolated from the sweep, and its leakage from the
+    leakage grid; raises otherwise."""
     for temp in held_out:
         nodes(swept, temp)
+        nodes(list(swept) + leakage_grid(swept, held_out), temp, LEAKAGE_NODES)
     return True
-

@@ -171,7 +171,8 @@ def test_arcs_of_one_transient_share_their_points_with_a_fixed_seed():
     points = first[0][2]
     assert points[("sg13g2_IOPadInOut30mA", "output")] is points[("sg13g2_IOPadInOut30mA", "enable")]
     assert len(points[("sg13g2_IOPadInOut30mA", "output")]) == 6
-    assert len(points[("sg13g2_IOPadInOut30mA", "input")]) == 10
+    # one point in each of the twelve slew intervals of the receiver's grid
+    assert len(points[("sg13g2_IOPadInOut30mA", "input")]) == 12
     assert points[("sg13g2_IOPadIn", "input")] != points[("sg13g2_IOPadInOut30mA", "input")]
     # every corner draws its own points
     assert first[0][2] != first[1][2]

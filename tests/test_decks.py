@@ -59,7 +59,8 @@ def test_every_temperature_is_set_before_its_points(full_header, kit, slow):
     plan = session(full_header, kit, slow)
     lines = plan.text().splitlines()
     # set again after each setcirc, because every circuit keeps its own temperature
-    assert [line for line in lines if line.startswith("option temp")] == [
+    temps = [line for line in lines if line.startswith("option temp")]
+    assert temps[:6] == [
         "option temp=-40",
         "option temp=-40",
         "option temp=25",
@@ -67,8 +68,13 @@ def test_every_temperature_is_set_before_its_points(full_header, kit, slow):
         "option temp=125",
         "option temp=125",
     ]
+    # then the leakage grid, each pad at each node: -40 to 25 C in four parts, 25 to 125 C in five
+    grid = [-23.75, -7.5, 8.75, 45.0, 65.0, 85.0, 105.0]
+    assert plan.leakage_temperatures == grid
+    assert temps[6:] == [f"option temp={temp:g}" for temp in grid for _ in range(2)]
     assert lines.index("option temp=125") < lines.index("echo ilpc-point t2_p0_leak0")
-    assert {point.temp for point in plan.points} == {-40.0, 25.0, 125.0}
+    assert {point.temp for point in plan.points} == {-40.0, 25.0, 125.0} | set(grid)
+    assert {point.group for point in plan.points if point.temp in grid} == {"leakage"}
 
 
 def test_supplies_and_levels_are_those_of_the_corner(full_header, kit, slow):
@@ -195,8 +201,9 @@ def test_measurement_names_are_unique_in_each_point(full_header, kit, typical):
     for point in plan.points:
         assert len(point.names) == len(set(point.names))
     # leakage states and passes of In, three Out, TriOut16mA and InOut30mA; the input
-    # arcs have the grid studies' four added slews, and disable arcs one load
-    assert len(plan.points) == (2 + 11 * 6) + 3 * (2 + 7 * 6) + (4 + 7 * 6 + 1 + 7) + (6 + 7 * 6 + 7 + 11 * 6)
+    # arcs have the grid studies' six added slews and two added loads, Out30mA the
+    # energy study's added slew and load, and disable arcs one load
+    assert len(plan.points) == (2 + 13 * 8) + 2 * (2 + 7 * 6) + (2 + 8 * 7) + (4 + 7 * 6 + 1 + 7) + (6 + 7 * 6 + 7 + 13 * 8)
 
 
 def test_slow_corner_windows_cover_its_slower_paths(full_header, kit, typical, slow):
@@ -238,11 +245,13 @@ def test_enable_grid_unlike_the_output_grid_fails_by_name(full_header, kit, typi
 def test_each_pass_is_announced_with_its_temperature_and_count(full_header, kit, slow):
     plan = session(full_header, kit, slow)
     marks = [line for line in plan.text().splitlines() if line.startswith(f"echo {spice.PASS_MARK}")]
-    assert len(marks) == 6
-    assert marks[0] == f"echo {spice.PASS_MARK} 1 6 -40 sg13g2_IOPadOut4mA pad"
-    assert marks[-1] == f"echo {spice.PASS_MARK} 6 6 125 sg13g2_IOPadOut30mA pad"
+    # three swept temperatures and seven of the leakage grid, two pads each
+    assert len(marks) == 20
+    assert marks[0] == f"echo {spice.PASS_MARK} 1 20 -40 sg13g2_IOPadOut4mA pad"
+    assert marks[5] == f"echo {spice.PASS_MARK} 6 20 125 sg13g2_IOPadOut30mA pad"
+    assert marks[-1] == f"echo {spice.PASS_MARK} 20 20 105 sg13g2_IOPadOut30mA leakage"
     line = spice.progress(marks[3][len("echo "):], "slow_1p08V_3p0V", 0.0)
-    assert line.startswith("session slow_1p08V_3p0V: 25 C, pass 4 of 6 (sg13g2_IOPadOut30mA pad), ")
+    assert line.startswith("session slow_1p08V_3p0V: 25 C, pass 4 of 20 (sg13g2_IOPadOut30mA pad), ")
     assert spice.progress("ilpc-point t0_p0_leak0", "x", 0.0) is None
     assert spice.progress(f"{spice.PASS_MARK} 1 6", "x", 0.0) is None
 
@@ -287,3 +296,22 @@ def test_the_core_group_steps_by_the_process_alone(full_header, kit):
     step = {plan: next(p for p in plan.points if p.id == point).windows["p0"]["step"] for plan in (nominal, low)}
     assert step[low] == step[nominal]
     assert window(low, point, "input_rise") > 1.5 * window(nominal, point, "input_rise")
+
+
+def test_leakage_states_run_at_a_small_gmin_and_the_transients_at_the_default(full_header, kit, slow):
+    lines = session(full_header, kit, slow).text().splitlines()
+    first_op, first_tran = lines.index("op"), next(i for i, line in enumerate(lines) if line.startswith("tran "))
+    gmins = [(i, line) for i, line in enumerate(lines) if line.startswith("option gmin")]
+    assert gmins[0][1] == "option gmin=1e-15" and gmins[0][0] < first_op
+    # set back before the first transient, and once for every block of static states
+    assert [line for i, line in gmins if i < first_tran][-1] == "option gmin=1e-12"
+    assert len(gmins) == 2 * 20 and decks.LEAKAGE_GMIN == 1e-15 and decks.DEFAULT_GMIN == 1e-12
+    study = session(full_header, kit, slow, leakage_temperatures=[55.0], leakage_gmin=1e-16).text()
+    assert "option gmin=1e-16" in study and "echo ilpc-point g0_p1_leak1" in study and "g1_" not in study
+
+
+def test_a_session_of_one_temperature_has_no_leakage_grid(full_header, kit, typical):
+    plan = session(full_header, kit, typical)
+    assert plan.leakage_temperatures == [] and "leakage" not in " ".join(
+        line for line in plan.text().splitlines() if line.startswith(f"echo {spice.PASS_MARK}")
+    )

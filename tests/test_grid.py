@@ -146,3 +146,37 @@ def test_arcs_that_a_study_did_not_reach_keep_their_points(tmp_path):
     text = (tmp_path / "pad.toml").read_text()
     assert "The study ran on inpad, whose receiver this pad shares" in text
     assert "points of an earlier study, not studied in this one" in text
+
+
+def test_points_at_each_fraction_of_every_interval_the_last_included():
+    from ilpadcorner.studies.grid import inner
+
+    assert inner([2.4, 2.95, 3.5], (0.25, 0.5, 0.75)) == [2.5375, 2.675, 2.8125, 3.0875, 3.225, 3.3625]
+    points = study_points([0.1, 0.3], [1.0, 2.0], (0.25, 0.75), extra=((0.2, 1.5), (0.15, 1.0)))
+    assert (0.15, 1.0) in points and (0.25, 2.0) in points and (0.1, 1.25) in points and (0.2, 1.5) in points
+    # the extra point that the fractions already hold is not repeated
+    assert len(points) == 2 * 2 + 2 * 2 + 1
+    with pytest.raises(ValueError, match="between 0 and 1"):
+        inner([0.1, 0.3], (1.0,))
+
+
+def test_a_miss_off_the_grid_in_both_axes_adds_both_midpoints():
+    slews, loads = [2.4, 2.95, 3.5], [0.024, 0.048, 0.096]
+    # the draw's miss at 3.053 ns and 0.07 pF lies in the last slew interval
+    assert additions([(3.053, 0.07, 1.01)], slews, loads) == ([3.225], [0.072])
+    # a quarter point of the last interval, at a grid load
+    assert additions([(3.0875, 0.048, 0.95)], slews, loads) == ([3.225], [])
+    assert additions([], slews, loads) == ([], [])
+
+
+def test_an_energy_just_past_the_share_of_the_power_bound_is_a_miss():
+    from ilpadcorner.checks.power import BOUND_PJ
+    from ilpadcorner.studies.grid import energy_allowed
+
+    share = INTERPOLATION_SHARE * BOUND_PJ
+    rows = [(1.88, 10.0, 50.0 + share + 0.001, 50.0), (1.88, 14.0, 50.0 - share + 0.001, 50.0)]
+    found, worst = misses(rows, allowed=energy_allowed)
+    assert [row[:2] for row in found] == [(1.88, 10.0)]
+    assert worst == pytest.approx((share + 0.001) / BOUND_PJ)
+    # the same errors in the other order give the same worst
+    assert misses(list(reversed(rows)), allowed=energy_allowed)[1] == pytest.approx(worst)

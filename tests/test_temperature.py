@@ -6,7 +6,7 @@ import pytest
 from ilpadcorner import characterise
 from ilpadcorner.characterise import ArcData, PadData
 from ilpadcorner.tables import Table
-from ilpadcorner.temperature import InterpolationError, interpolate, nodes
+from ilpadcorner.temperature import InterpolationError, interpolate, interpolate_leakage, leakage_grid, nodes
 
 SWEEP = (-40.0, 25.0, 85.0, 125.0)
 
@@ -94,19 +94,109 @@ def fake_pad(temp):
     return data
 
 
+class LeakageHeader:
+    leakage_scale = 1e-12
+
+
+def grid_record(leakage=lambda temp: fake_pad(temp).leakage[("pad", "iovdd")]):
+    """A session record of the swept temperatures and the leakage grid of SWEEP with 55 C held
+    out, whose grid points carry leakage(temperature) in pW on iovdd at 2.25 V."""
+    grid = leakage_grid(SWEEP, [55.0])
+    results = {
+        f"g{k}_p0_leak0": {"p0_leak0_vdd": 1e-12, "p0_leak0_iovdd": leakage(temp) * 1e-12 / 2.25}
+        for k, temp in enumerate(grid)
+    }
+    return {
+        "supply": "slow_1p08V_2p25V",
+        "temperatures": list(SWEEP),
+        "leakage_temperatures": grid,
+        "vdd": 1.08,
+        "iovdd": 2.25,
+        "instances": [{"id": "p0", "pad": "sg13g2_IOPadIn", "leakage_states": ["pad"]}],
+        "results": results,
+    }
+
+
 def test_a_pad_is_interpolated_entry_by_entry(monkeypatch):
-    record = {"supply": "slow_1p08V_2p25V", "temperatures": list(SWEEP)}
     monkeypatch.setattr(characterise, "pad_data", lambda record, pad, temp, header: fake_pad(temp))
-    data = characterise.interpolated_pad_data(record, "sg13g2_IOPadIn", 55.0, None)
+    data = characterise.interpolated_pad_data(grid_record(), "sg13g2_IOPadIn", 55.0, LeakageHeader())
     expected = fake_pad(55.0)
     assert np.allclose(data.arc("input").tables["cell_rise"].values, expected.arc("input").tables["cell_rise"].values)
     assert np.allclose(data.arc("input").energy[("rise", "vdd")].values, expected.arc("input").energy[("rise", "vdd")].values)
     assert data.capacitance["pad"] == pytest.approx(expected.capacitance["pad"])
-    assert data.leakage[("pad", "iovdd")] == pytest.approx(expected.leakage[("pad", "iovdd")], rel=0.01)
+    # an exponential in temperature is a straight line in its logarithm, which a cubic keeps
+    assert data.leakage[("pad", "iovdd")] == pytest.approx(expected.leakage[("pad", "iovdd")], rel=1e-9)
+
+
+def test_held_out_leakage_is_read_from_the_grid_nodes_nearest_it(monkeypatch):
+    # the grid's nodes at 45 and 65 C carry a bump that the swept temperatures never see
+    def bumped(temp):
+        return fake_pad(temp).leakage[("pad", "iovdd")] * (1.5 if temp in (45.0, 65.0) else 1.0)
+
+    monkeypatch.setattr(characterise, "pad_data", lambda record, pad, temp, header: fake_pad(temp))
+    data = characterise.interpolated_pad_data(grid_record(bumped), "sg13g2_IOPadIn", 55.0, LeakageHeader())
+    assert data.leakage[("pad", "iovdd")] > 1.3 * fake_pad(55.0).leakage[("pad", "iovdd")]
+
+
+def test_a_record_without_its_leakage_grid_or_a_grid_point_fails(monkeypatch):
+    monkeypatch.setattr(characterise, "pad_data", lambda record, pad, temp, header: fake_pad(temp))
+    record = grid_record()
+    del record["results"]["g3_p0_leak0"]
+    with pytest.raises(characterise.CharacterisationError, match="no leakage point g3_p0_leak0"):
+        characterise.interpolated_pad_data(record, "sg13g2_IOPadIn", 55.0, LeakageHeader())
+    record = grid_record()
+    del record["leakage_temperatures"]
+    with pytest.raises(characterise.CharacterisationError, match="no leakage grid"):
+        characterise.interpolated_pad_data(record, "sg13g2_IOPadIn", 55.0, LeakageHeader())
+
+
+def test_the_leakage_grid_splits_each_gap_into_parts_of_at_most_its_step():
+    assert leakage_grid(SWEEP, [55.0]) == [-23.75, -7.5, 8.75, 45.0, 65.0, 105.0]
+    assert leakage_grid([25.0, 45.0], []) == []
+    # 20.1 C asks for two parts, 20 C for one
+    assert leakage_grid([25.0, 45.1], []) == [35.05]
+    assert leakage_grid([25.0], []) == []
+
+
+def test_a_held_out_temperature_on_the_leakage_grid_fails():
+    with pytest.raises(InterpolationError, match="lies on the leakage grid"):
+        leakage_grid(SWEEP, [45.0])
+    with pytest.raises(InterpolationError, match="must be positive"):
+        leakage_grid(SWEEP, [55.0], step=0)
+
+
+def two_activations(temp):
+    """Leakage in pW whose logarithm's slope grows from 1.2 to 2.7 %/C over -40 to 125 C."""
+    return 3000.0 * math.exp(0.012 * temp) + 40.0 * math.exp(0.045 * temp)
+
+
+def test_a_changing_slope_comes_back_within_the_bound_between_nodes_and_in_the_last_interval():
+    from ilpadcorner.checks.power import BOUND_PW
+
+    nodes_ = sorted(set(SWEEP) | set(leakage_grid(SWEEP, [55.0])))
+    values = {temp: two_activations(temp) for temp in nodes_}
+    # 55 C lies between 45 and 65 C; 115 C in the last interval, 105 to 125 C
+    for target in (55.0, 115.0, 0.0):
+        assert abs(interpolate_leakage(values, target) - two_activations(target)) < BOUND_PW / 10
+    # the quadratic through 25, 85 and 125 C that the grid replaces misses by more than the bound
+    swept = {temp: two_activations(temp) for temp in SWEEP}
+    assert abs(interpolate(swept, 55.0, logarithm=True) - two_activations(55.0)) > BOUND_PW
+
+
+def test_leakage_needs_four_nodes_and_positive_figures():
+    with pytest.raises(InterpolationError, match="needs 4 swept temperatures"):
+        interpolate_leakage({25.0: 1.0, 45.0: 2.0, 125.0: 3.0}, 55.0)
+    values = {temp: two_activations(temp) for temp in (25.0, 45.0, 65.0, 85.0)}
+    values[65.0] = 0.0
+    with pytest.raises(InterpolationError, match="not positive"):
+        interpolate_leakage(values, 55.0)
+    values[65.0] = -3.0
+    with pytest.raises(InterpolationError, match="not positive"):
+        interpolate_leakage(values, 55.0)
 
 
 def test_a_held_out_temperature_that_was_simulated_fails(monkeypatch):
-    record = {"supply": "slow_1p08V_2p25V", "temperatures": list(SWEEP)}
+    record = grid_record()
     monkeypatch.setattr(characterise, "pad_data", lambda record, pad, temp, header: fake_pad(temp))
     with pytest.raises(characterise.CharacterisationError, match="not held out"):
         characterise.interpolated_pad_data(record, "sg13g2_IOPadIn", 85.0, None)

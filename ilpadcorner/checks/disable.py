@@ -15,6 +15,7 @@ import numpy as np
 from .. import corners, decks, library, measure, spice
 from ..grids import grid
 from ..kit import Kit, supply_header
+from ..library import checked_path
 from ..pads import PADS
 from ..session import instances, run_plan
 
@@ -133,6 +134,11 @@ def direct_runs(corner_set, supply, temp, points, build, steps_per_transition=No
     results = run_plan(plan, Path(build) / under / f"{supply.operating(temp)}_{tag}", kit)
     if raw:
         return plan, results
+    return figures_of(plan, results, points, header)
+
+
+def figures_of(plan, results, points, header):
+    """Table figures in ps by (pad, arc, point number, table) from a direct run's results."""
     derate = header.thresholds["slew_derate_from_library"]
     figures = {}
     for pad in plan.pads:
@@ -185,7 +191,7 @@ def main(argv=None):
     def one(plan):
         supply, temp, points = plan
         corner = supply.operating(temp)
-        library_path = Path(args.build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
+        library_path = checked_path(args.build, corner)
         lines = []
         try:
             figures = {}

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from ..kit import Kit, KitError, read_library
+from ..library import checked_path
 from ..tables import from_group
 
 # the specification's bound for plain (not extracted) netlists
@@ -167,7 +168,7 @@ def main(corner_set, build, report_path=None):
         except KitError:
             texts.append(f"corner {corner}: the kit ships no Liberty, so it is not compared")
             continue
-        ours = build / "liberty" / corner / f"ilpadcorner_{corner}.lib"
+        ours = checked_path(build, corner)
         result = compare(ours, kit_path, corner)
         compared += 1
         texts.append(report(result))

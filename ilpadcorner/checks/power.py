@@ -12,6 +12,7 @@ from .. import characterise, corners, measure, spice
 from ..checks.disable import GROUP, SEED, CheckError, direct_runs, draw
 from ..grids import grid
 from ..kit import Kit, read_library, supply_header
+from ..library import checked_path
 from ..pads import ARC_PINS, PADS
 from ..tables import TableError, from_group
 
@@ -210,7 +211,7 @@ def draw_points(corner_set, pads, kit=None):
 def check_corner(corner_set, supply, temp, points, build):
     """Printed lines and whether the corner failed."""
     corner = supply.operating(temp)
-    library = Path(build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
+    library = checked_path(build, corner)
     pads = list(dict.fromkeys(pad for pad, _ in points))
     try:
         header = supply_header(Kit(), corner_set, supply)

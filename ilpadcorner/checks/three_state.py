@@ -17,6 +17,7 @@ from liberty.types import parse_boolean_function
 
 from .. import corners, spice
 from ..kit import Kit, read_library
+from ..library import checked_path
 from ..pads import PADS
 
 # outputs must settle within this share of their swing from a rail
@@ -168,7 +169,7 @@ def main(argv=None):
     failed = False
     for supply, temp in corner_set.every_corner():
         corner = supply.operating(temp)
-        library = Path(args.build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
+        library = checked_path(args.build, corner)
         for pad in pads:
             try:
                 rows, failures = check(pad, library, supply, temp)

@@ -1,4 +1,5 @@
-"""Grid study: midpoints whose interpolated value misses its own simulation get added to the grid."""
+"""Grid study: where the interpolated value at a point inside an interval misses its own
+simulation, the interval's midpoint is added to the grid."""
 
 import argparse
 import sys
@@ -7,7 +8,8 @@ from datetime import date
 from pathlib import Path
 
 from .. import corners
-from ..checks.disable import GROUP, allowed_ps, arc_tables, direct_runs, simulated
+from ..checks.disable import GROUP, allowed_ps, arc_tables, direct_runs, figures_of, simulated
+from ..checks.power import BOUND_PJ, SUPPLIES, direct_figures, library_power, power_arcs
 from ..grids import FOLDER, added, grid
 from ..kit import Kit, supply_header
 from ..pads import PADS
@@ -24,48 +26,102 @@ def midpoints(values):
     return [round((a + b) / 2, 6) for a, b in zip(values, values[1:])]
 
 
-def study_points(slews, loads):
-    """Every slew midpoint at every load, and every load midpoint at every slew."""
-    return [(s, l) for s in midpoints(slews) for l in loads] + [(s, l) for s in slews for l in midpoints(loads)]
+def inner(values, fractions=(0.5,)):
+    """Points at each fraction of every interval, the last interval included."""
+    for fraction in fractions:
+        if not 0 < fraction < 1:
+            raise ValueError(f"a fraction of an interval must lie between 0 and 1, and is {fraction}")
+    return [round(a + (b - a) * fraction, 6) for a, b in zip(values, values[1:]) for fraction in fractions]
 
 
-def misses(rows, share=INTERPOLATION_SHARE):
-    """rows of (slew, load, table_ps, simulated_ps); the midpoints whose error exceeds the
-    share, and the largest error as a share of the bound."""
+def study_points(slews, loads, fractions=(0.5,), extra=()):
+    """Points inside every slew interval at every load, and inside every load interval at
+    every slew; at the midpoints alone by default. extra points join them as given."""
+    points = [(s, l) for s in inner(slews, fractions) for l in loads] + [(s, l) for s in slews for l in inner(loads, fractions)]
+    return points + [point for point in extra if point not in points]
+
+
+def misses(rows, share=INTERPOLATION_SHARE, allowed=allowed_ps):
+    """rows of (slew, load, table, simulated); the points whose error exceeds the share of
+    allowed(simulated), and the largest error as a share of it."""
     found, worst = [], 0.0
     for slew, load, table_ps, simulated_ps in rows:
-        ratio = abs(table_ps - simulated_ps) / allowed_ps(simulated_ps)
+        ratio = abs(table_ps - simulated_ps) / allowed(simulated_ps)
         worst = max(worst, ratio)
         if ratio > share:
             found.append((slew, load, ratio))
     return found, worst
 
 
+def energy_allowed(simulated_pj):
+    """The power check's bound, the same for every energy entry."""
+    return BOUND_PJ
+
+
+def interval_midpoint(values, point):
+    """The midpoint of the interval that holds point strictly inside it, or None for a grid point."""
+    for low, high in zip(values, values[1:]):
+        if low < point < high:
+            return round((low + high) / 2, 6)
+    return None
+
+
 def additions(found, slews, loads):
-    """Slew and load midpoints to add: those of the intervals where a midpoint missed."""
-    slew_mids, load_mids = set(midpoints(slews)), set(midpoints(loads))
-    add_slews = sorted({slew for slew, load, _ in found if slew in slew_mids and load in loads})
-    add_loads = sorted({load for slew, load, _ in found if load in load_mids and slew in slews})
-    return add_slews, add_loads
+    """Slew and load midpoints to add: those of the intervals that hold a missed point."""
+    add_slews, add_loads = set(), set()
+    for slew, load, _ in found:
+        slew_mid, load_mid = interval_midpoint(slews, slew), interval_midpoint(loads, load)
+        if slew_mid is not None:
+            add_slews.add(slew_mid)
+        if load_mid is not None:
+            add_loads.add(load_mid)
+    return sorted(add_slews), sorted(add_loads)
 
 
-def study_pad(corner_set, supply, temp, pad, header, library, build):
+def study_pad(corner_set, supply, temp, pad, header, library, build, arcs=None, fractions=(0.5,), extra=(), energy=False):
+    """arcs narrows the study to some arc classes; energy also judges the internal_power
+    tables of the pad's power arcs, from the same transients, against the power check's bound."""
     result = {}
     by_group = {}
     for arc in PADS[pad].arcs:
-        by_group.setdefault(GROUP[arc], []).append(arc)
-    for group, arcs in by_group.items():
-        slews, loads = grid(header, pad, arcs[0])
-        points = study_points(slews, loads)
-        figures = direct_runs(corner_set, supply, temp, {(pad, arc): points for arc in arcs}, build)
-        for arc in arcs:
+        if arcs is None or arc in arcs:
+            by_group.setdefault(GROUP[arc], []).append(arc)
+    for group, chosen in by_group.items():
+        slews, loads = grid(header, pad, chosen[0])
+        points = study_points(slews, loads, fractions, extra)
+        asked = {(pad, arc): points for arc in chosen}
+        plan, results = direct_runs(corner_set, supply, temp, asked, build, raw=True, under="grid-study")
+        figures = figures_of(plan, results, asked, header)
+        energies = {}
+        if energy and any(arc in power_arcs(pad) for arc in chosen):
+            energies, _ = direct_figures(plan, results, {pad}, header)
+            tables_power, _ = library_power(library, pad)
+        for arc in chosen:
             tables = arc_tables(library, pad, arc)
             rows = []
             for k, (slew, load) in enumerate(points):
                 for kind in simulated(arc):
                     rows.append((slew, load, tables[kind].lookup(slew, load) * 1e3, figures[(pad, arc, k, kind)]))
             found, worst = misses(rows)
-            result[arc] = (additions(found, slews, loads), worst, len(rows))
+            count = len(rows)
+            if energies and arc in power_arcs(pad):
+                power_rows = []
+                for k, (slew, load) in enumerate(points):
+                    for edge in ("rise", "fall"):
+                        for rail in SUPPLIES:
+                            table = tables_power[(arc, edge, rail)]
+                            power_rows.append((slew, load, table.lookup(slew, load), energies[(pad, arc, k, edge, rail)]))
+                more, energy_worst = misses(power_rows, allowed=energy_allowed)
+                slew, load, table_pj, direct_pj = max(power_rows, key=lambda row: abs(row[2] - row[3]))
+                print(
+                    f"{pad} {arc} energy at {supply.operating(temp)}: worst {table_pj - direct_pj:+.4f} pJ at {slew:g} ns, "
+                    f"{load:g} pF ({table_pj:.4f} against {direct_pj:.4f} pJ), {energy_worst:.2f} of the bound",
+                    flush=True,
+                )
+                found += more
+                worst = max(worst, energy_worst)
+                count += len(power_rows)
+            result[arc] = (additions(found, slews, loads), worst, count)
     return result
 
 
@@ -115,10 +171,11 @@ def write(pad, merged, pass_number, source, folder=FOLDER, studied=None):
     lines = [
         f"# Grid points of {pad} added by the grid study ({source}), do not edit.",
         f"# Pass {pass_number} of the run of {date.today().isoformat()}: a midpoint is added where interpolation",
-        f"# misses its own simulation by more than {INTERPOLATION_SHARE:g} of the bound of 5 % or 2 ps.",
+        f"# misses its own simulation by more than {INTERPOLATION_SHARE:g} of the bound",
+        f"# (5 % or 2 ps on delay and slew, {BOUND_PJ:g} pJ on energy where the study judged it) at a point inside it.",
     ]
     if studied:
-        lines.append(f"# The study ran on {studied}, whose receiver this pad shares, and its input points join here.")
+        lines.append(f"# The study ran on {studied}, whose receiver this pad shares; every input point of the study joins here.")
     for arc, points in before.items():
         if arc not in merged:
             merged = {**merged, arc: ((points.get("slews", []), points.get("loads", [])), None, 0)}
@@ -135,7 +192,7 @@ def write(pad, merged, pass_number, source, folder=FOLDER, studied=None):
             lines += ["", "# points of an earlier study, not studied in this one"]
         else:
             shares = ", ".join(f"{worst:.2f} at {corner}" for corner, worst in sorted(worsts.items()))
-            lines += ["", f"# {count} figures at midpoints{' of ' + studied if studied else ''}, the worst {shares} of the bound"]
+            lines += ["", f"# {count} figures inside the intervals{' of ' + studied if studied else ''}, the worst {shares} of the bound"]
         lines += [f"[{arc}]", f"slews = {slews}", f"loads = {loads}"]
     path = Path(folder) / f"{pad}.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -156,7 +213,19 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--extremes", action="store_true", help="print each arc class's fastest and slowest corner, and stop")
     parser.add_argument("--receiver-pads", nargs="*", default=[], help="pads outside the set that share the studied input pad's receiver and take its input points")
+    parser.add_argument("--arcs", default=None, help="arc classes to study, separated by commas; default every one")
+    parser.add_argument("--fractions", default="0.5", help="where inside each interval to test, separated by commas")
+    parser.add_argument("--extra", nargs="*", default=[], help="more points as SLEW:LOAD, ns and pF, tested at every studied corner")
+    parser.add_argument("--energy", action="store_true", help="also judge the internal_power tables against the power check's bound")
     args = parser.parse_args(argv)
+    arcs = args.arcs.split(",") if args.arcs else None
+    fractions = tuple(float(value) for value in args.fractions.split(","))
+    try:
+        extra = tuple(tuple(float(part) for part in point.split(":")) for point in args.extra)
+    except ValueError:
+        raise SystemExit(f"--extra takes SLEW:LOAD pairs, and has {args.extra}") from None
+    if any(len(point) != 2 for point in extra):
+        raise SystemExit(f"--extra takes SLEW:LOAD pairs, and has {args.extra}")
     corner_set = corners.load(args.corner_set)
     kit = Kit()
     if args.extremes:
@@ -176,31 +245,50 @@ def main(argv=None):
             header = supply_header(kit, corner_set, supply)
             library = Path(args.build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
             for pad in corner_set.pads:
-                futures[(pad, corner)] = pool.submit(study_pad, corner_set, supply, temp, pad, header, library, args.build)
+                futures[(pad, corner)] = pool.submit(
+                    study_pad, corner_set, supply, temp, pad, header, library, args.build, arcs, fractions, extra, args.energy
+                )
         results = {}
         for number, ((pad, corner), future) in enumerate(futures.items(), 1):
             results.setdefault(pad, {})[corner] = future.result()
             print(f"pass {args.pass_number}: {number} of {len(futures)} studied ({pad} at {corner})", flush=True)
     source = f"python -m ilpadcorner.studies.grid {args.corner_set} --corners {' '.join(args.corners)}"
+    for flag, value in (("--arcs", args.arcs), ("--fractions", args.fractions if fractions != (0.5,) else None)):
+        if value:
+            source += f" {flag} {value}"
+    if extra:
+        source += " --extra " + " ".join(args.extra)
+    if args.energy:
+        source += " --energy"
     grew = False
     if args.receiver_pads:
         source += " --receiver-pads " + " ".join(args.receiver_pads)
-    input_pads = [pad for pad in results if PADS[pad].arcs == ("input",)]
-    if args.receiver_pads and len(input_pads) != 1:
-        raise SystemExit("--receiver-pads needs exactly one input pad in the set to take the points from")
+    receivers = [pad for pad in results if "input" in PADS[pad].arcs and (arcs is None or "input" in arcs)]
+    if args.receiver_pads and not receivers:
+        raise SystemExit("--receiver-pads needs a studied pad with an input arc to take the points from")
     for pad, by_corner in results.items():
         merged = merge(by_corner)
         write(pad, merged, args.pass_number, source)
-        if pad in input_pads:
-            # the studied pad's every input point, those of its earlier passes included
-            points = added(pad)["input"]
-            _, worsts, count = merged["input"]
-            for other in args.receiver_pads:
-                write(other, {"input": ((points["slews"], points["loads"]), worsts, count)}, args.pass_number, source, studied=pad)
         for arc, ((slews, loads), worsts, count) in sorted(merged.items()):
             grew = grew or bool(slews or loads)
             shares = ", ".join(f"{worst:.2f} at {corner}" for corner, worst in sorted(worsts.items()))
             print(f"pass {args.pass_number} {pad} {arc}: {count} figures, worst {shares} of the bound, adds slews {slews} and loads {loads}")
+    if args.receiver_pads:
+        # the studied pads share one receiver, so each of them and each receiver pad takes
+        # every input point that any of them has, those of earlier passes included
+        union = {"slews": set(), "loads": set()}
+        for pad in receivers:
+            for axis in union:
+                union[axis] |= set(added(pad)["input"][axis])
+        worsts, count = {}, 0
+        for pad in receivers:
+            _, pad_worsts, pad_count = merge(results[pad])["input"]
+            worsts.update({f"{corner} ({pad})": worst for corner, worst in pad_worsts.items()})
+            count += pad_count
+        studied = " and ".join(receivers)
+        for other in list(dict.fromkeys(receivers + args.receiver_pads)):
+            points = ((sorted(union["slews"]), sorted(union["loads"])), worsts, count)
+            write(other, {"input": points}, args.pass_number, source, studied=studied)
     print(f"pass {args.pass_number}: " + ("points added, so the study corners are built again and tested" if grew else "every midpoint meets the share"))
     return ADDED if grew else 0
 

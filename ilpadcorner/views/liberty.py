@@ -2,8 +2,8 @@
 
 from pathlib import Path
 
-from .. import characterise, grids
-from ..corners import CornerError
+from .. import characterise, grids, leftout
+from ..corners import CornerError, config_name
 from ..kit import HEADER_KEYS, Kit, supply_header
 from ..pads import PADS
 
@@ -238,7 +238,21 @@ def library_header(corner_set, corner, header, templates):
     return "\n".join(lines) + "\n"
 
 
-def merge(corner_set, corner, cells, out):
+# the project's pending list, whose liberty presence rows leave pads out of a written library
+PENDING = Path(__file__).resolve().parent.parent.parent / "signoff" / "pending"
+
+
+def all_pads_path(out):
+    """The library of every pad beside a written one, which our own checks read, so that a
+    pad left out of the written library is still checked (library.checked_path)."""
+    out = Path(out)
+    return out.parent / "all" / out.name
+
+
+def merge(corner_set, corner, cells, out, pending=None):
+    """The corner's library of every pad's cell, written beside the library proper (all/);
+    the library proper leaves out each pad that a liberty presence row of the pending list
+    names for the set's configuration at this corner. pending=None leaves out no pad."""
     supply, _ = find_corner(corner_set, corner)
     kit = Kit()
     header = supply_header(kit, corner_set, supply)
@@ -252,16 +266,28 @@ def merge(corner_set, corner, cells, out):
                 templates.setdefault(grids.slew_template(slews), ("lu_table_template", slews, None))
             else:
                 templates.setdefault(power, ("power_lut_template", slews, loads))
-    parts = [library_header(corner_set, corner, header, templates)]
+    rows = leftout.read(pending) if pending is not None else []
+    absent = leftout.left_out(rows, config_name(corner_set), corner, corner_set.pads)
+    head = library_header(corner_set, corner, header, templates)
+    every, written = [head], [head]
     for path in cells:
         path = Path(path)
         if not path.is_file():
             raise FileNotFoundError(f"Liberty cell {path} is missing")
-        parts.append(path.read_text())
-    parts.append("}\n")
+        text = path.read_text()
+        every.append(text)
+        if path.stem in absent:
+            written.append(f"  /* {path.stem} is left out: signoff/pending row {absent[path.stem]} */\n")
+        else:
+            written.append(text)
     out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("".join(parts))
+    for target, parts in ((all_pads_path(out), every), (out, written)):
+        target.parent.mkdir(parents=True, exist_ok=True)
+        text = "".join(parts) + "}\n"
+        # left untouched when unchanged, so a new pending row rebuilds only what it changes
+        if not target.is_file() or target.read_text() != text:
+            target.write_text(text)
+    return sorted(absent)
 
 
 def rebuild(corner_set, corner, pad, build):
@@ -276,4 +302,4 @@ def rebuild(corner_set, corner, pad, build):
     folder = Path(build) / "liberty" / corner
     write_cell(corner_set, corner, pad, build, folder / "cells" / f"{pad}.lib", record)
     cells = [folder / "cells" / f"{name}.lib" for name in corner_set.pads]
-    merge(corner_set, corner, cells, folder / f"ilpadcorner_{corner}.lib")
+    merge(corner_set, corner, cells, folder / f"ilpadcorner_{corner}.lib", PENDING)

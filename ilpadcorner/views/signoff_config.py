@@ -6,7 +6,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .. import ring, spice
-from ..corners import SIGNOFF_CORNER
+from ..corners import SIGNOFF_CORNER, config_name
 from ..pads import PADS
 
 NETLIST = "netlist/sg13g2_io_ilpadcorner.spi"
@@ -65,8 +65,8 @@ def _value(value):
 
 
 def name(corner_set):
-    """The configuration's name: the default set's is the project's, another set's carries its own."""
-    return "ilpadcorner" if corner_set.name == "ci" else f"ilpadcorner-{corner_set.name}"
+    """The configuration's name (corners.config_name)."""
+    return config_name(corner_set)
 
 
 def generate(corner_set, source, root=".", every_sample=True, build="build", from_build=False):

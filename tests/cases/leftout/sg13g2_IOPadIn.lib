@@ -1,0 +1,3 @@
+  cell (sg13g2_IOPadIn) {
+    area : 1;
+  }

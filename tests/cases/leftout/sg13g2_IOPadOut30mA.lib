@@ -1,0 +1,3 @@
+  cell (sg13g2_IOPadOut30mA) {
+    area : 1;
+  }
