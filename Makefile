@@ -45,7 +45,7 @@ libraries-%: FORCE
 # corner set as make variables
 $(SETMK): $(CORNERS) ilpadcorner/corners.py ilpadcorner/makevars.py ilpadcorner/ring.py $(wildcard rings/*.toml)
 	@mkdir -p $(@D)
-	$(PYTHON_BASE) -m ilpadcorner.makevars $(CORNERS) $(BUILD) > $@
+	$(PYTHON_BASE) -m ilpadcorner.makevars $(CORNERS) $(BUILD) > $@.tmp && mv $@.tmp $@
 
 include $(SETMK)
 

@@ -828,3 +828,124 @@ corners, check-views catching a slew scaled by 0.75, a load 0.1 pF short, an
 inverted COND and the triad swap, check-paths failing all 18 SDF rows under the
 swap, and the path decks against what OpenSTA times (clock ramp, thresholds,
 board loads, precharge and the settle checks).
+
+Review of the leakage grid, the leakage gmin and the left-out merge
+--------------------------------------------------------------------
+
+The leakage states at a gmin of 1e-15 on a temperature grid of their own, the new
+input and energy points of the grid study, the merge that leaves out the pads
+that the pending list names, and check-gmin changed the plan. A reviewer who had
+no part in them was given the specification, the plan and commit 6194729. It ran
+the unit tests of the change and the merge, check-tools and the signoff
+configuration writer on copies, with pending lists of its own, and reported the
+faults below. It ran no make, no signoff and no session.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 57
+     - The committed samples still held the figures of the gmin of 1e-12 (IOPadIn
+       ``!pad`` on iovdd, 98.01 pW) and the old input grid, so ``make test`` and
+       signoff's ``[[rebuilt]]`` would fail.
+     - high
+     - Both CI sets were built again with the new decks, and their Liberty
+       samples, the Verilog models and the ring's SDF written from that build.
+     - ``tests/test_check_power.py``
+       (``test_direct_run_at_a_grid_point_gives_the_library_entry``) and signoff's
+       ``[[rebuilt]]`` in CI.
+   * - 58
+     - The merge copied the pending row's key into a Liberty comment, and a key
+       with a glob beside a slash (``*/typ_1p2V_3p3V_25C/present``) ended the
+       comment early, so neither liberty-parser nor OpenSTA read the library.
+     - high
+     - The comment names the pad and no key.
+     - ``tests/test_leftout.py``
+       (``test_a_row_with_a_glob_beside_a_slash_leaves_a_library_that_parses``).
+   * - 59
+     - Readers of the written library assumed every pad of the set: check-tools
+       mapped a left-out pad in Yosys, the signoff configuration writer read a
+       left-out three-state pad's capacitance from it, and a row that leaves a
+       whole corner out wrote a library with no cell.
+     - medium
+     - check-tools maps the pads that the library holds, the configuration
+       writer reads the built ``all/`` library (or the samples that hold the
+       pad), the grid study reads ``all/``, and a whole-corner row stops the merge
+       with a message that asks for a row per pad.
+     - ``tests/test_leftout.py``
+       (``test_readers_of_the_written_library_see_which_pads_it_holds``,
+       ``test_patterns_and_a_whole_corner``).
+   * - 60
+     - A held-out temperature that fell on a node of the leakage grid stopped the
+       corner set from loading (a sweep of -40, 25 and 125 C with 85 C held out).
+     - medium
+     - Such a gap is split into one part more until no node falls on a held-out
+       temperature; the interpolation still refuses a temperature that is a node.
+     - ``tests/test_temperature.py``
+       (``test_a_held_out_temperature_is_kept_off_the_leakage_grid``,
+       ``test_a_held_out_temperature_on_the_leakage_grid_fails``).
+   * - 61
+     - The release's list of rows that can go gave no answer whenever a check
+       failed, because make's own error line ends the log, and it matched neither
+       check-three-state's nor check-kit's form of a failing pad, so such a pad
+       would have been reported as passing.
+     - medium
+     - make's lines are set aside, and a FAIL line counts against a pad when it
+       names the pad and its corner as whole words, the corner and no pad, or the
+       pad and no corner.
+     - ``tests/test_leftout.py`` (one case per check's form, longer pad names,
+       125C against 25C, and a log that ends in make's error).
+   * - 62
+     - The release rows of 2026-12-20 were taken off the pending list before the
+       release run that judges them.
+     - medium
+     - They were taken off before ``make release`` started on 2026-12-21, so that
+       the run builds and checks every pad of the new method; its results decide
+       which rows stand again (doc/release.rst).
+     - the release run of 2026-12-21
+   * - 63
+     - signoff's own leakage runs set no gmin, so its comparison within a factor
+       of 1.35 may read figures that now lack the gmin share.
+     - medium
+     - Measured, and nothing changed: signoff also runs each state at 1e-15 and
+       passed every leakage item of both CI sets (IOPadIn ``!pad`` at
+       slow_1p08V_2p25V_m40C, 8.772 pW against 8.772 pW at 1e-15 and 54.29 pW at
+       its own gmin, doc/power.rst).
+     - ``signoff run`` of both sets of 2026-12-21, and in CI
+   * - 64
+     - The low-I/O set's core transients rose from 528 to 832 and its leakage
+       points from 32 to 80, and CI had 6.5 minutes to spare on its slowest run.
+     - low
+     - CI was timed again on a clean clone (doc/ci_time.rst).
+     - the CI run of the closing note
+   * - 65
+     - The merge left an unchanged library untouched, so once the pending list
+       was newer, every make call merged every corner again, 40 a call on the
+       release set.
+     - low
+     - make follows a left-out list per set (``build/leftout/SET.txt``), which is
+       rewritten only when what it leaves out changes, and the merge touches an
+       unchanged library.
+     - ``tests/test_leftout.py``
+       (``test_the_left_out_list_changes_only_with_what_it_leaves_out``) and a
+       second ``make libraries`` that merged nothing.
+   * - 66
+     - A set may hold out a temperature where the 20 C leakage grid is known to
+       miss, such as 120 C (208 pW on the study's figures).
+     - low
+     - Not changed: no set holds out such a temperature, and check-power judges
+       every held-out corner against direct runs.
+     - ``make check-power`` on every set that holds a temperature out.
+
+The reviewer found sound: the gmin set after each ``setcirc`` and set back
+before the transients, the release grid (-23.75, -7.5, 8.75, 45, 65 and 105 C)
+and the nodes of 55 C (25, 45, 65 and 85 C), the empty grid of a narrowed session
+(rebuild, check-gmin and the direct runs), the four fault patches, the
+whole-word matching of In against InOut and of 25C against 125C, and check-pending
+keeping the ring's pads in the triad corners. The gmin share left in the energies
+is about 3e-5 pJ.

@@ -157,7 +157,8 @@ time is the table slew times the derate, so the full ramp lasts slew / 0.8.
        bidirectional pad with the driver off
    * - leakage
      - operating point current of each supply times its voltage, for each static
-       state, with ``when`` and ``related_pg_pin``
+       state, with ``when`` and ``related_pg_pin``, at a gmin of 1e-15
+       (doc/power.rst)
 
 A disabled three-state pad that nothing drives keeps the level it was last
 driven to. In its leakage states the 1 mS pull stands for that, and its ``when``
@@ -263,6 +264,58 @@ and 0.56). The bidirectional pads share the input pad's receiver
 their grid files. The input grid is now 0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8,
 2.4, 2.95 and 3.5 ns. The other arc classes were not studied at the 2.25 V
 corners, and signoff's between-point runs judge them there.
+
+Midpoints alone proved too few there. The release run of 2026-12-20 missed on
+InOut30mA's input rise at slow_1p08V_2p25V_85C (2.6422 ns, 0.033 pF) and _125C
+(3.1583 ns, 0.077 pF), and an independent draw of input points (seed 20261222)
+missed on IOPadIn at _125C (3.053 ns, 0.0700 pF, 2.02 ps off where 2 ps is
+allowed), all between points where the midpoints had passed. So the study can
+test each interval at several fractions (``--fractions``) and at given points
+(``--extra``), and a miss anywhere inside an interval adds its midpoint. The run
+of 2026-12-21 (``make grid-study GRID_SET=corners/grid_input.toml`` with
+``--arcs input --fractions 0.25,0.5,0.75``, the three missed points as
+``--extra`` and the bidirectional pads as ``--receiver-pads``) covered the hot
+corners, 85 and 125 C, of all three supply pairs with an I/O supply of 2.25 to
+2.75 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass
+     - Added
+     - Largest error at slow_1p08V_2p25V 85 / 125 C (share of the bound)
+     - Largest error at typ_1p2V_2p5V and fast_1p32V_2p75V
+   * - 1
+     - input slews 2.675 and 3.225 ns, loads 0.036 and 0.072 pF
+     - 1.02 / 1.10
+     - 0.67
+   * - 2
+     - nothing
+     - 0.42 / 0.46
+     - 0.67
+
+Pass 1 tested 8352 figures and pass 2, on the finer grid, 13536. The three
+missed points were among them in both passes. The input grid is now 0.12, 0.24,
+0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 2.675, 2.95, 3.225 and 3.5 ns by 0.024,
+0.036, 0.048, 0.072, 0.096, 0.144, 0.192 and 0.24 pF. The study ran on IOPadIn,
+and the bidirectional pads take its points.
+
+Energy
+~~~~~~
+
+``--energy`` also compares the internal_power tables with the direct runs at
+the same points, from the same transients, against the power check's bound of
+1.2 pJ with the same share of 0.9. The release run of 2026-12-20 missed on
+Out30mA's output fall energy on iovdd at fast_1p32V_3p6V_m40C (2.2322 ns, 9.497
+pF), in the kit's widest load interval, 6 to 14 pF. The run of 2026-12-21
+(``make grid-study GRID_SET=corners/grid_energy.toml`` with ``--arcs output
+--energy --extra 2.2322:9.497``, Out30mA at fast_1p32V_3p6V_m40C and
+fast_1p65V_3p6V_m40C) added the slew 1.88 ns and the load 10 pF in its first
+pass (1.01 and 1.02 of the bound), and its second pass added nothing. A third
+pass on the same libraries gave the worst energy as +0.812 and +0.814 pJ, 0.68
+of the bound, at 1.88 ns and 4 pF. The added points cost Out30mA's session at
+fast_1p32V_3p6V, -40 C, 34.1 s against 27.9 s (one run each, side by side, on
+2026-12-21), for 56 output points against 42.
 
 sg13g2_IOPadTriOut4mA and sg13g2_IOPadTriOut30mA use the kit's grids, as
 sg13g2_IOPadTriOut16mA does, whose study added nothing. The grid study was not

@@ -54,9 +54,10 @@ Bounds
      - Set by
    * - internal energy, every entry
      - 1.2 pJ
-     - interpolation of the output arcs' fall iovdd energy over load (0.963 pJ),
-       the step rule's own spread (0.042 pJ) and interpolation over
-       temperature (0.077 pJ at most, section "Held-out temperature")
+     - interpolation of the output arcs' fall iovdd energy over load (0.963 pJ
+       on the kit's grid, 0.81 pJ since Out30mA gained 10 pF and 1.88 ns), the
+       step rule's own spread (0.042 pJ) and interpolation over temperature
+       (0.077 pJ at most, section "Held-out temperature")
    * - leakage, every state and supply
      - 131 pW
      - set on 2026-12-20 from the largest share of ngspice's default gmin in a
@@ -111,6 +112,14 @@ iovdd missed by more than 0.013 pJ. Temperature adds little (section "Held-out
 temperature"). The sum, about 1.08 pJ, is rounded up to 1.2 pJ, so that points
 drawn for another set of pads may land anywhere in the 6 to 14 pF interval.
 
+The release run of 2026-12-20 found the sum short there: Out30mA's output fall
+on iovdd at fast_1p32V_3p6V_m40C, 2.2322 ns and 9.497 pF, missed by 1.218 pJ.
+The bound stayed, and the grid study now judges energy tables too (doc/method.rst,
+"Energy"). At the two fast 3.6 V corners it added the load 10 pF and the slew
+1.88 ns to Out30mA's output grid, after which the worst energy error at its
+test points was 0.81 pJ (at 1.88 ns and 4 pF), 0.68 of the bound. On the CI
+sets' build of 2026-12-21 the worst drawn energy error was 0.673 pJ.
+
 The energy bound is what the load grid supports, and it is loose for the smaller
 entries. Doubled, every output and enable iovdd entry of both committed samples
 (1.62 pJ at least) fails, which ``tests/test_check_power.py`` checks. Halved, an
@@ -121,8 +130,8 @@ most) lie below the bound, so this check catches no factor of 2 there. The hand
 calculations below pin the input iovdd energy of IOPadIn and the load term of
 the output, enable and input arcs. Every other table stayed within 0.031 pJ of
 the direct runs, so more load points on the output fall tables could bring the
-bound near 0.1 pJ. That was not tried, because it changes the grids and with
-them every session deck.
+bound near 0.1 pJ. Only the two points above were added, where the release
+missed, and the bound was not tightened.
 
 Leakage is not interpolated at a swept corner, and the direct operating points
 reproduce the library to its printed precision. The worst difference on the ci
@@ -136,7 +145,7 @@ below). At the time the decks ran their leakage states at ngspice's default gmin
 and signoff's runs at gmin 1e-12 and 1e-15 differed by 97 to 131 pW in every
 state of the ci set, so the bound was set to 131 pW, the largest such share. That
 reason no longer holds: the leakage states now run at a gmin of 1e-15, and the
-share is below 0.15 pW (section "gmin in the leakage figures"). The bound was
+share is at most 0.16 pW (section "gmin in the leakage figures"). The bound was
 kept as set before the release run that tests it. What it covers now is the
 interpolation of leakage over temperature at a held-out corner, 23.3 pW at worst
 at 55 C on the leakage grid in the study of 2026-12-21 (doc/temperature.rst), 0.18
@@ -148,10 +157,9 @@ Results
 -------
 
 ``make check-power`` on the ci set (``python -m ilpadcorner.checks.power
-corners/ci.toml --build build``) first ran on 2026-12-20 against the libraries
-built earlier that day and took 178 s on one core. It ran again on the libraries
-rebuilt the same day with the input slew 2.95 ns added to the grid (doc/method.rst),
-which moved the drawn points, and passed:
+corners/ci.toml --build build``) first ran on 2026-12-20. Its run of 2026-12-21,
+on the build with the leakage grid, the gmin of 1e-15, the input grid of the
+low-I/O study and Out30mA's added slew and load, passed:
 
 .. list-table::
    :header-rows: 1
@@ -160,11 +168,14 @@ which moved the drawn points, and passed:
      - Worst energy
      - Worst leakage
    * - typ_1p2V_3p3V_25C
-     - +0.958 pJ, Out30mA output fall iovdd at 0.4774 ns, 9.603 pF
-     - +0.0048 pW, InOut30mA ``!c2p_en&c2p&!pad`` vdd
+     - +0.305 pJ, Out30mA output fall iovdd at 1.9409 ns, 8.2244 pF
+     - -0.00498 pW, Out4mA ``!c2p`` iovdd
    * - slow_1p08V_3p0V_125C
-     - +0.702 pJ, Out30mA output fall iovdd at 1.821 ns, 8.736 pF
-     - -0.037 pW, Out16mA ``c2p`` iovdd
+     - +0.453 pJ, Out30mA output fall iovdd at 1.9086 ns, 3.114 pF
+     - -0.0264 pW, InOut30mA ``c2p_en&!c2p`` vdd
+   * - fast_1p32V_3p6V_m40C
+     - +0.673 pJ, Out30mA output fall iovdd at 1.2625 ns, 3.0392 pF
+     - +0.00488 pW, InOut30mA ``c2p_en&!c2p`` vdd
 
 Held-out temperature
 --------------------
@@ -179,9 +190,14 @@ to 47 % against direct runs, up to 114.5 pW (InOut30mA ``c2p_en&!c2p`` on iovdd,
 decades, and the -40 C node sits on the gmin floor, so the logarithm is not
 quadratic over that span.
 
-The set now sweeps -40, 25, 85 and 125 C like the release set, and 55 C comes
-from 25, 85 and 125 C. ``make check-power CORNERS=corners/lowio.toml`` on the
-build of 2026-12-20 passed at all five corners. The held-out corner's figures:
+The set now sweeps -40, 25, 85 and 125 C like the release set. On the build of
+2026-12-20, with 55 C from the quadratic through 25, 85 and 125 C, ``make
+check-power CORNERS=corners/lowio.toml`` passed at all five corners with the
+worst leakage error -83.4 pW, 0.64 of the bound (InOut30mA ``c2p_en&!c2p`` on
+iovdd, 913.1 against 996.4 pW). The release run of the same day then missed the
+bound at eight of nine 55 C corners, which led to the leakage grid
+(doc/temperature.rst). On the build of 2026-12-21, with the leakage grid and the
+gmin of 1e-15, the check passed at all five corners again:
 
 .. list-table::
    :header-rows: 1
@@ -190,24 +206,22 @@ build of 2026-12-20 passed at all five corners. The held-out corner's figures:
      - Library (pW)
      - ngspice (pW)
    * - InOut30mA ``c2p_en&!c2p`` iovdd
-     - 913.1
-     - 996.4
+     - 935.057
+     - 935.741
    * - InOut30mA ``!c2p_en&!c2p&!pad`` vdd
-     - 435.1
-     - 393.1
+     - 393.631
+     - 393.078
    * - InOut30mA ``!c2p_en&!c2p&!pad`` iovdd
-     - 118.4
-     - 89.55
+     - 44.0159
+     - 44.0312
    * - IOPadIn ``!pad`` vdd
-     - 75.45
-     - 69.27
+     - 69.2122
+     - 69.2653
 
-The worst leakage error was -83.4 pW, 0.64 of the bound, and the largest share
-was 32 % (118.4 against 89.55 pW, on a figure that the gmin floor dominates). The
-worst energy error at 55 C was 0.045 pJ, and at the swept corners 0.081 pJ.
-The reviewer of the change found 0.077 pJ at 55 C for InOut30mA's output fall
-on iovdd at 2.5 ns and 10 pF from the first sweep, which with the load and step
-shares gives 1.08 pJ, within the bound.
+The worst leakage error was -0.684 pW (InOut30mA ``c2p_en&!c2p`` on iovdd), 0.005
+of the bound. The InOut30mA ``!c2p_en&!c2p&!pad`` iovdd figure fell from 89.55 to
+44.03 pW with the gmin, the share that finding 11 describes. The worst energy
+error at 55 C was 0.106 pJ, and at the swept corners 0.144 pJ.
 
 Hand calculations
 -----------------
@@ -348,12 +362,34 @@ The runs that show it:
 * ``make check-gmin`` (``ilpadcorner/checks/gmin.py``) runs in CI on the ci set.
   It reads that figure from the written library, which must lie below 1 pW, and
   runs IOPadIn's states again at 1e-16: every figure must agree with the library
-  within this check's bound of 131 pW. Its run is in doc/release.rst and the
-  closing figures below.
+  within this check's bound of 131 pW. Its run on the ci set of 2026-12-21
+  read 0.0980 pW at 1e-15 and 0.0098 pW at 1e-16 on that figure, and no other
+  figure of the pad moved by more than 0.0002 pW.
 
-signoff's own leakage runs report each state at the configured gmin and at 1e-15
-(section "Leakage of IOPadIn with the pad high"); its comparison within a factor
-of 1.35 is its own.
+signoff's own leakage runs sum every source of a state and report it at its
+configured gmin and at 1e-15, and its arcs check passed on both CI sets after the
+change (264 of 264 and 135 of 135 items, runs of 2026-12-21), so no ``tool:`` row
+is needed. Three of its items:
+
+.. list-table::
+   :header-rows: 1
+
+   * - signoff item
+     - Liberty
+     - ngspice at the configured gmin
+     - ngspice at 1e-15
+   * - IOPadIn ``!pad`` at typ_1p2V_3p3V_25C
+     - 300.9 pW
+     - 398.8 pW
+     - 300.9 pW
+   * - IOPadIn ``!pad`` at slow_1p08V_2p25V_m40C
+     - 8.772 pW
+     - 54.29 pW
+     - 8.772 pW
+   * - IOPadIn ``!pad`` at slow_1p08V_2p25V_55C (held out)
+     - 69.26 pW
+     - 114.8 pW
+     - 69.31 pW
 
 Not run
 -------

@@ -17,12 +17,29 @@ side, writes ``signoff/ilpadcorner-release.toml`` from it (the three-state pads'
 logic step from the largest built pad capacitance, and no ``[[rebuilt]]``, because
 no release library is sampled), and then runs ``ilpadcorner.release``. That runs
 every own check on the set (check-kit, check-disable, check-bidirectional,
-check-three-state, check-tools, check-power) and ``signoff run --release`` side by
-side, each with its log in ``build/release/release/``. The release folder ``release/`` is
+check-three-state, check-tools, check-power, check-gmin) and ``signoff run
+--release`` side by side, each with its log in ``build/release/release/``. The release folder ``release/`` is
 written, with every library and the corner set, only when every check exits with
 0, signoff's verdict is ``SIGNOFF PASS`` with exit status 0, and
 ``signoff/pending`` holds no row. Otherwise the command names each reason and
 writes nothing.
+
+Misses left out
+---------------
+
+A pad that misses one of our own checks at a corner is left out of that corner's
+written library and stands on ``signoff/pending`` as
+``ilpadcorner-release:liberty:PAD/CORNER/present`` with its measured error. The
+merge reads the list (``ilpadcorner/leftout.py``) and writes two libraries per
+corner: ``build/release/liberty/CORNER/ilpadcorner_CORNER.lib``, without the pads
+that a row of the set's configuration names, which signoff, check-tools and the
+release folder take, and ``build/release/liberty/CORNER/all/``, with every pad,
+which our own checks read. A left-out pad is thus still built and checked, and
+when every own check passes on it at the corner, ``ilpadcorner.release`` prints
+that its row can go. A row that leaves a whole corner out
+(``NAME:liberty:CORNER/present``) stops the merge, because signoff's configuration
+would have to drop that corner's ``lib`` instead. The same rule holds for CI's sets,
+whose configurations are ``ilpadcorner`` and ``ilpadcorner-lowio``.
 
 The run of 2026-12-20
 ---------------------

@@ -45,6 +45,11 @@ def main(argv=None):
     command.add_argument("cells", nargs="+")
     command.add_argument("--pending", default=None, help="the pending list, whose liberty presence rows leave pads out")
 
+    command = commands.add_parser("left-out", help="write the pads that the pending list leaves out of the set's libraries")
+    command.add_argument("corner_set")
+    command.add_argument("pending")
+    command.add_argument("out")
+
     command = commands.add_parser("signoff-config", help="write signoff's configuration")
     command.add_argument("corner_set")
     command.add_argument("out")
@@ -103,6 +108,10 @@ def main(argv=None):
         left = liberty.merge(corners.load(args.corner_set), args.corner, args.cells, args.out, args.pending)
         for pad in left:
             print(f"merge: {pad} is left out of {args.out} by {args.pending}; {liberty.all_pads_path(args.out)} holds it")
+    elif args.command == "left-out":
+        from . import leftout
+
+        leftout.write_list(corners.load(args.corner_set), args.pending, args.out)
     elif args.command == "signoff-config":
         from .views import signoff_config
 

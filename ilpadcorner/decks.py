@@ -59,7 +59,7 @@ NO_LOAD_PF = 1e-6
 # ngspice's gmin while the leakage states run, and its own default, which the transients
 # keep. At the default every iovdd figure with a reverse-biased pad junction carries 6, 9
 # or 12 times gmin times iovdd squared (98 pW on IOPadIn with the pad low at
-# typ_1p2V_3p3V_25C, the whole figure); at 1e-15 that share is below 0.13 pW (doc/power.rst)
+# typ_1p2V_3p3V_25C, the whole figure); at 1e-15 that share is at most 0.16 pW (doc/power.rst)
 LEAKAGE_GMIN = 1e-15
 DEFAULT_GMIN = 1e-12
 

@@ -39,6 +39,28 @@ def read(path):
     return rows
 
 
+def write_list(corner_set, pending, out):
+    """The set's left-out pads, a line of corner, pad and row each, written only when they
+    change, so that make merges a library again only when what it leaves out changes."""
+    from .corners import config_name
+
+    rows = read(pending)
+    lines = []
+    for supply, temp in corner_set.every_corner():
+        corner = supply.operating(temp)
+        for pad, key in sorted(left_out(rows, config_name(corner_set), corner, corner_set.pads).items()):
+            lines.append(f"{corner} {pad} {key}")
+    text = "".join(f"{line}\n" for line in lines) or "# no pad is left out\n"
+    out = Path(out)
+    if out.is_file() and out.read_text() == text:
+        return False
+    out.parent.mkdir(parents=True, exist_ok=True)
+    temporary = out.with_name(f".{out.name}.tmp")
+    temporary.write_text(text)
+    temporary.replace(out)
+    return True
+
+
 def liberty_item(key):
     """(name pattern, pad pattern or None, corner pattern) of a liberty presence row, or None
     for a row of another kind; a liberty row that is not a presence row fails."""
@@ -52,7 +74,9 @@ def liberty_item(key):
 
 
 def left_out(rows, name, corner, pads):
-    """{pad: key} of the pads that a row leaves out of configuration name's library at corner."""
+    """{pad: key} of the pads that a row leaves out of configuration name's library at corner.
+    A row that leaves out a whole corner fails here: that corner's lib is dropped from
+    signoff's configuration instead, which the merge cannot do."""
     result = {}
     for key, _ in rows:
         item = liberty_item(key)
@@ -61,8 +85,13 @@ def left_out(rows, name, corner, pads):
         name_pattern, pad_pattern, corner_pattern = item
         if not fnmatchcase(name, name_pattern) or not fnmatchcase(corner, corner_pattern):
             continue
+        if pad_pattern is None:
+            raise PendingError(
+                f"pending row {key} leaves the whole corner {corner} out of {name}; name each pad "
+                f"(PAD/CORNER/present), because the merge writes a library of the pads that remain"
+            )
         for pad in pads:
-            if pad_pattern is None or fnmatchcase(pad, pad_pattern):
+            if fnmatchcase(pad, pad_pattern):
                 result.setdefault(pad, key)
     return result
 
@@ -76,22 +105,38 @@ def covered(rows, name, corners, pads):
     return result
 
 
-def passing(covered_rows, logs):
-    """Rows whose every (pad, corner) passed: no FAIL line of the checks' logs names the pad at
-    its corner, or the corner alone. logs maps a check's name to its log text, and every log
-    must end in its PASS or FAIL line, or nothing can be said."""
+def verdict_lines(text):
+    """A check's log without make's own lines, which follow the check's verdict when it fails."""
+    return [line for line in text.splitlines() if line.strip() and not re.match(r"^make(\[\d+\])?: ", line)]
+
+
+def names(line, name):
+    """Whether a log line names a pad or corner as a whole word (IOPadIn is not IOPadInOut30mA)."""
+    return re.search(rf"(?<![\w]){re.escape(name)}(?![\w])", line) is not None
+
+
+def passing(covered_rows, logs, pads):
+    """Rows whose every (pad, corner) passed every check; logs maps a check's name to its log
+    text, and pads are the set's pads. A FAIL line that names the pad and the corner, the
+    corner and no pad, or the pad and no corner, counts against it. Every log must end in its
+    PASS or FAIL line once make's own lines are set aside, or nothing can be said."""
+    failing = []
     for check, text in logs.items():
-        lines = [line for line in text.splitlines() if line.strip()]
-        if not lines or not re.match(r"^(PASS|FAIL) ", lines[-1]):
+        lines = verdict_lines(text)
+        if not lines or not re.match(r"^(PASS|FAIL)\b", lines[-1]):
             raise PendingError(f"the log of {check} ends without its PASS or FAIL line")
-    failing = [line for text in logs.values() for line in text.splitlines() if line.startswith("FAIL ")]
+        failing += [line for line in lines if line.startswith("FAIL")]
     result = []
     for key, items in covered_rows.items():
-        missed = [
-            (pad, corner)
-            for pad, corner in items
-            if any(f"{pad}/{corner}" in line or line.startswith(f"FAIL {corner}:") for line in failing)
-        ]
-        if not missed:
+        if not any(against(line, pad, corner, pads) for pad, corner in items for line in failing):
             result.append(key)
     return result
+
+
+def against(line, pad, corner, pads):
+    """Whether a FAIL line counts against a pad at a corner."""
+    named_pads = [other for other in pads if names(line, other)]
+    any_corner = re.search(r"_m?\d+C(?!\w)", line) is not None
+    if pad in named_pads:
+        return names(line, corner) or not any_corner
+    return not named_pads and names(line, corner)

@@ -22,9 +22,15 @@ def main(argv):
                 f"\t$(PY) -m ilpadcorner --build $(BUILD) liberty $(CORNERS) {corner} {pad} $@",
             ]
         rules += [
-            f"{library}: {' '.join(cells)} $(PACKAGE) signoff/pending",
+            f"{library}: {' '.join(cells)} $(PACKAGE) {build}/leftout/{corner_set.name}.txt",
             f"\t$(PY) -m ilpadcorner merge $(CORNERS) {corner} $@ {' '.join(cells)} --pending signoff/pending",
         ]
+    # rewritten only when the left-out pads change, so an edit of the pending list merges
+    # again only the libraries that it changes
+    rules += [
+        f"{build}/leftout/{corner_set.name}.txt: signoff/pending $(CORNERS) ilpadcorner/leftout.py",
+        "\t$(PY) -m ilpadcorner left-out $(CORNERS) signoff/pending $@",
+    ]
     fits, verilog = [], []
     if corner_set.views is not None:
         for corner in corner_set.views.triad:

@@ -73,12 +73,13 @@ def removable(corner_set, rows, logs):
     """Lines that name each liberty presence row of the set whose pads passed every own check
     at its corners, so that the row can go; logs maps a check to its log file. A log that
     cannot be read, or that ends without its verdict, leaves nothing to say."""
-    covered = leftout.covered(rows, corners.config_name(corner_set), [s.operating(t) for s, t in corner_set.every_corner()], corner_set.pads)
-    if not covered:
-        return []
+    every = [supply.operating(temp) for supply, temp in corner_set.every_corner()]
     try:
+        covered = leftout.covered(rows, corners.config_name(corner_set), every, corner_set.pads)
+        if not covered:
+            return []
         texts = {check: Path(path).read_text(errors="replace") for check, path in logs.items()}
-        keys = leftout.passing(covered, texts)
+        keys = leftout.passing(covered, texts, corner_set.pads)
     except (OSError, leftout.PendingError) as error:
         return [f"no pending row can be judged for removal: {error}"]
     return [f"pending row {key} can go: {', '.join(f'{pad} at {corner}' for pad, corner in covered[key])} passed every own check" for key in keys]

@@ -80,19 +80,23 @@ def interpolate_leakage(values, target):
 def leakage_grid(swept, held_out, step=LEAKAGE_STEP_C):
     """Temperatures, besides the swept ones, at which a session runs its leakage states: each
     gap between neighbouring swept temperatures split into equal parts of at most step C.
-    A held-out temperature that falls on a node fails, because it would not be held out."""
+    A gap whose split would put a node on a held-out temperature is split into one part more,
+    until none does, so that the held-out temperature stays held out."""
     if step <= 0:
         raise InterpolationError(f"the leakage grid's step is {step} C, and must be positive")
     swept = sorted(float(temp) for temp in swept)
+    held = {float(temp) for temp in held_out}
     grid = []
     for low, high in zip(swept, swept[1:]):
         parts = math.ceil((high - low) / step - 1e-9)
-        grid += [round(low + (high - low) * k / parts, 2) for k in range(1, parts)]
-    for temp in held_out:
-        if float(temp) in grid:
-            raise InterpolationError(
-                f"held-out {temp:g} C lies on the leakage grid {grid}, so it would not be held out"
-            )
+        for _ in range(8):
+            nodes_ = [round(low + (high - low) * k / parts, 2) for k in range(1, parts)]
+            if not held & set(nodes_):
+                break
+            parts += 1
+        else:
+            raise InterpolationError(f"no split of {low:g} to {high:g} C keeps {sorted(held)} C off the leakage grid")
+        grid += nodes_
     return grid
 
 

@@ -27,7 +27,10 @@ def test_patterns_and_a_whole_corner():
     pending = rows("ilpadcorner*:liberty:sg13g2_IOPadOut*/*_m40C/present", "ilpadcorner-release:liberty:*_55C/present")
     out = leftout.left_out(pending, "ilpadcorner", "fast_1p32V_3p6V_m40C", SIX)
     assert sorted(out) == ["sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA", "sg13g2_IOPadOut4mA"]
-    assert sorted(leftout.left_out(pending, "ilpadcorner-release", "typ_1p2V_3p3V_55C", SIX)) == sorted(SIX)
+    # a whole corner is dropped from signoff's configuration, which the merge cannot do
+    with pytest.raises(leftout.PendingError, match="leaves the whole corner typ_1p2V_3p3V_55C out"):
+        leftout.left_out(pending, "ilpadcorner-release", "typ_1p2V_3p3V_55C", SIX)
+    assert leftout.left_out(pending, "ilpadcorner-release", "typ_1p2V_3p3V_25C", SIX) == {}
 
 
 @pytest.mark.parametrize(
@@ -75,11 +78,24 @@ def test_the_merge_leaves_the_row_s_pad_out_of_the_written_library_and_keeps_it_
     assert left == ["sg13g2_IOPadOut30mA"]
     assert names(out) == ["sg13g2_IOPadIn"]
     assert names(liberty.all_pads_path(out)) == ["sg13g2_IOPadIn", "sg13g2_IOPadOut30mA"]
-    assert "sg13g2_IOPadOut30mA is left out: signoff/pending row" in out.read_text()
+    assert "sg13g2_IOPadOut30mA is left out by a liberty presence row of signoff/pending" in out.read_text()
     # at another corner the same row leaves nothing out
     other = folder / "fast" / "ilpadcorner_fast_1p32V_3p6V_m40C.lib"
     assert liberty.merge(corners.load(CI), "fast_1p32V_3p6V_m40C", cells, other, pending) == []
     assert names(other) == names(liberty.all_pads_path(other))
+
+
+def test_a_row_with_a_glob_beside_a_slash_leaves_a_library_that_parses(cells):
+    folder = CASES / "leftout"
+    pending = folder / "pending_globs"
+    pending.write_text(
+        "ilpadcorner:liberty:*/typ_1p2V_3p3V_25C/present  every pad\n"
+        "ilpadcorner-lowio:liberty:sg13g2_IOPadIn/*/present  every corner\n"
+    )
+    out = folder / "globs" / "ilpadcorner_typ_1p2V_3p3V_25C.lib"
+    assert liberty.merge(corners.load(CI), "typ_1p2V_3p3V_25C", cells, out, pending) == sorted(SIX)
+    # the library of no cell still parses, so the globs did not end its comments
+    assert names(out) == []
 
 
 def test_a_missing_or_garbled_pending_list_stops_the_merge(cells):
@@ -109,20 +125,46 @@ COVERED = {
 def test_a_row_whose_pad_passes_is_reported_for_removal():
     logs = {
         "check-power": "sg13g2_IOPadOut30mA/fast_1p32V_3p6V_m40C/output/fall_power/iovdd at 2 ns, 9 pF: ...\n"
-        "FAIL sg13g2_IOPadIn/slow_1p08V_3p0V_125C/leakage/!pad/iovdd: 140 pW off\nFAIL check of energy and leakage\n",
+        "FAIL sg13g2_IOPadIn/slow_1p08V_3p0V_125C/leakage/!pad/iovdd: 140 pW off\nFAIL check of energy and leakage\n"
+        "make: *** [Makefile:81: check-power] Error 1\n",
         "check-bidirectional": "PASS check of input\n",
     }
-    assert leftout.passing(COVERED, logs) == ["ilpadcorner:liberty:sg13g2_IOPadOut30mA/fast_1p32V_3p6V_m40C/present"]
+    assert leftout.passing(COVERED, logs, SIX) == ["ilpadcorner:liberty:sg13g2_IOPadOut30mA/fast_1p32V_3p6V_m40C/present"]
     # a corner that failed as a whole passes none of its pads
     logs["check-bidirectional"] = "FAIL fast_1p32V_3p6V_m40C: ngspice stopped\nFAIL check of input\n"
-    assert leftout.passing(COVERED, logs) == []
+    assert leftout.passing(COVERED, logs, SIX) == []
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        # check-three-state and check-kit name pad and corner in their own ways
+        "FAIL fast_1p32V_3p6V_m40C sg13g2_IOPadOut30mA !c2p: pad at 1.2 V",
+        "FAIL corner fast_1p32V_3p6V_m40C: sg13g2_IOPadOut30mA median 30 %",
+        # a pad without a corner counts at every corner
+        "FAIL the library has no cell sg13g2_IOPadOut30mA",
+    ],
+)
+def test_each_check_s_form_of_a_failing_pad_keeps_its_row(line):
+    logs = {"check": f"{line}\nFAIL check\n"}
+    key = "ilpadcorner:liberty:sg13g2_IOPadOut30mA/fast_1p32V_3p6V_m40C/present"
+    assert key not in leftout.passing(COVERED, logs, SIX)
+
+
+def test_a_failing_pad_of_a_longer_name_or_another_corner_leaves_the_row_standing():
+    # IOPadIn is not IOPadInOut30mA, and 25C is not 125C
+    logs = {
+        "check": "FAIL sg13g2_IOPadInOut30mA/slow_1p08V_3p0V_125C/input: off\n"
+        "FAIL sg13g2_IOPadIn/slow_1p08V_3p0V_25C/input: off\nFAIL check\n"
+    }
+    assert "ilpadcorner:liberty:sg13g2_IOPadIn/slow_1p08V_3p0V_125C/present" in leftout.passing(COVERED, logs, SIX + ["sg13g2_IOPadInOut30mA"])
 
 
 def test_a_log_without_its_verdict_judges_no_row():
     with pytest.raises(leftout.PendingError, match="ends without its PASS or FAIL line"):
-        leftout.passing(COVERED, {"check-power": "sg13g2_IOPadIn/slow_1p08V_3p0V_125C/leakage: cut short"})
+        leftout.passing(COVERED, {"check-power": "sg13g2_IOPadIn/slow_1p08V_3p0V_125C/leakage: cut short"}, SIX)
     with pytest.raises(leftout.PendingError, match="ends without"):
-        leftout.passing(COVERED, {"check-power": ""})
+        leftout.passing(COVERED, {"check-power": "make: *** [Makefile:81: check-power] Error 2\n"}, SIX)
 
 
 def test_the_release_names_a_row_that_can_go():
@@ -138,3 +180,36 @@ def test_the_release_names_a_row_that_can_go():
     ]
     lines = release.removable(release_set, pending, {"check-power": folder / "missing.txt"})
     assert lines[0].startswith("no pending row can be judged for removal")
+
+
+def test_readers_of_the_written_library_see_which_pads_it_holds(cells):
+    from ilpadcorner.checks.tools import written_cells
+    from ilpadcorner.views.signoff_config import ConfigError, sample_holds
+
+    folder = CASES / "leftout"
+    pending = folder / "pending"
+    pending.write_text("ilpadcorner:liberty:sg13g2_IOPadOut30mA/typ_1p2V_3p3V_25C/present  1.3 pJ off\n")
+    out = folder / "typ" / "ilpadcorner_typ_1p2V_3p3V_25C.lib"
+    liberty.merge(corners.load(CI), "typ_1p2V_3p3V_25C", cells, out, pending)
+    # check-tools maps the pads that remain, and signoff's configuration reads the others elsewhere
+    assert written_cells(out) == {"sg13g2_IOPadIn"}
+    assert written_cells(liberty.all_pads_path(out)) == {"sg13g2_IOPadIn", "sg13g2_IOPadOut30mA"}
+    assert written_cells(folder / "no_such.lib") == set()
+    assert sample_holds(out, "sg13g2_IOPadIn") and not sample_holds(out, "sg13g2_IOPadOut30mA")
+    with pytest.raises(ConfigError, match="is missing"):
+        sample_holds(folder / "no_such.lib", "sg13g2_IOPadIn")
+
+
+def test_the_left_out_list_changes_only_with_what_it_leaves_out():
+    folder = CASES / "leftout"
+    pending = folder / "pending_list"
+    out = folder / "list" / "ci.txt"
+    pending.write_text("ilpadcorner:liberty:sg13g2_IOPadOut30mA/typ_1p2V_3p3V_25C/present  1.3 pJ off\n")
+    assert leftout.write_list(corners.load(CI), pending, out)
+    assert out.read_text().startswith("typ_1p2V_3p3V_25C sg13g2_IOPadOut30mA ")
+    # another kind of row changes the list, and so the libraries, not at all
+    pending.write_text(pending.read_text() + "project:view:sdf  not built\n")
+    assert not leftout.write_list(corners.load(CI), pending, out)
+    pending.write_text("project:view:sdf  not built\n")
+    assert leftout.write_list(corners.load(CI), pending, out)
+    assert out.read_text() == "# no pad is left out\n"

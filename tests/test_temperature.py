@@ -158,11 +158,20 @@ def test_the_leakage_grid_splits_each_gap_into_parts_of_at_most_its_step():
     assert leakage_grid([25.0], []) == []
 
 
-def test_a_held_out_temperature_on_the_leakage_grid_fails():
-    with pytest.raises(InterpolationError, match="lies on the leakage grid"):
-        leakage_grid(SWEEP, [45.0])
+def test_a_held_out_temperature_is_kept_off_the_leakage_grid():
+    # 25 to 125 C in five parts would put a node on 85 C, so that gap takes six
+    grid = leakage_grid((-40.0, 25.0, 125.0), [85.0])
+    assert 85.0 not in grid and [temp for temp in grid if temp > 25] == [41.67, 58.33, 75.0, 91.67, 108.33]
+    nodes_ = sorted(grid + [-40.0, 25.0, 125.0])
+    assert max(b - a for a, b in zip(nodes_, nodes_[1:])) <= 20.0
     with pytest.raises(InterpolationError, match="must be positive"):
         leakage_grid(SWEEP, [55.0], step=0)
+
+
+def test_a_held_out_temperature_on_the_leakage_grid_fails():
+    values = {temp: two_activations(temp) for temp in sorted(set(SWEEP) | set(leakage_grid(SWEEP, [55.0])))}
+    with pytest.raises(InterpolationError, match="was swept"):
+        interpolate_leakage(values, 45.0)
 
 
 def two_activations(temp):

@@ -16,8 +16,8 @@ module sg13g2_IOPadIn (iovdd, iovss, vdd, vss, pad, p2c);
     specify
         specparam InCap$pad = 0.107559:0.111477:0.115524;
         specparam OutCap$p2c = 0.019264:0.021135:0.021293;
-        specparam R_Ramp$pad$p2c = 0.9139:1.4157:2.1808;
-        specparam F_Ramp$pad$p2c = 0.6431:0.8926:1.4424;
+        specparam R_Ramp$pad$p2c = 0.9142:1.4156:2.1804;
+        specparam F_Ramp$pad$p2c = 0.6421:0.8909:1.4399;
         (pad => p2c) = (0.035:0.080:0.148, 0.360:0.505:0.722);
     endspecify
 endmodule

@@ -14,10 +14,10 @@ module sg13g2_IOPadOut30mA (iovdd, iovss, vdd, vss, pad, c2p);
     buf (pad, c2p);
 
     specify
-        specparam InCap$c2p = 0.038199:0.040303:0.042544;
+        specparam InCap$c2p = 0.038211:0.040308:0.042569;
         specparam OutCap$pad = 0.893743:0.906368:0.925054;
-        specparam R_Ramp$c2p$pad = 0.0788:0.1132:0.1756;
-        specparam F_Ramp$c2p$pad = 0.0651:0.0933:0.1491;
+        specparam R_Ramp$c2p$pad = 0.0787:0.1132:0.1755;
+        specparam F_Ramp$c2p$pad = 0.0654:0.0937:0.1498;
         (c2p => pad) = (1.294:1.790:2.937, 1.006:1.556:2.896);
     endspecify
 endmodule

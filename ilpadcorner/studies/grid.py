@@ -12,6 +12,7 @@ from ..checks.disable import GROUP, allowed_ps, arc_tables, direct_runs, figures
 from ..checks.power import BOUND_PJ, SUPPLIES, direct_figures, library_power, power_arcs
 from ..grids import FOLDER, added, grid
 from ..kit import Kit, supply_header
+from ..library import checked_path
 from ..pads import PADS
 
 PAD_SIDE = ("output", "enable", "disable")
@@ -243,7 +244,7 @@ def main(argv=None):
         for corner in args.corners:
             supply, temp = chosen[corner]
             header = supply_header(kit, corner_set, supply)
-            library = Path(args.build) / "liberty" / corner / f"ilpadcorner_{corner}.lib"
+            library = checked_path(args.build, corner)
             for pad in corner_set.pads:
                 futures[(pad, corner)] = pool.submit(
                     study_pad, corner_set, supply, temp, pad, header, library, args.build, arcs, fractions, extra, args.energy

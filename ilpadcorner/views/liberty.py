@@ -277,16 +277,23 @@ def merge(corner_set, corner, cells, out, pending=None):
         text = path.read_text()
         every.append(text)
         if path.stem in absent:
-            written.append(f"  /* {path.stem} is left out: signoff/pending row {absent[path.stem]} */\n")
+            # the row's key may hold a glob next to a slash, which would end the comment
+            written.append(f"  /* {path.stem} is left out by a liberty presence row of signoff/pending */\n")
         else:
             written.append(text)
     out = Path(out)
     for target, parts in ((all_pads_path(out), every), (out, written)):
         target.parent.mkdir(parents=True, exist_ok=True)
         text = "".join(parts) + "}\n"
-        # left untouched when unchanged, so a new pending row rebuilds only what it changes
-        if not target.is_file() or target.read_text() != text:
-            target.write_text(text)
+        if target.is_file() and target.read_text() == text:
+            # touched, so make does not merge again; what a pending edit leaves out is
+            # followed by the left-out list, which changes only with it
+            target.touch()
+            continue
+        # renamed into place, so a check that reads the library never sees half of it
+        temporary = target.with_name(f".{target.name}.tmp")
+        temporary.write_text(text)
+        temporary.replace(target)
     return sorted(absent)
 
 

@@ -1,6 +1,7 @@
 """signoff's configuration, generated from a corner set so that both describe one circuit."""
 
 import math
+import re
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -50,6 +51,15 @@ def pad_capacitance(sample, pad):
                 raise ConfigError(f"{sample}: {pad} has no pad capacitance")
             return float(pin["capacitance"])
     raise ConfigError(f"{sample} has no cell {pad}")
+
+
+def sample_holds(sample, pad):
+    """Whether a library holds the pad's cell; a committed sample leaves out a pad that the
+    pending list names."""
+    sample = Path(sample)
+    if not sample.is_file():
+        raise ConfigError(f"sample library {sample} is missing; make sample writes it")
+    return re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(pad)}\"?\s*\)", sample.read_text(), re.M) is not None
 
 
 def step_ns(capacitance_pf):
@@ -110,7 +120,8 @@ def generate(corner_set, source, root=".", every_sample=True, build="build", fro
             ]
     operating = [supply.operating(temp) for supply in corner_set.supplies for temp in supply.temperatures + supply.held_out]
     if from_build:
-        samples = [Path(root) / build / "liberty" / corner / f"ilpadcorner_{corner}.lib" for corner in operating]
+        # the library of every pad, which holds a pad that the pending list leaves out too
+        samples = [Path(root) / build / "liberty" / corner / "all" / f"ilpadcorner_{corner}.lib" for corner in operating]
     else:
         samples = [Path(root) / "liberty" / corner / f"ilpadcorner_{corner}.lib" for corner in operating]
         samples = [sample for sample in samples if sample.parent.is_dir()]
@@ -118,7 +129,10 @@ def generate(corner_set, source, root=".", every_sample=True, build="build", fro
             raise ConfigError(f"no corner of {corner_set.name} has a committed sample; make sample writes one")
     for pad in corner_set.pads:
         if PADS[pad].three_state:
-            capacitance = max(pad_capacitance(sample, pad) for sample in samples)
+            holding = [sample for sample in samples if sample_holds(sample, pad)]
+            if not holding:
+                raise ConfigError(f"no {'built' if from_build else 'sampled'} library of {corner_set.name} holds {pad}")
+            capacitance = max(pad_capacitance(sample, pad) for sample in holding)
             bidirectional = "input" in PADS[pad].arcs
             lines += [
                 "",

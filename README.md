@@ -55,13 +55,15 @@ Our own checks cover what signoff does not judge:
 | `make check-three-state` | three-state and bidirectional pads settle within 10 % of a rail in every static state, as their function and `three_state` say |
 | `make check-tools` | Yosys maps a small design with each written library, and OpenSTA reads the pad ring with our libraries and its SDF with every cell arc annotated, each with no error or warning |
 | `make check-power` | internal energy per arc and leakage per state against direct runs at seeded points off the grid, to the absolute bounds of doc/power.rst |
+| `make check-gmin` | IOPadIn's iovdd leakage with the pad low at typ_1p2V_3p3V_25C lies below 1 pW, and a second run at a tenth of the leakage gmin agrees with every figure of the pad within 131 pW (doc/power.rst) |
 | `make check-pending` | no accuracy check stands on the pending list, and no row leaves a pad of the ring out of a triad corner's library |
 | `make check-views` | each specify triad of the Verilog models equals the Liberty's at the reference point, and each IOPATH triad of the ring's SDF the Liberty's at OpenSTA's slew and load, is ordered and sits in its position; OpenSTA's own SDF of the ring gives the same values (doc/views.rst) |
 | `make check-paths` | every path of the pad ring timed by OpenSTA with our Liberty at each triad corner and with the SDF, against one ngspice transient of the path, within 10 % (doc/paths.rst) |
 | `make check-playback` | Icarus plays every path of every Verilog model at `-Tmin`, `-Ttyp` and `-Tmax`, against our own ngspice runs at the reference point, within 5 % or 2 ps |
 | `make fit-report` | the prop-ramp fit error against every table entry, per pad, arc and corner, with a histogram per arc class in `build/fit/` (doc/fit.rst) |
 | `make study-step` | the convergence study of the transient step limit (doc/convergence.rst) |
-| `make grid-study` | midpoints where interpolation misses at the kit set's fastest and slowest corners, added to `grids/PAD.toml`, in passes until every midpoint meets the share (doc/method.rst) |
+| `make grid-study` | points inside each interval where interpolation misses, by default the midpoints at the kit set's fastest and slowest corners, add the interval's midpoint to `grids/PAD.toml`, in passes until every point meets the share; `GRID_ARGS` takes the study's `--fractions`, `--extra`, `--arcs`, `--energy` and `--receiver-pads` (doc/method.rst) |
+| `python -m ilpadcorner.studies.leakage SET` | every leakage state every 5 C, the leakage grid's error at the held-out temperatures and between nodes, and each figure at a tenth of the leakage gmin (doc/temperature.rst) |
 | `make report-disable-slew` | OpenSTA's slew of the three-state pads at their largest load, which no disable arc may set (doc/disable.rst) |
 | `make disable-channel` | the disable delay found a second way, from the driver's channel current under a 1 kOhm pull (doc/disable.rst) |
 | `make bench` | session time four ways and before against after, written to doc/performance.rst |
@@ -72,7 +74,7 @@ Our own checks cover what signoff does not judge:
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, runs `make test`, prints `signoff/pending`, builds both CI sets, fits the default set's triad corners and writes its Verilog models and the ring's SDF, runs check-views, check-playback and check-paths on them and our own checks on each set, and ends with `signoff run signoff/ilpadcorner.toml` and `signoff run signoff/ilpadcorner-lowio.toml`, failing when any of them fails. Its check-kit and signoff runs gate the three corners of the default set on every landing, and the second configuration gates the low-I/O corner at four swept temperatures and the held-out 55 C. It also plants the specification's two deck faults (temperature left at nominal in the hot corner's deck, and iovdd left at nominal in a low-supply corner): each is a `[[fault]]` entry whose patch in `tests/faults/` is applied to a copy, rebuilds sg13g2_IOPadIn at one corner and must fail signoff's arcs check there. The specification's two view faults (turn-off delay written into the fall slot, and triad min and max exchanged) are patches of the slot map and triad builder that the Verilog and SDF writers share, and each must fail `make check-views`. The other three shipped corners are built and signed off by `make signoff-kit` outside CI (doc/ci_time.rst, doc/kit_corners.rst). It picks its Python interpreter itself, because with an empty HOME `python3` can be another version.
+`.ci/run` installs the Python packages, runs `make test`, prints `signoff/pending`, builds both CI sets, fits the default set's triad corners and writes its Verilog models and the ring's SDF, runs check-gmin, check-views, check-playback and check-paths on them and our own checks on each set, and ends with `signoff run signoff/ilpadcorner.toml` and `signoff run signoff/ilpadcorner-lowio.toml`, failing when any of them fails. Its check-kit and signoff runs gate the three corners of the default set on every landing, and the second configuration gates the low-I/O corner at four swept temperatures and the held-out 55 C. It also plants the specification's two deck faults (temperature left at nominal in the hot corner's deck, and iovdd left at nominal in a low-supply corner): each is a `[[fault]]` entry whose patch in `tests/faults/` is applied to a copy, rebuilds sg13g2_IOPadIn at one corner and must fail signoff's arcs check there. The specification's two view faults (turn-off delay written into the fall slot, and triad min and max exchanged) are patches of the slot map and triad builder that the Verilog and SDF writers share, and each must fail `make check-views`. The other three shipped corners are built and signed off by `make signoff-kit` outside CI (doc/ci_time.rst, doc/kit_corners.rst). It picks its Python interpreter itself, because with an empty HOME `python3` can be another version.
 
 ## Layout
 
@@ -93,5 +95,7 @@ Our own checks cover what signoff does not judge:
 | `grids/` | grid points that the grid study added to the kit's, per pad |
 | `doc/` | method, studies, measured reports and the design review table |
 | `tests/` | pytest, with our own inputs in `tests/cases/` and the planted fault patches in `tests/faults/` |
+
+A pad that a `NAME:liberty:PAD/CORNER/present` row of `signoff/pending` names is left out of that corner's written library of configuration NAME; the merge still writes every pad into `build/liberty/CORNER/all/`, which our own checks read, so the row can go once the pad passes, and `make release` names such rows.
 
 Waveforms, caches and full libraries stay in `build/`, which is never committed. The method is described in doc/method.rst, the disable arcs in doc/disable.rst, the input pads in doc/input.rst and the three-state pads against signoff in doc/three_state.rst.
