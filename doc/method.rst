@@ -298,7 +298,9 @@ Pass 1 tested 8352 figures and pass 2, on the finer grid, 13536. The three
 missed points were among them in both passes. The input grid is now 0.12, 0.24,
 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.4, 2.675, 2.95, 3.225 and 3.5 ns by 0.024,
 0.036, 0.048, 0.072, 0.096, 0.144, 0.192 and 0.24 pF. The study ran on IOPadIn,
-and the bidirectional pads take its points.
+and the bidirectional pads take its points. The 104 input points, against 66,
+cost IOPadIn's session at slow_1p08V_2p25V, 125 C, 47.9 s against 28.3 s (one run
+each on 2026-12-21, while the release's sessions held the other cores).
 
 Energy
 ~~~~~~
