@@ -906,7 +906,9 @@ faults below. It ran no make, no signoff and no session.
      - medium
      - They were taken off before ``make release`` started on 2026-12-21, so that
        the run builds and checks every pad of the new method; its results decide
-       which rows stand again (doc/release.rst).
+       which rows stand again (doc/release.rst). That run's own checks passed at
+       all 45 corners, and the five points that had missed passed in direct runs
+       (``python -m ilpadcorner.studies.points``), so no row stands again.
      - the release run of 2026-12-21
    * - 63
      - signoff's own leakage runs set no gmin, so its comparison within a factor

@@ -118,7 +118,10 @@ The bound stayed, and the grid study now judges energy tables too (doc/method.rs
 "Energy"). At the two fast 3.6 V corners it added the load 10 pF and the slew
 1.88 ns to Out30mA's output grid, after which the worst energy error at its
 test points was 0.81 pJ (at 1.88 ns and 4 pF), 0.68 of the bound. On the CI
-sets' build of 2026-12-21 the worst drawn energy error was 0.673 pJ.
+sets' build of 2026-12-21 the worst drawn energy error was 0.673 pJ. The release
+run of 2026-12-21 read +0.815 pJ at worst over its 45 corners (Out30mA at
+fast_1p32V_3p6V_m40C, 0.6197 ns and 3.8932 pF), and the point that had missed
+read +0.162 pJ (52.82 against 52.65 pJ, doc/release.rst).
 
 The energy bound is what the load grid supports, and it is loose for the smaller
 entries. Doubled, every output and enable iovdd entry of both committed samples
@@ -394,5 +397,6 @@ is needed. Three of its items:
 Not run
 -------
 
-The check was not run on the kit set. Its run on the release set is in
+The check was not run on the kit set. Its run on the release set of 2026-12-21
+passed at all 45 corners, with the worst leakage at each 55 C corner in
 doc/release.rst. No energy is written for the disable arcs, so none is compared.

@@ -177,3 +177,9 @@ signoff's delays and slews passed at each, within 0.59 of the bound. The
 interpolated leakage missed check-power's bound of 131 pW at eight of them, by up
 to 2980 pW, so the logarithm's quadratic through 25, 85 and 125 C is not good
 enough for leakage figures of tens of nW.
+
+The release run of 2026-12-21, on the leakage grid above, judged them again
+(doc/release.rst). signoff's delays and slews passed at each, within 0.59 of the
+bound, and check-power's leakage passed at all nine: the worst figure per supply
+pair was the 20 C grid's figure at 55 C in the table above, to the printed
+digits, at most -23.3 pW at fast_1p65V_3p6V.

@@ -71,6 +71,7 @@ Our own checks cover what signoff does not judge:
 | `make substrate-study` | how much the node of the protection resistor's `sub!` moves the input delay (doc/input.rst) |
 | `python -m ilpadcorner.studies.works SET SUPPLY` | whether every pad works at a supply corner: static levels and both edges of every arc at the grid's extremes (doc/low_supply.rst) |
 | `python -m ilpadcorner.studies.heldout SET CORNER PAD` | a held-out corner's interpolated figures against a direct session of our deck at that temperature (doc/temperature.rst) |
+| `python -m ilpadcorner.studies.points SET --build B --point PAD/CORNER/ARC@SLEW:LOAD` | a build's tables against direct runs at named points, judged as check-disable or, with `--energy`, check-power judges them; it re-runs earlier misses (doc/release.rst) |
 
 ## Continuous integration
 
@@ -83,7 +84,7 @@ Our own checks cover what signoff does not judge:
 | `ilpadcorner/` | the characterisation core: kit reading, corners, decks, sessions, measurement, tables, temperature interpolation, pad rings, the pending list |
 | `ilpadcorner/views/` | writers of what the integrators and signoff read: Liberty, the prop-ramp fit, the Verilog models and their triads, the ring's SDF, signoff's configuration |
 | `ilpadcorner/checks/` | our own checks against direct ngspice runs, the kit's tables and the tools |
-| `ilpadcorner/studies/` | studies that set the method: step, grid, substrate, works, held-out corners, bench, channel, receiver load |
+| `ilpadcorner/studies/` | studies that set the method: step, grid, substrate, works, held-out corners, bench, channel, receiver load, leakage, named points |
 | `ilpadcorner/decks/` | SPICE deck templates |
 | `corners/` | corner sets |
 | `rings/` | pad-ring netlists with their loads, slews and timed paths |
