@@ -47,8 +47,9 @@ The run of 2026-12-21
 ``make release`` ran on commit 9845cd7 (the leakage grid and gmin, and the input
 and energy grid points of doc/method.rst) from an empty cache, on all eight
 cores. make runs eight sessions at a time, so the ninth, fast_1p65V_3p6V, was
-started by hand in a build folder of its own eight minutes later, and its cache
-entry copied into ``build/release/cache``; make's own run of that session, begun
+started eight minutes later as a command of its own (``python -m ilpadcorner
+--build build/release9 session corners/release.toml fast_1p65V_3p6V``), and its
+cache entry copied into ``build/release/cache``; make's own run of that session, begun
 when the first session ended, was stopped, and ``make release`` was run again,
 taking all nine sessions from the cache. The sessions took 3448 to 4722 s (57 to
 79 minutes) each, nine of them side by side on eight cores, the ninth 4237 s.
