@@ -907,7 +907,7 @@ faults below. It ran no make, no signoff and no session.
      - They were taken off before ``make release`` started on 2026-12-21, so that
        the run builds and checks every pad of the new method; its results decide
        which rows stand again (doc/release.rst). That run's own checks passed at
-       all 45 corners, and the five points that had missed passed in direct runs
+       all 45 corners, and the four points that had missed passed in direct runs
        (``python -m ilpadcorner.studies.points``), so no row stands again.
      - the release run of 2026-12-21
    * - 63

@@ -53,7 +53,7 @@ cache entry copied into ``build/release/cache``; make's own run of that session,
 when the first session ended, was stopped, and ``make release`` was run again,
 taking all nine sessions from the cache. The sessions took 3448 to 4722 s (57 to
 79 minutes) each, nine of them side by side on eight cores, the ninth 4237 s.
-The 45 libraries were written in 66 s, and the checks and signoff ran from 17:04
+The 45 libraries were written within about 70 s of the second ``make release``, and the checks and signoff ran from 17:04
 to 17:38.
 
 Every own check passed at all 45 corners. The release stopped and wrote nothing,
@@ -127,8 +127,9 @@ slew between points at typ_1p2V_2p5V_55C). The largest errors by kind:
      - -3.08 % (-13.0 ps), TriOut30mA, fast_1p32V_2p75V_25C
      - -44.9 ps (-0.30 %), Out4mA, slow_1p08V_2p25V_125C
 
-The new grid points moved the check's own seeded points, so the five points
-that had missed were run again by name on this run's libraries
+The new grid points moved the check's own seeded points, so the four points
+that had missed, and the draw's point at 85 C, which had used 0.88 of the
+allowance, were run again by name on this run's libraries
 (``python -m ilpadcorner.studies.points corners/release.toml --build
 build/release --point PAD/CORNER/ARC@SLEW:LOAD``, and ``--energy`` for the
 energy point):
@@ -156,8 +157,8 @@ energy point):
      - 53.87 against 52.65 pJ, +1.218 pJ
      - 52.82 against 52.65 pJ, +0.162 pJ
 
-ngspice's figure at each point is the one it gave before, so only the tables
-moved. ``tests/test_points.py`` tests how the study reads its points; its runs
+At the four points whose earlier ngspice figure is written above, ngspice gave
+the same figure again (to 0.1 ps and 0.01 pJ), so only the tables moved. ``tests/test_points.py`` tests how the study reads its points; its runs
 are check-disable's and check-power's own.
 
 The run of 2026-12-20

@@ -181,5 +181,6 @@ enough for leakage figures of tens of nW.
 The release run of 2026-12-21, on the leakage grid above, judged them again
 (doc/release.rst). signoff's delays and slews passed at each, within 0.59 of the
 bound, and check-power's leakage passed at all nine: the worst figure per supply
-pair was the 20 C grid's figure at 55 C in the table above, to the printed
-digits, at most -23.3 pW at fast_1p65V_3p6V.
+pair agreed with the 20 C grid's figure at 55 C in the table above within 0.02
+pW (-1.458 against -1.45 pW at slow_1p08V_3p0V the widest), at most -23.3 pW at
+fast_1p65V_3p6V.

@@ -52,3 +52,9 @@ def test_points_of_one_arc_run_together_in_the_order_given():
 def test_no_point_fails(capsys):
     assert points.main(["corners/release.toml"]) == 1
     assert capsys.readouterr().out.startswith("FAIL no --point")
+
+
+def test_a_build_without_its_netlist_or_library_fails(capsys, tmp_path):
+    point = "sg13g2_IOPadIn/slow_1p08V_2p25V_125C/input@3.053:0.07"
+    assert points.main(["corners/release.toml", "--build", str(tmp_path), "--point", point]) == 1
+    assert capsys.readouterr().out.startswith("FAIL ")

@@ -11,7 +11,6 @@ those checks make. The study reads the library of all pads (library.checked_path
 import argparse
 import re
 import sys
-from pathlib import Path
 
 from .. import characterise, corners, measure, spice
 from ..checks import disable, power
