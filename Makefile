@@ -199,10 +199,14 @@ disable-channel: $(NETLIST)
 	$(PY) -m ilpadcorner.studies.channel $(CORNERS) sg13g2_IOPadTriOut16mA --slew 0.3 --load 10
 	$(PY) -m ilpadcorner.studies.channel $(CORNERS) sg13g2_IOPadInOut30mA --slew 0.3 --load 10
 
-# session speed four ways, and before against after; writes doc/performance.rst
+# the release's sessions from an empty cache, then the typical session before and after,
+# each pad alone and one-pad re-runs; writes doc/performance.rst
 BENCH_BEFORE ?= e99805c
+BENCH_SET ?= corners/bench.toml
+BENCH_RELEASE ?= corners/release.toml
 bench: $(NETLIST)
-	$(PY) -m ilpadcorner.studies.bench $(CORNERS) --before $(BENCH_BEFORE) --build $(BUILD)/bench
+	$(PY) -m ilpadcorner.studies.bench $(BENCH_SET) --before $(BENCH_BEFORE) --build $(BUILD)/bench \
+	  --release $(BENCH_RELEASE) --release-jobs $(RELEASE_JOBS)
 
 # the input arc below its first load index, where a core gate loads p2c (doc/sdf.rst)
 study-receiver-load: $(LIBRARIES) $(NETLIST)

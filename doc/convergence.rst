@@ -421,3 +421,164 @@ were made on 2026-12-20 and compared with the library of the session before;
      - 73.8 / 431.2
      - 56.5 / 123.1
      - 0.006
+
+Tolerance and step rule
+-----------------------
+
+A session spends its time on the step limit. The pad and input edges run at a
+fiftieth to a hundredth of their expected transition over windows that hold the
+input ramp, the path allowance and four transitions, so most steps fall outside
+the edge itself. We studied three ways to take fewer of them: ngspice's
+``reltol`` at 1e-3 (signoff's arc decks use it) instead of 1e-4, coarser step
+factors per group, and ``trtol=1`` instead of ngspice's 7, which lets the
+truncation-error control refine an edge by itself so that the step limit can be
+coarser. A setting is kept for a group when no delay or slew of any arc class
+that the group measures moves by more than 0.1 % from today's figure (the step
+study's criterion). A value below 2 ps is judged against 2 ps, so a delay near
+zero may move by 2 fs.
+
+The study is ``python -m ilpadcorner.studies.tolerance``. With ``--points`` it
+runs the step study's twelve points above, each pad alone, and counts ngspice's
+iterations, which do not depend on the machine's load. Without it, it runs whole
+sessions and compares every delay and slew. The variants name the step factors
+and the trtol of the pad, core and disable groups.
+
+Points, ``--points`` at the three corners of ``corners/ci.toml`` on 2026-12-22
+(``build/tolerance/points.json``). The largest move of each arc class in %, and
+the iterations of the reference over the variant's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant (steps pad, core, disable; trtol)
+     - Corner
+     - Output
+     - Enable
+     - Disable
+     - Input
+     - Speed
+   * - ``reltol=1e-3`` (100, 50, 50; 7)
+     - typ / slow / fast
+     - 0.059 / 0.100 / 0.075
+     - 0.016 / 0.037 / 0.041
+     - 0.041 / 0.055 / 0.181
+     - 0.021 / 0.040 / 0.022
+     - 1.07 / 1.06 / 1.07
+   * - pad at 50 (50, 50, 50; 7)
+     - typ / slow / fast
+     - 0.080 / 0.133 / 0.105
+     - 0.067 / 0.153 / 0.138
+     - 0
+     - 0
+     - 1.45 / 1.48 / 1.43
+   * - trtol 1 everywhere (70, 50, 25; 1)
+     - typ / slow / fast
+     - 0.047 / 0.105 / 0.045
+     - 0.032 / 0.058 / 0.054
+     - 0.007 / 0.047 / 0.042
+     - 0.028 / 0.018 / 0.025
+     - 1.20 / 1.20 / 1.17
+   * - as above, input at 35 (70, 35, 25; 1)
+     - typ / slow / fast
+     - 0.047 / 0.105 / 0.045
+     - 0.032 / 0.058 / 0.054
+     - 0.007 / 0.047 / 0.042
+     - 0.098 / 0.138 / 0.129
+     - 1.31 / 1.29 / 1.27
+   * - trtol 1 on pad and disable edges (70, 50, 25; 1, 7, 1)
+     - typ / slow / fast
+     - 0.047 / 0.105 / 0.045
+     - 0.032 / 0.058 / 0.054
+     - 0.007 / 0.047 / 0.042
+     - 0
+     - 1.20 / 1.20 / 1.17
+   * - disable edges alone (100, 50, 25; 7, 7, 1)
+     - typ / slow / fast
+     - 0
+     - 0
+     - 0.007 / 0.047 / 0.042
+     - 0
+     - 1.02 / 1.02 / 1.02
+   * - four times finer (400, 200, 200; 7)
+     - typ / slow / fast
+     - 0.058 / 0.144 / 0.055
+     - 0.023 / 0.030 / 0.074
+     - 0.023 / 0.045 / 0.022
+     - 0.077 / 0.138 / 0.099
+     - 0.27 / 0.27 / 0.27
+
+Whole sessions of the six pads at the same three corners, three runs of the
+study on 2026-12-22, each against a session of today's rule run beside it,
+largest move in %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Corner
+     - Output
+     - Enable
+     - Disable
+     - Input
+     - Session time against today's
+   * - ``reltol=1e-3`` (100, 50, 50; 7)
+     - typ / slow
+     - 0.240 / 0.322
+     - 0.099 / 0.171
+     - 0.041 / 0.055
+     - 0.291 / 0.059
+     - 1.06 / 1.05 (seconds of the points alone)
+   * - trtol 1 everywhere (60, 50, 25; 1)
+     - typ / slow / fast
+     - 0.069 / 0.108 / 0.080
+     - 0.063 / 0.078 / 0.094
+     - 0.029 / 0.061 / 0.055
+     - 0.085 / 0.248 / 0.157
+     - 1.13 / 1.18 / 1.18
+   * - trtol 1 on pad and disable edges (70, 50, 25; 1, 7, 1)
+     - typ / slow / fast
+     - 0.067 / 0.105 / 0.101
+     - 0.042 / 0.065 / 0.064
+     - 0.029 / 0.061 / 0.055
+     - 0
+     - 1.15 / 1.17 / 1.05
+   * - the same, ``corners/lowio.toml`` at slow_1p08V_2p25V over four temperatures
+     - slow, 2.25 V
+     - 0.323
+     - 0.240
+     - 0.556
+     - 0
+     - 1.08
+
+Session times come from six sessions running at once on eight cores, so they
+scatter by several percent; the iteration counts above are the firmer measure.
+
+What held and what did not:
+
+- ``reltol=1e-3`` saved 6 % of the iterations and moved the output delays by up
+  to 0.32 % and the input delays by 0.29 % over whole sessions. Not kept.
+- A coarser step on the pad edges at ngspice's trtol moved the output and enable
+  figures by up to 0.15 % at 50. Not kept.
+- ``trtol=1`` with the pad edges at 70 saved 17 to 20 % of the iterations and
+  kept the enable figures within 0.065 % at the three corners of the default
+  set, but moved Out4mA's output delay at its largest load by 0.105 % at
+  slow_1p08V_3p0V_125C (8.1886 to 8.1972 ns) and an output delay by 0.101 % at
+  fast_1p32V_3p6V_m40C. That move goes towards the figure at four times finer
+  steps (8.2004 ns), so today's figure is the one further from convergence, but
+  the criterion judges the move. At the low I/O supply the same setting moved an
+  output slew by 0.32 % and an enable delay by 0.24 %. Not kept.
+- The input edges at 35 moved input slews by up to 0.138 %, and ``trtol=1`` on
+  them moved delays near zero by up to 0.25 % (10 fs on 3.85 ps). Not kept.
+- The disable edges at 25 with ``trtol=1`` stayed within 0.061 % at the three
+  corners of the default set, but moved a disable delay of IOPadInOut30mA by
+  0.556 % at the low I/O supply (2.3351 to 2.3481 ns), where the low-supply
+  factor makes their expected transition 2.15 ns and the step 86 ps. Not kept.
+
+So no setting was kept: ``decks.STEPS_PER_TRANSITION`` stays 100 for the pad
+group and 50 for the core and disable groups, the options stay ``reltol=1e-4
+klu``, and ``decks.TRUNCATION`` writes ngspice's own trtol of 7 into every
+transient pass, so that a pass does not depend on what a study set before it.
+With that, the libraries of the default set built pass by pass equal the
+committed samples byte for byte. The session's speed-up over the session before
+the per-pad circuits comes from the circuits themselves, and doc/performance.rst
+gives it with the other figures of ``make bench``.

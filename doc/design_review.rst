@@ -951,3 +951,83 @@ and the nodes of 55 C (25, 45, 65 and 85 C), the empty grid of a narrowed sessio
 whole-word matching of In against InOut and of 25C against 125C, and check-pending
 keeping the ring's pads in the triad corners. The gmin share left in the energies
 is about 3e-5 pJ.
+
+Review of the per-pass cache
+----------------------------
+
+The cache that keys each pass by its own text, and the session that simulates
+only the passes it lacks, changed the plan's caching. A reviewer who had no part
+in it was given the specification, the plan and the change, ran passes of
+IOPadInOut30mA and IOPadTriOut16mA alone and after the passes before them through
+``run_plan``, computed the keys of a narrowed rebuild without simulating, and
+reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 67
+     - A pass is cached under its own text, but ngspice keeps each circuit's
+       temperature, gmin and altered sources from one pass to the next. With
+       the hot-corner fault planted, IOPadIn's 125 C passes at tt, 1.2 V and
+       3.3 V kept their keys yet read a vdd leakage of 268.3 pA alone and
+       250.7 pA after the 25 C passes, and an input rise of 74.12 against
+       73.83 ps. Nothing checked that every pass sets what it reads.
+     - medium
+     - Every pass sets its temperature and its group's trtol, every leakage pass
+       sets gmin and sets it back, and every point alters every source and load
+       that its circuit's points alter anywhere. A deck test checks this on all
+       six pads, and an ngspice test runs each pass of IOPadInOut30mA at -40 and
+       125 C alone and requires the figures of the whole session.
+     - ``tests/test_decks.py``
+       (``test_every_pass_sets_all_that_its_figures_read``) and
+       ``tests/test_session_cache.py``
+       (``test_each_pass_of_a_bidirectional_pad_at_two_temperatures_runs_alone_alike``)
+   * - 68
+     - A session that fails part way caches nothing, so the passes that had
+       finished are simulated again on the next attempt.
+     - low
+     - Not changed. The session still fails by name, and the cost is one
+       session's time. Parsing the log pass by pass would need the failed
+       operating point, which the parser finds anywhere in the log, to be
+       placed in its pass first.
+     - (none)
+   * - 69
+     - Instance and point names count the pad's place in the set and the
+       temperature's place in the sweep, so a narrowed rebuild of IOPadIn at
+       125 C in the low-I/O set found none of its 2 passes in the full
+       session's keys, and InOut30mA none of its 4. Putting a pad first in a
+       set misses every pass after it in the same way.
+     - low
+     - Not changed. The figures stay right and only time is lost; a planted
+       deck fault's rebuild changes its own passes anyway.
+     - (none)
+   * - 70
+     - The hot-corner patch said that the corner runs at ngspice's nominal
+       temperature, which holds only in its narrowed rebuild. In a whole
+       session the 125 C passes keep the temperature their circuit was last
+       set to.
+     - low
+     - The patch's comments say so.
+     - ``tests/test_signoff_config.py``
+       (``test_every_fault_patch_says_it_is_a_deliberate_test_bug_and_applies``)
+   * - 71
+     - The plan keys one entry by the whole deck text, and the pass key is
+       sound only where every pass sets what it reads.
+     - low
+     - doc/method.rst states the pass key and the rule of finding 67.
+     - finding 67's tests
+
+The reviewer found sound: in the product's passes, ``alter``, the p2c load,
+``option temp``, ``option gmin`` and ``save`` after each ``setcirc`` (137 figures
+of IOPadInOut30mA at 25, -40 and 125 C and IOPadTriOut16mA at 125 C equal to the
+seven printed digits alone and after the passes before them), the key's contents
+(the netlist digest is taken from the text written into the run folder, and the
+kit version hashes every model, OSDI and ``.spiceinit`` file), two jobs writing
+one key (a temporary name and a rename), old whole-session entries (their keys
+never equal a pass key) and both deck fault patches (their passes get new keys).

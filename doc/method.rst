@@ -62,10 +62,19 @@ a circuit at every time step. Each transient then solved all six pads, its step
 was set by the fastest edge among them and its length by the slowest.
 ``make bench`` times both ways (doc/performance.rst).
 
-The ``.control`` script is generated in Python. For every temperature it goes
-through the circuits: it chooses one, sets ``option temp`` (each circuit keeps
-its own), runs one operating point per static state of the pad, and then for
-every load and slew index runs the transients of that circuit's groups:
+The ``.control`` script is generated in Python as a list of passes. A pass is
+one circuit at one temperature: either its operating points, one per static
+state of the pad, or one group's transients over every load and slew index.
+For every temperature the script goes through the circuits, and for each it
+runs the operating points and then one group after another. Each pass chooses
+its circuit and sets ``option temp`` itself (each circuit keeps its own), a
+transient pass its ``trtol`` and an operating-point pass its gmin, and every
+operating point and transient sets every source and load it uses, so a pass
+gives the same figures whether or not the passes before it ran.
+``tests/test_decks.py`` checks this on the decks of all six pads, and
+``tests/test_session_cache.py`` runs passes of two small sessions alone, in
+reverse order and each on its own, and requires the figures of the whole session
+to the last printed digit. The groups are:
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +114,10 @@ pseudo-transient fallback reached also fails the session.
 
 The ngspice options come from ``ilpadcorner.spice.OPTIONS`` (``reltol=1e-4
 klu``) and are written both into our decks and into signoff's
-``[spice] options``.
+``[spice] options``. Each transient pass also sets ngspice's ``trtol`` to its
+own default of 7. A looser ``reltol``, a ``trtol`` of 1 and coarser steps were
+studied and none was kept (doc/convergence.rst, section "Tolerance and step
+rule").
 
 Stimulus and measurement
 ------------------------
@@ -170,12 +182,24 @@ error that names the measurement, the point and the session log. No point is
 ever given a default. The characterisation also fails an edge that settles less
 than two measured transitions before its window ends.
 
-Results are cached in ``build/cache`` under the SHA-256 of the deck text. The
-deck text holds the kit version (the changelog heading and a digest of every
-model, OSDI and netlist file the decks read), the ngspice version and the digest
-of the generated netlist, so a change in any of them runs the session again. An
-entry is written under a temporary name and renamed when complete, and an entry
-that does not parse is an error that names the file.
+Results are cached in ``build/cache``, one entry a pass, under the SHA-256 of
+the pass's own text: its circuit's file (the kit version with the changelog
+heading and a digest of every model, OSDI and netlist file the decks read, the
+ngspice version, the corner's sections, the options, the digest of the
+generated netlist and the pad's netlist), the ``save`` line and the pass's
+control lines. A session looks every pass up first, prints how many come from
+the cache, and runs one ngspice process with the passes that the cache lacks,
+loading only their circuits. A change to one pad's grid therefore runs only
+that pad's passes of the arc classes whose grid changed, while a change of the
+kit, an option or the netlist runs every pass again. The session record is
+assembled from the cached and the new results alike, so a record from a warm
+cache equals one from a cold cache figure by figure. An entry is written under a
+temporary name and renamed when complete, and an entry that does not parse, or
+lacks a figure that its pass measures, is an error that names the file.
+
+The pass markers of a run carry the pass's count within that run, and each
+point's start and end (seconds after ngspice started) go into ``points.tsv``
+in the run folder, which ``make bench`` reads for the release's profile.
 
 Liberty
 -------

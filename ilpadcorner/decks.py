@@ -36,8 +36,13 @@ HOT_PER_DEGREE = 0.004
 SETTLE_TRANSITIONS = 4.0
 # largest internal step, as a share of the expected transition (convergence study); pad
 # edges take a finer one, because on a circuit of its own a slow pad no longer inherits
-# the step of the fastest, and at 50 its delays moved by up to 0.24 % (doc/convergence.rst)
+# the step of the fastest
 STEPS_PER_TRANSITION = {"pad": 100, "core": 50, "disable": 50}
+# ngspice's trtol of each group's transients, its own default. A trtol of 1 with coarser
+# steps moved delays by more than the tolerance and step study allows, at the low I/O
+# supply by up to 0.56 % (doc/convergence.rst). Every pass sets its own, because a
+# circuit keeps the last one set and a study may set another.
+TRUNCATION = {"pad": 7, "core": 7, "disable": 7}
 # the driver's turn-off, as the expected transition of a disable edge's step rule
 DISABLE_TRANSITION_NS = 0.5
 # a disable edge has ended once the holding current has fallen to this share
@@ -114,6 +119,22 @@ class Point:
     names: list = field(default_factory=list)
     windows: dict = field(default_factory=dict)
     end_ns: float = 0.0
+
+
+@dataclass
+class Pass:
+    """One circuit at one temperature: its operating points, or one transient group."""
+
+    pad: object
+    kind: str
+    temp: float
+    part: str
+    lines: list
+    points: list
+
+    @property
+    def circuit(self):
+        return (self.pad, self.kind)
 
 
 class Thresholds:
@@ -317,9 +338,13 @@ class PadInstance:
         return factor
 
     def step(self, transition, group):
-        """Largest step of a group's transient; a study's one factor replaces the rule's,
-        and a factor of 0 leaves the step to ngspice."""
-        factor = STEPS_PER_TRANSITION[group] if self.steps_per_transition is None else self.steps_per_transition
+        """Largest step of a group's transient; a study's factor replaces the rule's, one for
+        every group or one a group, and a factor of 0 leaves the step to ngspice."""
+        factor = self.steps_per_transition
+        if factor is None:
+            factor = STEPS_PER_TRANSITION[group]
+        elif isinstance(factor, dict):
+            factor = factor.get(group, STEPS_PER_TRANSITION[group])
         return transition / factor if factor else None
 
     def edge(self, arc, edge, trig, trig_edge, targ, swing, start, stop, charged):
@@ -596,10 +621,18 @@ class Session:
         levels=False,
         leakage_temperatures=None,
         leakage_gmin=LEAKAGE_GMIN,
+        options=None,
+        counts=False,
+        truncation=None,
     ):
         """levels: each static state also prints its pin voltages, for a study of whether
-        the pads work at a corner. leakage_temperatures replaces the supply's leakage grid
-        and leakage_gmin the gmin of the leakage states, for a study."""
+        the pads work at a corner. leakage_temperatures replaces the supply's leakage grid,
+        leakage_gmin the gmin of the leakage states and options ngspice's options, for a study.
+        counts: each transient also prints its iterations and time points. truncation
+        replaces each group's trtol."""
+        self.options = spice.OPTIONS if options is None else options
+        self.counts = counts
+        self.truncation = truncation
         self.supply = supply
         self.leakage_temperatures = list(
             supply.leakage_temperatures if leakage_temperatures is None else leakage_temperatures
@@ -613,8 +646,8 @@ class Session:
         self.kit_version = kit_version
         self.netlist_text = netlist_text
         self.ngspice_version = ngspice_version
-        self.points = []
         self._files = None
+        self._passes = None
 
     @property
     def netlist_name(self):
@@ -630,11 +663,18 @@ class Session:
                     result.append((pad, kind, chosen))
         return result
 
-    def files(self):
-        """The session deck and each circuit's deck, by file name."""
+    def files(self, passes=None):
+        """The session deck and each circuit's deck, by file name; passes narrows the deck to
+        some of the session's passes, and then only their circuits are loaded."""
+        if passes is not None:
+            return self._build(passes)
         if self._files is None:
-            self._files = self._build()
+            self._files = self._build(self.passes())
         return self._files
+
+    @property
+    def points(self):
+        return [point for chosen in self.passes() for point in chosen.points]
 
     def text(self):
         return "".join(f"*** file {name}\n{text}" for name, text in self.files().items())
@@ -642,9 +682,9 @@ class Session:
     def sha256(self):
         return hashlib.sha256(self.text().encode()).hexdigest()
 
-    def _build(self):
+    def _head(self):
         sections = self.supply.sections
-        head = template("header").substitute(
+        return template("header").substitute(
             corner=self.supply.name,
             kit_version=self.kit_version,
             ngspice_version=self.ngspice_version,
@@ -654,60 +694,100 @@ class Session:
             dio=sections["dio"],
             res=sections["res"],
             cap=sections["cap"],
-            options=spice.OPTIONS,
+            options=self.options,
         )
+
+    def circuit_text(self, pad, kind):
+        title = f"* ilpadcorner {pad.pad.name} ({kind}) at {self.supply.name}\n"
+        return title + self._head() + "\n" + pad.netlist(kind) + ".end\n"
+
+    def _build(self, passes):
+        loaded = [circuit for circuit in self.circuits() if any(p.circuit == circuit[:2] for p in passes)]
         files = {"session.sp": None}
-        for pad, kind, _ in self.circuits():
-            title = f"* ilpadcorner {pad.pad.name} ({kind}) at {self.supply.name}\n"
-            files[pad.circuit_file(kind)] = title + head + "\n" + pad.netlist(kind) + ".end\n"
+        for pad, kind, _ in loaded:
+            files[pad.circuit_file(kind)] = self.circuit_text(pad, kind)
         lines = [
             f"* ilpadcorner session {self.supply.name}",
             f"* kit: {self.kit_version}",
             f"* simulator: {self.ngspice_version}",
         ]
-        files["session.sp"] = "\n".join(lines) + "\n" + self._control() + ".end\n"
+        files["session.sp"] = "\n".join(lines) + "\n" + self._control(passes, loaded) + ".end\n"
         return files
 
-    def _control(self):
-        self.points = []
+    def passes(self):
+        """Every pass of the session, in running order: each circuit at each swept
+        temperature, its operating points first and then one transient group after
+        another, and the leakage grid's operating points last."""
+        if self._passes is not None:
+            return self._passes
         circuits = self.circuits()
+        result = []
+        for t_index, temp in enumerate(self.supply.temperatures):
+            for pad, kind, groups in circuits:
+                if kind == "pad":
+                    result.append(Pass(pad, kind, temp, "leakage", *self._leakage(pad, t_index, temp)))
+                for group in groups:
+                    lines, points = self._group(pad, group, t_index, temp)
+                    if points:
+                        result.append(Pass(pad, kind, temp, group, lines, points))
+        # the leakage grid: operating points alone, at temperatures that no table is taken at
+        for g_index, temp in enumerate(self.leakage_temperatures):
+            for pad, kind, _ in circuits:
+                if kind == "pad":
+                    result.append(Pass(pad, kind, temp, "leakage", *self._leakage(pad, g_index, temp, prefix="g")))
+        self._passes = result
+        return result
+
+    def pass_text(self, chosen):
+        """What a pass's results depend on: its circuit's deck (kit, simulator, netlist digest,
+        corner sections, options and the pad's netlist), what is saved, and its own lines."""
+        pad, kind = chosen.circuit
+        return (
+            f"*** circuit {pad.circuit_file(kind)}\n{self.circuit_text(pad, kind)}"
+            f"*** save {' '.join(pad.saves(kind))}\n*** pass\n" + "\n".join(chosen.lines) + "\n"
+        )
+
+    def pass_key(self, chosen):
+        return hashlib.sha256(self.pass_text(chosen).encode()).hexdigest()
+
+    def _control(self, passes, loaded):
         lines = [".control", "set num_threads=1"]
         # each circuit reads the models once, when it is loaded
-        for pad, kind, _ in circuits:
+        for pad, kind, _ in loaded:
             lines += [f"source {pad.circuit_file(kind)}", "save " + " ".join(pad.saves(kind))]
-        leaking = [(number, pad) for number, (pad, kind, _) in enumerate(circuits) if kind == "pad"]
-        passes = len(self.supply.temperatures) * len(circuits) + len(self.leakage_temperatures) * len(leaking)
-        for t_index, temp in enumerate(self.supply.temperatures):
-            for number, (pad, kind, groups) in enumerate(circuits):
-                done = t_index * len(circuits) + number + 1
-                lines.append(f"echo {spice.PASS_MARK} {done} {passes} {_num(temp)} {pad.pad.name} {kind}")
-                # setcirc counts from the circuit loaded last
-                lines += [f"setcirc {len(circuits) - number}", "option noinit", f"option temp={_num(temp)}"]
-                if kind == "pad":
-                    lines += self._leakage(pad, t_index, temp)
-                loads, slews = (max(values) for values in zip(*(pad.inst.passes(arc) for arc in pad.inst.grids)))
-                for load_index in range(loads):
-                    for slew_index in range(slews):
-                        if self.only is not None and (load_index, slew_index) not in self.only:
-                            continue
-                        for group in groups:
-                            if pad.takes_part(group, load_index, slew_index):
-                                lines += self._transient(pad, group, t_index, temp, load_index, slew_index)
-        # the leakage grid: operating points alone, at temperatures that no table is taken at
-        done = len(self.supply.temperatures) * len(circuits)
-        for g_index, temp in enumerate(self.leakage_temperatures):
-            for number, pad in leaking:
-                done += 1
-                lines.append(f"echo {spice.PASS_MARK} {done} {passes} {_num(temp)} {pad.pad.name} leakage")
-                lines += [f"setcirc {len(circuits) - number}", "option noinit", f"option temp={_num(temp)}"]
-                lines += self._leakage(pad, g_index, temp, prefix="g")
+        order = [circuit[:2] for circuit in loaded]
+        for done, chosen in enumerate(passes, 1):
+            pad, kind = chosen.circuit
+            lines.append(f"echo {spice.PASS_MARK} {done} {len(passes)} {_num(chosen.temp)} {pad.pad.name} {kind} {chosen.part}")
+            # setcirc counts from the circuit loaded last
+            lines.append(f"setcirc {len(order) - order.index(chosen.circuit)}")
+            lines += chosen.lines
         lines += ["echo ilpc-session-end", ".endc"]
         return "\n".join(lines) + "\n"
+
+    def _group(self, pad, group, t_index, temp):
+        """One transient group of a circuit at one temperature, over its index pairs."""
+        trtol = TRUNCATION[group] if self.truncation is None else self.truncation[group]
+        lines, points = self._settings(temp) + [f"option trtol={_num(trtol)}"], []
+        loads, slews = (max(values) for values in zip(*(pad.inst.passes(arc) for arc in pad.inst.grids)))
+        for load_index in range(loads):
+            for slew_index in range(slews):
+                if self.only is not None and (load_index, slew_index) not in self.only:
+                    continue
+                if pad.takes_part(group, load_index, slew_index):
+                    more, point = self._transient(pad, group, t_index, temp, load_index, slew_index)
+                    lines += more
+                    points.append(point)
+        return lines, points
+
+    @staticmethod
+    def _settings(temp):
+        return ["option noinit", f"option temp={_num(temp)}"]
 
     def _leakage(self, pad, t_index, temp, prefix="t"):
         """The static states as operating points at the leakage gmin, which is set back to
         ngspice's default for the transients that follow."""
-        lines = [f"option gmin={_num(self.leakage_gmin)}"]
+        lines, points = self._settings(temp) + [f"option gmin={_num(self.leakage_gmin)}"], []
         for state_index, (_, levels) in enumerate(pad.leakage_states()):
             point = Point(f"{prefix}{t_index}_{pad.i}_leak{state_index}", temp, -1, -1, "leakage")
             more, point.names = pad.leakage_lines(state_index)
@@ -718,8 +798,8 @@ class Session:
                     point.names.append(name)
             lines += [f"echo ilpc-point {point.id}"] + pad.level_lines(levels) + ["op"] + more
             lines += ["destroy all", f"echo ilpc-end {point.id}"]
-            self.points.append(point)
-        return lines + [f"option gmin={_num(DEFAULT_GMIN)}"]
+            points.append(point)
+        return lines + [f"option gmin={_num(DEFAULT_GMIN)}"], points
 
     def _transient(self, pad, group, t_index, temp, load_index, slew_index):
         point = Point(f"t{t_index}_{pad.i}_l{load_index}_s{slew_index}_{group}", temp, load_index, slew_index, group)
@@ -727,6 +807,7 @@ class Session:
         point.windows[pad.i] = window
         point.end_ns = window["end"]
         point.names.append("ilpc_reach")
-        self.points.append(point)
         lines = [f"echo ilpc-point {point.id}"] + alters + transient(window["end"], window["step"]) + measures
-        return lines + ["destroy all", f"echo ilpc-end {point.id}"]
+        if self.counts:
+            lines.append("rusage traniter tranpoints")
+        return lines + ["destroy all", f"echo ilpc-end {point.id}"], point

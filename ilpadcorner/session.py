@@ -1,7 +1,8 @@
-"""Running one supply corner's session, through the cache."""
+"""Running one supply corner's session, pass by pass through the cache."""
 
 import json
 import shutil
+import sys
 from dataclasses import asdict, replace
 from pathlib import Path
 
@@ -25,7 +26,7 @@ def instances(corner_set, header, kit, pads=None):
     return result
 
 
-def build_session(corner_set, supply_name, build="build", kit=None, steps_per_transition=None, pads=None, temperatures=None):
+def build_session(corner_set, supply_name, build="build", kit=None, steps_per_transition=None, pads=None, temperatures=None, options=None, truncation=None):
     """pads and temperatures narrow the session to a part of the set, for a rebuild of one
     pad at one corner; the header stays that of the whole supply corner."""
     kit = kit or Kit()
@@ -51,21 +52,60 @@ def build_session(corner_set, supply_name, build="build", kit=None, steps_per_tr
         netlist_path.read_text(),
         spice.version(),
         steps_per_transition=steps_per_transition,
+        options=options,
+        truncation=truncation,
     )
     return plan, header, kit, netlist_path
 
 
-def run_plan(plan, folder, kit):
-    """A deck in a run folder of its own, beside the kit's .spiceinit and the pad netlist."""
+def run_plan(plan, folder, kit, passes=None):
+    """A deck in a run folder of its own, beside the kit's .spiceinit and the pad netlist;
+    passes narrows it to some of the plan's passes."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(kit.spiceinit, folder / ".spiceinit")
     (folder / plan.netlist_name).write_text(plan.netlist_text)
-    for name, text in plan.files().items():
+    for name, text in plan.files(passes).items():
         (folder / name).write_text(text)
-    return measure.parse(spice.run(folder / "session.sp", folder, plan.supply.name), plan.points)
+    points = plan.points if passes is None else [point for chosen in passes for point in chosen.points]
+    return measure.parse(spice.run(folder / "session.sp", folder, plan.supply.name), points)
+
+
+def cached_passes(plan, cache):
+    """Results of the passes that the cache holds, and the passes it lacks with their keys."""
+    results, missing = {}, []
+    for chosen in plan.passes():
+        key = plan.pass_key(chosen)
+        entry = cache.get(key)
+        if entry is None:
+            missing.append((chosen, key))
+            continue
+        for point in chosen.points:
+            absent = [name for name in point.names if name not in entry.get(point.id, {})]
+            if absent:
+                raise MeasurementError(f"cache entry {cache.path(key)} lacks {absent[0]} at point {point.id}")
+            results[point.id] = entry[point.id]
+    return results, missing
+
+
+def simulate(plan, cache, folder, kit, report=None):
+    """Every pass's results: from the cache where it holds the pass, else from one ngspice
+    run of the passes it lacks, each of which then goes into the cache."""
+    results, missing = cached_passes(plan, cache)
+    total = len(plan.passes())
+    print(
+        f"session {plan.supply.name}: {total - len(missing)} of {total} passes from the cache, {len(missing)} to simulate",
+        file=report or sys.stderr,
+        flush=True,
+    )
+    if missing:
+        new = run_plan(plan, folder, kit, [chosen for chosen, _ in missing])
+        for chosen, key in missing:
+            cache.put(key, {point.id: new[point.id] for point in chosen.points})
+        results.update(new)
+    return results
 
 
 def run(corner_set, supply_name, build="build", kit=None, steps_per_transition=None, pads=None, temperatures=None):
@@ -78,22 +118,10 @@ def run(corner_set, supply_name, build="build", kit=None, steps_per_transition=N
     if pads is not None or temperatures is not None:
         parts = [supply_name] + list(pads or ["all"]) + [celsius(temp) for temp in temperatures or []]
         name = "narrow/" + "_".join(parts)
-    key = plan.sha256()
-    cache = Cache(Path(build) / "cache")
-    results = cache.get(key)
-    if results is None:
-        results = run_plan(plan, Path(build) / "runs" / name, kit)
-        cache.put(key, results)
-    else:
-        for point in plan.points:
-            missing = [name for name in point.names if name not in results.get(point.id, {})]
-            if missing:
-                raise MeasurementError(
-                    f"cache entry {cache.path(key)} lacks {missing[0]} at point {point.id}"
-                )
+    results = simulate(plan, Cache(Path(build) / "cache"), Path(build) / "runs" / name, kit)
 
     out = Path(build) / "sessions" / f"{name}.json"
-    record = make_record(plan, results, corner_set.name, key)
+    record = make_record(plan, results, corner_set.name, plan.sha256())
     out.parent.mkdir(parents=True, exist_ok=True)
     text = json.dumps(record, indent=1, sort_keys=True)
     # left untouched when unchanged, so make rebuilds no Liberty after a cache hit

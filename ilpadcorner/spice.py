@@ -41,10 +41,17 @@ def version():
 def progress(line, corner, start):
     """A user's line for a pass marker of the session's log, or None for any other line."""
     words = line.split()
-    if len(words) != 6 or words[0] != PASS_MARK:
+    if len(words) < 6 or words[0] != PASS_MARK:
         return None
-    _, done, passes, temp, pad, kind = words
-    return f"session {corner}: {temp} C, pass {done} of {passes} ({pad} {kind}), {time.monotonic() - start:.0f} s"
+    _, done, passes, temp, *what = words
+    return f"session {corner}: {temp} C, pass {done} of {passes} ({' '.join(what)}), {time.monotonic() - start:.0f} s"
+
+
+def point_times(line, seconds, times):
+    """Start and end of each point, from its markers, into times {point: [start, end]}."""
+    words = line.split()
+    if len(words) == 2 and words[0] in ("ilpc-point", "ilpc-end"):
+        times.setdefault(words[1], [None, None])[words[0] == "ilpc-end"] = seconds
 
 
 def run(deck, folder, corner=None, report=None):
@@ -52,13 +59,15 @@ def run(deck, folder, corner=None, report=None):
 
     Standard error goes into the same log, line by line, so that a warning stands
     inside the point that caused it. Each pass marker becomes a progress line on
-    report (standard error by default).
+    report (standard error by default). The seconds from the start to each point's
+    start and end go into points.tsv beside the log.
     """
     folder = Path(folder)
     log = folder / "session.log"
     report = report or sys.stderr
     corner = corner or folder.name
     start = time.monotonic()
+    times = {}
     with open(log, "w") as out:
         try:
             process = subprocess.Popen(
@@ -77,7 +86,10 @@ def run(deck, folder, corner=None, report=None):
             message = progress(line, corner, start)
             if message:
                 print(message, file=report, flush=True)
+            point_times(line, time.monotonic() - start, times)
         returncode = process.wait()
+    rows = [f"{point}\t{begin:.3f}\t{end:.3f}" for point, (begin, end) in times.items() if None not in (begin, end)]
+    (folder / "points.tsv").write_text("point\tstart_s\tend_s\n" + "".join(row + "\n" for row in rows))
     # ngspice exits with 1 after any failed analysis, also one that a retry replaced,
     # so completeness is judged from the log, point by point
     ended = "ilpc-session-end" in log.read_text(errors="replace")

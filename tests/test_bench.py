@@ -1,6 +1,8 @@
+import json
+
 import pytest
 
-from ilpadcorner.studies.bench import BenchError, compare, figures, kind_of, same_rule
+from ilpadcorner.studies.bench import BenchError, compare, figures, grown, kind_of, profile, profile_lines, same_rule, shares
 
 LIBRARY = """library (x) {{
   cell (c) {{
@@ -88,3 +90,59 @@ def test_core_group_figures_are_told_apart():
     assert not same_rule(("Out", "combinational", "c2p>pad", "cell_rise", (0, 0)))
     assert not same_rule(("Out", "internal_power", "c2p>pad/vdd", "rise_power", (0, 0)))
     assert not same_rule(("Out", "capacitance", "c2p", "rise_capacitance"))
+
+
+def release_build(tmp_path, rows):
+    record = {
+        "supply": "typ_1p2V_3p3V",
+        "instances": [{"id": "p0", "pad": "sg13g2_IOPadIn"}, {"id": "p1", "pad": "sg13g2_IOPadOut4mA"}],
+        "points": [
+            {"id": "t0_p0_leak0", "temp": 25.0, "group": "leakage"},
+            {"id": "t0_p0_l0_s0_core", "temp": 25.0, "group": "core"},
+            {"id": "t1_p1_l0_s0_pad", "temp": 125.0, "group": "pad"},
+        ],
+    }
+    (tmp_path / "sessions").mkdir()
+    (tmp_path / "sessions" / "typ_1p2V_3p3V.json").write_text(json.dumps(record))
+    (tmp_path / "runs" / "typ_1p2V_3p3V").mkdir(parents=True)
+    (tmp_path / "runs" / "typ_1p2V_3p3V" / "points.tsv").write_text(rows)
+    return tmp_path
+
+
+HEADING = "point\tstart_s\tend_s\n"
+
+
+def test_profile_sums_each_point_by_part_temperature_and_pad(tmp_path):
+    build = release_build(tmp_path, HEADING + "t0_p0_leak0\t0\t1\nt0_p0_l0_s0_core\t1\t3.5\nt1_p1_l0_s0_pad\t3.5\t10\n")
+    rows = profile(build)
+    assert shares(rows, 2) == {"leakage": 1.0, "core": 2.5, "pad": 6.5}
+    assert shares(rows, 1) == {25.0: 3.5, 125.0: 6.5}
+    assert shares(rows, 3) == {"sg13g2_IOPadIn": 3.5, "sg13g2_IOPadOut4mA": 6.5}
+    text = "\n".join(profile_lines(rows))
+    # the largest part comes first, with its share of the whole
+    assert text.index("pad edges") < text.index("input edges") < text.index("operating points")
+    assert "65.0" in text
+
+
+@pytest.mark.parametrize(
+    "rows, message",
+    [
+        (HEADING + "t0_p0_leak0\t0\t1\nt0_p0_l0_s0_core\t1\t3.5\n", "lacks 1 points"),
+        (HEADING + "t0_p0_leak0\t0\t1\nt0_p0_l0_s0_core\t1\nt1_p1_l0_s0_pad\t3.5\t10\n", "unparsed line"),
+        ("t0_p0_leak0\t0\t1\n", "has no heading"),
+    ],
+)
+def test_profile_of_a_short_or_garbled_run_fails(tmp_path, rows, message):
+    with pytest.raises(BenchError, match=message):
+        profile(release_build(tmp_path, rows))
+
+
+def test_profile_without_point_times_fails(tmp_path):
+    build = release_build(tmp_path, HEADING)
+    (build / "runs" / "typ_1p2V_3p3V" / "points.tsv").unlink()
+    with pytest.raises(BenchError, match="is missing"):
+        profile(build)
+
+
+def test_a_grown_grid_gains_the_midpoint_of_its_first_slew_interval():
+    assert grown(([0.1, 0.3, 1.0], [1.0, 2.0])) == ([0.1, 0.2, 0.3, 1.0], [1.0, 2.0])

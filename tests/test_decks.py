@@ -58,20 +58,15 @@ def test_deck_loads_the_sections_of_its_process(full_header, kit, typical, slow)
 def test_every_temperature_is_set_before_its_points(full_header, kit, slow):
     plan = session(full_header, kit, slow)
     lines = plan.text().splitlines()
-    # set again after each setcirc, because every circuit keeps its own temperature
+    # set again by each pass, because every circuit keeps its own temperature and a pass
+    # can run without the ones before it: two pads, each with its operating points and
+    # its pad edges
     temps = [line for line in lines if line.startswith("option temp")]
-    assert temps[:6] == [
-        "option temp=-40",
-        "option temp=-40",
-        "option temp=25",
-        "option temp=25",
-        "option temp=125",
-        "option temp=125",
-    ]
+    assert temps[:12] == [f"option temp={temp}" for temp in (-40, 25, 125) for _ in range(4)]
     # then the leakage grid, each pad at each node: -40 to 25 C in four parts, 25 to 125 C in five
     grid = [-23.75, -7.5, 8.75, 45.0, 65.0, 85.0, 105.0]
     assert plan.leakage_temperatures == grid
-    assert temps[6:] == [f"option temp={temp:g}" for temp in grid for _ in range(2)]
+    assert temps[12:] == [f"option temp={temp:g}" for temp in grid for _ in range(2)]
     assert lines.index("option temp=125") < lines.index("echo ilpc-point t2_p0_leak0")
     assert {point.temp for point in plan.points} == {-40.0, 25.0, 125.0} | set(grid)
     assert {point.group for point in plan.points if point.temp in grid} == {"leakage"}
@@ -245,13 +240,15 @@ def test_enable_grid_unlike_the_output_grid_fails_by_name(full_header, kit, typi
 def test_each_pass_is_announced_with_its_temperature_and_count(full_header, kit, slow):
     plan = session(full_header, kit, slow)
     marks = [line for line in plan.text().splitlines() if line.startswith(f"echo {spice.PASS_MARK}")]
-    # three swept temperatures and seven of the leakage grid, two pads each
-    assert len(marks) == 20
-    assert marks[0] == f"echo {spice.PASS_MARK} 1 20 -40 sg13g2_IOPadOut4mA pad"
-    assert marks[5] == f"echo {spice.PASS_MARK} 6 20 125 sg13g2_IOPadOut30mA pad"
-    assert marks[-1] == f"echo {spice.PASS_MARK} 20 20 105 sg13g2_IOPadOut30mA leakage"
-    line = spice.progress(marks[3][len("echo "):], "slow_1p08V_3p0V", 0.0)
-    assert line.startswith("session slow_1p08V_3p0V: 25 C, pass 4 of 20 (sg13g2_IOPadOut30mA pad), ")
+    # three swept temperatures with two passes of each pad (operating points, pad edges)
+    # and seven temperatures of the leakage grid, two pads each
+    assert len(marks) == 26
+    assert marks[0] == f"echo {spice.PASS_MARK} 1 26 -40 sg13g2_IOPadOut4mA pad leakage"
+    assert marks[1] == f"echo {spice.PASS_MARK} 2 26 -40 sg13g2_IOPadOut4mA pad pad"
+    assert marks[11] == f"echo {spice.PASS_MARK} 12 26 125 sg13g2_IOPadOut30mA pad pad"
+    assert marks[-1] == f"echo {spice.PASS_MARK} 26 26 105 sg13g2_IOPadOut30mA pad leakage"
+    line = spice.progress(marks[7][len("echo "):], "slow_1p08V_3p0V", 0.0)
+    assert line.startswith("session slow_1p08V_3p0V: 25 C, pass 8 of 26 (sg13g2_IOPadOut30mA pad pad), ")
     assert spice.progress("ilpc-point t0_p0_leak0", "x", 0.0) is None
     assert spice.progress(f"{spice.PASS_MARK} 1 6", "x", 0.0) is None
 
@@ -312,6 +309,43 @@ def test_leakage_states_run_at_a_small_gmin_and_the_transients_at_the_default(fu
 
 def test_a_session_of_one_temperature_has_no_leakage_grid(full_header, kit, typical):
     plan = session(full_header, kit, typical)
-    assert plan.leakage_temperatures == [] and "leakage" not in " ".join(
-        line for line in plan.text().splitlines() if line.startswith(f"echo {spice.PASS_MARK}")
-    )
+    marks = [line.split() for line in plan.text().splitlines() if line.startswith(f"echo {spice.PASS_MARK}")]
+    assert plan.leakage_temperatures == [] and {mark[4] for mark in marks} == {"25"}
+    assert not [point for point in plan.points if point.id.startswith("g")]
+
+
+def altered(lines):
+    """Sources and capacitors that some lines alter."""
+    found = set()
+    for line in lines:
+        match = re.match(r"alter (@v\S+?)\[pwl\]|alter (c\S+) =", line)
+        if match:
+            found.add(match.group(1) or match.group(2))
+    return found
+
+
+def test_every_pass_sets_all_that_its_figures_read(full_header, kit, slow):
+    """A pass is cached under its own text, so it must not lean on state that an earlier
+    pass of its circuit left behind: its temperature, gmin, every source and every load."""
+    plan = session(full_header, kit, slow, pads=ALL)
+    passes = plan.passes()
+    by_circuit = {}
+    for each in passes:
+        by_circuit.setdefault(each.circuit, set()).update(altered(each.lines))
+    for each in passes:
+        assert each.lines[:2] == ["option noinit", f"option temp={each.temp:g}"]
+        everything = by_circuit[each.circuit]
+        for point in each.points:
+            lines = block("\n".join(each.lines) + "\n", point.id).splitlines()
+            if each.part == "leakage":
+                assert altered(lines) == {name for name in everything if name.startswith("@")}
+            else:
+                assert altered(lines) == everything, point.id
+        if each.part == "leakage":
+            assert each.lines[2] == "option gmin=1e-15" and each.lines[-1] == "option gmin=1e-12"
+        else:
+            assert each.lines[2] == f"option trtol={decks.TRUNCATION[each.part]}"
+            assert not [line for line in each.lines if line.startswith("option gmin")]
+    # three-state pads alter both holding pulls, bidirectional ones the input drive too
+    pad = next(each for each in passes if each.pad.pad.name == "sg13g2_IOPadInOut30mA" and each.kind == "pad")
+    assert {"@vp5_g0", "@vp5_g1", "@vp5_gd", "@vp5_ramp", "cp5_load", "cp5_p2c"} <= by_circuit[pad.circuit]

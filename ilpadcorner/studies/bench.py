@@ -1,4 +1,4 @@
-"""Session speed: one process per point, the session before the per-pad circuits, after, and the limit."""
+"""Session speed: the session before the per-pad circuits, today's, the limit, re-runs after a grid change and the release."""
 
 import argparse
 import dataclasses
@@ -16,7 +16,8 @@ import numpy as np
 
 from .. import corners, decks, spice
 from ..kit import Kit, read_library, supply_header
-from ..session import instances, run_plan
+from ..cache import Cache
+from ..session import cached_passes, instances, run_plan, simulate
 from ..tables import from_group
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -25,8 +26,18 @@ DOC = ROOT / "doc" / "performance.rst"
 # compared: the disable arcs, and the c2p_en fall capacitance, taken on their edges
 CHANGED = ("three_state_disable",)
 CHANGED_CAPACITANCE = ("c2p_en", "fall_capacitance")
-# the step rule's factor before the per-pad circuits, timed again to show what the finer one costs
-COARSER = 50
+# every delay and slew of the session today must lie this close to the session before
+AGREEMENT = 0.001
+# the arc class whose grid gains a point in each pad's re-run: the one that the grid study
+# grew on that pad, or the pad's first
+RERUN_ARC = {
+    "sg13g2_IOPadIn": "input",
+    "sg13g2_IOPadOut4mA": "output",
+    "sg13g2_IOPadOut16mA": "output",
+    "sg13g2_IOPadOut30mA": "output",
+    "sg13g2_IOPadTriOut16mA": "output",
+    "sg13g2_IOPadInOut30mA": "input",
+}
 
 
 class BenchError(Exception):
@@ -119,7 +130,8 @@ def timed(command, cwd, log):
 def session_and_library(tree, build, corner_set, supply, folder, options=()):
     """A timed session of one tree's own code, and its library from the session record."""
     python = [sys.executable, "-m", "ilpadcorner", "--build", str(build)]
-    path = str(corner_set.path)
+    # absolute, because the session before runs in a worktree of its own
+    path = str(Path(corner_set.path).resolve())
     timed(python[:2] + ["ilpadcorner", "netlist", f"{build}/netlist/sg13g2_io_ilpadcorner.spi"], tree, folder / "netlist.log")
     seconds = timed(python + ["session", path, supply.name, *options], tree, folder / "session.log")
     corner = supply.operating(supply.temperatures[0])
@@ -133,10 +145,13 @@ def session_and_library(tree, build, corner_set, supply, folder, options=()):
 
 
 def before_session(folder, ref, corner_set, supply):
-    """The session of the commit before the per-pad circuits, run from a worktree of it."""
+    """The session of the commit before the per-pad circuits, run from a worktree of it with
+    today's grid files, so that both sides simulate the same points."""
     tree = folder / "tree"
     if not tree.is_dir():
         subprocess.run(["git", "-C", str(ROOT), "worktree", "add", "--detach", str(tree), ref], check=True)
+    for grid in (ROOT / "grids").glob("*.toml"):
+        shutil.copy(grid, tree / "grids" / grid.name)
     return session_and_library(tree, folder / "build", corner_set, supply, folder)
 
 
@@ -144,25 +159,92 @@ def after_session(folder, corner_set, supply, options=()):
     return session_and_library(ROOT, folder / "build", corner_set, supply, folder, options)
 
 
-def single_pad_sessions(folder, corner_set, supply, netlist_text, per_point):
-    """Each pad alone, in a session of its own or in one process for each index pair."""
+def single_pad_sessions(folder, corner_set, supply, netlist_text):
+    """Each pad alone, in a session of its own."""
     kit = Kit()
     header = supply_header(kit, corner_set, supply)
-    jobs = []
-    for inst in instances(corner_set, header, kit):
-        pairs = sorted({(l, s) for arc in inst.grids for l in range(inst.passes(arc)[0]) for s in range(inst.passes(arc)[1])})
-        for only in ([[pair] for pair in pairs] if per_point else [None]):
-            single = dataclasses.replace(inst, id="p0")
-            plan = decks.Session(supply, [single], header, kit.version(), netlist_text, spice.version(), only=only)
-            tag = inst.pad.name + ("" if only is None else f"_l{only[0][0]}_s{only[0][1]}")
-            jobs.append((plan, folder / tag))
     seconds = 0.0
-    for number, (plan, run_folder) in enumerate(jobs, 1):
+    chosen = instances(corner_set, header, kit)
+    for number, inst in enumerate(chosen, 1):
+        single = dataclasses.replace(inst, id="p0")
+        plan = decks.Session(supply, [single], header, kit.version(), netlist_text, spice.version())
         start = time.perf_counter()
-        run_plan(plan, run_folder, kit)
+        run_plan(plan, folder / inst.pad.name, kit)
         seconds += time.perf_counter() - start
-        print(f"bench {folder.name}: {number} of {len(jobs)} runs, {seconds:.0f} s", flush=True)
-    return seconds, len(jobs)
+        print(f"bench {folder.name}: {number} of {len(chosen)} runs, {seconds:.0f} s", flush=True)
+    return seconds, len(chosen)
+
+
+def grown(grid):
+    """A grid with one more slew, the midpoint of its first interval."""
+    slews, loads = grid
+    return sorted(slews + [round((slews[0] + slews[1]) / 2, 6)]), loads
+
+
+def one_pad_reruns(folder, corner_set, supply, cold_cache, netlist_text):
+    """For each pad, a session whose one arc class gains a slew point, run on a copy of the
+    cold session's cache: {pad: (arc, seconds, passes simulated, passes in all)}."""
+    kit = Kit()
+    header = supply_header(kit, corner_set, supply)
+    result = {}
+    chosen = instances(corner_set, header, kit)
+    for inst in chosen:
+        arc = RERUN_ARC[inst.pad.name]
+        grids = dict(inst.grids, **{arc: grown(inst.grids[arc])})
+        if arc == "output" and "enable" in grids:
+            grids["enable"] = grids["output"]
+        if arc == "output" and "disable" in grids:
+            grids["disable"] = (grids["output"][0], grids["disable"][1])
+        changed = [dataclasses.replace(other, grids=grids) if other is inst else other for other in chosen]
+        plan = decks.Session(supply, changed, header, kit.version(), netlist_text, spice.version())
+        cache_folder = folder / inst.pad.name / "cache"
+        shutil.rmtree(cache_folder.parent, ignore_errors=True)
+        shutil.copytree(cold_cache, cache_folder)
+        missing = len(cached_passes(plan, Cache(cache_folder))[1])
+        start = time.perf_counter()
+        simulate(plan, Cache(cache_folder), folder / inst.pad.name / "run", kit)
+        seconds = time.perf_counter() - start
+        result[inst.pad.name] = (arc, seconds, missing, len(plan.passes()))
+        print(f"bench one-pad re-run of {inst.pad.name} ({arc}): {seconds:.0f} s, {missing} passes", flush=True)
+    return result
+
+
+def release_run(folder, release_set, jobs):
+    """The release set's sessions from an empty cache, make -jN libraries, timed whole."""
+    build = folder / "release"
+    shutil.rmtree(build, ignore_errors=True)
+    build.mkdir(parents=True)
+    command = ["make", f"-j{jobs}", f"BUILD={build}", f"CORNERS={release_set}", f"PYTHON_BASE={sys.executable}", "libraries"]
+    seconds = timed(command, ROOT, folder / "release.log")
+    return seconds, profile(build)
+
+
+def profile(build):
+    """Seconds of every point of each session in a build, from each run folder's points.tsv,
+    by part (operating points or transient group), temperature and supply corner."""
+    rows = []
+    for record_path in sorted((Path(build) / "sessions").glob("*.json")):
+        record = json.loads(record_path.read_text())
+        timing = Path(build) / "runs" / record["supply"] / "points.tsv"
+        if not timing.is_file():
+            raise BenchError(f"{timing} is missing, so {record['supply']} ran no point of its own")
+        pads = {inst["id"]: inst["pad"] for inst in record["instances"]}
+        kinds = {point["id"]: point for point in record["points"]}
+        lines = timing.read_text().splitlines()
+        if not lines or lines[0] != "point\tstart_s\tend_s":
+            raise BenchError(f"{timing} has no heading")
+        seen = set()
+        for line in lines[1:]:
+            fields = line.split("\t")
+            if len(fields) != 3 or fields[0] not in kinds:
+                raise BenchError(f"{timing}: unparsed line {line!r}")
+            point = kinds[fields[0]]
+            seen.add(fields[0])
+            pad = pads[fields[0].split("_")[1]]
+            rows.append((record["supply"], point["temp"], point["group"], pad, float(fields[2]) - float(fields[1])))
+        if seen != set(kinds):
+            raise BenchError(f"{timing} lacks {len(set(kinds) - seen)} points of {record['supply']}")
+    return rows
 
 
 def passes(corner_set, supply):
@@ -184,33 +266,60 @@ def agreement_rows(worst):
     return lines
 
 
-AGREEMENT_HEAD = [
-    ".. list-table::",
-    "   :header-rows: 1",
-    "",
-    "   * - Figure",
-    "     - Largest difference (%)",
-    "     - Where",
-    "     - Before",
-    "     - After",
-]
+def table(head, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [head] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return lines
 
 
-def write_doc(result, ref, corner_set, supply, cores):
+AGREEMENT_HEAD = ["Figure", "Largest difference (%)", "Where", "Before", "After"]
+GROUP_NAMES = {
+    "leakage": "operating points (leakage)",
+    "pad": "pad edges (output, and enable on three-state pads)",
+    "core": "input edges and pad capacitance",
+    "disable": "disable edges",
+}
+
+
+def shares(rows, column):
+    totals = {}
+    for row in rows:
+        totals[row[column]] = totals.get(row[column], 0.0) + row[4]
+    return totals
+
+
+def profile_lines(rows):
+    """Where a release session's time goes, three ways."""
+    whole = sum(row[4] for row in rows)
+    if not whole:
+        raise BenchError("the release profile holds no point")
+    lines = []
+    for title, column, name in (
+        ("By part of a pass", 2, lambda key: GROUP_NAMES[key]),
+        ("By temperature", 1, lambda key: f"{key:g} C"),
+        ("By supply corner", 0, str),
+    ):
+        totals = shares(rows, column)
+        lines += [f"{title}:", ""] + table(
+            ["Part" if column == 2 else title.split()[-1].capitalize(), "Seconds", "Share (%)"],
+            [[name(key), f"{value:.0f}", f"{value / whole * 100:.1f}"] for key, value in sorted(totals.items(), key=lambda item: -item[1])],
+        ) + [""]
+    by_pad = shares(rows, 3)
+    lines += ["By pad:", ""] + table(
+        ["Pad", "Seconds", "Share (%)"],
+        [[key, f"{value:.0f}", f"{value / whole * 100:.1f}"] for key, value in sorted(by_pad.items(), key=lambda item: -item[1])],
+    ) + [""]
+    return lines
+
+
+def write_doc(result, ref, corner_set, supply, cores, release_set, release_jobs):
     seconds = result["seconds"]
-    count = result["passes"]
-    rows = [
-        ("(a) one ngspice process per pad and index pair", seconds["a"], f"{result['processes']} processes"),
-        ("(b) the session before this change, every pad in one circuit", seconds["b"], f"commit {ref}"),
-        ("(c) the session after it, one circuit per pad and group", seconds["c"], "the step rule's factor of 100"),
-        ("(d) the limit, each pad in a session of its own", seconds["d"], f"{len(corner_set.pads)} sessions"),
-        ("(e) as (c), with the earlier factor of 50", seconds["e"], ""),
-    ]
-    b_c, c_d, b_e = seconds["b"] / seconds["c"], seconds["c"] / seconds["d"], seconds["b"] / seconds["e"]
+    b_c, c_d = seconds["b"] / seconds["c"], seconds["c"] / seconds["d"]
     delay_c = max(result["worst"][kind][0] for kind in ("delay", "transition")) * 100
-    delay_e = max(result["coarser"][kind][0] for kind in ("delay", "transition")) * 100
-    beyond = [kind for kind, (share, *_) in sorted(result["worst"].items()) if share > 0.001]
-    scatter = ", ".join(f"{kind} {share * 100:.3f} %" for kind, (share, *_) in sorted(result["same_rule"].items()))
+    beyond = [kind for kind, (share, *_) in sorted(result["worst"].items()) if share > AGREEMENT]
+    reruns = result["reruns"]
+    worst_rerun = min(seconds["c"] / value[1] for value in reruns.values())
     lines = [
         "Session speed",
         "=============",
@@ -218,46 +327,67 @@ def write_doc(result, ref, corner_set, supply, cores):
         "This file is written by ``make bench`` (``python -m ilpadcorner.studies.bench``); do not edit.",
         "",
         f"The run of {date.today().isoformat()} timed the session of ``{corner_set.path}`` at {supply.name},",
-        f"{len(corner_set.pads)} pads and {count} passes (load and slew index pairs), on {cores} cores in one",
-        "job, two runs at a time, each ngspice on one thread. A session's time runs from the",
-        "start of its ngspice process to its end; (a) and (d) add up their processes.",
+        f"{len(corner_set.pads)} pads and {result['passes']} load and slew index pairs, on {cores} cores in one",
+        f"job, {result['jobs']} runs at a time, each ngspice on one thread, every session from an empty cache.",
+        "A session's time runs from the start of its command to its end; (d) adds up its processes.",
+        f"The session before, (b), ran the code of commit {ref} with today's grid files, so both sides",
+        "simulate the same points.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
+    ] + table(
+        ["Way", "Seconds per session", "Note"],
+        [
+            ["(b) the session before the per-pad circuits, every pad in one circuit", f"{seconds['b']:.0f}", f"commit {ref}"],
+            ["(c) the session today, one circuit per pad, a cache entry per pass", f"{seconds['c']:.0f}", f"options ``{spice.OPTIONS}``, steps {result['steps']}"],
+            ["(d) the limit, each pad in a session of its own", f"{seconds['d']:.0f}", f"{len(corner_set.pads)} sessions"],
+        ],
+    ) + [
         "",
-        "   * - Way",
-        "     - Seconds per session",
-        "     - Seconds per pass",
-        "     - Note",
+        f"The ratio (b)/(c) is {b_c:.2f}, against a target of at least 2.5, and (c)/(d) is {c_d:.2f}.",
+        "",
+        "Re-runs after a grid change",
+        "---------------------------",
+        "",
+        "Each pad's grid of one arc class gained one slew, the midpoint of its first interval,",
+        "and the session ran again on a copy of (c)'s cache. Only the passes of that pad whose",
+        "text changed ran; the others came from the cache.",
+        "",
+    ] + table(
+        ["Pad", "Arc class changed", "Passes simulated", "Seconds", "(c) over the re-run"],
+        [[pad, arc, f"{missing} of {total}", f"{value:.1f}", f"{seconds['c'] / value:.1f}"] for pad, (arc, value, missing, total) in reruns.items()],
+    ) + [
+        "",
+        f"The slowest re-run was {worst_rerun:.1f} times faster than the cold session, against a target of at least 5.",
+        "",
     ]
-    for name, value, note in rows:
-        lines += [f"   * - {name}", f"     - {value:.0f}", f"     - {value / count:.2f}", f"     - {note}"]
+    if "release" in seconds:
+        lines += [
+            "The release",
+            "-----------",
+            "",
+            f"``make -j{release_jobs} libraries`` of ``{release_set}`` from an empty cache took {seconds['release']:.0f} s",
+            f"({seconds['release'] / 60:.1f} minutes) on {release_jobs} cores, against a target of 60 minutes. It ran in the",
+            "same job after the sessions above. Its sessions' points took the seconds below, summed",
+            "over every session; each session's overhead (loading the models of each circuit and",
+            "writing the record) is not in them.",
+            "",
+        ] + profile_lines(result["profile"])
     lines += [
+        "Agreement",
+        "---------",
         "",
-        f"The ratio (b)/(c) is {b_c:.2f}, against a target of 2.5, and (c)/(d) is {c_d:.2f}, against a",
-        f"target of at most 1.5. With the earlier factor of 50, (b)/(e) is {b_e:.2f}, but its delays and",
-        f"slews then differ from the session before by up to {delay_e:.3f} %, where (c) differs by up to",
-        f"{delay_c:.3f} % (tables below).",
+        f"Every figure of (c)'s library was compared with (b)'s. The largest difference of a delay or",
+        f"slew is {delay_c:.3f} %, against {AGREEMENT * 100:g} %. Figures that differ by more than {AGREEMENT * 100:g} %:",
+        f"{', '.join(beyond) or 'none'}. The core group's figures alone differ by up to: "
+        + ", ".join(f"{kind} {share * 100:.3f} %" for kind, (share, *_) in sorted(result["same_rule"].items())) + ".",
         "",
-        f"Figures of (c) that differ from (b) by more than 0.1 %: {', '.join(beyond) or 'none'}. The core",
-        "group, which measures the input arcs and the pad capacitances, kept the same step rule, and only",
-        "the other pads left its transients; its figures differ by up to this much, the scatter of the",
-        f"time grid itself: {scatter}.",
-        "",
-        "Before and after were compared on every figure of the two libraries but the",
-        "three_state_disable arcs, whose definition changed with the same commit, and the",
-        "c2p_en fall capacitance, which is taken on their edges. An entry",
+        "The three_state_disable arcs, whose definition changed after the commit before, and the",
+        "c2p_en fall capacitance, which is taken on their edges, are not compared. An entry",
         "close to zero (an energy of a supply that hardly takes part in an edge) can show a",
         "large share from a small change, so energies are compared with the largest entry of",
-        "their table, and each row names its entry and both values.",
+        "their table, and each row names its entry and both values. Leakage changed its gmin",
+        "after the commit before (doc/power.rst), so its rows compare two methods.",
         "",
-        "(c) against (b):",
-        "",
-    ] + AGREEMENT_HEAD + agreement_rows(result["worst"]) + [
-        "",
-        "(e) against (b):",
-        "",
-    ] + AGREEMENT_HEAD + agreement_rows(result["coarser"])
+    ] + table(AGREEMENT_HEAD, []) + agreement_rows(result["worst"])
     DOC.write_text("\n".join(lines) + "\n")
 
 
@@ -267,6 +397,8 @@ def main(argv=None):
     parser.add_argument("--before", required=True, help="the commit whose session is (b)")
     parser.add_argument("--build", default="build/bench")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--release", help="a corner set whose sessions are timed from an empty cache last")
+    parser.add_argument("--release-jobs", type=int, default=8)
     args = parser.parse_args(argv)
     corner_set = corners.load(args.corner_set)
     if len(corner_set.supplies) != 1:
@@ -275,40 +407,46 @@ def main(argv=None):
     folder = Path(args.build).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = generate_netlist(folder)
+    outcome = {}
+
     # every session starts from an empty cache, or it would time a lookup
-    for name in ("before", "after", "coarser"):
+    for name in ("before", "after"):
         shutil.rmtree(folder / name / "build", ignore_errors=True)
         (folder / name).mkdir(exist_ok=True)
-
     tasks = {
         "b": lambda: before_session(folder / "before", args.before, corner_set, supply),
-        "a": lambda: single_pad_sessions(folder / "per-point", corner_set, supply, netlist_text, True),
         "c": lambda: after_session(folder / "after", corner_set, supply),
-        "d": lambda: single_pad_sessions(folder / "per-pad", corner_set, supply, netlist_text, False),
-        "e": lambda: after_session(folder / "coarser", corner_set, supply, ["--steps-per-transition", str(COARSER)]),
+        "d": lambda: single_pad_sessions(folder / "per-pad", corner_set, supply, netlist_text),
     }
-    outcome = {}
     with ThreadPoolExecutor(args.jobs) as pool:
         futures = {name: pool.submit(task) for name, task in tasks.items()}
         for name, future in futures.items():
             outcome[name] = future.result()
             print(f"bench ({name}): {outcome[name][0]:.0f} s", flush=True)
-
+    reruns = one_pad_reruns(folder / "reruns", corner_set, supply, folder / "after" / "build" / "cache", netlist_text)
     before = figures(outcome["b"][1])
     after = figures(outcome["c"][1])
     worst = compare(before, after)
-    coarser = compare(before, figures(outcome["e"][1]))
+    # kept before the release's long run, which may still fail
+    (folder / "sessions.json").write_text(json.dumps({name: value[0] for name, value in outcome.items()} | {"reruns": reruns}, indent=1))
+
+    if args.release:
+        outcome["release"] = release_run(folder, args.release, args.release_jobs)
+        print(f"bench release: {outcome['release'][0]:.0f} s", flush=True)
+
     subset = [key for key in before if same_rule(key)]
     result = {
         "same_rule": compare({key: before[key] for key in subset}, {key: after[key] for key in subset}),
-        "coarser": coarser,
         "seconds": {name: value[0] for name, value in outcome.items()},
-        "processes": outcome["a"][1],
         "passes": passes(corner_set, supply),
         "worst": worst,
+        "reruns": reruns,
+        "jobs": args.jobs,
+        "steps": ", ".join(f"{group} {factor:g}" for group, factor in decks.STEPS_PER_TRANSITION.items()),
+        "profile": outcome["release"][1] if args.release else [],
     }
-    (folder / "result.json").write_text(json.dumps({name: value[0] for name, value in outcome.items()}, indent=1))
-    write_doc(result, args.before, corner_set, supply, len(os.sched_getaffinity(0)))
+    (folder / "result.json").write_text(json.dumps({"seconds": result["seconds"], "reruns": reruns}, indent=1))
+    write_doc(result, args.before, corner_set, supply, len(os.sched_getaffinity(0)), args.release, args.release_jobs)
     print(DOC.read_text())
     return 0
 

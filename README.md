@@ -17,7 +17,7 @@ The default set also gets a Verilog model per pad, `build/verilog/PAD.v`, whose 
 
 Another set is chosen with `make CORNERS=corners/NAME.toml`. `corners/kit.toml` holds every corner that the kit's sg13g2_io Liberty ships, written from the kit's Liberty folder by `make kit-set`. `make -j6 signoff-kit` builds that set, compares it with the kit's tables and runs signoff on it whole (doc/kit_corners.rst).
 
-A supply corner's session sweeps every temperature that its set lists, on the same grids, and writes one library per operating corner. A temperature listed under `held_out` is never simulated for its tables: its library is interpolated from the sweep, quadratically through the three nearest temperatures and leakage in its logarithm (doc/temperature.rst). `corners/lowio.toml` is CI's second set: sg13g2_IOPadIn and sg13g2_IOPadInOut30mA at ss, 1.08 V and an I/O supply of 2.25 V, which the kit does not ship, swept over -40, 25, 85 and 125 C with 55 C held out. `make -j2 ci-libraries` builds both CI sets. A session prints a line as each pass starts (corner, temperature, pass of passes, elapsed time).
+A supply corner's session sweeps every temperature that its set lists, on the same grids, and writes one library per operating corner. A temperature listed under `held_out` is never simulated for its tables: its library is interpolated from the sweep, quadratically through the three nearest temperatures and leakage in its logarithm (doc/temperature.rst). `corners/lowio.toml` is CI's second set: sg13g2_IOPadIn and sg13g2_IOPadInOut30mA at ss, 1.08 V and an I/O supply of 2.25 V, which the kit does not ship, swept over -40, 25, 85 and 125 C with 55 C held out. `make -j2 ci-libraries` builds both CI sets. Results are cached per pass, one circuit at one temperature (its operating points or one group of transients), so a session after a narrow change, such as one pad's grid, simulates only the passes whose text changed (doc/method.rst). A session prints how many of its passes come from the cache, and a line as each simulated pass starts (corner, temperature, pass of passes, pad and part, elapsed time).
 
 `corners/release.toml` (written by `make kit-set` too) holds the six pads and the kit's other variants (sg13g2_IOPadTriOut4mA, sg13g2_IOPadTriOut30mA, sg13g2_IOPadInOut4mA, sg13g2_IOPadInOut16mA) at every supply pair that the kit ships and at an I/O supply of 2.5 V at each process, over -40, 25, 85 and 125 C with 55 C held out. `make release` builds it in `build/release`, runs every own check and `signoff run --release` on it, and writes `release/` only when all pass and `signoff/pending` holds no row; otherwise it names what failed (doc/release.rst). The 2.5 V supply is described in doc/low_supply.rst.
 
@@ -66,7 +66,8 @@ Our own checks cover what signoff does not judge:
 | `python -m ilpadcorner.studies.leakage SET` | every leakage state every 5 C, the leakage grid's error at the held-out temperatures and between nodes, and each figure at a tenth of the leakage gmin (doc/temperature.rst) |
 | `make report-disable-slew` | OpenSTA's slew of the three-state pads at their largest load, which no disable arc may set (doc/disable.rst) |
 | `make disable-channel` | the disable delay found a second way, from the driver's channel current under a 1 kOhm pull (doc/disable.rst) |
-| `make bench` | session time four ways and before against after, written to doc/performance.rst |
+| `make bench` | the release's sessions from an empty cache on eight cores with a profile of where their time goes, the typical session of `corners/bench.toml` before the per-pad circuits, today and with each pad alone, and re-runs after a one-pad grid change, written to doc/performance.rst |
+| `python -m ilpadcorner.studies.tolerance SET SUPPLY... --variant NAME=OPTIONS/PAD,CORE,DISABLE` | whole sessions under other ngspice options and step factors, each delay and slew per arc class against the first variant (doc/convergence.rst) |
 | `make study-receiver-load` | IOPadIn's input arc at a one-gate p2c load, below the first load index, against the table read there (doc/sdf.rst) |
 | `make substrate-study` | how much the node of the protection resistor's `sub!` moves the input delay (doc/input.rst) |
 | `python -m ilpadcorner.studies.works SET SUPPLY` | whether every pad works at a supply corner: static levels and both edges of every arc at the grid's extremes (doc/low_supply.rst) |
