@@ -992,11 +992,12 @@ reported the faults below.
      - A session that fails part way caches nothing, so the passes that had
        finished are simulated again on the next attempt.
      - low
-     - Not changed. The session still fails by name, and the cost is one
-       session's time. Parsing the log pass by pass would need the failed
-       operating point, which the parser finds anywhere in the log, to be
-       placed in its pass first.
-     - (none)
+     - The passes of a failed run that ended whole go into the cache before the
+       error is raised, so the next run simulates only the others. Nothing is
+       kept from a log with a failed operating point, because its warning can
+       land outside the point that caused it.
+     - ``tests/test_session_cache.py``
+       (``test_a_failed_run_keeps_the_passes_that_ended_whole``)
    * - 69
      - Instance and point names count the pad's place in the set and the
        temperature's place in the sweep, so a narrowed rebuild of IOPadIn at

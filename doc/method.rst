@@ -195,7 +195,9 @@ kit, an option or the netlist runs every pass again. The session record is
 assembled from the cached and the new results alike, so a record from a warm
 cache equals one from a cold cache figure by figure. An entry is written under a
 temporary name and renamed when complete, and an entry that does not parse, or
-lacks a figure that its pass measures, is an error that names the file.
+lacks a figure that its pass measures, is an error that names the file. When a
+run fails, the passes that ended whole are cached before the error is raised,
+unless the log holds a failed operating point.
 
 The pass markers of a run carry the pass's count within that run, and each
 point's start and end (seconds after ngspice started) go into ``points.tsv``

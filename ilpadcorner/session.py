@@ -101,11 +101,29 @@ def simulate(plan, cache, folder, kit, report=None):
         flush=True,
     )
     if missing:
-        new = run_plan(plan, folder, kit, [chosen for chosen, _ in missing])
+        try:
+            new = run_plan(plan, folder, kit, [chosen for chosen, _ in missing])
+        except (spice.SpiceError, MeasurementError):
+            keep_finished(cache, Path(folder) / "session.log", missing)
+            raise
         for chosen, key in missing:
             cache.put(key, {point.id: new[point.id] for point in chosen.points})
         results.update(new)
     return results
+
+
+def keep_finished(cache, log, missing):
+    """The passes of a failed run that ended whole go into the cache, so that the next run
+    simulates only the others. Nothing is kept from a log with a failed operating point,
+    whose warning can land outside the point that caused it."""
+    if not log.is_file() or measure.FAILED_OPERATING_POINT in log.read_text(errors="replace"):
+        return
+    for chosen, key in missing:
+        try:
+            found = measure.parse(log, chosen.points)
+        except MeasurementError:
+            continue
+        cache.put(key, found)
 
 
 def run(corner_set, supply_name, build="build", kit=None, steps_per_transition=None, pads=None, temperatures=None):

@@ -153,3 +153,44 @@ def test_an_entry_short_of_a_figure_fails_naming_its_file(cold, small_header, ki
     copy.put(key, entry["results"])
     with pytest.raises(MeasurementError, match=f"{key}.json lacks"):
         cached_passes(first, copy)
+
+
+def log_of(passes, results, cut=None):
+    """Session log lines of some passes, as ngspice prints them; cut leaves out the last
+    measurement of the last pass and its end."""
+    lines = []
+    for each in passes:
+        for point in each.points:
+            lines.append(f"ilpc-point {point.id}")
+            lines += [f"{name} = {value!r}" for name, value in results[point.id].items()]
+            lines.append(f"ilpc-end {point.id}")
+    if cut:
+        lines = lines[:-2]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("warning", [False, True])
+def test_a_failed_run_keeps_the_passes_that_ended_whole(cold, kit, tmp_path, monkeypatch, warning):
+    _, _, first, results, _ = cold
+    passes = first.passes()
+
+    def failing(plan, folder, kit, chosen):
+        folder.mkdir(parents=True)
+        text = log_of(passes[:3], results, cut=True)
+        if warning:
+            text += "Warning: source stepping failed\n"
+        (folder / "session.log").write_text(text)
+        raise spice.SpiceError("ngspice stopped with exit code 139")
+
+    monkeypatch.setattr("ilpadcorner.session.run_plan", failing)
+    cache = Cache(tmp_path / "cache")
+    with pytest.raises(spice.SpiceError, match="exit code 139"):
+        simulate(first, cache, tmp_path / "run", kit, io.StringIO())
+    kept, missing = cached_passes(first, cache)
+    if warning:
+        assert kept == {} and len(missing) == 4
+    else:
+        # the first two passes ended whole, the third was cut short
+        assert set(kept) == {point.id for each in passes[:2] for point in each.points}
+        assert kept == {point: results[point] for point in kept}
+        assert [each for each, _ in missing] == passes[2:]

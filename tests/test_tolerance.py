@@ -64,6 +64,12 @@ def test_seconds_by_part_from_the_point_times(tmp_path):
     assert seconds_by_class(tmp_path) == {"leakage": 0.5, "pad": 3.5}
     with pytest.raises(StudyError, match="is missing"):
         seconds_by_class(tmp_path / "absent")
+    (tmp_path / "points.tsv").write_text("point\tstart_s\tend_s\nt0_p0_leak0\t1.0\n")
+    with pytest.raises(StudyError, match="unparsed line"):
+        seconds_by_class(tmp_path)
+    (tmp_path / "points.tsv").write_text("t0_p0_leak0\t1.0\t1.5\n")
+    with pytest.raises(StudyError, match="no heading"):
+        seconds_by_class(tmp_path)
 
 
 def test_iteration_counts_of_each_transient(tmp_path):

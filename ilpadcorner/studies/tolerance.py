@@ -6,9 +6,8 @@ import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
-
 from dataclasses import replace
+from pathlib import Path
 
 from .. import corners, decks, spice
 from ..cache import Cache
@@ -76,11 +75,18 @@ def seconds_by_class(folder):
     table = Path(folder) / "points.tsv"
     if not table.is_file():
         raise StudyError(f"{table} is missing")
+    lines = table.read_text().splitlines()
+    if lines[:1] != ["point\tstart_s\tend_s"]:
+        raise StudyError(f"{table} has no heading")
     totals = {}
-    for line in table.read_text().splitlines()[1:]:
-        point, start, end = line.split("\t")
-        part = "leakage" if "_leak" in point else point.rsplit("_", 1)[1]
-        totals[part] = totals.get(part, 0.0) + float(end) - float(start)
+    for line in lines[1:]:
+        fields = line.split("\t")
+        try:
+            seconds = float(fields[2]) - float(fields[1])
+        except (IndexError, ValueError):
+            raise StudyError(f"{table}: unparsed line {line!r}") from None
+        part = "leakage" if "_leak" in fields[0] else fields[0].rsplit("_", 1)[1]
+        totals[part] = totals.get(part, 0.0) + seconds
     return totals
 
 

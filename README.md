@@ -9,7 +9,7 @@ On a fresh machine, from the project's root:
     make          # characterise the default corner set and write its Liberty, Verilog and ring SDF
     make test     # run the tests
 
-Both commands create the Python environment in `.venv` on first use, from the pinned `requirements.txt` (numpy, scipy, matplotlib, liberty-parser, pytest). The default corner set is `corners/ci.toml`: sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C, at slow_1p08V_3p0V_125C (the slowest corner that the kit ships) and at fast_1p32V_3p6V_m40C, the three corners of the Verilog models' triads. Each supply corner is one ngspice session on one core, so `make -j3` runs the three side by side. The libraries are written to `build/liberty/CORNER/ilpadcorner_CORNER.lib`. One session of the six pads took about 9 minutes on one core in `make bench` of 2026-12-20 (doc/performance.rst).
+Both commands create the Python environment in `.venv` on first use, from the pinned `requirements.txt` (numpy, scipy, matplotlib, liberty-parser, pytest). The default corner set is `corners/ci.toml`: sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C, at slow_1p08V_3p0V_125C (the slowest corner that the kit ships) and at fast_1p32V_3p6V_m40C, the three corners of the Verilog models' triads. Each supply corner is one ngspice session on one core, so `make -j3` runs the three side by side. The libraries are written to `build/liberty/CORNER/ilpadcorner_CORNER.lib`. One session of the six pads at the typical corner took about 12 minutes on one core in `make bench` of 2026-12-22 (doc/performance.rst).
 
 The default set also gets a Verilog model per pad, `build/verilog/PAD.v`, whose specify block gives each path's delay as a min:typ:max triad over fast_1p32V_3p6V_m40C, typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C at one reference point per arc class, with the specparams InCap, OutCap, R_Ramp and F_Ramp of the prop-ramp model. `make verilog` writes them after fitting each of the three corners (`make fit`, doc/fit.rst); doc/views.rst describes the models.
 
