@@ -578,7 +578,7 @@ So no setting was kept: ``decks.STEPS_PER_TRANSITION`` stays 100 for the pad
 group and 50 for the core and disable groups, the options stay ``reltol=1e-4
 klu``, and ``decks.TRUNCATION`` writes ngspice's own trtol of 7 into every
 transient pass, so that a pass does not depend on what a study set before it.
-With that, the libraries of the default set built pass by pass equal the
-committed samples byte for byte. The session's speed-up over the session before
+With that, the libraries of both CI sets built pass by pass (``make
+ci-libraries`` on 2026-12-22) equal the committed samples byte for byte. The session's speed-up over the session before
 the per-pad circuits comes from the circuits themselves, and doc/performance.rst
 gives it with the other figures of ``make bench``.

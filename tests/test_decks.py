@@ -349,3 +349,13 @@ def test_every_pass_sets_all_that_its_figures_read(full_header, kit, slow):
     # three-state pads alter both holding pulls, bidirectional ones the input drive too
     pad = next(each for each in passes if each.pad.pad.name == "sg13g2_IOPadInOut30mA" and each.kind == "pad")
     assert {"@vp5_g0", "@vp5_g1", "@vp5_gd", "@vp5_ramp", "cp5_load", "cp5_p2c"} <= by_circuit[pad.circuit]
+
+
+def test_point_times_take_each_points_start_and_end():
+    times = {}
+    for seconds, line in enumerate(["ilpc-point t0_p0_leak0", "p0_leak0_vdd = 1e-12", "ilpc-end t0_p0_leak0", "ilpc-point t0_p0_l0_s0_pad"]):
+        spice.point_times(line, float(seconds), times)
+    assert times == {"t0_p0_leak0": [0.0, 2.0], "t0_p0_l0_s0_pad": [3.0, None]}
+    spice.point_times("ilpc-point", 4.0, times)
+    spice.point_times("ilpc-end t0_p0_l0_s0_pad extra", 5.0, times)
+    assert times["t0_p0_l0_s0_pad"] == [3.0, None]
