@@ -215,8 +215,7 @@ def release_run(folder, release_set, jobs):
     shutil.rmtree(build, ignore_errors=True)
     build.mkdir(parents=True)
     command = ["make", f"-j{jobs}", f"BUILD={build}", f"CORNERS={release_set}", f"PYTHON_BASE={sys.executable}", "libraries"]
-    seconds = timed(command, ROOT, folder / "release.log")
-    return seconds, profile(build)
+    return timed(command, ROOT, folder / "release.log"), profile(build)
 
 
 def profile(build):
@@ -273,6 +272,7 @@ def table(head, rows):
     return lines
 
 
+LIBRARY = "{corner}/ilpadcorner_{corner}.lib"
 AGREEMENT_HEAD = ["Figure", "Largest difference (%)", "Where", "Before", "After"]
 GROUP_NAMES = {
     "leakage": "operating points (leakage)",
@@ -399,14 +399,44 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--release", help="a corner set whose sessions are timed from an empty cache last")
     parser.add_argument("--release-jobs", type=int, default=8)
+    parser.add_argument("--render", action="store_true",
+                        help="write the page again from the run in --build, and simulate nothing")
     args = parser.parse_args(argv)
     corner_set = corners.load(args.corner_set)
     if len(corner_set.supplies) != 1:
         raise BenchError("the bench times one supply corner")
     supply = corner_set.supplies[0]
     folder = Path(args.build).resolve()
+    if args.render:
+        run = json.loads((folder / "result.json").read_text())
+    else:
+        run = measure(folder, args, corner_set, supply)
+        (folder / "result.json").write_text(json.dumps(run, indent=1))
+
+    before = figures(folder / "before" / "build" / "liberty" / LIBRARY.format(corner=supply.operating(supply.temperatures[0])))
+    after = figures(folder / "after" / "build" / "liberty" / LIBRARY.format(corner=supply.operating(supply.temperatures[0])))
+    subset = [key for key in before if same_rule(key)]
+    result = {
+        "same_rule": compare({key: before[key] for key in subset}, {key: after[key] for key in subset}),
+        "seconds": run["seconds"],
+        "passes": passes(corner_set, supply),
+        "worst": compare(before, after),
+        "reruns": run["reruns"],
+        "jobs": run["jobs"],
+        "steps": run["steps"],
+        "profile": profile(folder / "release") if "release" in run["seconds"] else [],
+    }
+    write_doc(result, args.before, corner_set, supply, run["cores"], args.release, args.release_jobs)
+    print(DOC.read_text())
+    return 0
+
+
+def measure(folder, args, corner_set, supply):
+    """Every timed run of the bench, from empty caches."""
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = generate_netlist(folder)
+    run = {"cores": len(os.sched_getaffinity(0)), "jobs": args.jobs,
+           "steps": ", ".join(f"{group} {factor:g}" for group, factor in decks.STEPS_PER_TRANSITION.items())}
     outcome = {}
 
     # every session starts from an empty cache, or it would time a lookup
@@ -423,32 +453,16 @@ def main(argv=None):
         for name, future in futures.items():
             outcome[name] = future.result()
             print(f"bench ({name}): {outcome[name][0]:.0f} s", flush=True)
-    reruns = one_pad_reruns(folder / "reruns", corner_set, supply, folder / "after" / "build" / "cache", netlist_text)
-    before = figures(outcome["b"][1])
-    after = figures(outcome["c"][1])
-    worst = compare(before, after)
+    run["reruns"] = one_pad_reruns(folder / "reruns", corner_set, supply, folder / "after" / "build" / "cache", netlist_text)
+    compare(figures(outcome["b"][1]), figures(outcome["c"][1]))
+    run["seconds"] = {name: value[0] for name, value in outcome.items()}
     # kept before the release's long run, which may still fail
-    (folder / "sessions.json").write_text(json.dumps({name: value[0] for name, value in outcome.items()} | {"reruns": reruns}, indent=1))
+    (folder / "result.json").write_text(json.dumps(run, indent=1))
 
     if args.release:
-        outcome["release"] = release_run(folder, args.release, args.release_jobs)
-        print(f"bench release: {outcome['release'][0]:.0f} s", flush=True)
-
-    subset = [key for key in before if same_rule(key)]
-    result = {
-        "same_rule": compare({key: before[key] for key in subset}, {key: after[key] for key in subset}),
-        "seconds": {name: value[0] for name, value in outcome.items()},
-        "passes": passes(corner_set, supply),
-        "worst": worst,
-        "reruns": reruns,
-        "jobs": args.jobs,
-        "steps": ", ".join(f"{group} {factor:g}" for group, factor in decks.STEPS_PER_TRANSITION.items()),
-        "profile": outcome["release"][1] if args.release else [],
-    }
-    (folder / "result.json").write_text(json.dumps({"seconds": result["seconds"], "reruns": reruns}, indent=1))
-    write_doc(result, args.before, corner_set, supply, len(os.sched_getaffinity(0)), args.release, args.release_jobs)
-    print(DOC.read_text())
-    return 0
+        run["seconds"]["release"] = release_run(folder, args.release, args.release_jobs)[0]
+        print(f"bench release: {run['seconds']['release']:.0f} s", flush=True)
+    return run
 
 
 def generate_netlist(folder):
