@@ -290,7 +290,7 @@ def shares(rows, column):
 
 
 def profile_lines(rows):
-    """Where a release session's time goes, three ways."""
+    """Where a release session's time goes: by part of a pass, temperature, supply corner and pad."""
     whole = sum(row[4] for row in rows)
     if not whole:
         raise BenchError("the release profile holds no point")
@@ -454,6 +454,7 @@ def measure(folder, args, corner_set, supply):
             outcome[name] = future.result()
             print(f"bench ({name}): {outcome[name][0]:.0f} s", flush=True)
     run["reruns"] = one_pad_reruns(folder / "reruns", corner_set, supply, folder / "after" / "build" / "cache", netlist_text)
+    # libraries that differ in what they hold fail here, before the long run
     compare(figures(outcome["b"][1]), figures(outcome["c"][1]))
     run["seconds"] = {name: value[0] for name, value in outcome.items()}
     # kept before the release's long run, which may still fail

@@ -67,7 +67,7 @@ Our own checks cover what signoff does not judge:
 | `make report-disable-slew` | OpenSTA's slew of the three-state pads at their largest load, which no disable arc may set (doc/disable.rst) |
 | `make disable-channel` | the disable delay found a second way, from the driver's channel current under a 1 kOhm pull (doc/disable.rst) |
 | `make bench` | the release's sessions from an empty cache on eight cores with a profile of where their time goes, the typical session of `corners/bench.toml` before the per-pad circuits, today and with each pad alone, and re-runs after a one-pad grid change, written to doc/performance.rst |
-| `python -m ilpadcorner.studies.tolerance SET SUPPLY... --variant NAME=OPTIONS/PAD,CORE,DISABLE` | whole sessions under other ngspice options and step factors, each delay and slew per arc class against the first variant (doc/convergence.rst) |
+| `python -m ilpadcorner.studies.tolerance SET SUPPLY... --variant NAME=OPTIONS/STEPS/TRTOL` | whole sessions, or with `--points` the step study's points with their iteration counts, under other ngspice options, step factors and trtol per group, each delay and slew per arc class against the first variant (doc/convergence.rst) |
 | `make study-receiver-load` | IOPadIn's input arc at a one-gate p2c load, below the first load index, against the table read there (doc/sdf.rst) |
 | `make substrate-study` | how much the node of the protection resistor's `sub!` moves the input delay (doc/input.rst) |
 | `python -m ilpadcorner.studies.works SET SUPPLY` | whether every pad works at a supply corner: static levels and both edges of every arc at the grid's extremes (doc/low_supply.rst) |
