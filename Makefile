@@ -30,7 +30,7 @@ BIDIRECTIONAL = $(subst $(space),$(comma),$(filter sg13g2_IOPadInOut%,$(PADS)))
 SET := $(basename $(notdir $(CORNERS)))
 SETMK := $(BUILD)/$(SET).mk
 
-.PHONY: all ci-libraries test kit-set release signoff-kit check-kit check-tools check-disable check-bidirectional check-three-state check-power check-gmin check-pending check-views check-playback check-paths fit fit-report verilog sdf sample verilog-sample sdf-sample report-load grid-study report-disable-slew disable-channel bench substrate-study study-receiver-load signoff-config signoff study-step clean FORCE
+.PHONY: all ci-libraries test kit-set release signoff-kit check-kit check-tools check-round-trip check-disable check-bidirectional check-three-state check-power check-gmin check-pending check-views check-playback check-paths fit fit-report verilog sdf sample verilog-sample sdf-sample report-load grid-study report-disable-slew disable-channel bench substrate-study study-receiver-load scaling-report signoff-config signoff study-step clean FORCE
 .DELETE_ON_ERROR:
 
 all: libraries $(VERILOG) $(SDF)
@@ -91,6 +91,11 @@ check-three-state: $(LIBRARIES)
 check-tools: $(LIBRARIES) $(SDF)
 	$(PY) -m ilpadcorner.checks.tools $(CORNERS) $(BUILD) $(RINGS)
 
+# every written library read back with liberty-parser against its session record, and
+# OpenSTA's lookups in it against those in liberty-parser's text of it
+check-round-trip: $(LIBRARIES)
+	$(PY) -m ilpadcorner.checks.round_trip $(CORNERS) --build $(BUILD)
+
 # no accuracy check on the list, and no row that leaves a ring pad out of a triad corner
 check-pending: $(VENV)/stamp
 	$(PY) -m ilpadcorner check-pending signoff/pending --ring rings/ring.toml --name ilpadcorner
@@ -147,7 +152,7 @@ signoff: $(LIBRARIES)
 # every corner the kit ships: built, compared with the kit's tables and signed off whole
 signoff-kit: $(VENV)/stamp
 	$(MAKE) CORNERS=corners/kit.toml libraries
-	$(MAKE) CORNERS=corners/kit.toml check-kit check-disable check-bidirectional check-three-state check-tools
+	$(MAKE) CORNERS=corners/kit.toml check-kit check-disable check-bidirectional check-three-state check-tools check-round-trip
 	signoff run signoff/ilpadcorner-kit.toml; status=$$?; \
 	  $(PY) -m ilpadcorner.checks.signoff_errors build/signoff/ilpadcorner-kit/report.json; exit $$status
 
@@ -211,6 +216,14 @@ bench: $(NETLIST)
 # the input arc below its first load index, where a core gate loads p2c (doc/sdf.rst)
 study-receiver-load: $(LIBRARIES) $(NETLIST)
 	$(PY) -m ilpadcorner.studies.receiver_load $(CORNERS) --build $(BUILD)
+
+# delay against temperature at each supply pair of the set, from its sessions, with the
+# temperature sweep where the set asks for one; writes doc/scaling.rst and build/scaling/
+SCALING_NOTE ?=
+scaling-report: $(SUPPLIES:%=$(BUILD)/sessions/%.json)
+	$(PY) -m ilpadcorner.studies.scaling $(CORNERS) --build $(BUILD) --out doc/scaling.rst --note "$(SCALING_NOTE)"
+	mkdir -p doc/scaling && rm -f doc/scaling/*.png
+	for plot in $(BUILD)/scaling/*.png; do if [ -f "$$plot" ]; then cp "$$plot" doc/scaling/; fi; done
 
 substrate-study: $(VENV)/stamp
 	$(PY) -m ilpadcorner.studies.substrate $(CORNERS) typ_1p2V_3p3V

@@ -211,6 +211,21 @@ its row stands on signoff/pending.
        pad at a triad corner.
      - ``tests/test_pending.py``
        (``test_row_leaving_a_ring_pad_out_of_a_triad_corner_fails_naming_it``).
+   * - 16
+     - Inversion decided at one reference point: IOPadIn's input rise at
+       0.12 ns and 0.024 pF rises with temperature, so the report would say
+       none, while at 3.5 ns it falls by 19.3 ps from 25 to 125 C.
+     - medium
+     - ``make scaling-report`` compares every table entry across the swept
+       temperatures and reports the region of slew and load that falls; the
+       release set's 5 C sweep runs at the grid's corner points and at the
+       reference point, and the largest fall of each arc edge is simulated
+       again at its two temperatures.
+     - ``tests/test_scaling.py``
+       (``test_an_inverting_region_is_found_where_it_lies``,
+       ``test_a_sweep_run_agrees_with_its_tables_and_reports_its_series``), and
+       doc/scaling.rst, whose slow_1p08V_2p25V section finds this fall
+       (19.3 ps at 3.5 ns and 0.024 pF, 25 to 125 C).
 
 Review of the three-state and input pads
 ----------------------------------------

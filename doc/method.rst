@@ -97,6 +97,15 @@ to the last printed digit. The groups are:
        three-state pads at the first index
      - expected ``p2c`` transition / 50
 
+After the passes of the swept temperatures and of the leakage grid, a set with a
+``[scaling]`` section (the release set) adds the temperature sweep of the
+scaling report: every circuit's groups again, every 5 C over the supply's
+range, each at the four corner points of its arc classes' grid and at the
+reference point. A disable grid has one load, so its sweep runs at the first
+and last slew and at the reference slew. These points are named ``f`` and the sweep temperature's number, so no
+table reads them, and they are cached like every other pass
+(doc/scaling.rst).
+
 The expected pad transition is ``0.35 ns + iovdd * C / I``, with ``I`` the drive
 current in the pad's name, and the expected ``p2c`` transition
 ``0.03 ns + 1.4 ns/pF * C + 0.025 * slew``. The convergence study and the

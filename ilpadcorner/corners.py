@@ -94,6 +94,23 @@ class Views:
 
 
 @dataclass
+class Scaling:
+    """The temperature sweep of the scaling report: every step C over each supply corner's
+    range, at the corner points of each arc class's grid and at the reference point of each
+    arc class (in the form of the views' reference)."""
+
+    step: float
+    reference: dict
+
+    def temperatures(self, supply):
+        low, high = min(supply.temperatures + supply.held_out), max(supply.temperatures + supply.held_out)
+        count = round((high - low) / self.step)
+        if abs(low + count * self.step - high) > 1e-9:
+            raise CornerError(f"{supply.name}: {low:g} to {high:g} C is no whole number of {self.step:g} C steps")
+        return [float(f"{low + n * self.step:.6g}") for n in range(count + 1)]
+
+
+@dataclass
 class CornerSet:
     path: Path
     name: str
@@ -102,6 +119,7 @@ class CornerSet:
     kit_header: str
     faults: list = field(default_factory=list)
     views: Views = None
+    scaling: Scaling = None
 
     def supply(self, name):
         for supply in self.supplies:
@@ -176,6 +194,8 @@ def load(path):
     swept = [supply.operating(temp) for supply, temp in corner_set.operating_corners()]
     if "views" in data:
         corner_set.views = load_views(path, data["views"], [supply.operating(temp) for supply, temp in corner_set.every_corner()])
+    if "scaling" in data:
+        corner_set.scaling = load_scaling(path, data["scaling"], corner_set)
     for entry in data.get("fault", []):
         keys = {"name", "patch", "corner", "pad"}
         if set(entry) != keys:
@@ -211,11 +231,15 @@ def load_views(path, data, corners):
             raise CornerError(f"corner set {path}: triad corner {corner} is not a corner of the set")
     if typical not in triad:
         raise CornerError(f"corner set {path}: the typical corner {typical} is not in the triad set")
+    return Views(triad, typical, load_reference(path, data["reference"], "views"))
+
+
+def load_reference(path, data, section):
     reference = {}
     for arc in ARC_PINS:
-        point = data["reference"].get(arc)
+        point = data.get(arc)
         if point is None:
-            raise CornerError(f"corner set {path}: [views.reference] has no {arc} point")
+            raise CornerError(f"corner set {path}: [{section}.reference] has no {arc} point")
         keys = {"slew"} if arc == "disable" else {"slew", "load"}
         if set(point) != keys:
             raise CornerError(f"corner set {path}: the {arc} reference point needs exactly {sorted(keys)}, and has {sorted(point)}")
@@ -223,7 +247,23 @@ def load_views(path, data, corners):
         if slew <= 0 or (load is not None and load <= 0):
             raise CornerError(f"corner set {path}: the {arc} reference point is not positive")
         reference[arc] = (slew, load)
-    extra = set(data["reference"]) - set(ARC_PINS)
+    extra = set(data) - set(ARC_PINS)
     if extra:
-        raise CornerError(f"corner set {path}: [views.reference] names {sorted(extra)}, which are no arc classes")
-    return Views(triad, typical, reference)
+        raise CornerError(f"corner set {path}: [{section}.reference] names {sorted(extra)}, which are no arc classes")
+    return reference
+
+
+def load_scaling(path, data, corner_set):
+    """The sweep's reference points are the views' where the set has views, so that the
+    report's point is the specify model's."""
+    if set(data) != {"step", "reference"}:
+        raise CornerError(f"corner set {path}: [scaling] needs exactly step and reference, and has {sorted(data)}")
+    step = float(data["step"])
+    if step <= 0:
+        raise CornerError(f"corner set {path}: the scaling step {step:g} C is not positive")
+    scaling = Scaling(step, load_reference(path, data["reference"], "scaling"))
+    if corner_set.views is not None and corner_set.views.reference != scaling.reference:
+        raise CornerError(f"corner set {path}: [scaling.reference] differs from [views.reference]")
+    for supply in corner_set.supplies:
+        scaling.temperatures(supply)
+    return scaling

@@ -329,6 +329,28 @@ class PadInstance:
                     return True
         return False
 
+    def sweep_points(self, group, reference):
+        """(label, grids) of each point of a group's temperature sweep: every corner of its
+        arcs' grid and the reference point, each as a grid of one point. Output and enable
+        edges share a transient, so they need one reference point."""
+        arcs = [arc for arc in GROUPS[group] if arc in self.pad.arcs]
+        if not arcs:
+            return []
+        slews, loads = self.inst.grids[arcs[0]]
+        for arc in arcs[1:]:
+            if self.inst.grids[arc] != (slews, loads) or reference[arc] != reference[arcs[0]]:
+                raise ValueError(f"{self.pad.name}: {arcs[0]} and {arc} share a transient, so they need one grid and one reference point")
+        result = []
+        for slew_index in sorted({0, len(slews) - 1}):
+            for load_index in sorted({0, len(loads) - 1}):
+                point = ([slews[slew_index]], [loads[load_index]])
+                result.append((f"s{slew_index}_l{load_index}", {arc: point for arc in arcs}))
+        slew, load = reference[arcs[0]]
+        # the disable edge's held pad never charges its load, so it keeps its one load
+        point = ([slew], [loads[0] if load is None else load])
+        result.append(("ref", {arc: point for arc in arcs}))
+        return result
+
     def slowness(self, temp):
         factor = CORNER_SLOWNESS[self.supply.process]
         if self.supply.process in HOT_PROCESSES and temp > HOT_FROM_C:
@@ -624,15 +646,18 @@ class Session:
         options=None,
         counts=False,
         truncation=None,
+        sweep=None,
     ):
         """levels: each static state also prints its pin voltages, for a study of whether
         the pads work at a corner. leakage_temperatures replaces the supply's leakage grid,
         leakage_gmin the gmin of the leakage states and options ngspice's options, for a study.
         counts: each transient also prints its iterations and time points. truncation
-        replaces each group's trtol."""
+        replaces each group's trtol. sweep (corners.Scaling) adds the scaling report's
+        temperature sweep after every other pass."""
         self.options = spice.OPTIONS if options is None else options
         self.counts = counts
         self.truncation = truncation
+        self.sweep = sweep
         self.supply = supply
         self.leakage_temperatures = list(
             supply.leakage_temperatures if leakage_temperatures is None else leakage_temperatures
@@ -735,8 +760,29 @@ class Session:
             for pad, kind, _ in circuits:
                 if kind == "pad":
                     result.append(Pass(pad, kind, temp, "leakage", *self._leakage(pad, g_index, temp, prefix="g")))
+        # the scaling report's sweep, whose points no table reads
+        for s_index, temp in enumerate(self.sweep_temperatures):
+            for pad, kind, groups in circuits:
+                for group in groups:
+                    lines, points = self._sweep_group(pad, group, s_index, temp)
+                    if points:
+                        result.append(Pass(pad, kind, temp, f"sweep-{group}", lines, points))
         self._passes = result
         return result
+
+    @property
+    def sweep_temperatures(self):
+        return [] if self.sweep is None else self.sweep.temperatures(self.supply)
+
+    def _sweep_group(self, pad, group, s_index, temp):
+        lines, points = self._group_settings(group, temp), []
+        for label, grids in pad.sweep_points(group, self.sweep.reference):
+            single = PadInstance(Instance(pad.i, pad.pad, pad.inst.ports, grids), pad.supply, pad.th, pad.steps_per_transition)
+            point_id = f"f{s_index}_{pad.i}_{label}_{group}"
+            more, point = self._transient(single, group, s_index, temp, 0, 0, point_id, f"sweep-{group}")
+            lines += more
+            points.append(point)
+        return lines, points
 
     def pass_text(self, chosen):
         """What a pass's results depend on: its circuit's deck (kit, simulator, netlist digest,
@@ -767,8 +813,7 @@ class Session:
 
     def _group(self, pad, group, t_index, temp):
         """One transient group of a circuit at one temperature, over its index pairs."""
-        trtol = TRUNCATION[group] if self.truncation is None else self.truncation[group]
-        lines, points = self._settings(temp) + [f"option trtol={_num(trtol)}"], []
+        lines, points = self._group_settings(group, temp), []
         loads, slews = (max(values) for values in zip(*(pad.inst.passes(arc) for arc in pad.inst.grids)))
         for load_index in range(loads):
             for slew_index in range(slews):
@@ -779,6 +824,10 @@ class Session:
                     lines += more
                     points.append(point)
         return lines, points
+
+    def _group_settings(self, group, temp):
+        trtol = TRUNCATION[group] if self.truncation is None else self.truncation[group]
+        return self._settings(temp) + [f"option trtol={_num(trtol)}"]
 
     @staticmethod
     def _settings(temp):
@@ -801,8 +850,9 @@ class Session:
             points.append(point)
         return lines + [f"option gmin={_num(DEFAULT_GMIN)}"], points
 
-    def _transient(self, pad, group, t_index, temp, load_index, slew_index):
-        point = Point(f"t{t_index}_{pad.i}_l{load_index}_s{slew_index}_{group}", temp, load_index, slew_index, group)
+    def _transient(self, pad, group, t_index, temp, load_index, slew_index, point_id=None, kind=None):
+        point_id = point_id or f"t{t_index}_{pad.i}_l{load_index}_s{slew_index}_{group}"
+        point = Point(point_id, temp, load_index, slew_index, kind or group)
         alters, measures, point.names, window = pad.group_lines(group, load_index, slew_index, temp)
         point.windows[pad.i] = window
         point.end_ns = window["end"]

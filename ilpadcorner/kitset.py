@@ -26,6 +26,15 @@ VARIANTS = (
 # every supply pair of the release set is swept over these, with 55 C held out
 RELEASE_TEMPERATURES = (-40, 25, 85, 125)
 RELEASE_HELD_OUT = (55,)
+# the release set's temperature sweep for the scaling report, every 5 C at the default
+# set's specify reference points
+SCALING_STEP = 5
+SCALING_REFERENCE = (
+    ("output", "{slew = 0.1, load = 3.0}"),
+    ("enable", "{slew = 0.1, load = 3.0}"),
+    ("disable", "{slew = 0.1}"),
+    ("input", "{slew = 0.24, load = 0.048}"),
+)
 # supply pairs that the kit does not ship: a 2.5 V I/O supply at each process
 LOW_IO_PAIRS = (("tt", 1.2, 2.5), ("ss", 1.08, 2.25), ("ff", 1.32, 2.75))
 PROCESS = {name: process for process, name in KIT_PROCESS.items()}
@@ -110,6 +119,9 @@ def generate(kit, release=False):
         ]
         if release:
             lines.append("held_out = [" + ", ".join(f"{temp:g}" for temp in RELEASE_HELD_OUT) + "]")
+    if release:
+        lines += ["", "[scaling]", f"step = {SCALING_STEP}", "", "[scaling.reference]"]
+        lines += [f"{arc} = {point}" for arc, point in SCALING_REFERENCE]
     return "\n".join(lines) + "\n"
 
 

@@ -15,6 +15,7 @@ CHECKS = (
     "check-bidirectional",
     "check-three-state",
     "check-tools",
+    "check-round-trip",
     "check-power",
     "check-gmin",
 )

@@ -28,7 +28,8 @@ def instances(corner_set, header, kit, pads=None):
 
 def build_session(corner_set, supply_name, build="build", kit=None, steps_per_transition=None, pads=None, temperatures=None, options=None, truncation=None):
     """pads and temperatures narrow the session to a part of the set, for a rebuild of one
-    pad at one corner; the header stays that of the whole supply corner."""
+    pad at one corner; the header stays that of the whole supply corner. A narrowed session
+    runs no temperature sweep."""
     kit = kit or Kit()
     kit.confirm_pads(corner_set.pads)
     supply = corner_set.supply(supply_name)
@@ -54,6 +55,7 @@ def build_session(corner_set, supply_name, build="build", kit=None, steps_per_tr
         steps_per_transition=steps_per_transition,
         options=options,
         truncation=truncation,
+        sweep=corner_set.scaling if pads is None and temperatures is None else None,
     )
     return plan, header, kit, netlist_path
 
@@ -158,6 +160,7 @@ def make_record(plan, results, corner_set_name, key):
         "iovdd": plan.supply.iovdd,
         "temperatures": plan.supply.temperatures,
         "leakage_temperatures": plan.leakage_temperatures,
+        "sweep_temperatures": plan.sweep_temperatures,
         "deck_sha256": key,
         "kit_version": plan.kit_version,
         "ngspice_version": plan.ngspice_version,

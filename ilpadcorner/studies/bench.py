@@ -279,6 +279,9 @@ GROUP_NAMES = {
     "pad": "pad edges (output, and enable on three-state pads)",
     "core": "input edges and pad capacitance",
     "disable": "disable edges",
+    "sweep-pad": "temperature sweep, pad edges",
+    "sweep-core": "temperature sweep, input edges",
+    "sweep-disable": "temperature sweep, disable edges",
 }
 
 

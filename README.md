@@ -19,7 +19,7 @@ Another set is chosen with `make CORNERS=corners/NAME.toml`. `corners/kit.toml` 
 
 A supply corner's session sweeps every temperature that its set lists, on the same grids, and writes one library per operating corner. A temperature listed under `held_out` is never simulated for its tables: its library is interpolated from the sweep, quadratically through the three nearest temperatures and leakage in its logarithm (doc/temperature.rst). `corners/lowio.toml` is CI's second set: sg13g2_IOPadIn and sg13g2_IOPadInOut30mA at ss, 1.08 V and an I/O supply of 2.25 V, which the kit does not ship, swept over -40, 25, 85 and 125 C with 55 C held out. `make -j2 ci-libraries` builds both CI sets. Results are cached per pass, one circuit at one temperature (its operating points or one group of transients), so a session after a narrow change, such as one pad's grid, simulates only the passes whose text changed (doc/method.rst). A session prints how many of its passes come from the cache, and a line as each simulated pass starts (corner, temperature, pass of passes, pad and part, elapsed time).
 
-`corners/release.toml` (written by `make kit-set` too) holds the six pads and the kit's other variants (sg13g2_IOPadTriOut4mA, sg13g2_IOPadTriOut30mA, sg13g2_IOPadInOut4mA, sg13g2_IOPadInOut16mA) at every supply pair that the kit ships and at an I/O supply of 2.5 V at each process, over -40, 25, 85 and 125 C with 55 C held out. `make release` builds it in `build/release`, runs every own check and `signoff run --release` on it, and writes `release/` only when all pass and `signoff/pending` holds no row; otherwise it names what failed (doc/release.rst). The 2.5 V supply is described in doc/low_supply.rst.
+`corners/release.toml` (written by `make kit-set` too) holds the six pads and the kit's other variants (sg13g2_IOPadTriOut4mA, sg13g2_IOPadTriOut30mA, sg13g2_IOPadInOut4mA, sg13g2_IOPadInOut16mA) at every supply pair that the kit ships and at an I/O supply of 2.5 V at each process, over -40, 25, 85 and 125 C with 55 C held out. `make release` builds it in `build/release`, runs every own check and `signoff run --release` on it, and writes `release/` only when all pass and `signoff/pending` holds no row; otherwise it names what failed (doc/release.rst). The 2.5 V supply is described in doc/low_supply.rst. The release set also asks for a temperature sweep (its `[scaling]` section): each session then runs a further loop every 5 C from -40 to 125 C at the corner points of each arc class's grid and at the default set's reference points, cached like the other passes. No table reads these points, so 55 C stays held out, and `make CORNERS=corners/release.toml BUILD=build/release scaling-report` reports from them (doc/scaling.rst).
 
 `python -m ilpadcorner rebuild SET CORNER PAD` simulates one pad at one swept corner again, in a session of its own, and merges that corner's library. A planted deck fault is rebuilt this way.
 
@@ -54,6 +54,7 @@ Our own checks cover what signoff does not judge:
 | `make check-bidirectional` | the bidirectional pad's enable and input tables, which signoff reports as not simulated, against direct runs in the same way |
 | `make check-three-state` | three-state and bidirectional pads settle within 10 % of a rail in every static state, as their function and `three_state` say |
 | `make check-tools` | Yosys maps a small design with each written library, and OpenSTA reads the pad ring with our libraries and its SDF with every cell arc annotated, each with no error or warning |
+| `make check-round-trip` | liberty-parser reads back both written libraries of every corner, and every table, index, capacitance, leakage figure and arc attribute equals the session record's value as written to six digits; OpenSTA reads liberty-parser's text of each with no warning, its delay and slew at every index point of every arc equal those it reads from the library itself, and every table entry that it prints there equals the record's (doc/round_trip.rst) |
 | `make check-power` | internal energy per arc and leakage per state against direct runs at seeded points off the grid, to the absolute bounds of doc/power.rst |
 | `make check-gmin` | IOPadIn's iovdd leakage with the pad low at typ_1p2V_3p3V_25C lies below 1 pW, and a second run at a tenth of the leakage gmin agrees with every figure of the pad within 131 pW (doc/power.rst) |
 | `make check-pending` | no accuracy check stands on the pending list, and no row leaves a pad of the ring out of a triad corner's library |
@@ -69,6 +70,7 @@ Our own checks cover what signoff does not judge:
 | `make bench` | the release's sessions from an empty cache on eight cores with a profile of where their time goes, the typical session of `corners/bench.toml` before the per-pad circuits, today and with each pad alone, and re-runs after a one-pad grid change, written to doc/performance.rst |
 | `python -m ilpadcorner.studies.tolerance SET SUPPLY... --variant NAME=OPTIONS/STEPS/TRTOL` | whole sessions, or with `--points` the step study's points with their iteration counts, under other ngspice options, step factors and trtol per group, each delay and slew per arc class against the first variant (doc/convergence.rst) |
 | `make study-receiver-load` | IOPadIn's input arc at a one-gate p2c load, below the first load index, against the table read there (doc/sdf.rst) |
+| `make scaling-report` | delay against temperature at each supply pair of the set: where each pad's arc edge falls as temperature rises, from every table entry at the swept temperatures and from the set's 5 C sweep, with a second simulation of the largest fall of each arc edge; writes doc/scaling.rst and a plot per supply pair in `build/scaling/` |
 | `make substrate-study` | how much the node of the protection resistor's `sub!` moves the input delay (doc/input.rst) |
 | `python -m ilpadcorner.studies.works SET SUPPLY` | whether every pad works at a supply corner: static levels and both edges of every arc at the grid's extremes (doc/low_supply.rst) |
 | `python -m ilpadcorner.studies.heldout SET CORNER PAD` | a held-out corner's interpolated figures against a direct session of our deck at that temperature (doc/temperature.rst) |
