@@ -1047,3 +1047,76 @@ seven printed digits alone and after the passes before them), the key's contents
 kit version hashes every model, OSDI and ``.spiceinit`` file), two jobs writing
 one key (a temporary name and a rename), old whole-session entries (their keys
 never equal a pass key) and both deck fault patches (their passes get new keys).
+
+Review of the scaling report and the Liberty round trip
+-------------------------------------------------------
+
+The temperature sweep added passes to the release set's sessions, and the scaling
+report and the round trip are new checks. A reviewer who had no part in them was
+given the specification, the plan and the change, ran the report on the nine
+release records and the round trip on both CI sets, ran single points of our
+deck at other step limits, and reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 72
+     - The second simulation of a table fall ran the table's own transient again
+       (TriOut4mA's disable fall at slow_1p08V_3p0V, 2.5 ns: 2154.311 and
+       2139.487 ps at 85 and 125 C, both to the last digit), so it could not
+       disagree with the tables.
+     - medium
+     - The second simulation runs with a step limit half the table's. The
+       reviewer's runs of IOPadIn's input rise at 2.675 ns and 0.024 pF at the
+       step rule, twice and four times as fine kept its 0.98 ps fall.
+     - ``make scaling-report`` (doc/scaling.rst, Second simulation).
+   * - 73
+     - The sweep's turn of slope came from differences far below the noise: on a
+       flat top at 0.54 ns with 20 fs wiggles the peak moved from 90 to 80 C,
+       and "rising again" rested on 1 fs.
+     - medium
+     - A peak or trough is the run of temperatures within the noise of the
+       largest fall's ends, and a rise after the trough counts only past the
+       noise.
+     - ``tests/test_scaling.py``
+       (``test_a_flat_top_with_wiggles_below_the_noise_turns_over_its_whole_plateau``,
+       ``test_a_rise_past_the_noise_after_the_trough_is_reported``).
+   * - 74
+     - The region of a table fall was printed as a bounding box: IOPadIn's
+       input rise at slow_1p08V_3p0V named 2.675 to 3.5 ns and 0.024 to
+       0.24 pF, 32 entries, of which 17 fall.
+     - low
+     - Each slew is printed with its falling loads, and each pair of
+       temperatures with its number of entries.
+     - doc/scaling.rst.
+   * - 75
+     - The noise threshold cited the step study's 0.1 %, which is the tolerance
+       study's criterion; the step study halved until 0.2 %.
+     - low
+     - The threshold is argued from the step study's measured move at the
+       next halving (0.080 %), so two figures can differ by about 0.16 %.
+     - doc/scaling.rst.
+   * - 76
+     - Two second simulations at one corner and pad shared a run folder, so the
+       input fall's run overwrote the input rise's log.
+     - low
+     - Each arc edge runs under a folder of its own.
+     - ``build/scaling-confirm/ARC_EDGE/``.
+
+The reviewer found sound: negative delays, falls between temperatures that are
+not neighbours, ties and disable tables over slew alone in the finder; every
+sweep corner point at a swept temperature has the transient lines of its table
+point (256 at slow_1p08V_3p0V); table passes keep their keys and come first; no
+library, check or interpolation reads a sweep point, so 55 C stays held out; and
+the round trip caught swapped rise and fall tables, a wrong index order, a table
+under the wrong timing group and a swapped pin capacitance, each planted in the
+writer. The round trip shares ``pad_data``, the writer's maps of ``timing_type``
+and ``timing_sense``, ``number()`` and the templates with the writer, so a fault
+in those passes it; ``tests/test_liberty.py`` covers the disable sense and the
+written precision.

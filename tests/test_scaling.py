@@ -210,8 +210,32 @@ def test_a_sweep_that_peaks_inside_its_range_says_where_its_slope_turns():
     }
     text = scaling.sweep_text(found, "sg13g2_IOPadIn", "input", "rise")
     assert text.startswith("32.5 ps from 60 to 125 C at 3.5 ns, 0.024 pF")
-    assert "peaks at 60 C, so its slope changes sign between 55 and 65 C" in text
+    # 55 C lies within the noise of the peak
+    assert "rises to a peak at 55 to 60 C, where its slope changes sign" in text
+    assert "rising again" not in text
     assert text.endswith("1 of 2 points fall")
     del found[("sg13g2_IOPadIn", "input", "rise", "s0_l0")]
     assert scaling.sweep_text(found, "sg13g2_IOPadIn", "input", "rise") == "no fall at the sweep's points"
     assert scaling.sweep_text(found, "sg13g2_IOPadIn", "input", "fall") == "not run"
+
+
+FLAT_TOP = [0.5390, 0.5395, 0.5398, 0.54010, 0.54012, 0.54011, 0.54013, 0.54010, 0.5396, 0.5390, 0.5385, 0.5380, 0.53800, 0.538001]
+
+
+@pytest.mark.parametrize("values", [FLAT_TOP, FLAT_TOP[:3] + [0.54014] + FLAT_TOP[4:]])
+def test_a_flat_top_with_wiggles_below_the_noise_turns_over_its_whole_plateau(values):
+    temps = [60.0 + 5 * n for n in range(len(values))]
+    fall = largest_fall(temps, values)
+    turns = scaling.turning_points(temps, values, fall)
+    # 1.08 ps of noise at 0.54 ns: 65 to 100 C is one top, wherever its wiggles put the
+    # largest value, and nothing rises after 115 C
+    assert turns == ["rises to a peak at 65 to 100 C, where its slope changes sign"]
+
+
+def test_a_rise_past_the_noise_after_the_trough_is_reported():
+    temps = [0.0, 5.0, 10.0, 15.0, 20.0]
+    values = [1.0, 0.99, 0.98, 0.9805, 0.9850]
+    turns = scaling.turning_points(temps, values, largest_fall(temps, values))
+    assert turns == ["lowest at 10 to 15 C, rising again above it"]
+    values[-1] = 0.9815
+    assert scaling.turning_points(temps, values, largest_fall(temps, values)) == []

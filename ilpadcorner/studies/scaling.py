@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import characterise, corners
+from .. import characterise, corners, decks
 from ..checks.disable import CheckError, direct_runs
 from ..grids import grid
 from ..kit import Kit, supply_header
@@ -18,13 +18,17 @@ from ..measure import MeasurementError
 from ..pads import PADS
 from ..spice import SpiceError
 
-# A fall counts once it passes the noise of two figures, each within the step study's
-# 0.1 % (doc/convergence.rst); a delay below 2 ps is judged as 2 ps there, and here too.
+# At the step rule's factors the next halving of the step moved no figure by more than
+# 0.080 % (step study, doc/convergence.rst), so two figures can differ by about 0.16 % from
+# step error alone. A fall counts once it passes 0.2 % of the larger delay; a delay below
+# 2 ps is judged as 2 ps, as the tolerance study judges it.
 NOISE_SHARE = 0.002
 NOISE_FLOOR_NS = 0.002
 ARCS = ("output", "enable", "disable", "input")
 EDGES = ("rise", "fall")
 GROUP = {"output": "pad", "enable": "pad", "disable": "disable", "input": "core"}
+# the second simulation's step limit, as a multiple of the step rule's divisor
+CONFIRM_STEPS = 2
 SWEEP_POINT = re.compile(r"^f(\d+)_(p\d+)_(s\d+_l\d+|ref)_(pad|core|disable)$")
 GENERATOR = "make scaling-report (python -m ilpadcorner.studies.scaling)"
 
@@ -88,6 +92,20 @@ class Region:
         if not self.entries:
             return None
         return min(entry[2].low for entry in self.entries), max(entry[2].high for entry in self.entries)
+
+    def by_slew(self):
+        """{slew: falling loads} in index order, so that the text names only entries that fall."""
+        result = {}
+        for slew, load, _ in self.entries:
+            result.setdefault(slew, []).append(load)
+        return result
+
+    def pairs(self):
+        """{(colder, hotter): entries} of the largest falls, most entries first."""
+        counts = {}
+        for _, _, fall in self.entries:
+            counts[(fall.low, fall.high)] = counts.get((fall.low, fall.high), 0) + 1
+        return dict(sorted(counts.items(), key=lambda item: (-item[1], item[0])))
 
 
 def table_region(tables):
@@ -239,11 +257,60 @@ def short(pad):
     return pad.removeprefix("sg13g2_IOPad")
 
 
+def region_text(region, arc):
+    """The entries that fall: each slew with its falling loads, and each pair of temperatures
+    between which the largest falls run, with how many entries."""
+    if len(region.entries) == region.total:
+        where = "every entry"
+    elif arc == "disable":
+        where = "at " + ", ".join(f"{slew:g}" for slew in region.by_slew()) + " ns"
+    else:
+        parts = []
+        for slew, loads in region.by_slew().items():
+            parts.append(f"{slew:g} ns at {span_text((min(loads), max(loads)), 'pF')}" + (f" ({len(loads)} loads)" if len(loads) > 2 else ""))
+        where = "; ".join(parts)
+    pairs = region.pairs()
+    temperatures = ", ".join(f"{low:g} to {high:g} C" + (f" ({count})" if len(pairs) > 1 else "") for (low, high), count in pairs.items())
+    return f"{len(region.entries)} of {region.total} entries: {where}; {temperatures}"
+
+
 def span_text(span, unit):
     if span is None or span[0] is None:
         return "-"
     low, high = span
     return f"{low:g} {unit}" if low == high else f"{low:g} to {high:g} {unit}"
+
+
+def plateau(temps, values, at, level, above):
+    """The run of temperatures around position at whose values stay within the noise of
+    level, above it (a peak) or below it (a trough)."""
+    def near(value):
+        return value >= level - threshold(value, level) if above else value <= level + threshold(value, level)
+
+    first = last = at
+    while first > 0 and near(values[first - 1]):
+        first -= 1
+    while last < len(values) - 1 and near(values[last + 1]):
+        last += 1
+    return temps[first], temps[last], last
+
+
+def turning_points(temps, values, fall):
+    """Where a sweep's slope changes sign around its largest fall, judged against the noise:
+    the peak before the fall, unless it reaches the coldest temperature, and a rise after the
+    trough that passes the noise."""
+    turns = []
+    low, high, _ = plateau(temps, values, temps.index(fall.low), fall.before, above=True)
+    if low != temps[0]:
+        where = f"{low:g} C" if low == high else f"{low:g} to {high:g} C"
+        turns.append(f"rises to a peak at {where}, where its slope changes sign")
+    bottom = temps.index(fall.high)
+    start, end, last = plateau(temps, values, bottom, fall.after, above=False)
+    later = values[last + 1:]
+    if later and max(later) - fall.after > threshold(max(later), fall.after):
+        where = f"{start:g} C" if start == end else f"{start:g} to {end:g} C"
+        turns.append(f"lowest at {where}, rising again above it")
+    return turns
 
 
 def sweep_text(found, pad, arc, edge):
@@ -256,13 +323,7 @@ def sweep_text(found, pad, arc, edge):
     fall = mine[label]
     one = found[(pad, arc, edge, label)]
     where = f"{one.slew:g} ns" + ("" if arc == "disable" else f", {one.load:g} pF")
-    # the slope changes sign within a step of where the largest fall begins or ends
-    step = one.temps[1] - one.temps[0]
-    turns = []
-    if fall.low != one.temps[0]:
-        turns.append(f"peaks at {fall.low:g} C, so its slope changes sign between {fall.low - step:g} and {fall.low + step:g} C")
-    if fall.high != one.temps[-1]:
-        turns.append(f"lowest at {fall.high:g} C, rising again above it")
+    turns = turning_points(one.temps, one.values, fall)
     text = f"{fall.fall * 1e3:.1f} ps from {fall.low:g} to {fall.high:g} C at {where}"
     falling = sum(1 for value in mine.values() if value is not None)
     text += f" ({'; '.join(turns)})" if turns else ""
@@ -293,12 +354,7 @@ def pair_rows(report):
                     slew, load, fall = worst
                     at = f"{slew:g} ns" + ("" if load is None else f", {load:g} pF")
                     largest = f"{fall.fall * 1e3:.1f} ({fall.before * 1e3:.1f} to {fall.after * 1e3:.1f}) at {at}, {fall.low:g} to {fall.high:g} C"
-                    low, high = region.temperatures
-                    tables = (
-                        f"{len(region.entries)} of {region.total} entries: {span_text(region.span(0), 'ns')}"
-                        + ("" if arc == "disable" else f", {span_text(region.span(1), 'pF')}")
-                        + f", {low:g} to {high:g} C"
-                    )
+                    tables = region_text(region, arc)
                 rows.append([f"{arc} {edge}", short(pad), tables, largest, sweep_text(report.sweep, pad, arc, edge)])
             if not shown:
                 pads = ", ".join(short(key[0]) for key in keys)
@@ -332,9 +388,11 @@ def report_text(corner_set, reports, missing, confirm, run):
         "the largest fall. The sweep's points never feed a table, so the held-out temperature",
         "stays held out.",
         "",
-        f"A fall counts only when it passes {NOISE_SHARE * 100:g} % of the larger of the two delays, the",
-        "noise of two figures that each lie within the step study's 0.1 % (doc/convergence.rst);",
-        f"a delay below {NOISE_FLOOR_NS * 1e3:g} ps is judged as {NOISE_FLOOR_NS * 1e3:g} ps. A smaller fall is reported as none.",
+        f"A fall counts only when it passes {NOISE_SHARE * 100:g} % of the larger of the two delays. At the",
+        "step rule's factors the next halving of the step moved no figure by more than 0.080 %",
+        "(the step study, doc/convergence.rst), so two figures can differ by about 0.16 % from",
+        f"step error alone. A delay below {NOISE_FLOOR_NS * 1e3:g} ps is judged as {NOISE_FLOOR_NS * 1e3:g} ps. A smaller fall, and a turn of",
+        "the sweep's slope that is smaller, are reported as none.",
         "Arc edges are named as the Liberty tables (``cell_rise`` and ``cell_fall``), so a",
         "disable fall is the 1 to Z edge. The plot under each supply pair shows every sweep",
         "point's delay against temperature, less its delay at the coldest; the same target writes",
@@ -413,8 +471,9 @@ def plot(report, out):
 
 def confirm_falls(corner_set, reports, build):
     """The largest table fall of each arc edge over every pair, simulated again at its two
-    temperatures in a session of that point alone. Each must fall too, and by the tables'
-    fall within 5 % or 2 ps."""
+    temperatures in a session of that point alone, with a step limit twice as fine as the
+    table's, so that the run is no replay of the table's transient. Each must fall too, and
+    by the tables' fall within 5 % or 2 ps."""
     rows = []
     for arc in ARCS:
         for edge in EDGES:
@@ -433,7 +492,11 @@ def confirm_falls(corner_set, reports, build):
             run_load = grid(supply_header(Kit(), corner_set, supply), pad, arc)[1][0] if load is None else load
             figures = {}
             for temp in (fall.low, fall.high):
-                found = direct_runs(corner_set, supply, temp, {(pad, arc): [(slew, run_load)]}, build, under="scaling-confirm")
+                found = direct_runs(
+                    corner_set, supply, temp, {(pad, arc): [(slew, run_load)]}, build,
+                    steps_per_transition={GROUP[arc]: CONFIRM_STEPS * decks.STEPS_PER_TRANSITION[GROUP[arc]]},
+                    under=f"scaling-confirm/{arc}_{edge}",
+                )
                 figures[temp] = found[(pad, arc, 0, f"cell_{edge}")] / 1e3
             again = figures[fall.low] - figures[fall.high]
             allowed = max(abs(fall.fall) * 0.05, 0.002)
@@ -453,8 +516,8 @@ def confirm_falls(corner_set, reports, build):
         return "No table entry falls with temperature, so nothing was simulated again."
     text = [
         "The largest table fall of each arc edge was simulated again at its two temperatures, in",
-        "a session of that one point (``checks.disable.direct_runs``), and must fall by the tables'",
-        "fall within 5 % or 2 ps. Delays in ps:",
+        "a session of that one point (``checks.disable.direct_runs``) whose step limit is half",
+        "the table's, and must fall by the tables' fall within 5 % or 2 ps. Delays in ps:",
         "",
     ]
     head = ["Arc edge", "Where", "Temperatures", "Tables", "Second simulation", "Fall, second less tables"]
