@@ -363,27 +363,31 @@ def netlist(cells):
     return "\n".join([f"module round_trip ({', '.join(ports)});"] + declarations + lines + ["endmodule"]) + "\n"
 
 
-def lookups(cells):
-    """A line per lookup: instance, related pin, pin, their ports, slew and load, at every
-    index point of each arc's delay table. A table over slew alone is read at the first load
-    of its arc's transition table."""
-    result = {}
+def timings(cells):
+    """(instance, pin, timing key, timing) of every timing group of the cells."""
     for instance, cell in cells.items():
         for pin_key, pin in cell.groups.items():
             if pin_key[0] != "pin":
                 continue
             for key, timing in pin.groups.items():
-                if key[0] != "timing":
-                    continue
-                related = key[1]
-                delay = timing.groups[("cell_rise",)].lists
-                transition = timing.groups[("rise_transition",)].lists
-                loads = delay.get("index_2") or transition["index_2"][:1]
-                points = result.setdefault((instance, related, pin_key[1]), [])
-                for slew in delay["index_1"]:
-                    for load in loads:
-                        if (slew, load) not in points:
-                            points.append((slew, load))
+                if key[0] == "timing":
+                    yield instance, pin_key[1], key, timing
+
+
+def lookups(cells):
+    """A line per lookup: instance, related pin, pin, their ports, slew and load, at every
+    index point of each arc's delay table. A table over slew alone is read at the first load
+    of its arc's transition table."""
+    result = {}
+    for instance, pin, key, timing in timings(cells):
+        delay = timing.groups[("cell_rise",)].lists
+        transition = timing.groups[("rise_transition",)].lists
+        loads = delay.get("index_2") or transition["index_2"][:1]
+        points = result.setdefault((instance, key[1], pin), [])
+        for slew in delay["index_1"]:
+            for load in loads:
+                if (slew, load) not in points:
+                    points.append((slew, load))
     lines = []
     for (instance, related, pin), points in result.items():
         for slew, load in points:
@@ -556,18 +560,12 @@ def printed_against_record(log_text, lines, cells):
                 seen.setdefault((instance, pin, related, arc_type, name), set()).add((i, j))
                 if not same(value, float(number(wanted))):
                     failures.append(f"{at}: OpenSTA reads {value:.9g}, and the record gives {number(wanted)}")
-    for instance, cell in cells.items():
-        for pin_key, pin in cell.groups.items():
-            if pin_key[0] != "pin":
-                continue
-            for key, timing in pin.groups.items():
-                if key[0] != "timing":
-                    continue
-                for (name,), table in timing.groups.items():
-                    size = table.values.size
-                    got = len(seen.get((instance, pin_key[1], key[1], key[2], name), ()))
-                    if got != size:
-                        failures.append(f"{cell.argument} {key[1]} to {pin_key[1]} {key[2]} {name}: OpenSTA printed {got} of its {size} entries")
+    for instance, pin, key, timing in timings(cells):
+        for (name,), table in timing.groups.items():
+            size = table.values.size
+            got = len(seen.get((instance, pin, key[1], key[2], name), ()))
+            if got != size:
+                failures.append(f"{cells[instance].argument} {key[1]} to {pin} {key[2]} {name}: OpenSTA printed {got} of its {size} entries")
     return failures, compared
 
 

@@ -17,6 +17,7 @@ from ..kit import Kit, supply_header
 from ..measure import MeasurementError
 from ..pads import PADS
 from ..spice import SpiceError
+from . import bench
 
 # At the step rule's factors the next halving of the step moved no figure by more than
 # 0.080 % (step study, doc/convergence.rst), so two figures can differ by about 0.16 % from
@@ -362,13 +363,6 @@ def pair_rows(report):
     return rows
 
 
-def list_table(head, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [head] + rows:
-        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
-    return lines
-
-
 HEAD = ["Arc edge", "Pad", "Where the tables fall", "Largest fall (ps, from and to)", "5 C sweep, largest fall"]
 
 
@@ -425,7 +419,7 @@ def report_text(corner_set, reports, missing, confirm, run):
             )
         )
         lines.append("")
-        lines += list_table(HEAD, pair_rows(report))
+        lines += bench.table(HEAD, pair_rows(report))
         lines.append("")
         if report.sweep:
             lines += [f".. image:: scaling/{report.supply}.png", f"   :alt: {report.supply}, delay against temperature at the sweep's points", ""]
@@ -521,7 +515,7 @@ def confirm_falls(corner_set, reports, build):
         "",
     ]
     head = ["Arc edge", "Where", "Temperatures", "Tables", "Second simulation", "Fall, second less tables"]
-    return "\n".join(text + list_table(head, rows))
+    return "\n".join(text + bench.table(head, rows))
 
 
 def commit():
