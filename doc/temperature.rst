@@ -13,6 +13,12 @@ temperature, for example::
 
     session slow_1p08V_2p25V: 25 C, pass 5 of 9 (sg13g2_IOPadInOut30mA pad), 294 s
 
+A set with a ``[scaling]`` section (the release set) also runs a temperature sweep
+every 5 C at the corner points of each grid and at the reference points, for the
+scaling report (doc/scaling.rst). Its points are named apart from the tables'
+points, so a held-out temperature on the sweep's grid, such as 55 C, still feeds no
+table, library or check.
+
 Held-out temperatures
 ---------------------
 
