@@ -30,7 +30,7 @@ BIDIRECTIONAL = $(subst $(space),$(comma),$(filter sg13g2_IOPadInOut%,$(PADS)))
 SET := $(basename $(notdir $(CORNERS)))
 SETMK := $(BUILD)/$(SET).mk
 
-.PHONY: all ci-libraries test kit-set release signoff-kit check-kit check-tools check-round-trip check-disable check-bidirectional check-three-state check-power check-gmin check-pending check-views check-playback check-paths fit fit-report verilog sdf sample verilog-sample sdf-sample report-load grid-study report-disable-slew disable-channel bench substrate-study study-receiver-load scaling-report signoff-config signoff study-step clean FORCE
+.PHONY: all ci-libraries test kit-set release signoff-kit check-kit check-tools check-round-trip check-disable check-reach check-bidirectional check-three-state check-power check-gmin check-pending check-views check-playback check-paths fit fit-report verilog sdf sample verilog-sample sdf-sample report-load grid-study report-disable-slew disable-channel bench substrate-study study-receiver-load scaling-report signoff-config signoff study-step clean FORCE
 .DELETE_ON_ERROR:
 
 all: libraries $(VERILOG) $(SDF)
@@ -71,6 +71,10 @@ check-kit: $(LIBRARIES)
 
 check-disable: $(LIBRARIES)
 	$(PY) -m ilpadcorner.checks.disable $(CORNERS) --build $(BUILD) --arcs disable --jobs $(CHECK_JOBS)
+
+# the input arcs where their index reaches past the kit's grid (grids/reach.toml)
+check-reach: $(LIBRARIES)
+	$(PY) -m ilpadcorner.checks.reach $(CORNERS) --build $(BUILD) --jobs $(CHECK_JOBS)
 
 # the bidirectional pads' arcs that signoff does not simulate
 check-bidirectional: $(LIBRARIES)
@@ -152,7 +156,7 @@ signoff: $(LIBRARIES)
 # every corner the kit ships: built, compared with the kit's tables and signed off whole
 signoff-kit: $(VENV)/stamp
 	$(MAKE) CORNERS=corners/kit.toml libraries
-	$(MAKE) CORNERS=corners/kit.toml check-kit check-disable check-bidirectional check-three-state check-tools check-round-trip
+	$(MAKE) CORNERS=corners/kit.toml check-kit check-disable check-reach check-bidirectional check-three-state check-tools check-round-trip
 	signoff run signoff/ilpadcorner-kit.toml; status=$$?; \
 	  $(PY) -m ilpadcorner.checks.signoff_errors build/signoff/ilpadcorner-kit/report.json; exit $$status
 
@@ -188,11 +192,13 @@ report-disable-slew: $(LIBRARIES)
 GRID_SET ?= corners/kit.toml
 GRID_CORNERS ?= fast_1p65V_3p6V_m40C slow_1p08V_3p0V_125C
 GRID_PASSES ?= 4
+# a study cut off goes on from the pass after the one its grid files name
+GRID_FIRST_PASS ?= 1
 GRID_JOBS ?= 2
 # more options of the study, such as --arcs, --fractions, --extra, --energy and --receiver-pads
 GRID_ARGS ?=
 grid-study: $(NETLIST)
-	for pass in $$(seq 1 $(GRID_PASSES)); do \
+	for pass in $$(seq $(GRID_FIRST_PASS) $(GRID_PASSES)); do \
 	  $(MAKE) CORNERS=$(GRID_SET) $(foreach c,$(GRID_CORNERS),$(BUILD)/liberty/$(c)/ilpadcorner_$(c).lib) || exit 1; \
 	  $(PY) -m ilpadcorner.studies.grid $(GRID_SET) --corners $(GRID_CORNERS) --pass $$pass --build $(BUILD) --jobs $(GRID_JOBS) $(GRID_ARGS); \
 	  status=$$?; [ $$status -eq 0 ] && exit 0; [ $$status -eq 3 ] || exit 1; \

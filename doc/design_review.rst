@@ -227,6 +227,57 @@ its row stands on signoff/pending.
        doc/scaling.rst, whose slow_1p08V_2p25V section finds this fall
        (19.3 ps at 3.5 ns and 0.024 pF, 25 to 125 C).
 
+Third round of the review
+-------------------------
+
+The third round of the review (Design review of the architecture, its third
+table) keeps its own numbers. Findings 17 and 20 concern the input tables'
+reach and are answered below. Finding 18 (the bond wire and package RC in the
+SDF) belongs to the bond-wire issue, finding 19 (the second supply domain) to
+the second-domain issue and finding 21 (the analog pad's rows) to the
+analog-pad issue; none of those parts is built yet, and their rows stand on
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Out4mA into 10 pF drives IOPadIn at slow_1p08V_3p0V_125C with edges of 13
+       to 14 ns, and the receiver trips in the edge's tails, so its delay with
+       the pad's edge differs from a straight ramp of the same slew by about
+       0.9 ns; signoff compares ramps with ramps and cannot see it.
+     - high
+     - Open. The input tables reach 19 ns (doc/reach.rst), so OpenSTA reads
+       such an edge inside the grid, and the ring holds the loop-back at
+       Out4mA's largest board load (``out4_heavy`` into ``receiver_heavy``,
+       9.8 pF). Timed in the way of check-paths, it misses its 10 % on the
+       rise, by -20.54, -17.10 and -15.09 % at fast, typ and slow
+       (run of 2026-12-22, doc/paths.rst). The answer of the plan, every
+       input characterised with the measured, normalised pad edge, is not
+       built, so check-paths does not time that path yet and the row
+       ``project:input:pad-edge-waveform`` of signoff/pending stands.
+     - The run of doc/paths.rst, section The loop-back at the largest board
+       load; not in CI.
+   * - 20
+     - The grid study judged load intervals along the slowest slew only, and a
+       1 to 24 fF interval bends at fast slews: at slow_1p08V_3p0V_125C and
+       0.9 ns a line from 1 to 24 fF misses IOPadIn's rise by 3.07 ps at
+       12.5 fF.
+     - medium
+     - Each interval of one axis is judged at every index of the other, at the
+       fractions 0.25, 0.5 and 0.75 and at given points (the review's 0.9 ns,
+       12.5 fF among them), at the extreme corners of both I/O supply ranges.
+     - ``tests/test_grid.py``
+       (``test_midpoints_of_every_interval``), the grid study of 2026-12-22
+       (doc/method.rst, Grid study) and ``make check-reach`` in CI on both
+       CI sets (doc/reach.rst).
+
 Review of the three-state and input pads
 ----------------------------------------
 

@@ -7,6 +7,11 @@ pad load and, on the bidirectional pad, with ``c2p_en`` and ``c2p`` low. The
 load index is the capacitance on ``p2c``. The same drive gives the pad pin's
 capacitance, as the charge it delivers over the swing.
 
+Since 2026-12-22 the input index reaches from 1 fF, the load of one core gate, to
+19 ns, the slowest edge that a pad of the release drives, past the kit's 0.024 pF and
+3.5 ns (doc/reach.rst). The tables below are of the library of 2026-12-20, on the
+kit's grid.
+
 Negative delays
 ---------------
 

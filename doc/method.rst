@@ -251,7 +251,11 @@ class, the midpoint of every slew interval at every load and of every load
 interval at every slew, and compares all four tables there with the written
 library. Where a midpoint misses by more than 0.9 of the bound of 5 % or 2 ps,
 the bound less the largest gap between our grid values and signoff's
-grid-point runs (0.4 %), the midpoint joins the grid. The study runs at the
+grid-point runs (0.4 %), the midpoint joins the grid. The runs up to 2026-12-21
+used that share of 0.9; since the run of 2026-12-22 the share is 0.8, which also
+leaves room for the temperature interpolation's error (0.07 of the bound over
+IOPadIn's delays and slews at slow_1p08V_2p25V_55C, ``python -m
+ilpadcorner.studies.heldout`` of 2026-12-20). The study runs at the
 kit set's fastest and slowest corners, which ``python -m ilpadcorner.studies.grid
 corners/kit.toml --extremes`` picks per arc class from the mean delay of the
 built libraries. On 2026-12-20 fast_1p65V_3p6V_m40C was the fastest and
@@ -336,6 +340,79 @@ missed points were among them in both passes. The input grid is now 0.12, 0.24,
 and the bidirectional pads take its points. The 104 input points, against 66,
 cost IOPadIn's session at slow_1p08V_2p25V, 125 C, 47.9 s against 28.3 s (one run
 each on 2026-12-21, while the release's sessions held the other cores).
+
+Input arcs past the kit's grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Since 2026-12-22 the input arcs' index reaches from 1 fF to 19 ns (doc/reach.rst,
+``grids/reach.toml``), and every interval of one axis is tested at every index
+of the other (finding 20 of the review, doc/design_review.rst). The study of
+2026-12-22 ran at the share of 0.8 on ``corners/grid_input.toml``, which now
+holds the extreme corners of both I/O supply ranges: ss at 1.08 V and 2.25 V at
+-40, 85 and 125 C, tt at 1.2 V and 2.5 V at 85 and 125 C, ff at 1.32 V and
+2.75 V at 85 and 125 C, and slow_1p08V_3p0V_125C, typ_1p2V_3p3V_25C,
+fast_1p32V_3p6V_m40C and fast_1p65V_3p6V_m40C. It ran ``make grid-study
+GRID_SET=corners/grid_input.toml`` with the eleven corners, ``--arcs input
+--fractions 0.25,0.5,0.75``, the earlier missed points and the review's points
+(4.356 ns at 2.7 fF, 6.872 ns at 2.5 fF, 5.41 ns at 2.7 fF, 1.566 ns at 2.7 fF
+and 0.9 ns at 12.5 fF) as ``--extra``, and the bidirectional pads as
+``--receiver-pads``. The machine was restarted after the first pass, and the
+study went on from the second (``GRID_FIRST_PASS=2``) on the grid files that
+the first had written. From the fourth pass on, the study prints each corner's
+worst figure with its table and point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass
+     - Figures
+     - Added
+     - Largest error at slow_1p08V_2p25V -40 / 85 / 125 C (share of the bound)
+     - Largest error at the other eight corners
+   * - 1
+     - 30536
+     - input slews 0.36 and 11.25 ns, load 0.0125 pF
+     - 3.93 / 5.08 / 4.89
+     - 2.03 (fast_1p32V_2p75V_85C)
+   * - 2
+     - 39160
+     - slew 7.375 ns, load 0.00675 pF
+     - 4.24 / 6.68 / 5.85
+     - 1.38 (slow_1p08V_3p0V_125C)
+   * - 3
+     - 46024
+     - slew 5.4375 ns, load 0.003875 pF
+     - 5.32 / 7.09 / 7.55
+     - 1.31 (slow_1p08V_3p0V_125C)
+   * - 4
+     - 53416
+     - slew 4.46875 ns
+     - 2.06 / 2.74 / 2.91
+     - 0.78 (slow_1p08V_3p0V_125C)
+   * - 5
+     - 56452
+     - slew 3.984375 ns
+     - 0.58 / 0.79 / 0.85
+     - 0.67 (typ_1p2V_2p5V_125C)
+   * - 6
+     - 59488
+     - nothing
+     - 0.56 / 0.71 / 0.75
+     - 0.67 (typ_1p2V_2p5V_125C)
+
+Each pass tests the intervals that the one before made, so a pass's worst may
+lie in an interval that an earlier pass had not yet tested. The worst figures
+of the last passes sit where IOPadIn's input rise delay crosses zero at the
+2.25 V I/O supply, between 3.5 and 5.4 ns at the larger loads, where the 2 ps
+regime of the bound holds: in pass 4, -4.45 ps in the table against 1.38 ps
+from ngspice at 4.46875 ns and 0.24 pF at 125 C. In the last pass the worst was
+a rise of 27.69 against 29.18 ps at 2.1 ns and 6.75 fF at 125 C (0.75 of the
+bound). The input grid is now 0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8,
+2.4, 2.675, 2.95, 3.225, 3.5, 3.984375, 4.46875, 5.4375, 7.375, 11.25 and 19 ns by
+0.001, 0.003875, 0.00675, 0.0125, 0.024, 0.036, 0.048, 0.072, 0.096, 0.144, 0.192
+and 0.24 pF, 240 points against 104. Their cost in CI time is in doc/ci_time.rst.
+The other arc classes were not studied again at 0.8, and the row
+``project:grid:temperature-share`` of signoff/pending says so.
 
 Energy
 ~~~~~~

@@ -22,8 +22,8 @@ fast corner and SDF max against ngspice at the slow corner. The command prints a
 comparison and exits 1 on any miss. It also fails, naming what is missing, when ``sta`` or
 ``ngspice`` is not on PATH, a library, the SDF or the pad netlist is missing, OpenSTA
 prints a warning or an error, a report has no ``data arrival time`` line or one that does
-not parse, the SDF leaves a cell arc unannotated, or an ngspice run does not end or a
-measurement fails. The table goes to ``build/check-paths/report.txt`` and the figures to
+not parse, the SDF leaves a cell arc unannotated whose start pin the ring ties to no
+constant, or an ngspice run does not end or a measurement fails. The table goes to ``build/check-paths/report.txt`` and the figures to
 ``build/check-paths/report.json``.
 
 ============= ============= ============== =============== ============== ============
@@ -44,7 +44,10 @@ are, and for each path and edge runs ``report_checks -from LAUNCH/CLK`` through 
 path's pin to its endpoint edge. Its ``data arrival time`` is the delay. The enable path
 is timed through the rising ``c2p_en``. When the SDF is read, ``report_annotated_delay``
 must count every cell arc as annotated, because an instance that the SDF misses would
-silently keep its Liberty delay.
+silently keep its Liberty delay. The one exception is an arc whose start pin the ring
+ties to a constant, which never switches and which the SDF writer leaves empty
+(doc/sdf.rst): the script prints the pins that OpenSTA holds, and each arc that
+``-report_unannotated`` lists must start at one of them.
 
 The deck
 --------
@@ -101,20 +104,20 @@ bidirectional fall  1.13540        1.13444       +0.084
 Results
 -------
 
-The run was ``make CHECK_JOBS=2 check-paths`` on 2026-12-21, with the libraries and the
-SDF of that day. It took 46 s and passed, the worst row being the loop-back's fall with
-our Liberty at typ, -6.55 %. Delays are in ns, and an error is OpenSTA's against ngspice.
-The SDF column holds min at fast and max at slow.
+The run was ``make CHECK_JOBS=3 check-paths`` on 2026-12-22, with the libraries and the
+SDF of that day (the input tables reaching from 1 fF to 19 ns). It passed, the worst row
+being the loop-back's rise with the SDF at min, -7.16 %. Delays are in ns, and an error
+is OpenSTA's against ngspice. The SDF column holds min at fast and max at slow.
 
 ============= ===== ====== ======= ====== ======= ============= =========
 Path          Edge  Corner Liberty SDF    ngspice Liberty error SDF error
 ============= ===== ====== ======= ====== ======= ============= =========
-loop-back     rise  fast   1.0869  1.0550 1.1211  -3.05 %       -5.89 %
-loop-back     rise  typ    1.6392         1.6894  -2.97 %
-loop-back     rise  slow   2.8542  2.8861 2.9389  -2.88 %       -1.80 %
-loop-back     fall  fast   1.5843  1.5844 1.6858  -6.02 %       -6.02 %
-loop-back     fall  typ    2.4607         2.6331  -6.55 %
-loop-back     fall  slow   4.3357  4.3357 4.6098  -5.95 %       -5.95 %
+loop-back     rise  fast   1.0813  1.0408 1.1211  -3.55 %       -7.16 %
+loop-back     rise  typ    1.6305         1.6894  -3.49 %
+loop-back     rise  slow   2.8394  2.8799 2.9389  -3.39 %       -2.01 %
+loop-back     fall  fast   1.5774  1.5775 1.6858  -6.43 %       -6.42 %
+loop-back     fall  typ    2.4469         2.6331  -7.07 %
+loop-back     fall  slow   4.3115  4.3116 4.6098  -6.47 %       -6.47 %
 bidirectional rise  fast   1.3736  1.3736 1.3360  +2.81 %       +2.81 %
 bidirectional rise  typ    1.9410         1.8867  +2.88 %
 bidirectional rise  slow   3.1977  3.1977 3.1143  +2.68 %       +2.68 %
@@ -130,19 +133,20 @@ out16         rise  slow   3.3042  3.3043 3.4189  -3.35 %       -3.35 %
 out16         fall  fast   1.0736  1.0735 1.0534  +1.92 %       +1.91 %
 out16         fall  typ    1.6649         1.6314  +2.05 %
 out16         fall  slow   3.0653  3.0653 3.0126  +1.75 %       +1.75 %
-out30         rise  fast   1.5998  1.5997 1.6291  -1.80 %       -1.81 %
+out30         rise  fast   1.5999  1.5999 1.6291  -1.79 %       -1.79 %
 out30         rise  typ    2.2526         2.3169  -2.78 %
 out30         rise  slow   3.6374  3.6374 3.7830  -3.85 %       -3.85 %
 out30         fall  fast   1.2599  1.2599 1.2452  +1.18 %       +1.18 %
 out30         fall  typ    1.9201         1.8945  +1.35 %
-out30         fall  slow   3.4502  3.4502 3.4092  +1.20 %       +1.20 %
+out30         fall  slow   3.4503  3.4503 3.4092  +1.21 %       +1.21 %
 ============= ===== ====== ======= ====== ======= ============= =========
+
 
 Where OpenSTA and ngspice part
 ------------------------------
 
 The bidirectional, enable and output paths agree within 3.9 %, and OpenSTA reads low on
-the loop-back by up to 6.6 %. The figures below come from OpenSTA and ngspice runs of
+the loop-back by up to 6.6 % (run of 2026-12-21; 7.2 % in that of 2026-12-22). The figures below come from OpenSTA and ngspice runs of
 copies of the check's script and decks at typ, on 2026-12-21.
 
 - The clock of ``ring.sdc`` is ideal, so OpenSTA took the launching flops' clock slew
@@ -161,9 +165,61 @@ copies of the check's script and decks at typ, on 2026-12-21.
 - The SDF's triad takes the least of the three corners, and the receiver's input rise is
   least at slow (-0.1624 ns against -0.1305 ns at fast, doc/sdf.rst). So the SDF's min
   loop-back rise is 32 ps shorter than the fast Liberty path, -5.89 % against -3.05 %.
-- The receiver's p2c drives one buffer, 1.5 to 2.7 fF, below the first load index of its
-  tables (0.024 pF), so its delay comes from the first load interval extended (doc/sdf.rst).
-  Its share of the loop-back's error was not measured on its own.
+- The receiver's p2c drives one buffer, 1.5 to 2.7 fF. Up to 2026-12-21 that lay below
+  the first load index of its tables (0.024 pF), and its delay came from the first load
+  interval extended, about 8 to 11 ps high at 2.4 fF (doc/sdf.rst). Since the input
+  tables start at 1 fF (doc/reach.rst) it is read inside them, and the loop-back's
+  errors grew by about 0.5 % (the run of 2026-12-22 below); the rest is the ramp
+  against the real edge, as on the heavy loop-back.
+
+The loop-back at the largest board load
+---------------------------------------
+
+``rings/ring.v`` also holds the loop-back at Out4mA's last load index:
+``out4_heavy`` drives ``receiver_heavy`` over a board net of 9.8 pF (10 pF with the
+pins), so the receiver reads a rounded pad edge of 13 to 14 ns at
+slow_1p08V_3p0V_125C, inside the input tables since they reach 19 ns (doc/reach.rst).
+The SDF, check-views and check-tools cover these instances. check-paths does not
+time this path yet. It was timed on 2026-12-22 with the libraries and the SDF of CI's
+default set, by ``python -m ilpadcorner.checks.paths`` on a copy of ``rings/ring.toml``
+with the path below added and a copy of ``rings/ring.sdc`` with a period of 40 ns,
+because the fall takes 17 ns at slow and each edge needs half a period:
+
+.. code-block:: toml
+
+   [[path]]
+   name = "loop-back-heavy"
+   launch = "launch_heavy"
+   through = "receiver_heavy/p2c"
+   endpoint = "capture_heavy/D"
+   edges = ["rise", "fall"]
+   cells = ["launch_heavy", "drive_heavy", "out4_heavy", "receiver_heavy", "receive_heavy", "capture_heavy"]
+
+=============== ===== ====== ======= ====== ======= ============= =========
+Path            Edge  Corner Liberty SDF    ngspice Liberty error SDF error
+=============== ===== ====== ======= ====== ======= ============= =========
+loop-back-heavy rise  fast   1.8562  0.2235 2.3360  -20.54 %      -90.43 %
+loop-back-heavy rise  typ    3.0254         3.6492  -17.10 %
+loop-back-heavy rise  slow   5.2596  6.8922 6.1945  -15.09 %      +11.26 %
+loop-back-heavy fall  fast   6.8841  6.8842 7.1845  -4.18 %       -4.18 %
+loop-back-heavy fall  typ    9.9985         10.5894 -5.58 %
+loop-back-heavy fall  slow   16.0292 16.0293 16.9600 -5.49 %      -5.49 %
+=============== ===== ====== ======= ====== ======= ============= =========
+
+The rise misses the 10 % at every corner, as finding 17 of the review foresaw. The
+input tables are measured with a straight ramp, while the receiver trips at about
+0.9 V on the rounded foot of the pad's rising edge, so a real edge reaches that
+level later than the ramp of the same 10 to 90 % slew: at slow the SDF's receiver
+value is -3.6569 ns at the 13.9 ns slew that OpenSTA finds, and ngspice puts the
+whole path 0.935 ns later than OpenSTA does. Halving the step moved none of these ngspice
+delays by more than 0.08 % (``--step-study`` at each corner). The SDF's min and max
+miss further, because the triad takes the least and the greatest receiver delay
+over the corners (-3.6569 and -2.0243 ns, from slow and fast) and puts them beside
+the other corners' Out4mA delays. The answer of the plan, every input characterised
+with the measured, normalised pad edge, declared as ``normalized_driver_waveform``
+and given to signoff as ``[models] waveform``, is not built; the row
+``project:input:pad-edge-waveform`` of signoff/pending stands until it is and this
+path joins ``rings/ring.toml``.
 
 Pad slew
 --------

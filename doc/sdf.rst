@@ -3,23 +3,28 @@ SDF of the pad ring
 
 The integrators time a pad ring, so we write the ring's SDF as well as each pad's
 models. ``rings/ring.v`` is a small ring of that kind: one pad of each of the six kinds
-of the default set, driven and read by the kit's sg13g2_stdcell flip-flops
+of the default set and a second loop-back at the 4 mA pad's largest board load,
+driven and read by the kit's sg13g2_stdcell flip-flops
 (``sg13g2_dfrbpq_1``) and buffers, with a tie cell for the pins that stay high.
 ``rings/ring.sdc`` gives the board loads and the slews at the core's ports.
 
-========== ===================== ========================================== ===========
-instance   pad                   connected to                               board load
-========== ===================== ========================================== ===========
-out4       sg13g2_IOPadOut4mA    flop and buffer, pad on the board net      1 pF
-receiver   sg13g2_IOPadIn        the board net, p2c through a buffer to a   (same net)
-                                 capturing flop
-bidir      sg13g2_IOPadInOut30mA flop and buffer on c2p, c2p_en tied high,  1 pF
-                                 p2c to a flop
-three      sg13g2_IOPadTriOut16mA c2p tied high, c2p_en from a flop and     2 pF
-                                 buffer
-out16      sg13g2_IOPadOut16mA   flop                                       3 pF
-out30      sg13g2_IOPadOut30mA   flop                                       4 pF
-========== ===================== ========================================== ===========
+============== ====================== ========================================== ===========
+instance       pad                    connected to                               board load
+============== ====================== ========================================== ===========
+out4           sg13g2_IOPadOut4mA     flop and buffer, pad on the board net      1 pF
+receiver       sg13g2_IOPadIn         the board net, p2c through a buffer to a   (same net)
+                                      capturing flop
+bidir          sg13g2_IOPadInOut30mA  flop and buffer on c2p, c2p_en tied high,  1 pF
+                                      p2c to a flop
+three          sg13g2_IOPadTriOut16mA c2p tied high, c2p_en from a flop and      2 pF
+                                      buffer
+out16          sg13g2_IOPadOut16mA    flop                                       3 pF
+out30          sg13g2_IOPadOut30mA    flop                                       4 pF
+out4_heavy     sg13g2_IOPadOut4mA     flop and buffer, pad on a second board     9.8 pF
+                                      net
+receiver_heavy sg13g2_IOPadIn         that net, p2c through a buffer to a        (same net)
+                                      capturing flop
+============== ====================== ========================================== ===========
 
 ``make sdf`` runs ``python -m ilpadcorner.views.sdf rings/ring.toml`` and writes
 ``build/sdf/ring.sdf``. It took about 2 s on 2026-12-21. The committed sample is ``sdf/ring.sdf``,
@@ -36,8 +41,8 @@ values and max the greatest, with typ from the typical corner.
 For each corner we run OpenSTA once on the ring (``sta/sdf_corner.tcl``), with the kit's
 standard-cell Liberty of that corner beside ours. For each pad instance and arc,
 ``report_dcalc -digits 6`` gives the input slew and the total load of each edge, and we
-look our table of that corner up there by the bilinear rule, with linear extrapolation
-outside the grid. The slew must be taken at the pad pin, not at the driving cell's
+look our table of that corner up there by the bilinear rule; a point outside the table's
+range stops the writer (below). The slew must be taken at the pad pin, not at the driving cell's
 output. The standard cells measure slew at 20 to 80 % and the pads at 10 to 90 %, and
 OpenSTA converts between them. In ``make sdf`` of 2026-12-21, at typ, the buffer ``drive_loop`` rises with a slew of
 0.0913 ns, which reaches ``out4/c2p`` as 0.1217 ns (0.8 / 0.6 of it). At slow the
@@ -75,34 +80,36 @@ Setup and hold stay with the standard cells' Liberty. A set has one ring at most
 because the writer and the checks keep one ring's files under ``build/sdf`` and
 ``build/check-paths``, and make stops when two rings name the same corner set.
 
-The writer prints a note for each pad value that it reads outside the table's index
-range, and ``points.json`` keeps it beside the point.
-
 Values outside the grid
 -----------------------
 
-Two kinds of pad value are read outside the characterised grid. The pins tied high
-(``bidir/c2p_en`` and ``three/c2p``) have a slew of 0, below the first slew index of
-0.02 ns, but those arcs never switch. The p2c pins drive one gate, 1.5 to 2.7 fF, while
-the input tables start at the kit's first load, 0.024 pF, so the input delays come from
-the first load interval extended. ``make study-receiver-load`` runs IOPadIn's input arc
-directly at 2.4 fF and at the first index, at 0.9 and 1.2 ns, and reads the table at both.
-At the first index the two agree to 0.01 ps. At 2.4 fF the table is high by:
+No written view holds a value read outside the simulated grid (the plan, Tables and
+interpolation). Where OpenSTA puts a pad arc's slew or load outside the index range of
+the table that the writer would read, the writer stops with the instance, the arc, the
+corner, the value and the range, for instance ``receiver pad to p2c cell_rise at
+typ_1p2V_3p3V_25C: OpenSTA reads the table outside its range, slew 19.2 ns against 0.12
+to 19``. The answer is a grid that reaches what the ring reads, not a value extrapolated
+into the SDF. ``tests/test_sdf.py`` writes a value at each end of a table and refuses one
+just past each end.
 
-========================= ============== ============== ==============
-corner                    rise (ps)      fall (ps)      rise allowed
-========================= ============== ============== ==============
-fast_1p32V_3p6V_m40C      5.63, 6.16     6.47, 6.48     8.44, 13.04
-typ_1p2V_3p3V_25C         7.45, 8.53     12.01, 12.02   4.71, 8.44
-slow_1p08V_3p0V_125C      9.87, 11.27    20.63, 20.64   2.00, 2.90
-========================= ============== ============== ==============
+Two kinds of pad value used to lie outside the grid. The ``p2c`` pins drive one gate,
+1.5 to 2.7 fF, below the kit's first input load of 0.024 pF; the input tables now start
+at 1 fF (doc/reach.rst). The pins tied high by the tie cell (``bidir/c2p_en`` and
+``three/c2p``) never switch: OpenSTA holds them at their logic value
+(``sta::pin_sim_logic_value``, printed by ``sta/sdf_corner.tcl``) and reports their arcs at
+a slew of 0, below every table. The writer reads no table for such an arc. It writes
+its values empty, ``()``, which leaves the arc unannotated, and ``points.json`` gives the
+level in place of the point. check-views accepts an empty value only where its own
+OpenSTA run holds the pin at the same level at all three corners, and check-tools
+accepts an unannotated arc only from a pin that OpenSTA holds at a constant.
 
-The falls stay within 5 %, but the rise misses the bound of 5 % or 2 ps at typ and slow,
-because it is a small or negative number (run of 2026-12-21). The ring's SDF carries
-such values for ``receiver`` and for ``bidir``'s input path, and the row
-``project:grid:receiver-load`` of signoff/pending stands until the input grids gain a load
-below the kit's first. The loop-back path, which passes through the receiver, agrees with
-ngspice within 6.6 % (doc/paths.rst).
+``make study-receiver-load`` runs IOPadIn's input arc directly at 1.5, 2, 2.5 and 3 fF
+and at 0.24, 0.9 and 1.2 ns at each triad corner and reads the table there. In its run
+of 2026-12-22, with the tables that start at 1 fF, all 144 figures lay within the bound
+of 5 % or 2 ps; the worst was 0.08 of it (a rise 0.15 ps off at slow_1p08V_3p0V_125C,
+0.9 ns, 2.5 fF), and 0.04 and 0.03 of it at typ and fast. On 2026-12-21, when the tables
+began at 0.024 pF and those loads were read from the first interval extended, the rise
+lay 7.45 to 11.27 ps above the direct runs at typ and slow, past the bound.
 
 Checks
 ------
@@ -115,7 +122,7 @@ make check-views    each pad triad equals our Liberty at OpenSTA's slew and load
                     each triad corner gives the same values (doc/views.rst)
 make check-tools    OpenSTA reads the ring with our library and the SDF with
                     ``read_sdf`` at each triad corner with no warning, and every
-                    cell arc is annotated
+                    cell arc is annotated but those from tied pins
 make check-paths    whole paths timed with the SDF against ngspice (doc/paths.rst)
 make check-pending  no pending row leaves a ring pad out of a triad corner's
                     library, where it would link as a black box

@@ -215,8 +215,10 @@ Liberty tables of the three corners, each read at the input slew and total load
 that the points file gives for that corner, instance, arc and edge. The tables are
 read by the bilinear rule inside the grid and linearly from the last interval
 outside it, which is how OpenSTA reads them. A pin tied to the tie cell has a slew
-of 0 ns, below every grid, so the enable arcs of the bidirectional pad and the
-data arc of the three-state pad are read outside the grid. The triad is ordered
+of 0 ns, below every grid. The writer reads no table there: the points file gives
+the pin's level in place of the point for the enable arcs of the bidirectional pad
+and the data arc of the three-state pad, and each of their values must be empty,
+``()``. The triad is ordered
 by value with typ from the typical corner and is compared to the written four
 decimals. The value that the points file records for each point must equal the
 check's own reading within 1e-9 ns. A path's COND must be the Liberty's ``when``,
@@ -237,8 +239,10 @@ OpenSTA's own rounding. This holds for the pads, whose values we look up
 ourselves, and for the flip-flops and buffers, whose values the writer takes from
 OpenSTA. OpenSTA writes two values on an enable path, the enable rise and fall,
 which are compared with our z-1 and z-0 (and with 0-1 and 1-0, which repeat
-them). A missing ``sta``, any OpenSTA warning or error, and any SDF line that
-cannot be parsed fail the check.
+them). An empty value of ours passes only where the same OpenSTA run holds the
+path's start pin at one logic level at all three corners (``sta::pin_sim_logic_value``,
+printed by the script). A missing ``sta``, any OpenSTA warning or error, and any SDF
+line that cannot be parsed fail the check.
 
 Result on the CI build
 ~~~~~~~~~~~~~~~~~~~~~~

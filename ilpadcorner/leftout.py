@@ -4,7 +4,7 @@ A row NAME:liberty:PAD/CORNER/present (or NAME:liberty:CORNER/present, every pad
 corner) says that the pad missed one of our own checks there. The merge leaves such a pad
 out of the library that it writes for configuration NAME, while every fragment is still
 written and checked in the corner's library of all pads, so a row can go as soon as its
-pad passes (../shared/architecture.md, Checks). Patterns are shell globs, as signoff reads them.
+pad passes (the plan, Checks). Patterns are shell globs, as signoff reads them.
 """
 
 import re

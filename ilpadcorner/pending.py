@@ -11,7 +11,7 @@ from .corners import CornerError
 
 # accuracy checks fail CI when missed, so none of them may stand on the list
 ACCURACY = re.compile(
-    r"(^|:)(arcs|reference)(:|$)|check-kit|kit-median|check-paths|timed-path|check-disable|unseen|check-playback"
+    r"(^|:)(arcs|reference)(:|$)|check-kit|kit-median|check-paths|timed-path|check-disable|check-reach|unseen|check-playback"
 )
 
 

@@ -12,6 +12,7 @@ from . import corners, leftout, pending
 CHECKS = (
     "check-kit",
     "check-disable",
+    "check-reach",
     "check-bidirectional",
     "check-three-state",
     "check-tools",

@@ -3,7 +3,7 @@
 Tables and capacitances are interpolated quadratically through the three nearest swept
 temperatures. Leakage has a temperature grid of its own (leakage_grid): its logarithm is
 interpolated cubically through the four nearest nodes, because its slope over temperature
-changes too much for nodes 30 to 65 C apart (../shared/architecture.md, Corners).
+changes too much for nodes 30 to 65 C apart (the plan, Corners).
 """
 
 import math

@@ -10,6 +10,8 @@ set_output_delay 0 -clock clk [get_ports {pad_out16 pad_out30 pad_tri pad_bidir}
 
 # the loop-back's board net between Out4mA and IOPadIn
 set_load 1.0 [get_nets board]
+# Out4mA's last load index is 10 pF, of which IOPadIn's pad pin takes up to 0.116 pF
+set_load 9.8 [get_nets board_heavy]
 set_load 1.0 [get_ports pad_bidir]
 set_load 3.0 [get_ports pad_out16]
 set_load 4.0 [get_ports pad_out30]

@@ -6,6 +6,7 @@ module ring (clk, reset_b, data, pad_out16, pad_out30, pad_tri, pad_bidir);
 
   wire high;
   wire q_loop, c2p_loop, board, p2c_loop, d_loop, q_capture;
+  wire q_heavy, c2p_heavy, board_heavy, p2c_heavy, d_heavy, q_heavy_capture;
   wire q_bidir, c2p_bidir, p2c_bidir, q_bidir_capture;
   wire q_enable, c2p_en_tri;
   wire q_out16, q_out30;
@@ -19,6 +20,15 @@ module ring (clk, reset_b, data, pad_out16, pad_out30, pad_tri, pad_bidir);
   sg13g2_IOPadIn receiver (.pad(board), .p2c(p2c_loop));
   sg13g2_buf_1 receive_loop (.A(p2c_loop), .X(d_loop));
   sg13g2_dfrbpq_1 capture_loop (.CLK(clk), .D(d_loop), .RESET_B(reset_b), .Q(q_capture));
+
+  // the same loop-back at Out4mA's largest board load, whose slow edge IOPadIn reads; the
+  // SDF and OpenSTA cover it, check-paths does not time it yet (doc/paths.rst)
+  sg13g2_dfrbpq_1 launch_heavy (.CLK(clk), .D(data), .RESET_B(reset_b), .Q(q_heavy));
+  sg13g2_buf_2 drive_heavy (.A(q_heavy), .X(c2p_heavy));
+  sg13g2_IOPadOut4mA out4_heavy (.c2p(c2p_heavy), .pad(board_heavy));
+  sg13g2_IOPadIn receiver_heavy (.pad(board_heavy), .p2c(p2c_heavy));
+  sg13g2_buf_1 receive_heavy (.A(p2c_heavy), .X(d_heavy));
+  sg13g2_dfrbpq_1 capture_heavy (.CLK(clk), .D(d_heavy), .RESET_B(reset_b), .Q(q_heavy_capture));
 
   // bidirectional pad, always enabled; its receiver feeds a flop of its own
   sg13g2_dfrbpq_1 launch_bidir (.CLK(clk), .D(data), .RESET_B(reset_b), .Q(q_bidir));

@@ -10,10 +10,15 @@ foreach library $::env(LIBERTIES) {
 read_verilog $::env(DESIGN)
 link_design $::env(TOP)
 read_sdc $::env(CONSTRAINTS)
-# an instance that the SDF misses would keep its Liberty delays, so the count is checked
+# an instance that the SDF misses would keep its Liberty delays, so the count is checked;
+# an arc may stay unannotated only where the netlist ties its start pin to a constant
 if {$::env(SDF) ne ""} {
   read_sdf $::env(SDF)
   report_annotated_delay -cell -report_unannotated
+  foreach pin [get_pins -hierarchical *] {
+    set value [sta::pin_sim_logic_value $pin]
+    if {$value ne "X"} { puts "ilpc-logic [get_full_name $pin] $value" }
+  }
 }
 
 set paths [open $::env(PATHS)]

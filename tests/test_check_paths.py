@@ -172,8 +172,14 @@ COUNT = "cell arcs                            30          {annotated}           
 def test_an_sdf_that_misses_a_cell_arc_fails(the_ring):
     whole = COUNT.format(annotated=30, missing=0) + "\n" + report_text(the_ring)
     assert paths.parse_report(whole, the_ring, "sta.log", annotated=True)[("enable", "rise")].arrival_ns == 1.9609
-    with pytest.raises(PathError, match="leaves 1 of 30 cell arcs unannotated"):
+    with pytest.raises(PathError, match="annotates 29 of 30 cell arcs, and the log lists 0 arcs left out"):
         paths.parse_report(COUNT.format(annotated=29, missing=1) + "\n" + report_text(the_ring), the_ring, "sta.log", annotated=True)
+    # an arc from a pin that the ring ties to a constant may stay unannotated, no other
+    tied = COUNT.format(annotated=29, missing=1) + "\n delay   three/c2p -> three/pad\n"
+    held = "ilpc-logic three/c2p 1\n"
+    assert paths.parse_report(tied + held + report_text(the_ring), the_ring, "sta.log", annotated=True)[("enable", "rise")].arrival_ns == 1.9609
+    with pytest.raises(PathError, match="leaves the arc three/c2p -> three/pad unannotated, and three/c2p is tied to no constant"):
+        paths.parse_report(tied + report_text(the_ring), the_ring, "sta.log", annotated=True)
     with pytest.raises(PathError, match="no single count"):
         paths.parse_report(report_text(the_ring), the_ring, "sta.log", annotated=True)
 

@@ -171,8 +171,8 @@ def test_arcs_of_one_transient_share_their_points_with_a_fixed_seed():
     points = first[0][2]
     assert points[("sg13g2_IOPadInOut30mA", "output")] is points[("sg13g2_IOPadInOut30mA", "enable")]
     assert len(points[("sg13g2_IOPadInOut30mA", "output")]) == 6
-    # one point in each of the twelve slew intervals of the receiver's grid
-    assert len(points[("sg13g2_IOPadInOut30mA", "input")]) == 12
+    # one point in each of the nineteen slew intervals of the receiver's grid
+    assert len(points[("sg13g2_IOPadInOut30mA", "input")]) == 19
     assert points[("sg13g2_IOPadIn", "input")] != points[("sg13g2_IOPadInOut30mA", "input")]
     # every corner draws its own points
     assert first[0][2] != first[1][2]
@@ -284,8 +284,12 @@ def test_input_edge_iovdd_energy_is_the_charge_of_the_pad_junctions_to_iovdd(kit
     for edge, sign in (("rise", -1), ("fall", 1)):
         iovdd_entries = tables[("input", edge, "iovdd")].values
         assert np.all(np.abs(iovdd_entries - sign * by_hand) < 0.01 * by_hand)
-        # a swapped supply would show, because the vdd entries are a tenth of it at most
-        assert np.all(np.abs(tables[("input", edge, "vdd")].values) < 0.11 * by_hand)
+        # a swapped supply would show, because the vdd entries are a tenth of it at most up to
+        # the kit's last slew, and less than a sixth up to 19 ns, where the receiver's
+        # short-circuit current over the slow ramp adds to them
+        kit_rows = np.asarray(tables[("input", edge, "vdd")].index_1) <= 3.5
+        assert np.all(np.abs(tables[("input", edge, "vdd")].values[kit_rows]) < 0.11 * by_hand)
+        assert np.all(np.abs(tables[("input", edge, "vdd")].values) < 0.17 * by_hand)
 
 
 @pytest.mark.parametrize("corner, iovdd", [(TYPICAL, 3.3), (SLOW, 3.0)])
@@ -313,15 +317,22 @@ def test_total_iovdd_energy_of_a_rising_pad_grows_by_c_v_squared(corner, iovdd):
 
 @pytest.mark.parametrize("corner, vdd", [(TYPICAL, 1.2), (SLOW, 1.08)])
 def test_total_vdd_energy_of_a_rising_p2c_grows_by_c_v_squared(corner, vdd):
-    """The same for the input arc, whose load on p2c is charged from vdd."""
+    """The same for the input arc, whose load on p2c is charged from vdd, from the first slew
+    to the kit's last. Past it the slope falls below vdd^2 (by 6 % at 19 ns at typ), because
+    the p2c driver's short-circuit energy under a slow input shrinks as its load grows; it
+    stays above nine tenths of it there, where half of C V^2 would put it at a half."""
     for pad in ("sg13g2_IOPadIn", "sg13g2_IOPadInOut30mA"):
         tables, _ = library_power(sample(corner), pad)
         internal = tables[("input", "rise", "vdd")]
         loads = internal.index_2
-        for row in (0, len(internal.index_1) - 1):
+        slews = list(internal.index_1)
+        for row in range(len(slews)):
             total = internal.values[row] + np.asarray(loads) * vdd**2
             slope = (total[-1] - total[0]) / (loads[-1] - loads[0])
-            assert slope == pytest.approx(vdd**2, rel=0.01)
+            if slews[row] <= 3.5:
+                assert slope == pytest.approx(vdd**2, rel=0.01)
+            else:
+                assert 0.9 * vdd**2 < slope < vdd**2
 
 
 # where the leakage of the input pad held high goes

@@ -80,7 +80,8 @@ def test_clean_read_sdf_log_passes():
     "old, new, words",
     [
         ("ilpc-end", "Warning 194: ring.sdf line 14, instance bidir port padx not found.\nilpc-end", "Warning 194"),
-        ("30          30           0\n---", "30          29           1\n---", "annotates 29 of 30"),
+        ("30          30           0\n---", "30          29           1\n---", "annotates 29 of 30 cell arcs, and the log lists 0"),
+        ("30          30           0\n---", "30          29           0\n---", "annotates 29 of 30"),
         ("cell arcs                            30", "cell arcs", "no count"),
         ("ilpc-end\n", "", "stopped before the end"),
         ("30          30           0\n---", "0           0           0\n---", "annotates 0 of 0"),
@@ -88,6 +89,31 @@ def test_clean_read_sdf_log_passes():
 )
 def test_read_sdf_warning_unannotated_arc_or_short_log_fails(old, new, words):
     failures = judge_sdf(READ_SDF.replace(old, new, 1))
+    assert any(words in failure for failure in failures), failures
+
+
+# the arcs that the SDF leaves empty, where the ring ties their start pin
+TIED = READ_SDF.replace("30          30           0\n---", "30          28           2\n---", 1).replace(
+    "ilpc-end",
+    "\nUnannotated Arcs\n delay              bidir/c2p_en -> bidir/pad \n delay              three/c2p -> three/pad \n"
+    "ilpc-logic bidir/c2p_en 1\nilpc-logic three/c2p 0\nilpc-logic tie/L_HI 1\nilpc-end",
+)
+
+
+def test_unannotated_arcs_from_tied_pins_pass():
+    assert judge_sdf(TIED) == []
+
+
+@pytest.mark.parametrize(
+    "old, new, words",
+    [
+        ("ilpc-logic three/c2p 0\n", "", "three/c2p -> three/pad unannotated, and three/c2p is tied to no constant"),
+        ("ilpc-logic three/c2p 0\n", "ilpc-logic three/c2p X\n", "three/c2p -> three/pad unannotated, and three/c2p is tied to no constant"),
+        (" delay              three/c2p -> three/pad \n", "", "annotates 28 of 30 cell arcs, and the log lists 1 arcs left out"),
+    ],
+)
+def test_an_unannotated_arc_from_a_pin_that_switches_fails(old, new, words):
+    failures = judge_sdf(TIED.replace(old, new, 1))
     assert any(words in failure for failure in failures), failures
 
 

@@ -27,6 +27,11 @@ WRITER_INPUT = {
     TYPICAL: {"cell_rise": (0.522514, 0.001604, -0.004712551765673564), "cell_fall": (0.888581, 0.001781, 0.7869685314474486)},
     SLOW: {"cell_rise": (0.77193, 0.001486, 0.026815841569499163), "cell_fall": (1.316815, 0.001692, 1.1809772139847499)},
 }
+# a board edge on the bidirectional pad and a load on its p2c within the case libraries' grid
+WITHIN_THE_CASE_GRID = "set_input_transition 0.5 [get_ports pad_bidir]\nset_load 0.03 [get_nets p2c_bidir]\n"
+
+# the pins of the case ring that its tie cell holds high, as OpenSTA reports them
+CASE_HELD = {"bidir/c2p_en": "1", "three/c2p": "1", "tie/L_HI": "1"}
 WRITER_INPUT_LINE = "(COND c2p_en == 1'b0 (IOPATH pad p2c (-0.0249:-0.0047:0.0268) (0.5503:0.7870:1.1810)))"
 
 
@@ -43,10 +48,11 @@ def without_cell(text, instance):
     return cell.sub("", text)
 
 
-def lay_out(tmp_path, sdf=(), liberty=None, opensta=None, points=None, source=None):
+def lay_out(tmp_path, sdf=(), liberty=None, opensta=None, points=None, source=None, constraints=""):
     """The ring case in tmp_path. sdf holds (old, new) edits of ring.sdf, liberty and opensta
-    map a corner to the edits of its file, points edits the parsed points.json in place, and
-    source maps a corner to the corner whose files it takes."""
+    map a corner to the edits of its file, points edits the parsed points.json in place,
+    source maps a corner to the corner whose files it takes, and constraints are lines added
+    to the case's ring.sdc."""
     source = source or {}
     build = tmp_path / "build"
     fits = json.loads((CASES / "views_ring_fit.json").read_text())
@@ -68,8 +74,9 @@ def lay_out(tmp_path, sdf=(), liberty=None, opensta=None, points=None, source=No
     for pad in PADS:
         (tmp_path / "verilog" / f"{pad}.v").write_text((CASES / f"views_ring_{pad}.v").read_text())
     (tmp_path / "set.toml").write_text((CASES / "views_ring_set.toml").read_text())
+    (tmp_path / "ring.sdc").write_text((CASES / "views_ring.sdc").read_text() + constraints)
     (tmp_path / "ring.toml").write_text(
-        f'design = "{CASES / "views_ring.v"}"\nconstraints = "{CASES / "views_ring.sdc"}"\n'
+        f'design = "{CASES / "views_ring.v"}"\nconstraints = "{tmp_path / "ring.sdc"}"\n'
         f'top = "ring"\ncorner_set = "{tmp_path / "set.toml"}"\npath = []\n'
     )
     (build / "sdf").mkdir()
@@ -81,7 +88,7 @@ def lay_out(tmp_path, sdf=(), liberty=None, opensta=None, points=None, source=No
 
 def stand_ins(monkeypatch, tmp_path):
     """OpenSTA's SDF of each corner from the case files, in place of a run of sta."""
-    monkeypatch.setattr(views, "run_opensta", lambda ring_, corner_set, corner, build: tmp_path / "opensta" / f"{corner}.sdf")
+    monkeypatch.setattr(views, "run_opensta", lambda ring_, corner_set, corner, build: (tmp_path / "opensta" / f"{corner}.sdf", dict(CASE_HELD)))
 
 
 def check(tmp_path, capsys, verilog=None):
@@ -151,7 +158,10 @@ def test_a_receiver_point_at_the_pads_own_driver_fails_the_second_method(run):
     ],
 )
 def test_planted_view_fault_fails_on_the_sdf(tmp_path, capsys, patch, expected):
-    lay_out(tmp_path)
+    # the writer refuses the case's bidir input arc at the port's slew of 0 and its flop's load
+    # of about 2 fF, below the case libraries' first load; the case OpenSTA SDFs keep them, so
+    # bidir's input path misses beside the planted fault
+    lay_out(tmp_path, constraints=WITHIN_THE_CASE_GRID)
     build = tmp_path / "build"
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "ilpadcorner", copy / "ilpadcorner", ignore=shutil.ignore_patterns("__pycache__"))
@@ -505,7 +515,8 @@ def test_the_opensta_run_writes_the_case_sdf(tmp_path):
     """The stand-ins are what OpenSTA writes for the case ring; the date line aside."""
     lay_out(tmp_path)
     ring_ = ring.load(tmp_path / "ring.toml")
-    written = views.run_opensta(ring_, ring.triad_set(ring_), TYPICAL, tmp_path / "build")
+    written, held = views.run_opensta(ring_, ring.triad_set(ring_), TYPICAL, tmp_path / "build")
+    assert held == CASE_HELD
     assert written == tmp_path / "build" / "check-views" / "sdf" / TYPICAL / "opensta.sdf"
 
     def body(text):
@@ -547,3 +558,54 @@ def test_an_opensta_warning_fails(tmp_path, capsys, monkeypatch):
         f"FAIL check-views: OpenSTA's write_sdf on ring at {FAST}: Warning: ring.v line 9, module sg13g2_tiehi not found.; "
         f"see {tmp_path / 'build' / 'check-views' / 'sdf' / FAST / 'sta.log'}"
     )
+
+
+# an arc whose start pin the ring ties to a constant: the writer reads no table for it
+
+BIDIR_ENABLE = "(IOPATH c2p_en pad (1.1231:1.5884:2.6751) (0.6696:1.1359:2.3017) (0.7776:1.0835:1.8828) (1.1231:1.5884:2.6751) (1.1194:1.6941:3.0722) (0.6696:1.1359:2.3017))"
+BIDIR_EMPTY = "(IOPATH c2p_en pad () () () () () ())"
+
+
+def tied(record, level="1"):
+    for corner in CORNERS:
+        arcs = record["corners"][corner]["bidir"]["arcs"]
+        for entry in arcs:
+            if entry["related_pin"] == "c2p_en":
+                for name in ("slew", "load", "value", "outside_grid"):
+                    entry.pop(name, None)
+                entry["held"] = level
+
+
+def test_an_arc_from_a_tied_pin_written_empty_passes(run):
+    status, lines, misses = run(sdf=[(BIDIR_ENABLE, BIDIR_EMPTY)], points=tied)
+    assert (status, misses, lines[-1]) == (0, [], "PASS check-views")
+    assert "ring.sdf bidir (IOPATH c2p_en pad) 0-1: (), OpenSTA holds bidir/c2p_en at 1 and gives 1.123102:1.588383:2.675133" in lines
+
+
+def test_an_arc_written_empty_where_opensta_drives_its_pin_fails(tmp_path, capsys, monkeypatch):
+    lay_out(tmp_path, sdf=[(BIDIR_ENABLE, BIDIR_EMPTY)], points=tied)
+    monkeypatch.setattr(views, "run_opensta", lambda ring_, corner_set, corner, build: (tmp_path / "opensta" / f"{corner}.sdf", {}))
+    status, _, misses = check(tmp_path, capsys)
+    assert status == 1
+    assert misses[0] == "FAIL ring.sdf bidir (IOPATH c2p_en pad) position 0-1 is empty where OpenSTA's write_sdf gives 1.123102:1.588383:2.675133"
+
+
+def test_a_value_where_the_writer_says_the_pin_is_tied_fails(run):
+    status, _, misses = run(points=tied)
+    assert status == 1
+    assert misses[0] == (
+        "FAIL ring.sdf bidir (IOPATH c2p_en pad) position 0-1 holds 1.1231:1.5884:2.6751 where points.json ties "
+        "bidir/c2p_en to 1, so it is no edge of a table"
+    )
+
+
+@pytest.mark.parametrize("level, extra", [("2", {}), ("1", {"slew": 0.0})])
+def test_a_garbled_tie_in_the_points_fails(tmp_path, capsys, monkeypatch, level, extra):
+    def garbled(record):
+        tied(record)
+        arc(record, TYPICAL, "bidir", "pad", "cell_rise", "three_state_enable").update(held=level, **extra)
+
+    lay_out(tmp_path, sdf=[(BIDIR_ENABLE, BIDIR_EMPTY)], points=garbled)
+    stand_ins(monkeypatch, tmp_path)
+    status, lines, _ = check(tmp_path, capsys)
+    assert status == 1 and "is held at other than 0 or 1 or with a value" in lines[-1]

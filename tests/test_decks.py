@@ -143,7 +143,7 @@ def test_groups_get_their_own_transients_and_steps(full_header, kit, typical):
     groups = {point.group for point in plan.points if point.load_index == 0 and point.slew_index == 0}
     assert groups == {"pad", "disable", "core"}
     core = next(p for p in plan.points if p.id == "t0_p0_l0_s0_core")
-    expected = decks.expected_core_transition_ns(0.024, 0.12) / decks.STEPS_PER_TRANSITION["core"]
+    expected = decks.expected_core_transition_ns(0.001, 0.12) / decks.STEPS_PER_TRANSITION["core"]
     assert core.windows["p0"]["step"] == pytest.approx(expected)
     disable = next(p for p in plan.points if p.id == "t0_p4_l0_s0_disable")
     assert disable.windows["p4"]["step"] == pytest.approx(decks.DISABLE_TRANSITION_NS / decks.STEPS_PER_TRANSITION["disable"])
@@ -196,9 +196,10 @@ def test_measurement_names_are_unique_in_each_point(full_header, kit, typical):
     for point in plan.points:
         assert len(point.names) == len(set(point.names))
     # leakage states and passes of In, three Out, TriOut16mA and InOut30mA; the input
-    # arcs have the grid studies' six added slews and two added loads, Out30mA the
-    # energy study's added slew and load, and disable arcs one load
-    assert len(plan.points) == (2 + 13 * 8) + 2 * (2 + 7 * 6) + (2 + 8 * 7) + (4 + 7 * 6 + 1 + 7) + (6 + 7 * 6 + 7 + 13 * 8)
+    # arcs have the reach's first load and last slew with the grid studies' twelve added
+    # slews and five added loads, Out30mA the energy study's added slew and load, and
+    # disable arcs one load
+    assert len(plan.points) == (2 + 20 * 12) + 2 * (2 + 7 * 6) + (2 + 8 * 7) + (4 + 7 * 6 + 1 + 7) + (6 + 7 * 6 + 7 + 20 * 12)
 
 
 def test_slow_corner_windows_cover_its_slower_paths(full_header, kit, typical, slow):
@@ -219,7 +220,7 @@ def test_p2c_load_is_reset_for_the_pad_side_arcs(full_header, kit, typical):
     plan = session(full_header, kit, typical, pads=ALL)
     text = plan.files()["session.sp"]
     # the bidirectional pad is p5; its core transient sets its p2c load, its pad transient resets it
-    assert "alter cp5_p2c = 2.4e-14" in block(text, "t0_p5_l0_s0_core")
+    assert "alter cp5_p2c = 2.4e-14" in block(text, "t0_p5_l4_s0_core")
     assert "alter cp5_p2c = 1e-15" in block(text, "t0_p5_l0_s1_pad")
     # its held circuit keeps the small load throughout
     assert "Cp5_p2c p5_p2c 0 1e-15" in plan.files()["p5_hold.sp"]

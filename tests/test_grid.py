@@ -13,14 +13,14 @@ def test_midpoints_of_every_interval():
 
 
 def test_error_just_past_the_share_is_a_miss():
-    # 2000 ps allows 100 ps, so the share is 90 ps
-    found, worst = misses([(0.9, 1.0, 2090.1, 2000.0), (1.8, 1.0, 2089.9, 2000.0)])
+    # 2000 ps allows 100 ps, so the share is 80 ps
+    found, worst = misses([(0.9, 1.0, 2080.1, 2000.0), (1.8, 1.0, 2079.9, 2000.0)])
     assert [row[:2] for row in found] == [(0.9, 1.0)]
-    assert worst == pytest.approx(0.901)
-    # below 40 ps the floor of 2 ps rules: 1.8 ps is the share
-    found, _ = misses([(0.9, 1.0, 21.81, 20.0), (1.8, 1.0, 21.79, 20.0)])
+    assert worst == pytest.approx(0.801)
+    # below 40 ps the floor of 2 ps rules: 1.6 ps is the share
+    found, _ = misses([(0.9, 1.0, 21.61, 20.0), (1.8, 1.0, 21.59, 20.0)])
     assert [row[:2] for row in found] == [(0.9, 1.0)]
-    assert INTERPOLATION_SHARE == 0.9
+    assert INTERPOLATION_SHARE == 0.8
 
 
 def test_worst_is_the_largest_in_either_order():
@@ -52,7 +52,7 @@ def test_added_points_join_the_kits_grid(header, tmp_path):
 
 def test_added_point_outside_the_kits_grid_fails(header, tmp_path):
     (tmp_path / "sg13g2_IOPadOut4mA.toml").write_text("[output]\nslews = [3.0]\nloads = []\n")
-    with pytest.raises(GridError, match="outside the kit's grid"):
+    with pytest.raises(GridError, match="outside the grid's ends"):
         grids.grid(header, "sg13g2_IOPadOut4mA", "output", tmp_path)
 
 
@@ -180,3 +180,64 @@ def test_an_energy_just_past_the_share_of_the_power_bound_is_a_miss():
     assert worst == pytest.approx((share + 0.001) / BOUND_PJ)
     # the same errors in the other order give the same worst
     assert misses(list(reversed(rows)), allowed=energy_allowed)[1] == pytest.approx(worst)
+
+
+# the input arcs' reach past the kit's grid
+@pytest.fixture(scope="module")
+def input_header(kit):
+    from conftest import HEADER_CORNER
+    from ilpadcorner.kit import read_header
+
+    return read_header(kit.liberty(HEADER_CORNER), ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"])
+
+
+def reach_file(folder, text):
+    (folder / "reach.toml").write_text(text)
+    return folder
+
+
+def test_the_reach_extends_the_input_grid_and_keeps_every_kit_point(input_header, tmp_path):
+    reach_file(tmp_path, "[input]\nfirst_load = 0.001\nlast_slew = 19.0\n")
+    (tmp_path / "sg13g2_IOPadIn.toml").write_text("[input]\nslews = [7.0]\nloads = [0.006]\n")
+    kit_slews, kit_loads, _ = input_header.grid("sg13g2_IOPadIn", "p2c", "pad", "combinational")
+    slews, loads = grids.grid(input_header, "sg13g2_IOPadIn", "input", tmp_path)
+    assert slews == sorted(kit_slews + [7.0, 19.0]) and loads == sorted(kit_loads + [0.001, 0.006])
+    assert grids.ends(input_header, "sg13g2_IOPadIn", "input", tmp_path) == ((kit_slews[0], 19.0), (0.001, kit_loads[-1]))
+    assert grids.templates(input_header, "sg13g2_IOPadIn", "input", tmp_path)[0] == f"delay_template_{len(slews)}x{len(loads)}"
+    # an arc class that the reach does not name keeps the kit's ends
+    assert grids.grid(input_header, "sg13g2_IOPadOut4mA", "output", tmp_path)[0] == [0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5]
+
+
+@pytest.mark.parametrize("slews, loads", [("[19.5]", "[]"), ("[]", "[0.0009]"), ("[19.0001]", "[]")])
+def test_an_added_point_past_the_reach_fails(input_header, tmp_path, slews, loads):
+    reach_file(tmp_path, "[input]\nfirst_load = 0.001\nlast_slew = 19.0\n")
+    (tmp_path / "sg13g2_IOPadIn.toml").write_text(f"[input]\nslews = {slews}\nloads = {loads}\n")
+    with pytest.raises(GridError, match="outside the grid's ends"):
+        grids.grid(input_header, "sg13g2_IOPadIn", "input", tmp_path)
+
+
+@pytest.mark.parametrize(
+    "text, words",
+    [
+        ("[input\nfirst_load = 0.001\n", "does not parse"),
+        ("[inputs]\nfirst_load = 0.001\n", "not an arc class"),
+        ("[input]\nfirst_slew = 0.01\n", "not an arc class"),
+        ("[input]\n", "not an arc class"),
+        ("[input]\nfirst_load = -0.001\n", "positive number"),
+        ("[input]\nlast_slew = \"19\"\n", "positive number"),
+    ],
+)
+def test_a_garbled_reach_file_fails(tmp_path, text, words):
+    with pytest.raises(GridError, match=words):
+        grids.reach(reach_file(tmp_path, text))
+
+
+@pytest.mark.parametrize("text, words", [("first_load = 0.025", "above the kit's first"), ("last_slew = 3.4", "below the kit's last")])
+def test_a_reach_inside_the_kits_grid_fails(input_header, tmp_path, text, words):
+    reach_file(tmp_path, f"[input]\n{text}\n")
+    with pytest.raises(GridError, match=words):
+        grids.grid(input_header, "sg13g2_IOPadIn", "input", tmp_path)
+
+
+def test_the_committed_reach_is_the_input_arcs():
+    assert grids.reach() == {"input": {"first_load": 0.001, "last_slew": 19.0}}

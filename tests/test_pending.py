@@ -25,6 +25,7 @@ def test_committed_list_reads_and_holds_no_accuracy_check():
         "project:check-kit",
         "project:check-paths:ring",
         "project:check-disable",
+        "project:check-reach",
         "project:unseen-points",
         "project:check-playback",
     ],

@@ -27,10 +27,10 @@ def edit(path, old, new):
 def test_the_committed_ring_reads_with_its_loads_and_paths(copy):
     pad_ring = ring.load("rings/ring.toml")
     assert sorted(instance.cell for instance in pad_ring.pads()) == [
-        "sg13g2_IOPadIn", "sg13g2_IOPadInOut30mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA",
-        "sg13g2_IOPadOut4mA", "sg13g2_IOPadTriOut16mA",
+        "sg13g2_IOPadIn", "sg13g2_IOPadIn", "sg13g2_IOPadInOut30mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA",
+        "sg13g2_IOPadOut4mA", "sg13g2_IOPadOut4mA", "sg13g2_IOPadTriOut16mA",
     ]
-    assert pad_ring.loads == {"board": 1.0, "pad_bidir": 1.0, "pad_out16": 3.0, "pad_out30": 4.0, "pad_tri": 2.0}
+    assert pad_ring.loads == {"board": 1.0, "board_heavy": 9.8, "pad_bidir": 1.0, "pad_out16": 3.0, "pad_out30": 4.0, "pad_tri": 2.0}
     assert pad_ring.transitions["clk"] == 0.1 and pad_ring.period == 20
     assert pad_ring.net_of("receiver/pad") == pad_ring.net_of("out4/pad") == "board"
     assert [path.name for path in pad_ring.paths] == ["loop-back", "bidirectional", "enable", "out16", "out30"]
@@ -42,7 +42,7 @@ def test_the_committed_ring_reads_with_its_loads_and_paths(copy):
         ("ring.v", "sg13g2_buf_1 receive_loop (.A(p2c_loop), .X(d_loop));", "sg13g2_buf_1 receive_loop (.A(p2c_loop) .X(d_loop));", "cannot read"),
         ("ring.v", "inout pad_bidir;", "", "declarations differ"),
         ("ring.v", "sg13g2_IOPadOut16mA out16", "sg13g2_IOPadOut16mA out30", "appears twice"),
-        ("ring.sdc", "set_load 3.0 [get_ports pad_out16]", "set_load 3.0 [get_port pad_out16]", "line 14"),
+        ("ring.sdc", "set_load 3.0 [get_ports pad_out16]", "set_load 3.0 [get_port pad_out16]", "line 16"),
         ("ring.sdc", "set_load 3.0 [get_ports pad_out16]", "set_load 3.O [get_ports pad_out16]", "not a number"),
         ("ring.sdc", "set_load 3.0 [get_ports pad_out16]", "set_load 3.0 [get_nets pad_out61]", "no net"),
         ("ring.sdc", "create_clock -name clk -period 20 [get_ports clk]", "", "no clock"),
@@ -90,7 +90,7 @@ def test_make_variables_do_not_read_the_netlist_or_constraints(copy, capsys):
     edit(copy / "rings" / "ring.sdc", "set_load 3.0 [get_ports pad_out16]", "set_load 3.0 [get_port pad_out16]")
     makevars(["corners/ci.toml", "build"])
     assert "SDF := build/sdf/ring.sdf" in capsys.readouterr().out
-    with pytest.raises(RingError, match="line 14"):
+    with pytest.raises(RingError, match="line 16"):
         ring.load("rings/ring.toml")
 
 

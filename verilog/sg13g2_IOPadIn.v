@@ -14,10 +14,10 @@ module sg13g2_IOPadIn (iovdd, iovss, vdd, vss, pad, p2c);
     buf (p2c, pad);
 
     specify
-        specparam InCap$pad = 0.107559:0.111477:0.115524;
+        specparam InCap$pad = 0.107558:0.111476:0.115524;
         specparam OutCap$p2c = 0.019264:0.021135:0.021293;
-        specparam R_Ramp$pad$p2c = 0.9142:1.4156:2.1804;
-        specparam F_Ramp$pad$p2c = 0.6421:0.8909:1.4399;
+        specparam R_Ramp$pad$p2c = 0.9073:1.4136:2.1817;
+        specparam F_Ramp$pad$p2c = 0.6591:0.9225:1.4873;
         (pad => p2c) = (0.035:0.080:0.148, 0.360:0.505:0.722);
     endspecify
 endmodule

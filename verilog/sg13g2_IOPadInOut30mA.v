@@ -19,15 +19,15 @@ module sg13g2_IOPadInOut30mA (iovdd, iovss, vdd, vss, pad, c2p, c2p_en, p2c);
     specify
         specparam InCap$c2p = 0.031486:0.033162:0.035080;
         specparam InCap$c2p_en = 0.028974:0.030486:0.032103;
-        specparam InCap$pad = 0.226253:0.236015:0.247724;
+        specparam InCap$pad = 0.226253:0.236010:0.247724;
         specparam OutCap$pad = 0.911918:0.924306:0.942319;
         specparam OutCap$p2c = 0.019264:0.021135:0.021293;
         specparam R_Ramp$c2p$pad = 0.0851:0.1186:0.1813;
         specparam F_Ramp$c2p$pad = 0.0537:0.0782:0.1258;
         specparam R_Ramp$c2p_en$pad = 0.0821:0.1162:0.1788;
         specparam F_Ramp$c2p_en$pad = 0.0746:0.1058:0.1667;
-        specparam R_Ramp$pad$p2c = 0.9140:1.4155:2.1804;
-        specparam F_Ramp$pad$p2c = 0.6421:0.8910:1.4408;
+        specparam R_Ramp$pad$p2c = 0.9072:1.4135:2.1817;
+        specparam F_Ramp$pad$p2c = 0.6591:0.9225:1.4880;
         if (c2p_en == 1'b1) (c2p => pad) = (1.333:1.858:3.055, 1.064:1.646:3.040);
         (c2p_en => pad) = (1.324:1.848:3.041, 0.812:1.331:2.590, 0.803:1.114:1.915, 1.324:1.848:3.041, 1.148:1.725:3.104, 0.812:1.331:2.590);
         if (c2p_en == 1'b0) (pad => p2c) = (0.035:0.080:0.148, 0.360:0.505:0.722);

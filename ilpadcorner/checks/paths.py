@@ -18,6 +18,7 @@ from .. import decks, measure, spice
 from .. import ring as rings
 from ..corners import CornerError
 from ..kit import HEADER_KEYS, Kit, KitError
+from .tools import annotation_failures
 
 LIMIT = 0.10
 SCRIPT = Path("sta/paths.tcl")
@@ -441,9 +442,9 @@ def parse_report(text, ring, source, slews=True, annotated=False):
     if annotated:
         if len(counts) != 1:
             raise PathError(f"{source} gives no single count of annotated cell arcs")
-        total, _, missing = counts[0]
-        if missing or not total:
-            raise PathError(f"{source}: the SDF leaves {missing} of {total} cell arcs unannotated")
+        failures = annotation_failures(text)
+        if failures:
+            raise PathError(f"{source}: {'; '.join(failures)}")
 
     reports = {}
     for path in ring.paths:

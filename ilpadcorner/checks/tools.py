@@ -106,18 +106,37 @@ def check(library, pads, folder):
 
 READ_SDF = Path(__file__).resolve().parents[2] / "sta" / "read_sdf.tcl"
 ANNOTATED = re.compile(r"^cell arcs\s+(\d+)\s+(\d+)\s+(\d+)\s*$", re.M)
+UNANNOTATED = re.compile(r"^delay\s+(\S+) -> (\S+)\s*$")
+LOGIC = re.compile(r"^ilpc-logic (\S+) ([01])$")
+
+
+def annotation_failures(log_text):
+    """Failures of OpenSTA's report_annotated_delay -report_unannotated: a missing count, a
+    cell arc left unannotated whose start pin the ring ties to no constant (the ilpc-logic
+    lines name the tied pins), or a list that disagrees with the count. An arc from a tied
+    pin never switches, and the SDF writer leaves it empty."""
+    lines = [line.strip() for line in log_text.splitlines()]
+    held = {match.group(1) for line in lines if (match := LOGIC.match(line))}
+    unannotated = [match.groups() for line in lines if (match := UNANNOTATED.match(line))]
+    counts = ANNOTATED.findall(log_text)
+    failures = []
+    if not counts:
+        failures.append("the log holds no count of annotated cell arcs")
+    for total, annotated, missing in counts:
+        if int(total) == 0 or int(annotated) + int(missing) != int(total) or int(missing) != len(unannotated):
+            failures.append(f"the SDF annotates {annotated} of {total} cell arcs, and the log lists {len(unannotated)} arcs left out")
+    for source, sink in unannotated:
+        if source not in held:
+            failures.append(f"the SDF leaves the arc {source} -> {sink} unannotated, and {source} is tied to no constant")
+    return failures
 
 
 def judge_sdf(log_text):
     """Failures read from OpenSTA's log of read_sdf: any warning or error, a cell arc that
-    the SDF left unannotated, a missing count or end."""
+    the SDF left unannotated where its start pin is tied to no constant, a missing count or
+    end."""
     failures = [line.strip() for line in log_text.splitlines() if re.match(r"^(Warning|Error)\b", line.strip())]
-    counts = ANNOTATED.findall(log_text)
-    if not counts:
-        failures.append("the log holds no count of annotated cell arcs")
-    for total, annotated, missing in counts:
-        if int(total) == 0 or int(missing) != 0 or int(annotated) != int(total):
-            failures.append(f"the SDF annotates {annotated} of {total} cell arcs")
+    failures += annotation_failures(log_text)
     if "ilpc-end" not in log_text:
         failures.append("OpenSTA stopped before the end of its script")
     return failures

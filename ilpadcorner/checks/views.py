@@ -103,6 +103,8 @@ class Arc:
 class Position:
     triad: tuple
     source: str
+    # the ring ties the path's start pin to a constant, so the value must be empty
+    held: bool = False
 
 
 def parse_triad(text):
@@ -466,6 +468,10 @@ def compare_positions(label, row_label, slots, expected, written, values, decima
         if position not in slots:
             misses.append(f"{label} position {position} holds {value.text if value else '()'}, which no Liberty arc gives")
             continue
+        if slots[position].held:
+            if value is not None:
+                misses.append(f"{label} position {position} holds {value.text} where {slots[position].source}, so it is no edge of a table")
+            continue
         if slots[position].triad is None:
             continue
         liberty = triad_text(slots[position].triad, decimals)
@@ -650,6 +656,7 @@ SDF_HEADER = {"SDFVERSION", "DESIGN", "DATE", "VENDOR", "PROGRAM", "VERSION", "D
 SDF_TIMESCALE = re.compile(r"(1|10|100)(?:\.0*)?\s*(s|ms|us|ns|ps|fs)")
 STA_PROBLEM = re.compile(r"^(Warning|Error)\b")
 STA_END = "check-views-sdf-written"
+STA_LOGIC = re.compile(r"^ilpc-logic (\S+) (\S+)$")
 
 
 @dataclass
@@ -689,6 +696,8 @@ class Sdf:
     design: str = None
     cells: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
+    # OpenSTA's SDF only: the pins that its run holds at a logic constant, {pin: "0" or "1"}
+    held: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -891,10 +900,20 @@ def read_points(path, views):
             for arc in entry.get("arcs", []) if isinstance(entry, dict) else [None]:
                 try:
                     key = (corner, name, arc["related_pin"], arc["pin"], arc["timing_type"], arc["table"])
+                    if "held" in arc:
+                        if arc["held"] not in ("0", "1") or set(arc) & {"slew", "load", "value"}:
+                            raise ValueError
+                        if key in points:
+                            misses.append(f"{path} gives two points for {key[4]} {key[5]} of {name} {key[2]} to {key[3]} at {corner}")
+                        points[key] = arc["held"]
+                        continue
                     load = None if arc["load"] is None else float(arc["load"])
                     point = Point(float(arc["slew"]), load, float(arc["value"]))
                 except (KeyError, TypeError, ValueError):
-                    raise CheckError(f"points file {path}: an arc of {name} at {corner} lacks a pin, table, slew, load or value, or holds one that is not a number: {arc}") from None
+                    raise CheckError(
+                        f"points file {path}: an arc of {name} at {corner} lacks a pin, table, slew, load or value, "
+                        f"holds one that is not a number, or is held at other than 0 or 1 or with a value: {arc}"
+                    ) from None
                 if key in points:
                     misses.append(f"{path} gives two points for {key[4]} {key[5]} of {name} {key[2]} to {key[3]} at {corner}")
                 points[key] = point
@@ -902,7 +921,8 @@ def read_points(path, views):
 
 
 def run_opensta(ring_, corner_set, corner, build):
-    """OpenSTA's own SDF of the ring at one corner, written in BUILD/check-views/sdf/CORNER."""
+    """OpenSTA's own SDF of the ring at one corner, written in BUILD/check-views/sdf/CORNER,
+    and the pins that OpenSTA holds at a logic constant there."""
     folder = Path(build) / "check-views" / "sdf" / corner
     sdf = folder / "opensta.sdf"
     sdf.unlink(missing_ok=True)
@@ -917,7 +937,13 @@ def run_opensta(ring_, corner_set, corner, build):
         raise CheckError(f"OpenSTA's write_sdf on {ring_.top} at {corner}: {first}; see {folder / 'sta.log'}")
     if not sdf.is_file():
         raise CheckError(f"OpenSTA's write_sdf on {ring_.top} at {corner} wrote no {sdf}")
-    return sdf
+    held = {}
+    for line in log.splitlines():
+        if match := STA_LOGIC.match(line.strip()):
+            if match.group(2) not in ("0", "1"):
+                raise CheckError(f"OpenSTA at {corner} holds {match.group(1)} at {match.group(2)!r}, which is not 0 or 1; see {folder / 'sta.log'}")
+            held[match.group(1)] = match.group(2)
+    return sdf, held
 
 
 def sdf_expected(instance, views, cells, points, points_path):
@@ -939,6 +965,19 @@ def sdf_expected(instance, views, cells, points, points_path):
         whens.setdefault((source, sink), []).append(arcs[0].when)
 
         for kind in TABLES:
+            levels = [points.get((corner, instance.name, source, sink, timing_type, kind)) for corner in views.triad]
+            held = [level for level in levels if isinstance(level, str)]
+            if held:
+                if len(held) != len(levels) or len(set(held)) != 1:
+                    misses.append(f"{points_path.name} ties {instance.name}/{source} for {timing_type} {kind} at some corners only, or at two levels")
+                    continue
+                for position in SLOTS[(timing_type, kind)]:
+                    slots = paths.setdefault((source, sink), {})
+                    if position in slots:
+                        misses.append(f"{instance.name}: position {position} of ({source} => {sink}) is given twice")
+                        continue
+                    slots[position] = Position(None, f"{points_path.name} ties {instance.name}/{source} to {held[0]}", held=True)
+                continue
             values = {}
             for corner, timing in zip(views.triad, arcs):
                 where = f"{timing_type} {kind} of {instance.name} {source} to {sink} at {corner}"
@@ -1083,6 +1122,10 @@ def compare_opensta(sdf, opensta, views):
                     continue
                 expected = liberty_triad(column, views.typical)
                 text = triad_text(expected, OPENSTA_DIGITS)
+                levels = {opensta[corner].held.get(f"{name}/{path.source}") for corner in views.triad}
+                if value is None and len(levels) == 1 and None not in levels:
+                    rows.append(f"{label} {name} {mine.name} {position}: (), OpenSTA holds {name}/{path.source} at {levels.pop()} and gives {text}")
+                    continue
                 if value is None:
                     misses.append(f"{label} {name} {mine.name} position {position} is empty where OpenSTA's write_sdf gives {text}")
                     continue
@@ -1166,7 +1209,11 @@ def read_ring(args, corner_set):
     points_path = Path(args.points) if args.points else Path(args.build) / "sdf" / "points.json"
     sdf = read_sdf(sdf_path)
     points, point_cells, point_misses = read_points(points_path, corner_set.views)
-    opensta = {corner: read_sdf(run_opensta(ring_, corner_set, corner, args.build), opensta=True) for corner in corner_set.views.triad}
+    opensta = {}
+    for corner in corner_set.views.triad:
+        path, held = run_opensta(ring_, corner_set, corner, args.build)
+        opensta[corner] = read_sdf(path, opensta=True)
+        opensta[corner].held = held
     return ring_, sdf, points_path, points, point_cells, point_misses, opensta
 
 

@@ -17,10 +17,13 @@ from ..pads import PADS
 
 PAD_SIDE = ("output", "enable", "disable")
 
-# The interpolation share of the bound: the bound less the gap between our grid values
-# and signoff's own runs at grid points, at most 0.4 % against 5 % in its run of
-# 2026-12-20, rounded down. Interpolation over temperature will take its own share.
-INTERPOLATION_SHARE = 0.9
+# The interpolation share of the bound (the plan, Tables and interpolation): the bound less
+# the gap between our grid values and signoff's own runs at grid points (at most 0.4 %
+# against 5 % in its run of 2026-12-20, 0.08 of the bound) and less the temperature
+# interpolation's error (0.07 of the bound over IOPadIn's delays and slews at
+# slow_1p08V_2p25V_55C, python -m ilpadcorner.studies.heldout, 2026-12-20; 0.11 with the
+# first sweep of -40, 25 and 125 C), rounded down.
+INTERPOLATION_SHARE = 0.8
 
 
 def midpoints(values):
@@ -99,11 +102,20 @@ def study_pad(corner_set, supply, temp, pad, header, library, build, arcs=None, 
             tables_power, _ = library_power(library, pad)
         for arc in chosen:
             tables = arc_tables(library, pad, arc)
-            rows = []
+            rows, kinds = [], []
             for k, (slew, load) in enumerate(points):
                 for kind in simulated(arc):
                     rows.append((slew, load, tables[kind].lookup(slew, load) * 1e3, figures[(pad, arc, k, kind)]))
+                    kinds.append(kind)
             found, worst = misses(rows)
+            share, kind, (slew, load, table_ps, direct_ps) = max(
+                (abs(row[2] - row[3]) / allowed_ps(row[3]), kind, row) for kind, row in zip(kinds, rows)
+            )
+            print(
+                f"{pad} {arc} at {supply.operating(temp)}: worst {kind} at {slew:g} ns, {load:g} pF, "
+                f"table {table_ps:.2f} against {direct_ps:.2f} ps, {share:.2f} of the bound",
+                flush=True,
+            )
             count = len(rows)
             if energies and arc in power_arcs(pad):
                 power_rows = []

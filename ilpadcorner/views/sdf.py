@@ -32,6 +32,7 @@ class Point:
 
 # report_dcalc, as OpenSTA 3.1 prints it
 MARK = re.compile(r"^ilpc-arc (\S+) (\S+)$")
+LOGIC = re.compile(r"^ilpc-logic (\S+) (\S+)$")
 ARC_TYPE = re.compile(r"^Arc type: (.+)$")
 EDGE = re.compile(r"^(\w+) ([\^v]) -> (\w+) ([\^v]|Z1|Z0|0Z|1Z)$")
 SLEW = re.compile(r"input_net_transition = (\S+)$")
@@ -106,6 +107,20 @@ def parse_dcalc(text):
             record["delay"] = number(match.group(1), "Delay")
     close()
     return arcs
+
+
+def parse_held(text):
+    """{pin: "0" or "1"} of the pads' arc start pins that OpenSTA holds at a logic constant,
+    from the ilpc-logic lines of the corner script."""
+    held = {}
+    for line in text.splitlines():
+        if match := LOGIC.match(line.strip()):
+            value = match.group(2)
+            if value not in ("0", "1", "X"):
+                raise SdfError(f"OpenSTA gives {match.group(1)} the logic value {value!r}, which is not 0, 1 or X")
+            if value != "X":
+                held[match.group(1)] = value
+    return held
 
 
 # SDF as s-expressions
@@ -224,7 +239,7 @@ def run_corner(ring_, corner_set, corner, build, folder):
         raise SdfError(f"OpenSTA on the ring at {corner}: {first}; see {folder / 'sta.log'}")
     if not sdf.is_file():
         raise SdfError(f"OpenSTA wrote no {sdf}")
-    return parse_dcalc(log), parse_sdf(sdf.read_text())
+    return parse_dcalc(log), parse_held(log), parse_sdf(sdf.read_text())
 
 
 def triad_text(by_corner, typical, where):
@@ -245,8 +260,18 @@ def outside_grid(table, point):
     return ", ".join(words) or None
 
 
-def pad_records(ring_, views, found, libraries):
-    """The IOPATH lines of each pad instance, and the point of every value."""
+def refuse_outside(table, point, where):
+    """No value read outside the simulated grid goes into the SDF: the grid must grow to
+    what the ring reads (the plan, Tables and interpolation)."""
+    outside = outside_grid(table, point)
+    if outside:
+        raise SdfError(f"{where}: OpenSTA reads the table outside its range, {outside}")
+
+
+def pad_records(ring_, views, found, held, libraries):
+    """The IOPATH lines of each pad instance, and the point of every value. An arc whose start
+    pin the ring ties to a constant never switches: OpenSTA gives it an input slew of 0, which
+    no table holds, so no table is read and the path's values there are written empty."""
     records, points = {}, {}
     for instance in ring_.pads():
         pad = PADS[instance.cell]
@@ -256,9 +281,19 @@ def pad_records(ring_, views, found, libraries):
             key = (f"{instance.name}/{related}", f"{instance.name}/{pin}")
             condition = arc_condition(libraries[views.typical][1], instance.cell, arc, libraries[views.typical][0])
             entry = paths.setdefault((related, pin), {"condition": condition, "tables": {}})
+            levels = {corner: held[corner].get(key[0]) for corner in views.triad}
+            if len(set(levels.values())) != 1:
+                found_levels = ", ".join(f"{level or 'X'} at {corner}" for corner, level in levels.items())
+                raise SdfError(f"OpenSTA holds {key[0]} at {found_levels}: a tie differs between the corners")
+            level = levels[views.typical]
             for table in ("cell_rise", "cell_fall"):
                 by_corner = {}
                 for corner in views.triad:
+                    record = {"related_pin": related, "pin": pin, "timing_type": timing_type, "table": table}
+                    points.setdefault(corner, {}).setdefault(instance.name, {"cell": instance.cell, "arcs": []})["arcs"].append(record)
+                    if level is not None:
+                        record["held"] = level
+                        continue
                     point = found[corner].get(key, {}).get((timing_type, table))
                     if point is None:
                         raise SdfError(f"OpenSTA at {corner} reports no {table} of {instance.name} {related} to {pin} ({arc})")
@@ -266,30 +301,20 @@ def pad_records(ring_, views, found, libraries):
                     lookup = library.arc_tables(lib_path, instance.cell, arc, SdfError, lib)[table]
                     if lookup.index_2 is not None and point.load is None:
                         raise SdfError(f"OpenSTA at {corner} gives no load for {instance.name} {arc} {table}")
+                    refuse_outside(lookup, point, f"{instance.name} {related} to {pin} {table} at {corner}")
                     by_corner[corner] = lookup.lookup(point.slew, point.load)
-                    outside = outside_grid(lookup, point)
-                    if outside:
-                        print(f"sdf: note: {instance.name} {related} to {pin} {table} at {corner} is read outside its grid, {outside}")
-                    points.setdefault(corner, {}).setdefault(instance.name, {"cell": instance.cell, "arcs": []})["arcs"].append(
-                        {
-                            "related_pin": related,
-                            "pin": pin,
-                            "timing_type": timing_type,
-                            "table": table,
-                            "slew": point.slew,
-                            "load": point.load,
-                            "value": by_corner[corner],
-                            "outside_grid": outside,
-                        }
-                    )
-                entry["tables"][(timing_type, table)] = by_corner
+                    record.update(slew=point.slew, load=point.load, value=by_corner[corner])
+                entry["tables"][(timing_type, table)] = by_corner if level is None else None
         lines = []
         for (related, pin), entry in paths.items():
             try:
                 slots = positions(entry["tables"])
             except TriadError as error:
                 raise SdfError(f"{instance.name} path {related} to {pin}: {error}") from None
-            values = " ".join(f"({triad_text(by_corner, views.typical, f'{instance.name} {related} to {pin}')})" for by_corner in slots)
+            values = " ".join(
+                "()" if by_corner is None else f"({triad_text(by_corner, views.typical, f'{instance.name} {related} to {pin}')})"
+                for by_corner in slots
+            )
             line = f"(IOPATH {related} {pin} {values})"
             lines.append(f"(COND {entry['condition']} {line})" if entry["condition"] else line)
         records[instance.name] = (instance.cell, lines)
@@ -352,13 +377,13 @@ def write(ring_path, build, out=None):
     views = corner_set.views
     build = Path(build)
     out = Path(out) if out is not None else build / "sdf"
-    found, trees, libraries = {}, {}, {}
+    found, held, trees, libraries = {}, {}, {}, {}
     for corner in views.triad:
         print(f"sdf: OpenSTA on {ring_.top} at {corner}", flush=True)
-        found[corner], trees[corner] = run_corner(ring_, corner_set, corner, build, out / corner)
+        found[corner], held[corner], trees[corner] = run_corner(ring_, corner_set, corner, build, out / corner)
         path = library.library_path(build, corner)
         libraries[corner] = (path, read_library(path, SdfError))
-    records, points = pad_records(ring_, views, found, libraries)
+    records, points = pad_records(ring_, views, found, held, libraries)
     # a cell with no delay arc (the tie cell) has no IOPATH in OpenSTA's SDF, so none here
     records.update(core_records(ring_, views, trees))
     sdf = out / f"{ring_.top}.sdf"

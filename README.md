@@ -51,9 +51,10 @@ Our own checks cover what signoff does not judge:
 |---|---|
 | `make check-kit` | median error of our delay and slew tables against the kit's at each corner of the set that the kit ships, at most 25 %, with a histogram per arc class and corner in `build/check-kit/` |
 | `make check-disable` | disable delays, which signoff does not simulate, against direct ngspice runs at a point off the grid in every slew interval, within 5 % or 2 ps |
+| `make check-reach` | the input arcs where their index reaches past the kit's grid, against direct ngspice runs at a point drawn in every slew interval above the kit's last slew and every load interval below its first load, within 5 % or 2 ps (doc/reach.rst) |
 | `make check-bidirectional` | the bidirectional pad's enable and input tables, which signoff reports as not simulated, against direct runs in the same way |
 | `make check-three-state` | three-state and bidirectional pads settle within 10 % of a rail in every static state, as their function and `three_state` say |
-| `make check-tools` | Yosys maps a small design with each written library, and OpenSTA reads the pad ring with our libraries and its SDF with every cell arc annotated, each with no error or warning |
+| `make check-tools` | Yosys maps a small design with each written library, and OpenSTA reads the pad ring with our libraries and its SDF with every cell arc annotated but those from pins that the ring ties to a constant, each with no error or warning |
 | `make check-round-trip` | liberty-parser reads back both written libraries of every corner, and every table, index, capacitance, leakage figure and arc attribute equals the session record's value as written to six digits; OpenSTA reads liberty-parser's text of each with no warning, its delay and slew at every index point of every arc equal those it reads from the library itself, and every table entry that it prints there equals the record's (doc/round_trip.rst) |
 | `make check-power` | internal energy per arc and leakage per state against direct runs at seeded points off the grid, to the absolute bounds of doc/power.rst |
 | `make check-gmin` | IOPadIn's iovdd leakage with the pad low at typ_1p2V_3p3V_25C lies below 1 pW, and a second run at a tenth of the leakage gmin agrees with every figure of the pad within 131 pW (doc/power.rst) |
