@@ -1,8 +1,22 @@
 CI time
 =======
 
-``.ci/run`` was timed on a clean clone of commit a27c90c with an empty HOME,
-restricted to two cores with ``taskset -c 0,1``, on 2026-12-22. The sample holds
+``.ci/run`` was timed on a clean clone of commit 33a48c2 on 2026-12-22, with an empty
+HOME, restricted to two cores with ``taskset -c 0,1``, while the other six cores were
+idle. It passed in 2805 s, within 47 minutes of the 60 allowed; its figures are in the
+first column of seconds below. Its input tables hold the points that reach from 1 fF to
+19 ns (doc/reach.rst), 240 input points against 104. The low-I/O session's last pass
+came at 1800 s, against 1395 s in the run of a27c90c, and the typical, slow and fast
+sessions of the default set at 539, 439 and 590 s, against 539, 494 and 471 s. So the
+low-I/O session, whose two pads both have input arcs at four temperatures, set the
+characterisation's length again, and it grew by 405 s. The new check-reach took 40 and
+59 s. This host was faster than that of a27c90c on the steps without input points (the
+tests 114 against 153 s, check-paths 26 against 41 s), so the cost of the new points on
+one host is larger than these differences; it was not measured on one host side by side.
+The CI run that landed commit a3a2ba7 reported 3782 s, on a host of its own.
+
+The run of commit a27c90c, in the second column, was made in the same way on
+2026-12-22. The sample holds
 the default set (six pads at typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and
 fast_1p32V_3p6V_m40C, with the Verilog models and the pad ring's SDF over those
 three corners) and the low-I/O set (sg13g2_IOPadIn and sg13g2_IOPadInOut30mA at
@@ -12,7 +26,7 @@ their leakage grid). make ran the four supply corners' sessions on the two cores
 that the script printed for its step. During the run, the last session of
 ``make bench``'s release run was held on the other cores (``taskset -c 2-7``).
 The run of commit f700179 of 2026-12-21, with the other six cores idle, is in
-the middle column and the run of commit 53c0bee in the last. A run of commit
+the third column and the run of commit 53c0bee in the last. A run of commit
 9845cd7, while the release's sessions held the other six cores, took 2589 s,
 1578 s of it the characterisation; its other steps were not written down.
 
@@ -20,78 +34,107 @@ the middle column and the run of commit 53c0bee in the last. A run of commit
    :header-rows: 1
 
    * - Step
+     - Seconds, 33a48c2
      - Seconds, a27c90c
      - Seconds, f700179
      - Seconds, 53c0bee
    * - virtual environment, package install and ``make test``
+     - 114
      - 153
      - 88
      - 102
    * - characterisation of both sets (four sessions)
+     - 1807
      - 1540
      - 1112
      - 1366
    * - ``make check-kit`` (default set, three corners)
+     - 6
      - 11
      - 9
      - 15
    * - ``make check-gmin`` (IOPadIn at typ_1p2V_3p3V_25C)
+     - 4
      - 5
      - 5
      - (not built)
    * - ``make verilog``: output capacitance, prop-ramp fit and models
+     - 25
      - 41
      - 33
      - 55
    * - ``make fit-report``
+     - 6
      - 9
      - 9
      - 13
    * - ``make sdf``
+     - 4
      - 5
      - 5
      - 9
    * - ``make check-views``, with the SDF and OpenSTA's own SDF at three corners
+     - 1
      - 2
      - 1
      - 3
    * - ``make check-playback``
+     - 21
      - 33
      - 34
      - 34
    * - ``make check-paths``: 15 ngspice runs of the ring's paths and 5 OpenSTA runs
+     - 26
      - 41
      - 43
      - 49
    * - ``make check-disable``, default / low-I/O
+     - 19 / 13
      - 41 / 32
      - 35 / 26
      - 34 / 33
    * - ``make check-bidirectional``, default / low-I/O
+     - 76 / 120
      - 84 / 121
      - 75 / 95
      - 85 / 148
    * - ``make check-three-state``, default / low-I/O
+     - 6 / 4
      - 11 / 6
      - 8 / 4
      - 11 / 6
    * - ``make check-tools``, default with ``read_sdf`` / low-I/O
+     - 5 / 3
      - 7 / 4
      - 7 / 4
      - 9 / 5
    * - ``make check-power``, default / low-I/O
+     - 119 / 141
      - 139 / 126
      - 136 / 99
      - 160 / 144
    * - ``signoff run signoff/ilpadcorner.toml``, with four view faults
+     - 67
      - 111
      - 96
      - 141
    * - ``signoff run signoff/ilpadcorner-lowio.toml``, with both deck faults
+     - 100
      - 110
      - 80
      - 82
+   * - ``make check-reach``, default / low-I/O
+     - 40 / 59
+     - (not built)
+     - (not built)
+     - (not built)
+   * - ``make check-round-trip``, default / low-I/O
+     - 10 / 9
+     - (not written down)
+     - (not written down)
+     - (not written down)
    * - total
+     - 2805
      - 2632
      - 2004
      - 2505
