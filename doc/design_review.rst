@@ -277,6 +277,13 @@ signoff/pending.
        (``test_midpoints_of_every_interval``), the grid study of 2026-12-22
        (doc/method.rst, Grid study) and ``make check-reach`` in CI on both
        CI sets (doc/reach.rst).
+   * - 77
+     - The pending row and doc/paths.rst named only 9.8 pF where the
+       loop-back's rise misses; it also misses at 6 pF at every triad corner
+       and at 4 pF at fast.
+     - low
+     - Both name those loads.
+     - Documents only; no check.
 
 Review of the three-state and input pads
 ----------------------------------------

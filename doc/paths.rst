@@ -206,7 +206,8 @@ loop-back-heavy fall  typ    9.9985         10.5894 -5.58 %
 loop-back-heavy fall  slow   16.0292 16.0293 16.9600 -5.49 %      -5.49 %
 =============== ===== ====== ======= ====== ======= ============= =========
 
-The rise misses the 10 % at every corner, as finding 17 of the review foresaw. The
+The rise misses the 10 % at every corner, as finding 17 of the review foresaw. It
+misses at smaller board loads too, at 6 pF at every corner and at 4 pF at fast. The
 input tables are measured with a straight ramp, while the receiver trips at about
 0.9 V on the rounded foot of the pad's rising edge, so a real edge reaches that
 level later than the ramp of the same 10 to 90 % slew: at slow the SDF's receiver
